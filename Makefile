@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------
+# Makefile   Lavets build, benches and sign-off
+# ------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+export TMPDIR := /tmp
+
+CONFIG   := signoff/lavets.toml
+LEAVES   := lavets_sampler lavets_ota lavets_cmfb lavets_bias lavets_clkgen
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CORNER   ?= tt
+
+.PHONY: all build netlists rtl unit sim bench signoff test clean
+
+all: build
+
+build: netlists rtl
+
+# ---------------------------------------------------------------- netlists
+# Each xschem run gets its own undo store and a .xschem folder under HOME,
+# without which parallel runs can exit with no netlist.
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/lavets_sequencer.spice
+
+build/rtl/lavets_sequencer.spice: rtl/lavets_sequencer.sv tools/synth_sequencer.tcl
+	tclsh tools/synth_sequencer.tcl
+
+# ---------------------------------------------------------------- tests
+
+unit:
+	tclsh tests/test_tools.tcl
+
+sim: build
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+# one bench at one corner: make bench BENCH=step_fast CORNER=tt
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: build
+	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	    echo "signoff $(CONFIG): $$(( $$(date +%s) - start )) s wall"; exit $$status
+
+test: build unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+lavets output offset at the 1/16 speed
+* ------------------------------------------------------------------------
+* offset.sp   untrimmed offset of core, clocks and bias
+* ------------------------------------------------------------------------
+
+.param speed_level = 0
+.param step        = 0
+.param input_cm    = {vdd/2}
+.param release     = 700n
+.param step_time   = 1275n
+
+.include $ROOT/benches/core_fixture.spice
+
+.save v(vout_p) v(vout_n) v(src_p) v(src_n) v(clk)
+
+.control
+set num_threads=1
+* time step: 1 ns at most
+tran 0.1n 4.0u 0 1n
+let vod = v(vout_p) - v(vout_n)
+let vid = v(src_p) - v(src_n)
+write offset.raw vod vid v(clk)
+.endc
+.end

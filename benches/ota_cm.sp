@@ -1,0 +1,56 @@
+lavets ota input common-mode range
+* ------------------------------------------------------------------------
+* ota_cm.sp   tail and pair headroom over input common mode
+* ------------------------------------------------------------------------
+
+* supplies and bias stand-ins
+Vdd     vdd     0       {vdd}
+Ven     enable  0       {vdd}
+Iirefp  iref_p  0       10u
+Iirefn  vdd     iref_n  10u
+Vvcm    vcm     0       {vdd/2}
+Vvxcm   vxcm    0       {0.2*vdd}
+Ivbref  vdd     vbref   10u
+Xvbref  vbref   vbref   0  0  sky130_fd_pr__nfet_01v8  L=1  W=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* input common mode, vxcm plus the swept offset
+Vicm    vicm    vxcm    0
+
+* bench feedback holds the outputs at vcm
+Esump   sum_p   vicm    out_p   out_n   0.5
+Esumn   sum_n   vicm    out_n   out_p   0.5
+Ecmfb   cmfb    vbref   vol='20*((v(out_p)+v(out_n))/2 - v(vcm))'
+
+Xota    vdd 0 sum_p sum_n out_p out_n cmfb iref_p iref_n enable lavets_ota
+Cloadp  out_p   0       0.5p
+Cloadn  out_n   0       0.5p
+
+.control
+set num_threads=1
+save v(out_p) v(out_n) v(xota.tail) v(xota.fold_p)
+save @m.xota.xmtail.msky130_fd_pr__pfet_01v8[vds] @m.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xota.xminn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+dc Vicm -0.15 0.15 0.01
+let tail_margin = abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+let pair_p = abs(@m.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xminp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_n = abs(@m.xota.xminn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if length(tail_margin) < 31
+  echo "ota_cm: sweep incomplete"
+  quit 1
+end
+let tail_mv = vecmin(tail_margin)*1000
+let pair_mv = vecmin(pair_p)*1000
+let pair_n_mv = vecmin(pair_n)*1000
+if pair_n_mv < pair_mv
+  let pair_mv = pair_n_mv
+end
+let ocm = (v(out_p) + v(out_n))/2
+let ocm_min = vecmin(ocm)
+let ocm_max = vecmax(ocm)
+echo "tail_vds_margin_mv = $&tail_mv"
+echo "pair_vds_margin_mv = $&pair_mv"
+echo "out_cm_min_v = $&ocm_min"
+echo "out_cm_max_v = $&ocm_max"
+.endc
+.end

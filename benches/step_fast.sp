@@ -1,0 +1,24 @@
+lavets 128-period step at the 1/4 speed
+* ------------------------------------------------------------------------
+* step_fast.sp   step of core, clocks and bias, 1/4 speed
+* ------------------------------------------------------------------------
+
+.param speed_level = {vdd}
+.param step        = 0.4
+.param input_cm    = {vdd/2}
+.param release     = 700n
+.param step_time   = 1275n
+
+.include $ROOT/benches/core_fixture.spice
+
+.save v(vout_p) v(vout_n) v(src_p) v(src_n) v(clk)
+
+.control
+set num_threads=1
+* time step: 1 ns at most
+tran 0.1n 14.2u 0 1n
+let vod = v(vout_p) - v(vout_n)
+let vid = v(src_p) - v(src_n)
+write step.raw vod vid v(clk)
+.endc
+.end

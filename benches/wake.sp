@@ -1,0 +1,54 @@
+lavets wake-up from power-down
+* ------------------------------------------------------------------------
+* wake.sp   enable to ready at three enable timings
+* ------------------------------------------------------------------------
+
+.param enable_first  = 100n
+.param enable_fall   = 101n
+.param enable_rise   = 299n
+.param first_on      = 0
+.param first_level   = {first_on*vdd}
+.param speed_change  = 10u
+.param input_cm      = {vdd/2}
+.param step_one      = 0
+.param step_one_time = 10u
+.param step_two      = 0
+.param step_two_time = 10.1u
+
+.include $ROOT/benches/channel_fixture.spice
+
+.save v(vout_p) v(vout_n) v(clk) v(ready) v(enable) v(xdut.bias_ready)
++     v(xdut.xcore.sum_p) v(xdut.xcore.sum_n)
+
+.control
+set num_threads=1
+
+* enable 1 ns before a rising clk edge
+* time step: 1 ns at most
+tran 0.1n 2.3u 0 1n
+let vout_cm = (v(vout_p) + v(vout_n)) / 2
+let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
+let bias_ready = v(xdut.bias_ready)
+write wake_before.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm
+
+* enable 1 ns after a rising clk edge
+alterparam enable_rise = 301n
+reset
+tran 0.1n 2.3u 0 1n
+let vout_cm = (v(vout_p) + v(vout_n)) / 2
+let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
+let bias_ready = v(xdut.bias_ready)
+write wake_after.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm
+
+* 50 ns enable-low pulse after the bias has started
+alterparam first_on = 1
+alterparam enable_fall = 500n
+alterparam enable_rise = 550n
+reset
+tran 0.1n 2.3u 0 1n
+let vout_cm = (v(vout_p) + v(vout_n)) / 2
+let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
+let bias_ready = v(xdut.bias_ready)
+write wake_pulse.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm
+.endc
+.end

@@ -1,0 +1,420 @@
+# ------------------------------------------------------------------------
+# test_tools.tcl   known-answer tests of the measurement tools
+# ------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::test ::tcltest::cleanupTests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach tool {rawfile waveform step_fit wake_time tracking} {
+    source [file join $root tools $tool.tcl]
+}
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lavets-unit-[pid]]
+file mkdir $scratch
+::tcltest::configure -verbose {}
+
+# ------------------------------------------------------------------------
+# signal makers
+# ------------------------------------------------------------------------
+
+# ASCII raw file of named columns, the first being time.
+proc write_raw {path names columns} {
+    set channel [open $path w]
+    puts $channel "Title: unit case\nDate: none\nPlotname: Transient Analysis\nFlags: real"
+    puts $channel "No. Variables: [llength $names]\nNo. Points: [llength [lindex $columns 0]]"
+    puts $channel "Variables:"
+    set index 0
+    foreach name $names {
+        puts $channel "\t$index\t$name\t[expr {$index == 0 ? "time" : "voltage"}]"
+        incr index
+    }
+    puts $channel "Values:"
+    for {set point 0} {$point < [llength [lindex $columns 0]]} {incr point} {
+        puts -nonewline $channel " $point"
+        foreach column $columns {
+            puts $channel "\t[lindex $column $point]"
+        }
+        puts $channel ""
+    }
+    close $channel
+    return $path
+}
+
+# Averager response sampled once a period.
+proc averager {a gain level step periods} {
+    set y $level
+    set samples {}
+    for {set n 0} {$n < $periods} {incr n} {
+        lappend samples $y
+        set y [expr {$y + $a * ($gain * $step - $y)}]
+    }
+    return $samples
+}
+
+# Transient of a channel: 10 MHz clk, a differential input step at 1.25 us,
+# the output updated in each p2 and held through p1.
+proc channel_waveform {a gain step {periods 40}} {
+    set times {}; set clk {}; set vod {}; set vid {}
+    set y 0.0
+    for {set period 0} {$period < $periods} {incr period} {
+        set start [expr {$period * 100e-9}]
+        set x [expr {$start + 30e-9 >= 1.25e-6 ? $step : 0.0}]
+        foreach offset {0 1e-9 49e-9 50e-9 51e-9 99e-9} level {0 1.8 1.8 0 0 0} {
+            set time [expr {$start + $offset}]
+            set input [expr {$time >= 1.25e-6 ? $step : 0.0}]
+            lappend times $time
+            lappend clk $level
+            lappend vid $input
+            lappend vod $y
+        }
+        set y [expr {$y + $a * ($gain * $x - $y)}]
+    }
+    return [list $times $clk $vod $vid]
+}
+
+# ------------------------------------------------------------------------
+# raw-file reader
+# ------------------------------------------------------------------------
+
+set decks [file join $root tests cases]
+set simulated [expr {![catch {exec ngspice -b -D rawdir=$scratch [file join $decks rc_step.sp] 2>@1}]}]
+
+test raw-1.1 {binary raw of an RC step meets 1 - 1/e at one time constant} -body {
+    set raw [rawfile::read [file join $scratch rc_binary.raw]]
+    set value [waveform::value_at [rawfile::scale $raw] [rawfile::column $raw v(out)] 20e-9]
+    expr {abs($value - (1.0 - exp(-1.0))) < 0.005}
+} -result 1
+
+test raw-1.2 {ASCII raw of the same run agrees with the binary one} -body {
+    set binary [rawfile::read [file join $scratch rc_binary.raw]]
+    set ascii  [rawfile::read [file join $scratch rc_ascii.raw]]
+    set a [waveform::value_at [rawfile::scale $ascii] [rawfile::column $ascii v(out)] 35e-9]
+    set b [waveform::value_at [rawfile::scale $binary] [rawfile::column $binary v(out)] 35e-9]
+    list [expr {abs($a - $b) < 1e-9}] [expr {abs($a - (1.0 - exp(-2.5))) < 0.005}]
+} -result {1 1}
+
+test raw-1.3 {the simulation that makes the raw files runs} -body {
+    set simulated
+} -result 1
+
+test raw-2.1 {a missing raw file fails} -body {
+    rawfile::read [file join $scratch no_such.raw]
+} -returnCodes error -match glob -result {*missing*}
+
+test raw-2.2 {a truncated binary raw file fails} -body {
+    set channel [open [file join $scratch rc_binary.raw] rb]
+    set content [read $channel]
+    close $channel
+    set channel [open [file join $scratch truncated.raw] wb]
+    puts -nonewline $channel [string range $content 0 [expr {[string length $content] / 2}]]
+    close $channel
+    rawfile::read [file join $scratch truncated.raw]
+} -returnCodes error -match glob -result {*truncated*}
+
+test raw-2.3 {a truncated ASCII raw file fails} -body {
+    set channel [open [file join $scratch rc_ascii.raw] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set channel [open [file join $scratch truncated.raw] w]
+    puts $channel [join [lrange $lines 0 200] "\n"]
+    close $channel
+    rawfile::read [file join $scratch truncated.raw]
+} -returnCodes error -match glob -result {*truncated*}
+
+test raw-2.4 {a garbled value fails} -body {
+    write_raw [file join $scratch garbled.raw] {time v(a)} {{0 1e-9 2e-9} {0.1 x0.2 0.3}}
+    rawfile::read [file join $scratch garbled.raw]
+} -returnCodes error -match glob -result {*not a number*}
+
+test raw-2.5 {a garbled header fails} -body {
+    set channel [open [file join $scratch header.raw] w]
+    puts $channel "Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: two\nNo. Points: 2\nVariables:"
+    close $channel
+    rawfile::read [file join $scratch header.raw]
+} -returnCodes error -match glob -result {*not a count*}
+
+test raw-2.6 {an absent vector fails} -body {
+    set raw [rawfile::read [write_raw [file join $scratch small.raw] {time v(a)} {{0 1e-9} {0 1}}]]
+    rawfile::column $raw v(b)
+} -returnCodes error -match glob -result {*no vector v(b)*}
+
+# ------------------------------------------------------------------------
+# worst-case picks, both orders
+# ------------------------------------------------------------------------
+
+test worst-1.1 {largest of unequal values, larger second} -body {
+    waveform::worst {first 3.0 second 5.0} max
+} -result {second 5.0}
+
+test worst-1.2 {largest of unequal values, larger first} -body {
+    waveform::worst {first 5.0 second 3.0} max
+} -result {first 5.0}
+
+test worst-1.3 {smallest of unequal values, smaller second} -body {
+    waveform::worst {first 5.0 second 3.0} min
+} -result {second 3.0}
+
+test worst-1.4 {smallest of unequal values, smaller first} -body {
+    waveform::worst {first 3.0 second 5.0} min
+} -result {first 3.0}
+
+test worst-1.5 {negative values pick the largest, not the largest magnitude} -body {
+    waveform::worst {first -7.0 second -2.0} max
+} -result {second -2.0}
+
+test worst-2.1 {wake summary takes the worse run in either order} -body {
+    set early {ready_ns 600.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40}
+    set late  {ready_ns 700.0 bias_ready_ns 240.0 cm_error_mv 1.0 sum_cm_v 0.38}
+    list [wake_time::worst [dict create a $early b $late]] [wake_time::worst [dict create a $late b $early]]
+} -result {{ready_ns 700.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40} {ready_ns 700.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40}}
+
+# ------------------------------------------------------------------------
+# step fitter
+# ------------------------------------------------------------------------
+
+test fit-1.1 {coefficient 1/4 and unity gain are recovered} -body {
+    set result [step_fit::step {0.0 0.0} [averager 0.25 1.0 0.0 0.4 128] 0.0 0.4]
+    list [expr {abs([dict get $result coefficient] - 0.25) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain] - 1.0) < 1e-4}]
+} -result {1 1}
+
+test fit-1.2 {coefficient 1/16 with gain 0.99 is recovered} -body {
+    set result [step_fit::step {0.0} [averager 0.0625 0.99 0.0 0.4 128] 0.0 0.4]
+    list [expr {abs([dict get $result coefficient] - 0.0625) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain] - 0.99) < 1e-4}]
+} -result {1 1}
+
+test fit-2.1 {a coefficient off by a factor of 2 is reported as such} -body {
+    set result [step_fit::step {0.0} [averager 0.125 1.0 0.0 0.4 128] 0.0 0.4]
+    list [expr {abs([dict get $result coefficient] - 0.125) < 1e-4}] \
+         [expr {[dict get $result coefficient] < 0.2375}]
+} -result {1 1}
+
+test fit-2.2 {a doubled slow coefficient is reported as such} -body {
+    set result [step_fit::step {0.0} [averager 0.125 1.0 0.0 0.4 128] 0.0 0.4]
+    expr {[dict get $result coefficient] > 0.065625}
+} -result 1
+
+test fit-2.3 {an inverted output gives a negative gain} -body {
+    set result [step_fit::step {0.0} [averager 0.25 -1.0 0.0 0.4 128] 0.0 0.4]
+    expr {abs([dict get $result dc_gain] + 1.0) < 1e-4}
+} -result 1
+
+test fit-2.4 {a falling step keeps a positive gain} -body {
+    set result [step_fit::step {0.3 0.3} [averager 0.25 1.0 0.3 -0.2 128] 0.3 -0.2]
+    list [expr {abs([dict get $result dc_gain] - 1.0) < 1e-4}] \
+         [expr {abs([dict get $result coefficient] - 0.25) < 1e-4}]
+} -result {1 1}
+
+test fit-2.5 {an input that does not step fails} -body {
+    step_fit::step {0.0} [averager 0.25 1.0 0.0 0.4 32] 0.2 0.2
+} -returnCodes error -match glob -result {*does not step*}
+
+test fit-2.6 {too few samples fail} -body {
+    step_fit::fit {0.1 0.2 0.3}
+} -returnCodes error -match glob -result {*four or more*}
+
+test fit-3.1 {fit from a raw file of a whole channel} -body {
+    lassign [channel_waveform 0.25 1.0 0.4] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 1.25e-6]
+    list [expr {abs([dict get $result coefficient] - 0.25) < 1e-3}] \
+         [expr {abs([dict get $result dc_gain] - 1.0) < 1e-3}]
+} -result {1 1}
+
+test fit-3.2 {fit from a raw file catches a halved coefficient and an inverted sign} -body {
+    lassign [channel_waveform 0.125 -1.0 0.4] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 1.25e-6]
+    list [expr {abs([dict get $result coefficient] - 0.125) < 1e-3}] \
+         [expr {abs([dict get $result dc_gain] + 1.0) < 1e-3}]
+} -result {1 1}
+
+test fit-3.3 {fit from a missing raw file fails} -body {
+    step_fit::step_from_raw [file join $scratch none.raw] vod vid clk 1.25e-6
+} -returnCodes error -match glob -result {*missing*}
+
+# ------------------------------------------------------------------------
+# wake-time extractor
+# ------------------------------------------------------------------------
+
+# Wake: enable at 100 ns, bias_ready at 350 ns, ready at 800 ns, output
+# common mode settling from 20 mV above its final value.
+proc wake_waveform {} {
+    set times {}
+    for {set step 0} {$step <= 3000} {incr step} {
+        lappend times [expr {$step * 1e-9}]
+    }
+    set columns [dict create]
+    foreach time $times {
+        set ns [expr {$time * 1e9}]
+        dict lappend columns enable     [expr {$ns < 100 ? 0.0 : 1.8}]
+        dict lappend columns bias_ready [expr {$ns < 350 ? 0.0 : 1.8}]
+        dict lappend columns ready      [expr {$ns < 800 ? 0.0 : 1.8}]
+        dict lappend columns clk        [expr {fmod($ns, 100.0) < 50.0 ? 1.8 : 0.0}]
+        dict lappend columns vout_cm    [expr {$ns < 800 ? 0.92 : 0.9 + 0.02 * exp(-($ns - 800) / 100.0)}]
+        dict lappend columns sum_cm     0.36
+    }
+    return [list $times $columns]
+}
+
+proc wake_figures {times columns} {
+    wake_time::measure $times [dict get $columns enable] [dict get $columns ready] \
+        [dict get $columns bias_ready] [dict get $columns clk] [dict get $columns vout_cm] \
+        [dict get $columns sum_cm]
+}
+
+test wake-1.1 {enable to ready and bias ready times} -body {
+    lassign [wake_waveform] times columns
+    set result [wake_figures $times $columns]
+    list [expr {abs([dict get $result ready_ns] - 700.0) < 0.5}] \
+         [expr {abs([dict get $result bias_ready_ns] - 250.0) < 0.5}]
+} -result {1 1}
+
+test wake-1.2 {common-mode error at the first sample after ready} -body {
+    lassign [wake_waveform] times columns
+    set result [wake_figures $times $columns]
+    # first sample at 849 ns: 20 mV * exp(-0.49)
+    expr {abs([dict get $result cm_error_mv] - 20.0 * exp(-0.49)) < 0.2}
+} -result 1
+
+test wake-2.1 {swapped enable and ready edges fail} -body {
+    lassign [wake_waveform] times columns
+    set swapped $columns
+    dict set swapped enable [dict get $columns ready]
+    dict set swapped ready  [dict get $columns enable]
+    wake_figures $times $swapped
+} -returnCodes error -match glob -result {*ready*}
+
+test wake-2.2 {a ready that never rises fails} -body {
+    lassign [wake_waveform] times columns
+    dict set columns ready [lrepeat [llength $times] 0.0]
+    wake_figures $times $columns
+} -returnCodes error -match glob -result {*never rises*}
+
+test wake-2.3 {the last enable edge before ready starts the wake} -body {
+    lassign [wake_waveform] times columns
+    set enable {}
+    foreach time $times value [dict get $columns enable] {
+        set ns [expr {$time * 1e9}]
+        lappend enable [expr {$ns >= 200 && $ns < 250 ? 0.0 : $value}]
+    }
+    dict set columns enable $enable
+    dict set columns bias_ready [lmap time $times {expr {$time * 1e9 < 500 ? 0.0 : 1.8}}]
+    expr {abs([dict get [wake_figures $times $columns] ready_ns] - 550.0) < 0.5}
+} -result 1
+
+test wake-2.4 {wake figures from a truncated raw file fail} -body {
+    lassign [wake_waveform] times columns
+    set names {time enable ready bias_ready clk vout_cm sum_cm}
+    set data [list $times]
+    foreach name [lrange $names 1 end] {
+        lappend data [dict get $columns $name]
+    }
+    set path [write_raw [file join $scratch wake.raw] $names $data]
+    set channel [open $path r]
+    set content [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $content 0 [expr {[string length $content] * 2 / 3}]]
+    close $channel
+    wake_time::from_raw $path
+} -returnCodes error -match glob -result {*truncated*}
+
+# ------------------------------------------------------------------------
+# tracking error
+# ------------------------------------------------------------------------
+
+test track-1.1 {an exact averager has no error} -body {
+    set outputs [averager 0.25 1.0 0.0 0.4 32]
+    lindex [tracking::error_pct $outputs [lrepeat 32 0.4] [lrepeat 32 1]] 0
+} -result 0.0
+
+test track-1.2 {a halved coefficient shows a large error} -body {
+    set outputs [averager 0.125 1.0 0.0 0.4 32]
+    expr {[lindex [tracking::error_pct $outputs [lrepeat 32 0.4] [lrepeat 32 1]] 0] > 3.5}
+} -result 1
+
+test track-1.3 {a slow period is held to 1/16} -body {
+    set outputs [averager 0.0625 1.0 0.0 0.4 32]
+    list [lindex [tracking::error_pct $outputs [lrepeat 32 0.4] [lrepeat 32 0]] 0] \
+         [expr {[lindex [tracking::error_pct $outputs [lrepeat 32 0.4] [lrepeat 32 1]] 0] > 3.5}]
+} -result {0.0 1}
+
+test track-1.4 {an inverted output shows a large error} -body {
+    set outputs [averager 0.25 -1.0 0.0 0.4 32]
+    expr {[lindex [tracking::error_pct $outputs [lrepeat 32 0.4] [lrepeat 32 1]] 0] > 3.5}
+} -result 1
+
+test track-2.1 {tracking from a raw file of a whole channel} -body {
+    lassign [channel_waveform 0.25 1.0 0.4] times clk vod vid
+    set ready [lmap time $times {expr {$time < 0.2e-6 ? 0.0 : 1.8}}]
+    set p1g [lrepeat [llength $times] 1.8]
+    set sum_cm [lrepeat [llength $times] 0.37]
+    write_raw [file join $scratch channel.raw] {time vod vid clk ready p1g sum_cm} \
+        [list $times $vod $vid $clk $ready $p1g $sum_cm]
+    set result [tracking::from_raw [file join $scratch channel.raw]]
+    list [expr {[dict get $result tracking_error_pct] < 0.01}] [dict get $result sum_cm_v]
+} -result {1 0.37}
+
+test track-2.2 {tracking from a raw file flags a channel held at 1/16} -body {
+    lassign [channel_waveform 0.0625 1.0 0.4] times clk vod vid
+    set ready [lmap time $times {expr {$time < 0.2e-6 ? 0.0 : 1.8}}]
+    set p1g [lrepeat [llength $times] 1.8]
+    set sum_cm [lrepeat [llength $times] 0.37]
+    write_raw [file join $scratch channel.raw] {time vod vid clk ready p1g sum_cm} \
+        [list $times $vod $vid $clk $ready $p1g $sum_cm]
+    expr {[dict get [tracking::from_raw [file join $scratch channel.raw]] tracking_error_pct] > 3.5}
+} -result 1
+
+test track-2.3 {tracking fails when ready never rises} -body {
+    lassign [channel_waveform 0.25 1.0 0.4] times clk vod vid
+    set flat [lrepeat [llength $times] 0.0]
+    write_raw [file join $scratch channel.raw] {time vod vid clk ready p1g sum_cm} \
+        [list $times $vod $vid $clk $flat $flat $flat]
+    tracking::from_raw [file join $scratch channel.raw]
+} -returnCodes error -match glob -result {*rises 0 times*}
+
+test settle-1.1 {offset settling at 1/16 is extrapolated to its final value} -body {
+    set times {}; set clk {}; set vod {}
+    set y 0.0
+    for {set period 0} {$period < 40} {incr period} {
+        foreach offset {0 1e-9 49e-9 50e-9 51e-9 99e-9} level {0 1.8 1.8 0 0 0} {
+            lappend times [expr {$period * 100e-9 + $offset}]
+            lappend clk $level
+            lappend vod $y
+        }
+        if {$period >= 7} {
+            set y [expr {$y + 0.0625 * (0.012 - $y)}]
+        }
+    }
+    write_raw [file join $scratch offset.raw] {time vod clk} [list $times $vod $clk]
+    set result [step_fit::settle_from_raw [file join $scratch offset.raw] vod clk 0.7e-6 0.0625]
+    expr {abs([dict get $result final] - 0.012) < 1e-5}
+} -result 1
+
+test settle-1.2 {a settle fit held at 1/16 does not take a response at 1/8 for settled} -body {
+    set samples [averager 0.125 1.0 0.0 0.012 32]
+    lassign [step_fit::linear_part $samples 0.0625] final
+    expr {abs($final - 0.012) > 1e-4}
+} -result 1
+
+test settle-1.3 {a coefficient outside 0 to 1 fails} -body {
+    step_fit::settle_from_raw [file join $scratch offset.raw] vod clk 0.7e-6 1.5
+} -returnCodes error -match glob -result {*not between*}
+
+test raw-2.7 {a value that is not a number fails} -body {
+    write_raw [file join $scratch nan.raw] {time v(a)} {{0 1e-9 2e-9} {0.1 nan 0.3}}
+    rawfile::read [file join $scratch nan.raw]
+} -returnCodes error -match glob -result {*not a number*}
+
+# ------------------------------------------------------------------------
+# summary
+# ------------------------------------------------------------------------
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,190 @@
+# ------------------------------------------------------------------------
+# step_fit.tcl   averager step fit: dc_gain, coefficient, final value
+# ------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] rawfile.tcl]
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval step_fit {}
+
+# Least-squares fit of y[n] = final + start * (1 - a)^n to samples taken
+# once a period from the first period after a step. For a fixed a the model
+# is linear in final and start, so a is searched on a grid and refined by
+# golden section. Returns a dict of coefficient, final and rms residual.
+proc step_fit::fit {samples} {
+    set count [llength $samples]
+    if {$count < 4} {
+        error "a step fit needs four or more samples, got $count"
+    }
+    foreach value $samples {
+        if {![string is double -strict $value]} {
+            error "sample '$value' is not a number"
+        }
+    }
+
+    # coarse grid
+    set best_a 0.5
+    set best_error ""
+    for {set step 1} {$step < 400} {incr step} {
+        set a [expr {$step / 400.0}]
+        set error [lindex [linear_part $samples $a] 2]
+        if {$best_error eq "" || $error < $best_error} {
+            set best_error $error
+            set best_a $a
+        }
+    }
+
+    # golden section
+    set low  [expr {max(1e-6, $best_a - 1.0 / 400)}]
+    set high [expr {min(1.0 - 1e-6, $best_a + 1.0 / 400)}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set round 0} {$round < 60} {incr round} {
+        set a1 [expr {$high - $ratio * ($high - $low)}]
+        set a2 [expr {$low + $ratio * ($high - $low)}]
+        if {[lindex [linear_part $samples $a1] 2] < [lindex [linear_part $samples $a2] 2]} {
+            set high $a2
+        } else {
+            set low $a1
+        }
+    }
+    set a [expr {($low + $high) / 2.0}]
+    lassign [linear_part $samples $a] final start error
+    return [dict create coefficient $a final $final start $start \
+        rms [expr {sqrt($error / $count)}]]
+}
+
+# Final value, start and squared error for one coefficient.
+proc step_fit::linear_part {samples a} {
+    set n 0
+    set s_b 0.0; set s_bb 0.0; set s_y 0.0; set s_by 0.0
+    foreach y $samples {
+        set b [expr {pow(1.0 - $a, $n)}]
+        set s_b  [expr {$s_b + $b}]
+        set s_bb [expr {$s_bb + $b * $b}]
+        set s_y  [expr {$s_y + $y}]
+        set s_by [expr {$s_by + $b * $y}]
+        incr n
+    }
+    set determinant [expr {$n * $s_bb - $s_b * $s_b}]
+    if {abs($determinant) < 1e-300} {
+        return [list 0.0 0.0 1e300]
+    }
+    set start [expr {($n * $s_by - $s_b * $s_y) / $determinant}]
+    set final [expr {($s_y - $start * $s_b) / $n}]
+    set error 0.0
+    set n 0
+    foreach y $samples {
+        set residual [expr {$y - $final - $start * pow(1.0 - $a, $n)}]
+        set error [expr {$error + $residual * $residual}]
+        incr n
+    }
+    return [list $final $start $error]
+}
+
+# Gain and coefficient of a step: samples before and after the step of the
+# output, and the input level before and after.
+proc step_fit::step {before after input_before input_after} {
+    if {[llength $before] < 1} {
+        error "no output sample lies before the step"
+    }
+    set swing [expr {$input_after - $input_before}]
+    if {abs($swing) < 1e-6} {
+        error "the input does not step"
+    }
+    set level 0.0
+    foreach value $before {
+        set level [expr {$level + $value}]
+    }
+    set level [expr {$level / [llength $before]}]
+
+    set result [fit $after]
+    dict set result level $level
+    dict set result dc_gain [expr {([dict get $result final] - $level) / $swing}]
+    return $result
+}
+
+# Step fit of a transient raw file. The output and input are differential
+# vectors written by the deck, the clock marks the end of each sample
+# phase, and the step happens at step_time.
+proc step_fit::step_from_raw {path output input clock step_time} {
+    set raw [rawfile::read $path]
+    set times [rawfile::scale $raw]
+    set clock_values [rawfile::column $raw $clock]
+    set low  [tcl::mathfunc::min {*}$clock_values]
+    set high [tcl::mathfunc::max {*}$clock_values]
+    if {$high - $low < 0.5} {
+        error "clock $clock does not toggle"
+    }
+    set instants [waveform::sample_instants $times $clock_values [expr {($low + $high) / 2.0}]]
+    set outputs [waveform::sample $times [rawfile::column $raw $output] $instants]
+    set inputs  [waveform::sample $times [rawfile::column $raw $input] $instants]
+
+    set before {}; set after {}; set input_before {}; set input_after {}
+    foreach instant $instants value $outputs level $inputs {
+        if {$instant < $step_time} {
+            lappend before $value
+            lappend input_before $level
+        } else {
+            lappend after $value
+            lappend input_after $level
+        }
+    }
+    if {[llength $input_before] < 1 || [llength $input_after] < 4} {
+        error "step at $step_time leaves too few periods on one side"
+    }
+    return [step [lrange $before end-1 end] $after [lindex $input_before end] [lindex $input_after end]]
+}
+
+# Final value of an output that settles from reset, fitted to the samples
+# after start_time with the coefficient held at its nominal value. A free
+# coefficient is ill-conditioned when the settling amplitude is a few mV.
+proc step_fit::settle_from_raw {path output clock start_time coefficient} {
+    if {![string is double -strict $coefficient] || $coefficient <= 0 || $coefficient >= 1} {
+        error "coefficient $coefficient is not between 0 and 1"
+    }
+    set raw [rawfile::read $path]
+    set times [rawfile::scale $raw]
+    set clock_values [rawfile::column $raw $clock]
+    set low  [tcl::mathfunc::min {*}$clock_values]
+    set high [tcl::mathfunc::max {*}$clock_values]
+    if {$high - $low < 0.5} {
+        error "clock $clock does not toggle"
+    }
+    set instants {}
+    foreach instant [waveform::sample_instants $times $clock_values [expr {($low + $high) / 2.0}]] {
+        if {$instant > $start_time} {
+            lappend instants $instant
+        }
+    }
+    set samples [waveform::sample $times [rawfile::column $raw $output] $instants]
+    if {[llength $samples] < 4} {
+        error "fewer than four periods follow $start_time"
+    }
+    lassign [linear_part $samples $coefficient] final start error
+    return [dict create coefficient $coefficient final $final start $start \
+        rms [expr {sqrt($error / [llength $samples])}]]
+}
+
+# command line
+#   tclsh step_fit.tcl step RAW OUTPUT INPUT CLOCK STEP_TIME
+#   tclsh step_fit.tcl settle RAW OUTPUT CLOCK START_TIME COEFFICIENT
+if {[info exists argv0] && [file tail $argv0] eq "step_fit.tcl"} {
+    set mode [lindex $argv 0]
+    set arguments [lrange $argv 1 end]
+    if {!(($mode eq "step" && [llength $arguments] == 5) || ($mode eq "settle" && [llength $arguments] == 5))} {
+        puts stderr "usage: tclsh step_fit.tcl step RAW OUTPUT INPUT CLOCK STEP_TIME"
+        puts stderr "       tclsh step_fit.tcl settle RAW OUTPUT CLOCK START_TIME COEFFICIENT"
+        exit 2
+    }
+    if {[catch {step_fit::${mode}_from_raw {*}$arguments} result]} {
+        puts stderr "step_fit: $result"
+        exit 1
+    }
+    if {$mode eq "step"} {
+        puts [format "dc_gain = %.6f" [dict get $result dc_gain]]
+        puts [format "coefficient = %.6f" [dict get $result coefficient]]
+    }
+    set name [expr {$mode eq "step" ? "final_mv" : "output_mv"}]
+    puts [format "%s = %.4f" $name [expr {1000.0 * [dict get $result final]}]]
+    puts [format "fit_rms_mv = %.4f" [expr {1000.0 * [dict get $result rms]}]]
+}
