@@ -22,8 +22,8 @@ lavets whole channel from power-down
 
 .control
 set num_threads=1
-* time step: 1 ns at most
-tran 0.1n 11.3u 0 1n
+* time step: 0.25 ns at most
+tran 0.1n 11.3u 0 0.25n
 let vod = v(vout_p) - v(vout_n)
 let vid = v(src_p) - v(src_n)
 let p1g = v(xdut.p1g)

@@ -15,8 +15,8 @@ lavets output offset at the 1/16 speed
 
 .control
 set num_threads=1
-* time step: 1 ns at most
-tran 0.1n 4.0u 0 1n
+* time step: 0.25 ns at most
+tran 0.1n 4.0u 0 0.25n
 let vod = v(vout_p) - v(vout_n)
 let vid = v(src_p) - v(src_n)
 write offset.raw vod vid v(clk)

@@ -3,15 +3,10 @@ lavets ota input common-mode range
 * ota_cm.sp   tail and pair headroom over input common mode
 * ------------------------------------------------------------------------
 
-* supplies and bias stand-ins
+* supplies and bias
 Vdd     vdd     0       {vdd}
 Ven     enable  0       {vdd}
-Iirefp  iref_p  0       10u
-Iirefn  vdd     iref_n  10u
-Vvcm    vcm     0       {vdd/2}
-Vvxcm   vxcm    0       {0.2*vdd}
-Ivbref  vdd     vbref   10u
-Xvbref  vbref   vbref   0  0  sky130_fd_pr__nfet_01v8  L=1  W=2  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xbias   vdd 0 enable iref_p iref_n vcm vxcm vbref bias_ready  lavets_bias
 
 * input common mode, vxcm plus the swept offset
 Vicm    vicm    vxcm    0

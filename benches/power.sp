@@ -21,8 +21,8 @@ lavets supply power, active and powered down
 
 .control
 set num_threads=1
-* time step: 1 ns at most
-tran 0.1n 4.5u 0 1n
+* time step: 0.25 ns at most
+tran 0.1n 4.5u 0 0.25n
 
 * powered down with the clock running, then active after ready
 let half = @vdd[dc] / 2

@@ -3,7 +3,7 @@ lavets_sequencer and lavets_clkgen wake-up and power-down, hd cells
 * sequencer_tr.sp   synthesized sequencer with clock generator, transistors
 * ------------------------------------------------------------------------
 
-.include build/rtl/lavets_sequencer.spice
+.include $ROOT/build/rtl/lavets_sequencer.spice
 
 * supplies
 Vdd vdd 0 {vdd}

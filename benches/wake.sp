@@ -24,8 +24,8 @@ lavets wake-up from power-down
 set num_threads=1
 
 * enable 1 ns before a rising clk edge
-* time step: 1 ns at most
-tran 0.1n 2.3u 0 1n
+* time step: 0.25 ns at most
+tran 0.1n 2.3u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)
@@ -34,7 +34,7 @@ write wake_before.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm
 * enable 1 ns after a rising clk edge
 alterparam enable_rise = 301n
 reset
-tran 0.1n 2.3u 0 1n
+tran 0.1n 2.3u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)
@@ -45,7 +45,7 @@ alterparam first_on = 1
 alterparam enable_fall = 500n
 alterparam enable_rise = 550n
 reset
-tran 0.1n 2.3u 0 1n
+tran 0.1n 2.3u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)
