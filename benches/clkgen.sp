@@ -41,6 +41,7 @@ Choldb hold_b  0 100f
 set num_threads=1
 save i(Vdd) v(vdd) v(clk) v(run) v(speed) v(p1) v(p1_b) v(p1e) v(p2) v(p2_b) v(p2e)
 +    v(p1g) v(p1g_b) v(p1eg) v(p2g) v(p2g_b) v(p2eg) v(hold) v(hold_b) v(xdut.clk_run)
+* time step: 20 ps at most
 tran 20p 1050n
 
 let supply = v(vdd)[0]

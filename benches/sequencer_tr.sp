@@ -45,6 +45,7 @@ Cready ready   0 20f
 set num_threads=1
 save v(vdd) v(clk) v(enable) v(bias_ready) v(run) v(reset) v(ready) v(xseq.gated_clk)
 +    v(p1) v(p1e) v(p2) v(p2e) v(p1g) v(p2g) v(xcg.clk_run)
+* time step: 50 ps at most
 tran 50p 1400n
 
 let supply = v(vdd)[0]

@@ -103,19 +103,24 @@ proc step_fit::step {before after input_before input_after} {
     return $result
 }
 
-# Step fit of a transient raw file. The output and input are differential
-# vectors written by the deck, the clock marks the end of each sample
-# phase, and the step happens at step_time.
-proc step_fit::step_from_raw {path output input clock step_time} {
-    set raw [rawfile::read $path]
-    set times [rawfile::scale $raw]
+# End-of-sample-phase instants of a raw file's clock.
+proc step_fit::sample_instants {raw clock} {
     set clock_values [rawfile::column $raw $clock]
     set low  [tcl::mathfunc::min {*}$clock_values]
     set high [tcl::mathfunc::max {*}$clock_values]
     if {$high - $low < 0.5} {
         error "clock $clock does not toggle"
     }
-    set instants [waveform::sample_instants $times $clock_values [expr {($low + $high) / 2.0}]]
+    return [waveform::sample_instants [rawfile::scale $raw] $clock_values [expr {($low + $high) / 2.0}]]
+}
+
+# Step fit of a transient raw file. The output and input are differential
+# vectors written by the deck, the clock marks the end of each sample
+# phase, and the step happens at step_time.
+proc step_fit::step_from_raw {path output input clock step_time} {
+    set raw [rawfile::read $path]
+    set times [rawfile::scale $raw]
+    set instants [sample_instants $raw $clock]
     set outputs [waveform::sample $times [rawfile::column $raw $output] $instants]
     set inputs  [waveform::sample $times [rawfile::column $raw $input] $instants]
 
@@ -144,14 +149,8 @@ proc step_fit::settle_from_raw {path output clock start_time coefficient} {
     }
     set raw [rawfile::read $path]
     set times [rawfile::scale $raw]
-    set clock_values [rawfile::column $raw $clock]
-    set low  [tcl::mathfunc::min {*}$clock_values]
-    set high [tcl::mathfunc::max {*}$clock_values]
-    if {$high - $low < 0.5} {
-        error "clock $clock does not toggle"
-    }
     set instants {}
-    foreach instant [waveform::sample_instants $times $clock_values [expr {($low + $high) / 2.0}]] {
+    foreach instant [sample_instants $raw $clock] {
         if {$instant > $start_time} {
             lappend instants $instant
         }

@@ -344,17 +344,18 @@ C {lab_pin.sym} 800 1410 0 1 {name=l115 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 840 1440 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 1410 0 0 {name=l117 sig_type=std_logic lab=vss}
 T {unit of the OTA sinks} 780 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1410 0 0 {name=CB model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1410 0 0 {name=CB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1380 0 0 {name=l120 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1080 1440 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {1 pF, slews in 100 ns at ss} 1040 1460 0 0 0.2 0.2 {}
+T {0.5 pF, settles with the replica} 1040 1460 0 0 0.2 0.2 {}
 T {replica of the OTA PMOS reference} -40 1540 0 0 0.4 0.4 {}
 T {The vbref diode takes its current from a copy of the OTA's iref_p
 reference, fed by a copy of MO2 whose drain sits at the same low voltage.
 MO2 runs near triode at ss, -40 C, and only a copy that shares its loss
 keeps the folding sinks balanced against the PMOS sources during reset.
 MO3 is 7.5 % over the top unit to cover the lower Vds of the sinks and
-the longer tail Vds.} 1600 1540 0 0 0.25 0.25 {}
+the longer tail Vds. CB is held to 0.5 pF because this path has no
+start-up kick and vbref must settle well before reset ends.} 1600 1540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 1570 0 0 {name=MO4
 L=2
 W=2

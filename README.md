@@ -42,7 +42,34 @@ The channel's ports are listed below.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the figures of the locked rows. Every figure is from
+the schematic (no layout is drawn yet), printed by `signoff sim` of the
+row's bench at each corner on the netlists of this revision. Rows marked
+open are listed in signoff/pending.
+
+| Row | Bench | tt | ss_1v62_m40C | ff_1v98_85C | Limit | Status |
+|---|---|---|---|---|---|---|
+| function_tt, function | channel, tracking_error_pct | 0.040 % | 0.037 % | 0.036 % | 3.5 % max | met |
+| dc_gain_fast | step_fast, dc_gain | 0.9990 | 0.9989 | 1.0027 | 0.98 to 1.02 | met |
+| dc_gain_slow | step_slow, dc_gain | 0.9993 | 0.9992 | 0.9984 | 0.98 to 1.02 | met |
+| coefficient_fast | step_fast, coefficient | 0.2500 | 0.2500 | 0.2492 | 0.2375 to 0.2625 | met |
+| coefficient_slow | step_slow, coefficient | 0.06249 | 0.06251 | 0.06250 | 0.059375 to 0.065625 | met |
+| wake_time | wake, ready_ns | 650 ns | 702 ns | 601 ns | 1000 ns max | met |
+| wake_common_mode | wake, cm_error_mv | 9.8 mV | 64.8 mV | 6.7 mV | 10 mV max | open |
+| noise | noise, output_uv (estimate) | 301 uV | | | 500 uV max, tt | met |
+| offset | offset, output_mv, 3 sigma of 30 | -7.8 to 7.2 mV | | | 15 mV max, tt | met |
+| active_power | power, active_uw | 405 uW | 243 uW | 638 uW | 900 uW max, tt | met |
+| powerdown_current | power, powerdown_ua | 0.09 uA | 0.20 uA | 0.12 uA | 5 uA max, ff | met |
+| ota_stability | ota_loop, phase_margin_deg | 83.4 | 84.4 | 82.9 | 60 min | met |
+| cmfb_stability | cmfb_loop, phase_margin_deg | 78.3 | 74.4 | 78.6 | 45 min | met |
+| bias_startup | bias_start, settle_ns | 42.6 ns | 47.4 ns | 39.8 ns | 500 ns max | met |
+| model_agreement, thd | model | | | | 1 %, -46 dB | open, model not built |
+| sequencer rows | sequencer_bench, sequencer_reset, sequencer_flow | | | | | open, not built |
+
+The noise figure is an estimate from .noise of the frozen channel plus the
+sampled kT/C and the OTA noise frozen on Ci, and the bench says so in its
+output. The wake bench also prints the enable-to-bias_ready time (174, 209
+and 142 ns) and the summing-node common mode one period after ready.
 
 ## Use
 
