@@ -286,44 +286,24 @@ C {lab_pin.sym} 320 1410 0 0 {name=l105 sig_type=std_logic lab=vss}
 T {two units, 10 uA} 260 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 1410 0 0 {name=MO3
 L=1
-W=8.6
-nf=1
+W=4
+nf=2
 mult=1
-ad=2.494
-as=2.494
-pd=17.78
-ps=17.78
-nrd=0.0337
-nrs=0.0337
+ad=0.58
+as=1.16
+pd=4.58
+ps=9.16
+nrd=0.0725
+nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 580 1440 0 0 {name=l_MO3_d sig_type=std_logic lab=vfeed}
-C {lab_pin.sym} 540 1410 0 1 {name=l_MO3_g sig_type=std_logic lab=rg}
-C {lab_pin.sym} 580 1380 0 0 {name=l_MO3_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 1410 0 0 {name=l_MO3_b sig_type=std_logic lab=vdd}
-T {OTA top unit plus 7.5 %} 520 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 1410 0 0 {name=MO5
-L=0.5
-W=4.3
-nf=1
-mult=1
-ad=1.247
-as=1.247
-pd=9.18
-ps=9.18
-nrd=0.0674
-nrs=0.0674
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1360 1440 0 0 {name=l_MO5_d sig_type=std_logic lab=vbref}
-C {lab_pin.sym} 1320 1410 0 1 {name=l_MO5_g sig_type=std_logic lab=rd}
-C {lab_pin.sym} 1360 1380 0 0 {name=l_MO5_s sig_type=std_logic lab=vfeed}
-C {lab_pin.sym} 1360 1410 0 0 {name=l_MO5_b sig_type=std_logic lab=vdd}
-T {cascode, as MCasPP per unit} 1300 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 1440 0 0 {name=l108 sig_type=std_logic lab=vbref}
+C {lab_pin.sym} 540 1410 0 1 {name=l109 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 580 1380 0 0 {name=l110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 1410 0 0 {name=l111 sig_type=std_logic lab=vdd}
+T {two units, 10 uA} 520 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1410 0 0 {name=MREF
 L=1
 W=2
@@ -344,107 +324,10 @@ C {lab_pin.sym} 800 1410 0 1 {name=l115 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 840 1440 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 1410 0 0 {name=l117 sig_type=std_logic lab=vss}
 T {unit of the OTA sinks} 780 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1410 0 0 {name=CB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1410 0 0 {name=CB model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1380 0 0 {name=l120 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1080 1440 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {0.5 pF, settles with the replica} 1040 1460 0 0 0.2 0.2 {}
-T {replica of the OTA PMOS reference} -40 1540 0 0 0.4 0.4 {}
-T {The vbref diode takes its current from a copy of the OTA's iref_p
-reference, fed by a copy of MO2 whose drain sits at the same low voltage.
-MO2 runs near triode at ss, -40 C, and only a copy that shares its loss
-keeps the folding sinks balanced against the PMOS sources during reset.
-MO3 is 7.5 % over the top unit to cover the lower Vds of the sinks and
-the longer tail Vds. CB is held to 0.5 pF because this path has no
-start-up kick and vbref must settle well before reset ends.} 1600 1540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 1570 0 0 {name=MO4
-L=2
-W=2
-nf=2
-mult=1
-ad=0.29
-as=0.58
-pd=2.58
-ps=5.16
-nrd=0.145
-nrs=0.145
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 60 1540 0 0 {name=l_MO4_d sig_type=std_logic lab=rd}
-C {lab_pin.sym} 20 1570 0 1 {name=l_MO4_g sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 60 1600 0 0 {name=l_MO4_s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 60 1570 0 0 {name=l_MO4_b sig_type=std_logic lab=vss}
-T {copy of MO2} 0 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 1570 0 0 {name=RR
-L=33
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 300 1600 0 0 {name=l_RR_m sig_type=std_logic lab=rg}
-C {lab_pin.sym} 300 1540 0 0 {name=l_RR_p sig_type=std_logic lab=rd}
-C {lab_pin.sym} 280 1570 0 1 {name=l_RR_b sig_type=std_logic lab=vss}
-T {copy of RBiasP} 260 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 1570 0 0 {name=MRC
-L=0.5
-W=4
-nf=1
-mult=1
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
-nrd=0.0725
-nrs=0.0725
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 580 1600 0 0 {name=l_MRC_d sig_type=std_logic lab=rg}
-C {lab_pin.sym} 540 1570 0 1 {name=l_MRC_g sig_type=std_logic lab=rd}
-C {lab_pin.sym} 580 1540 0 0 {name=l_MRC_s sig_type=std_logic lab=rs}
-C {lab_pin.sym} 580 1570 0 0 {name=l_MRC_b sig_type=std_logic lab=vdd}
-T {copy of MRefPC} 520 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 1570 0 0 {name=MRP
-L=1
-W=8
-nf=1
-mult=1
-ad=2.32
-as=2.32
-pd=16.58
-ps=16.58
-nrd=0.0362
-nrs=0.0362
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 840 1600 0 0 {name=l_MRP_d sig_type=std_logic lab=rs}
-C {lab_pin.sym} 800 1570 0 1 {name=l_MRP_g sig_type=std_logic lab=rg}
-C {lab_pin.sym} 840 1540 0 0 {name=l_MRP_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 840 1570 0 0 {name=l_MRP_b sig_type=std_logic lab=vdd}
-T {copy of MRefP} 780 1620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1570 0 0 {name=MRG
-L=0.5
-W=1
-nf=1
-mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
-nrd=0.29
-nrs=0.29
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1100 1600 0 0 {name=l_MRG_d sig_type=std_logic lab=rg}
-C {lab_pin.sym} 1060 1570 0 1 {name=l_MRG_g sig_type=std_logic lab=enable}
-C {lab_pin.sym} 1100 1540 0 0 {name=l_MRG_s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 1570 0 0 {name=l_MRG_b sig_type=std_logic lab=vdd}
-T {off in power-down} 1040 1620 0 0 0.2 0.2 {}
+T {1 pF, slews in 100 ns at ss} 1040 1460 0 0 0.2 0.2 {}
 T {half-current detector} -40 1640 0 0 0.4 0.4 {}
 T {A half-size copy of the MN2 branch with 3R: it sinks less than
 MX1 supplies once the core current is past about half of nominal.} 640 1640 0 0 0.25 0.25 {}
