@@ -66,7 +66,9 @@ open are listed in signoff/pending.
 | model_agreement, thd | model | | | | 1 %, -46 dB | open, model not built |
 | sequencer rows | sequencer_bench, sequencer_reset, sequencer_flow | | | | | open, not built |
 
-The noise figure is an estimate from .noise of the frozen channel plus the
+The tracking error is the largest difference, over every period after ready,
+between the sampled output and the ideal averager run on the sampled input,
+in % of the 1 V differential full scale. The noise figure is an estimate from .noise of the frozen channel plus the
 sampled kT/C and the OTA noise frozen on Ci, and the bench says so in its
 output. The wake bench also prints the enable-to-bias_ready time (174, 209
 and 142 ns) and the summing-node common mode one period after ready.
@@ -76,7 +78,8 @@ and 142 ns) and the summing-node common mode one period after ready.
 The project needs `signoff`, the sign-off tool of this flow, together with
 ngspice, xschem, Yosys, Tcl and the sky130A kit under PDK_ROOT. `signoff run`
 ends in one verdict line, and only SIGNOFF PASS is signed off. A row that is
-not met yet is listed with its best figure in signoff/pending.
+not met yet is listed with its best figure in signoff/pending, and while any
+is listed the run ends in SIGNOFF OPEN.
 
 Run the whole channel at the typical corner:
 
