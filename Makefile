@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNER   ?= tt
 
-.PHONY: all build netlists rtl unit sim bench signoff test clean
+.PHONY: all build netlists rtl unit sim bench review signoff test clean
 
 all: build
 
@@ -47,6 +47,14 @@ sim: build
 # one bench at one corner: make bench BENCH=step_fast CORNER=tt
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Block benches that no locked row names, so signoff run leaves them out:
+# each at the corner that its design-review finding is about.
+review: build
+	signoff sim $(CONFIG) ota_cm --corner ss_1v62_m40C
+	signoff sim $(CONFIG) switch_r --corner ss_1v62_m40C
+	signoff sim $(CONFIG) clkgen --corner ff_1v98_85C
+	signoff sim $(CONFIG) sequencer_tr --corner ss_1v62_m40C
 
 signoff: build
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \

@@ -56,5 +56,7 @@ Total                                         about 270
 On the 8 cores of the CI machine that is about 35 minutes of wall time, and
 the longest single run (channel at one corner, about 16 minutes) is well
 inside it. CI prints the wall time of `signoff run` after its verdict. The
+first whole run, on a clean clone of the revision that added this budget,
+took 2074 s, with at most eight ngspice runs at once. The
 offset row's 30 samples are the largest share, and a 2-core machine would
 need about 2.3 hours, over CI's limit.

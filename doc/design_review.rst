@@ -20,10 +20,13 @@ S2    S         The summing node sits at vxcm + (vcm -       vxcm about 0.2 vdd,
                 vin_cm). With vxcm = 0.3 vdd the tail has    its own n-well tied to its source.            over vxcm within 0.15 V and prints the
                 no headroom at ss_1v62_m40C.                                                               tail's Vsd margin; channel bench runs with
                                                                                                            vin_cm = vdd/2 - 0.1 V
-S3    S         Frozen switches leave the summing nodes      Bench-only noiseless 1 Tohm bleeds to vxcm    noise, ota_loop and cmfb_loop print
-                and the CMFB node without a DC path, so      and to the CMFB node's running value. The     op_error_mv and fail above 5 mV
-                .op and .noise can pass falsely.             bench fails if its operating point is more
-                                                             than 5 mV from the transient's end of p1.
+S3    S         Frozen switches leave the summing nodes      Bench-only noiseless bleeds to the running    noise, ota_loop and cmfb_loop print
+                and the CMFB node without a DC path, so      values of the summing nodes and the CMFB      op_error_mv and fail above 5 mV
+                .op and .noise can pass falsely.             node. The bench fails if its operating point
+                                                             is more than 5 mV from the transient's end
+                                                             of p1. The bleeds are 1 Gohm, not 1 Tohm,
+                                                             because off-switch leakage left a 1 Tohm
+                                                             operating point tens of mV off.
 S4    S         Standard-Vt transmission gates stop          Wide low-Vt or native bottom-plate switches   switch_r bench at ss_1v62_m40C;
                 conducting at mid-rail at ss_1v62_m40C, so   with R times C under 6 ns over 0.45 to        coefficient_fast and coefficient_slow
                 Cs keeps part of its charge.                 1.15 V.
@@ -57,3 +60,21 @@ Two points were checked and found sound. The offset row's 30 samples run at
 the typical corner only, because the row names no corners. The averager's
 sign, its DC gain 1/(1 + 1/A), the coefficients 1/4 and 1/16 and their time
 constants of 3.5 and 15.5 periods were recomputed and hold.
+
+Runs outside sign-off
+---------------------
+
+`signoff run` leaves out the benches that no locked row names, so
+`make review` runs them at the corner that each finding is about. The table
+below gives their figures from `signoff sim` on the schematic.
+
+============  ============  ==========================================  =========
+Bench         Corner        Figure                                      Value
+============  ============  ==========================================  =========
+ota_cm        ss_1v62_m40C  tail_vds_margin_mv over vxcm +- 0.15 V      347.5
+ota_cm        ss_1v62_m40C  pair_vds_margin_mv over vxcm +- 0.15 V      530.6
+switch_r      ss_1v62_m40C  switch_rc_ns, worst over 0.45 to 1.15 V     0.556
+clkgen        ff_1v98_85C   nonoverlap_ns                               1.244
+clkgen        ff_1v98_85C   early_ns                                    0.940
+sequencer_tr  ss_1v62_m40C  bias_to_ready_ns, reset_periods             471.1, 3
+============  ============  ==========================================  =========

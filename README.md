@@ -43,9 +43,10 @@ The channel's ports are listed below.
 ## Results
 
 The table below gives the figures of the locked rows. Every figure is from
-the schematic (no layout is drawn yet), printed by `signoff sim` of the
-row's bench at each corner on the netlists of this revision. Rows marked
-open are listed in signoff/pending.
+the schematic, since no layout is drawn yet. They were printed by
+`signoff run signoff/lavets.toml` on a clean clone of this revision, and
+`signoff sim` of each bench at each corner printed the same values. Rows
+marked open are listed in signoff/pending.
 
 | Row | Bench | tt | ss_1v62_m40C | ff_1v98_85C | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -90,7 +91,9 @@ Run the tests (netlists and sequencer built from source, the tool tests, then
 
     make test
 
-One bench at one corner is `make bench BENCH=step_fast CORNER=tt`.
+One bench at one corner is `make bench BENCH=step_fast CORNER=tt`, and
+`make review` runs the block benches that no row names (input common-mode
+range, switch resistance, phase gaps, sequencer on transistors).
 
 ## Files
 
