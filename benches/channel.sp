@@ -17,7 +17,7 @@ lavets whole channel from power-down
 
 .include $ROOT/benches/channel_fixture.spice
 
-.save v(vout_p) v(vout_n) v(src_p) v(src_n) v(clk) v(ready) v(xdut.p1g)
+.save v(vout_p) v(vout_n) v(src_p) v(src_n) v(clk) v(ready) v(speed)
 +     v(xdut.xcore.sum_p) v(xdut.xcore.sum_n)
 
 .control
@@ -26,8 +26,7 @@ set num_threads=1
 tran 0.1n 11.3u 0 0.25n
 let vod = v(vout_p) - v(vout_n)
 let vid = v(src_p) - v(src_n)
-let p1g = v(xdut.p1g)
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
-write channel.raw vod vid v(clk) v(ready) p1g sum_cm
+write channel.raw vod vid v(clk) v(ready) v(speed) sum_cm
 .endc
 .end

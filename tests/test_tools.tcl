@@ -349,10 +349,10 @@ test track-1.4 {an inverted output shows a large error} -body {
 test track-2.1 {tracking from a raw file of a whole channel} -body {
     lassign [channel_waveform 0.25 1.0 0.4] times clk vod vid
     set ready [lmap time $times {expr {$time < 0.2e-6 ? 0.0 : 1.8}}]
-    set p1g [lrepeat [llength $times] 1.8]
+    set speed [lrepeat [llength $times] 1.8]
     set sum_cm [lrepeat [llength $times] 0.37]
-    write_raw [file join $scratch channel.raw] {time vod vid clk ready p1g sum_cm} \
-        [list $times $vod $vid $clk $ready $p1g $sum_cm]
+    write_raw [file join $scratch channel.raw] {time vod vid clk ready speed sum_cm} \
+        [list $times $vod $vid $clk $ready $speed $sum_cm]
     set result [tracking::from_raw [file join $scratch channel.raw]]
     list [expr {[dict get $result tracking_error_pct] < 0.01}] [dict get $result sum_cm_v]
 } -result {1 0.37}
@@ -360,20 +360,33 @@ test track-2.1 {tracking from a raw file of a whole channel} -body {
 test track-2.2 {tracking from a raw file flags a channel held at 1/16} -body {
     lassign [channel_waveform 0.0625 1.0 0.4] times clk vod vid
     set ready [lmap time $times {expr {$time < 0.2e-6 ? 0.0 : 1.8}}]
-    set p1g [lrepeat [llength $times] 1.8]
+    set speed [lrepeat [llength $times] 1.8]
     set sum_cm [lrepeat [llength $times] 0.37]
-    write_raw [file join $scratch channel.raw] {time vod vid clk ready p1g sum_cm} \
-        [list $times $vod $vid $clk $ready $p1g $sum_cm]
+    write_raw [file join $scratch channel.raw] {time vod vid clk ready speed sum_cm} \
+        [list $times $vod $vid $clk $ready $speed $sum_cm]
     expr {[dict get [tracking::from_raw [file join $scratch channel.raw]] tracking_error_pct] > 3.5}
 } -result 1
 
 test track-2.3 {tracking fails when ready never rises} -body {
     lassign [channel_waveform 0.25 1.0 0.4] times clk vod vid
     set flat [lrepeat [llength $times] 0.0]
-    write_raw [file join $scratch channel.raw] {time vod vid clk ready p1g sum_cm} \
+    write_raw [file join $scratch channel.raw] {time vod vid clk ready speed sum_cm} \
         [list $times $vod $vid $clk $flat $flat $flat]
     tracking::from_raw [file join $scratch channel.raw]
 } -returnCodes error -match glob -result {*rises 0 times*}
+
+test track-2.4 {a channel at 1/16 passes only when the speed pin asks for 1/16} -body {
+    lassign [channel_waveform 0.0625 1.0 0.4] times clk vod vid
+    set ready [lmap time $times {expr {$time < 0.2e-6 ? 0.0 : 1.8}}]
+    set sum_cm [lrepeat [llength $times] 0.37]
+    set results {}
+    foreach level {0.0 1.8} {
+        write_raw [file join $scratch channel.raw] {time vod vid clk ready speed sum_cm} \
+            [list $times $vod $vid $clk $ready [lrepeat [llength $times] $level] $sum_cm]
+        lappend results [expr {[dict get [tracking::from_raw [file join $scratch channel.raw]] tracking_error_pct] < 0.01}]
+    }
+    set results
+} -result {1 0}
 
 test settle-1.1 {offset settling at 1/16 is extrapolated to its final value} -body {
     set times {}; set clk {}; set vod {}

@@ -9,13 +9,13 @@ namespace eval tracking {
     # differential full scale of the channel, volts
     variable full_scale 1.0
     # vectors that a channel deck writes
-    variable vectors {vod vid clk ready p1g sum_cm}
+    variable vectors {vod vid clk ready speed sum_cm}
 }
 
 # Largest error, in % of full scale, of the sampled output against
 # y[k+1] = y[k] + a[k] * (x[k] - y[k]), started from the first sample
 # after ready. Each sample holds the result of the period before, and a
-# period runs at a = 1/4 when its gated sample phase is high, else 1/16.
+# period runs at a = 1/4 when the speed pin was high as it began, else 1/16.
 proc tracking::error_pct {outputs inputs fast} {
     variable full_scale
     set count [llength $outputs]
@@ -66,9 +66,12 @@ proc tracking::from_raw {path} {
     }
     set outputs [waveform::sample $times $column(vod) $instants]
     set inputs  [waveform::sample $times $column(vid) $instants]
+    # The clock generator retimes speed at the end of each p2, so a period
+    # takes the speed pin's level at its rising clk edge, 50 ns before the
+    # end of its sample phase. The ideal follows the pin, not the channel.
     set fast {}
-    foreach value [waveform::sample $times $column(p1g) $instants] {
-        lappend fast [expr {$value > $level}]
+    foreach instant $instants {
+        lappend fast [expr {[waveform::value_at $times $column(speed) [expr {$instant - 50e-9}]] > $level}]
     }
     lassign [error_pct $outputs $inputs $fast] percent index count
     return [dict create tracking_error_pct $percent worst_period $index periods $count \

@@ -68,8 +68,9 @@ marked open are listed in signoff/pending.
 | sequencer rows | sequencer_bench, sequencer_reset, sequencer_flow | | | | | open, not built |
 
 The tracking error is the largest difference, over every period after ready,
-between the sampled output and the ideal averager run on the sampled input,
-in % of the 1 V differential full scale. The noise figure is an estimate from .noise of the frozen channel plus the
+between the sampled output and the ideal averager run on the sampled input
+at the coefficient that the speed pin selects, in % of the 1 V differential
+full scale. The noise figure is an estimate from .noise of the frozen channel plus the
 sampled kT/C and the OTA noise frozen on Ci, and the bench says so in its
 output. The wake bench also prints the enable-to-bias_ready time (174, 209
 and 142 ns) and the summing-node common mode one period after ready.
