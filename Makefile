@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNER   ?= tt
 
-.PHONY: all build netlists rtl unit sim bench review signoff test clean
+.PHONY: all build netlists rtl unit sim bench review mismatch signoff test clean
 
 all: build
 
@@ -55,6 +55,19 @@ review: build
 	signoff sim $(CONFIG) switch_r --corner ss_1v62_m40C
 	signoff sim $(CONFIG) clkgen --corner ff_1v98_85C
 	signoff sim $(CONFIG) sequencer_tr --corner ss_1v62_m40C
+
+# ---------------------------------------------------------------- mismatch
+# Fixed-seed draws recorded in doc/mismatch.rst: ten samples of the wake
+# bench at the slow corner, and the offset bench on a second seed of 30
+# samples beside CI's draw. Each takes tens of minutes, three cores at most.
+
+MISMATCH_SEED := 7
+
+mismatch: build
+	signoff sim signoff/mismatch.toml wake --corner ss_1v62_m40C --samples 10 \
+	    --seed $(MISMATCH_SEED) -j 3 --out build/signoff/mismatch.wake
+	signoff sim $(CONFIG) offset --corner tt --samples 30 \
+	    --seed $(MISMATCH_SEED) -j 3 --out build/signoff/mismatch.offset
 
 signoff: build
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \

@@ -1,6 +1,6 @@
 lavets wake-up from power-down
 * ------------------------------------------------------------------------
-* wake.sp   enable to ready at three enable timings
+* wake.sp   enable to ready and common mode at three enable timings
 * ------------------------------------------------------------------------
 
 .param enable_first  = 100n
@@ -18,37 +18,43 @@ lavets wake-up from power-down
 .include $ROOT/benches/channel_fixture.spice
 
 .save v(vout_p) v(vout_n) v(clk) v(ready) v(enable) v(xdut.bias_ready)
-+     v(xdut.xcore.sum_p) v(xdut.xcore.sum_n)
++     v(xdut.xcore.sum_p) v(xdut.xcore.sum_n) v(xdut.vcm)
 
 .control
 set num_threads=1
 
+* The runs end 3 us after the start, at least 1.5 us after ready.
+* wake_time.tcl fails a run whose last samples still move by over 1 mV.
+
 * enable 1 ns before a rising clk edge
 * time step: 0.25 ns at most
-tran 0.1n 2.3u 0 0.25n
+tran 0.1n 3.0u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)
-write wake_before.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm
+let vcm = v(xdut.vcm)
+write wake_before.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm vcm
 
 * enable 1 ns after a rising clk edge
 alterparam enable_rise = 301n
 reset
-tran 0.1n 2.3u 0 0.25n
+tran 0.1n 3.0u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)
-write wake_after.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm
+let vcm = v(xdut.vcm)
+write wake_after.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm vcm
 
 * 50 ns enable-low pulse after the bias has started
 alterparam first_on = 1
 alterparam enable_fall = 500n
 alterparam enable_rise = 550n
 reset
-tran 0.1n 2.3u 0 0.25n
+tran 0.1n 3.0u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)
-write wake_pulse.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm
+let vcm = v(xdut.vcm)
+write wake_pulse.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm vcm
 .endc
 .end

@@ -10,7 +10,7 @@ Xsampler vdd vss vin_p vin_n sum_p sum_n out_p out_n vcm vxcm reset reset_b
 +        p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b lavets_sampler
 
 * amplifier
-Xota     vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable lavets_ota
+Xota     vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable reset reset_b lavets_ota
 
 * common-mode feedback
 Xcmfb    vdd vss out_p out_n cmfb vcm vbref reset reset_b p1 p1_b p2 p2_b lavets_cmfb

@@ -163,10 +163,19 @@ test worst-1.5 {negative values pick the largest, not the largest magnitude} -bo
 } -result {second -2.0}
 
 test worst-2.1 {wake summary takes the worse run in either order} -body {
-    set early {ready_ns 600.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40}
-    set late  {ready_ns 700.0 bias_ready_ns 240.0 cm_error_mv 1.0 sum_cm_v 0.38}
+    set early {ready_ns 600.0 bias_ready_ns 250.0 cm_error_mv 2.0 cm_final_mv 1.0 sum_cm_v 0.40}
+    set late  {ready_ns 700.0 bias_ready_ns 240.0 cm_error_mv 1.0 cm_final_mv -3.0 sum_cm_v 0.38}
     list [wake_time::worst [dict create a $early b $late]] [wake_time::worst [dict create a $late b $early]]
-} -result {{ready_ns 700.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40} {ready_ns 700.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40}}
+} -result {{ready_ns 700.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40 cm_final_mv -3.0} {ready_ns 700.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40 cm_final_mv -3.0}}
+
+test worst-2.2 {common-mode error and settled common mode, larger second and larger first} -body {
+    set small {ready_ns 600.0 bias_ready_ns 250.0 cm_error_mv 1.5 cm_final_mv 4.0 sum_cm_v 0.40}
+    set large {ready_ns 600.0 bias_ready_ns 250.0 cm_error_mv 6.5 cm_final_mv -2.0 sum_cm_v 0.40}
+    set first  [wake_time::worst [dict create a $small b $large]]
+    set second [wake_time::worst [dict create a $large b $small]]
+    list [dict get $first cm_error_mv] [dict get $second cm_error_mv] \
+         [dict get $first cm_final_mv] [dict get $second cm_final_mv]
+} -result {6.5 6.5 4.0 4.0}
 
 # ------------------------------------------------------------------------
 # step fitter
@@ -239,10 +248,12 @@ test fit-3.3 {fit from a missing raw file fails} -body {
 # ------------------------------------------------------------------------
 
 # Wake: enable at 100 ns, bias_ready at 350 ns, ready at 800 ns, output
-# common mode settling from 20 mV above its final value.
-proc wake_waveform {} {
+# common mode settling from 20 mV above its final value of 0.9 V with a
+# 100 ns time constant, vcm at 0.895 V. A longer time constant or a larger
+# step leaves the run unsettled.
+proc wake_waveform {{constant 100.0} {end 3000} {amplitude 0.02}} {
     set times {}
-    for {set step 0} {$step <= 3000} {incr step} {
+    for {set step 0} {$step <= $end} {incr step} {
         lappend times [expr {$step * 1e-9}]
     }
     set columns [dict create]
@@ -252,8 +263,9 @@ proc wake_waveform {} {
         dict lappend columns bias_ready [expr {$ns < 350 ? 0.0 : 1.8}]
         dict lappend columns ready      [expr {$ns < 800 ? 0.0 : 1.8}]
         dict lappend columns clk        [expr {fmod($ns, 100.0) < 50.0 ? 1.8 : 0.0}]
-        dict lappend columns vout_cm    [expr {$ns < 800 ? 0.92 : 0.9 + 0.02 * exp(-($ns - 800) / 100.0)}]
+        dict lappend columns vout_cm    [expr {$ns < 800 ? 0.92 : 0.9 + $amplitude * exp(-($ns - 800) / $constant)}]
         dict lappend columns sum_cm     0.36
+        dict lappend columns vcm        0.895
     }
     return [list $times $columns]
 }
@@ -261,7 +273,7 @@ proc wake_waveform {} {
 proc wake_figures {times columns} {
     wake_time::measure $times [dict get $columns enable] [dict get $columns ready] \
         [dict get $columns bias_ready] [dict get $columns clk] [dict get $columns vout_cm] \
-        [dict get $columns sum_cm]
+        [dict get $columns sum_cm] [dict get $columns vcm]
 }
 
 test wake-1.1 {enable to ready and bias ready times} -body {
@@ -276,6 +288,41 @@ test wake-1.2 {common-mode error at the first sample after ready} -body {
     set result [wake_figures $times $columns]
     # first sample at 849 ns: 20 mV * exp(-0.49)
     expr {abs([dict get $result cm_error_mv] - 20.0 * exp(-0.49)) < 0.2}
+} -result 1
+
+test wake-1.3 {settled common mode against vcm, with its sign} -body {
+    lassign [wake_waveform] times columns
+    expr {abs([dict get [wake_figures $times $columns] cm_final_mv] - 5.0) < 0.01}
+} -result 1
+
+test wake-1.4 {a later sample farther from the settled value is the error} -body {
+    lassign [wake_waveform] times columns
+    set output {}
+    foreach time $times value [dict get $columns vout_cm] {
+        set ns [expr {$time * 1e9}]
+        lappend output [expr {$ns > 1000 && $ns < 1100 ? 0.9 - 0.025 : $value}]
+    }
+    dict set columns vout_cm $output
+    expr {abs([dict get [wake_figures $times $columns] cm_error_mv] - 25.0) < 0.01}
+} -result 1
+
+test wake-1.5 {the settled value is taken at the sample instants, not between them} -body {
+    lassign [wake_waveform] times columns
+    set output {}
+    foreach time $times value [dict get $columns vout_cm] {
+        set ns [expr {$time * 1e9}]
+        lappend output [expr {fmod($ns, 100.0) >= 50.0 ? $value + 0.005 : $value}]
+    }
+    dict set columns vout_cm $output
+    set result [wake_figures $times $columns]
+    list [expr {abs([dict get $result cm_final_mv] - 5.0) < 0.01}] \
+         [expr {abs([dict get $result cm_error_mv] - 20.0 * exp(-0.49)) < 0.2}]
+} -result {1 1}
+
+test wake-1.6 {a run that moves 0.8 mV over its last samples passes} -body {
+    # 20 mV * exp(-t/1 us): the last four samples span 0.82 mV
+    lassign [wake_waveform 1000.0] times columns
+    dict exists [wake_figures $times $columns] cm_error_mv
 } -result 1
 
 test wake-2.1 {swapped enable and ready edges fail} -body {
@@ -306,7 +353,7 @@ test wake-2.3 {the last enable edge before ready starts the wake} -body {
 
 test wake-2.4 {wake figures from a truncated raw file fail} -body {
     lassign [wake_waveform] times columns
-    set names {time enable ready bias_ready clk vout_cm sum_cm}
+    set names {time enable ready bias_ready clk vout_cm sum_cm vcm}
     set data [list $times]
     foreach name [lrange $names 1 end] {
         lappend data [dict get $columns $name]
@@ -320,6 +367,27 @@ test wake-2.4 {wake figures from a truncated raw file fail} -body {
     close $channel
     wake_time::from_raw $path
 } -returnCodes error -match glob -result {*truncated*}
+
+test wake-2.5 {a run that has not settled fails} -body {
+    # 40 mV * exp(-t/1 us): the last four samples span 1.63 mV
+    lassign [wake_waveform 1000.0 3000 0.04] times columns
+    wake_figures $times $columns
+} -returnCodes error -match glob -result {*still moves*}
+
+test wake-2.6 {a run that ends a few periods after ready fails} -body {
+    lassign [wake_waveform 100.0 1400] times columns
+    wake_figures $times $columns
+} -returnCodes error -match glob -result {*periods follow ready*}
+
+test wake-2.7 {a raw file without vcm fails} -body {
+    lassign [wake_waveform] times columns
+    set names {time enable ready bias_ready clk vout_cm sum_cm}
+    set data [list $times]
+    foreach name [lrange $names 1 end] {
+        lappend data [dict get $columns $name]
+    }
+    wake_time::from_raw [write_raw [file join $scratch wake.raw] $names $data]
+} -returnCodes error -match glob -result {*no vector vcm*}
 
 # ------------------------------------------------------------------------
 # tracking error

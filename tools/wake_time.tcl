@@ -7,13 +7,20 @@ source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval wake_time {
     # vectors that a wake deck writes
-    variable vectors {enable ready bias_ready clk vout_cm sum_cm}
+    variable vectors {enable ready bias_ready clk vout_cm sum_cm vcm}
+
+    # settled value: mean of the last samples, which must agree within 1 mV
+    variable settle_count 4
+    variable settle_limit 1e-3
 }
 
 # Wake figures of one run. Times are in seconds, voltages in volts. The
 # wake is timed from the last rising enable edge before ready rises, since
 # a run may hold a short enable-low pulse.
-proc wake_time::measure {times enable ready bias_ready clock output_cm sum_cm} {
+proc wake_time::measure {times enable ready bias_ready clock output_cm sum_cm vcm} {
+    variable settle_count
+    variable settle_limit
+
     set swing [tcl::mathfunc::max {*}$enable]
     if {$swing < 0.5} {
         error "enable never rises"
@@ -72,14 +79,28 @@ proc wake_time::measure {times enable ready bias_ready clock output_cm sum_cm} {
             lappend instants $instant
         }
     }
-    if {[llength $instants] < 5} {
-        error "fewer than five periods follow ready"
+    if {[llength $instants] < 2 * $settle_count} {
+        error "fewer than [expr {2 * $settle_count}] periods follow ready"
     }
     set output [waveform::sample $times $output_cm $instants]
-    set final [expr {([lindex $output end] + [lindex $output end-1] + [lindex $output end-2]) / 3.0}]
+
+    # The settled value is taken at the same phase as every sample, since
+    # the common mode steps between p1 and p2.
+    set last [lrange $output end-[expr {$settle_count - 1}] end]
+    set spread [expr {[tcl::mathfunc::max {*}$last] - [tcl::mathfunc::min {*}$last]}]
+    if {$spread > $settle_limit} {
+        error [format "output common mode still moves %.2f mV over the last %d samples" \
+            [expr {1e3 * $spread}] $settle_count]
+    }
+    set final [mean $last]
+    set reference [waveform::sample $times $vcm [lrange $instants end-[expr {$settle_count - 1}] end]]
+    set vcm_final [mean $reference]
+
     set errors [dict create]
-    foreach index {0 1} {
-        dict set errors $index [expr {abs([lindex $output $index] - $final)}]
+    set index 0
+    foreach value $output {
+        dict set errors $index [expr {abs($value - $final)}]
+        incr index
     }
     set cm_error [lindex [waveform::worst $errors max] 1]
 
@@ -87,7 +108,16 @@ proc wake_time::measure {times enable ready bias_ready clock output_cm sum_cm} {
         ready_ns      [expr {1e9 * ($ready_time - $start)}] \
         bias_ready_ns [expr {1e9 * ($bias_time - $start)}] \
         cm_error_mv   [expr {1e3 * $cm_error}] \
+        cm_final_mv   [expr {1e3 * ($final - $vcm_final)}] \
         sum_cm_v      [waveform::value_at $times $sum_cm [lindex $instants 1]]]
+}
+
+proc wake_time::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
 }
 
 proc wake_time::from_raw {path} {
@@ -100,8 +130,9 @@ proc wake_time::from_raw {path} {
     return [measure [rawfile::scale $raw] {*}$columns]
 }
 
-# Worst of several runs: the longest wake, the largest common-mode error
-# and the highest summing-node common mode.
+# Worst of several runs: the longest wake, the largest common-mode error,
+# the highest summing-node common mode and the settled common mode
+# farthest from vcm, with its sign.
 proc wake_time::worst {runs} {
     set summary [dict create]
     foreach {figure sense} {ready_ns max bias_ready_ns max cm_error_mv max sum_cm_v max} {
@@ -111,6 +142,12 @@ proc wake_time::worst {runs} {
         }
         dict set summary $figure [lindex [waveform::worst $values $sense] 1]
     }
+    set distances [dict create]
+    dict for {name result} $runs {
+        dict set distances $name [expr {abs([dict get $result cm_final_mv])}]
+    }
+    set farthest [lindex [waveform::worst $distances max] 0]
+    dict set summary cm_final_mv [dict get $runs $farthest cm_final_mv]
     return $summary
 }
 

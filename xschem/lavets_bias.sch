@@ -265,25 +265,25 @@ C {lab_pin.sym} 60 1380 0 0 {name=l98 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 60 1410 0 0 {name=l99 sig_type=std_logic lab=vdd}
 T {two units, 10 uA} 0 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1410 0 0 {name=MO2
-L=2
-W=2
-nf=2
+L=4
+W=32
+nf=8
 mult=1
-ad=0.29
-as=0.58
-pd=2.58
-ps=5.16
-nrd=0.145
-nrs=0.145
+ad=4.64
+as=5.22
+pd=34.32
+ps=38.61
+nrd=0.00906
+nrs=0.00906
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 320 1380 0 0 {name=l102 sig_type=std_logic lab=iref_p}
-C {lab_pin.sym} 280 1410 0 1 {name=l103 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 280 1410 0 1 {name=l103 sig_type=std_logic lab=vgo}
 C {lab_pin.sym} 320 1440 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1410 0 0 {name=l105 sig_type=std_logic lab=vss}
-T {two units, 10 uA} 260 1460 0 0 0.2 0.2 {}
+T {W/L 8, Vdsat near 0.1 V, long L against its low Vds} 260 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 1410 0 0 {name=MO3
 L=1
 W=4
@@ -305,7 +305,7 @@ C {lab_pin.sym} 580 1380 0 0 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1410 0 0 {name=l111 sig_type=std_logic lab=vdd}
 T {two units, 10 uA} 520 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1410 0 0 {name=MREF
-L=1
+L=2
 W=2
 nf=1
 mult=1
@@ -319,15 +319,95 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 840 1380 0 0 {name=l114 sig_type=std_logic lab=vbref}
+C {lab_pin.sym} 840 1380 0 0 {name=l114 sig_type=std_logic lab=vbref_s}
 C {lab_pin.sym} 800 1410 0 1 {name=l115 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 840 1440 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 1410 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {unit of the OTA sinks} 780 1460 0 0 0.2 0.2 {}
+T {unit of the OTA sinks, L = 2} 780 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1410 0 0 {name=CB model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1380 0 0 {name=l120 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1080 1440 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {1 pF, slews in 100 ns at ss} 1040 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1410 0 0 {name=MREFC
+L=1
+W=4
+nf=1
+mult=1
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 1380 0 0 {name=l500 sig_type=std_logic lab=vbref}
+C {lab_pin.sym} 1320 1410 0 1 {name=l501 sig_type=std_logic lab=iref_n}
+C {lab_pin.sym} 1360 1440 0 0 {name=l502 sig_type=std_logic lab=vbref_s}
+C {lab_pin.sym} 1360 1410 0 0 {name=l503 sig_type=std_logic lab=vss}
+T {cascode unit, holds MREF at the sinks Vds} 1300 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1410 0 0 {name=MO2P
+L=1
+W=4
+nf=2
+mult=1
+ad=0.58
+as=1.16
+pd=4.58
+ps=9.16
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1380 0 0 {name=l504 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 1410 0 1 {name=l505 sig_type=std_logic lab=vgp}
+C {lab_pin.sym} 1620 1440 0 0 {name=l506 sig_type=std_logic lab=vgo}
+C {lab_pin.sym} 1620 1410 0 0 {name=l507 sig_type=std_logic lab=vdd}
+T {two units, 10 uA} 1560 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 1410 0 0 {name=MO2D
+L=4
+W=32
+nf=8
+mult=1
+ad=4.64
+as=5.22
+pd=34.32
+ps=38.61
+nrd=0.00906
+nrs=0.00906
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1880 1380 0 0 {name=l508 sig_type=std_logic lab=vgo}
+C {lab_pin.sym} 1840 1410 0 1 {name=l509 sig_type=std_logic lab=vgo}
+C {lab_pin.sym} 1880 1440 0 0 {name=l510 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 1410 0 0 {name=l511 sig_type=std_logic lab=vss}
+T {diode for MO2} 1820 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 1410 0 0 {name=MOffRef
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2140 1380 0 0 {name=l512 sig_type=std_logic lab=vbref}
+C {lab_pin.sym} 2100 1410 0 1 {name=l513 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} 2140 1440 0 0 {name=l514 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2140 1410 0 0 {name=l515 sig_type=std_logic lab=vss}
+T {vbref at vss in power-down} 2080 1460 0 0 0.2 0.2 {}
 T {half-current detector} -40 1640 0 0 0.4 0.4 {}
 T {A half-size copy of the MN2 branch with 3R: it sinks less than
 MX1 supplies once the core current is past about half of nominal.} 640 1640 0 0 0.25 0.25 {}

@@ -18,6 +18,8 @@ C {devices/ipin.sym} -600 -20 0 0 {name=p7 lab=cmfb}
 C {devices/iopin.sym} -600 10 0 0 {name=p8 lab=iref_p}
 C {devices/iopin.sym} -600 40 0 0 {name=p9 lab=iref_n}
 C {devices/ipin.sym} -600 70 0 0 {name=p10 lab=enable}
+C {devices/ipin.sym} -600 100 0 0 {name=p11 lab=reset}
+C {devices/ipin.sym} -600 130 0 0 {name=p12 lab=reset_b}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MTail
 L=1
 W=48
@@ -38,14 +40,14 @@ C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {6 reference units, 60 uA} 140 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MInP
 L=0.8
-W=120
-nf=12
+W=240
+nf=24
 mult=1
-ad=17.4
-pd=123.48
-as=20.3
-ps=144.06
-nrd=0.0024 nrs=0.0024
+ad=34.8
+pd=246.96
+as=37.7
+ps=267.54
+nrd=0.001208 nrs=0.001208
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -56,14 +58,14 @@ C {devices/lab_pin.sym} 620 -200 0 0 {name=l8 sig_type=std_logic lab=tail}
 T {own n-well on its source} 540 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MInN
 L=0.8
-W=120
-nf=12
+W=240
+nf=24
 mult=1
-ad=17.4
-pd=123.48
-as=20.3
-ps=144.06
-nrd=0.0024 nrs=0.0024
+ad=34.8
+pd=246.96
+as=37.7
+ps=267.54
+nrd=0.001208 nrs=0.001208
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -73,7 +75,7 @@ C {devices/lab_pin.sym} 1020 -230 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l12 sig_type=std_logic lab=tail}
 T {own n-well on its source} 940 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSinkP
-L=1
+L=2
 W=14
 nf=7
 mult=1
@@ -86,12 +88,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l13 sig_type=std_logic lab=fold_p}
-C {devices/lab_pin.sym} 1380 -200 0 0 {name=l14 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l14 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {7 units of the vbref device} 1340 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=MSinkN
-L=1
+L=2
 W=14
 nf=7
 mult=1
@@ -104,7 +106,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l17 sig_type=std_logic lab=fold_n}
-C {devices/lab_pin.sym} 1780 -200 0 0 {name=l18 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 1780 -200 0 0 {name=l18 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1820 -170 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {7 units of the vbref device} 1740 -155 0 0 0.2 0.2 {}
@@ -121,7 +123,7 @@ nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -230 0 0 {name=l21 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 2220 -230 0 0 {name=l21 sig_type=std_logic lab=branch_p}
 C {devices/lab_pin.sym} 2180 -200 0 0 {name=l22 sig_type=std_logic lab=iref_n}
 C {devices/lab_pin.sym} 2220 -170 0 0 {name=l23 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} 2220 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
@@ -138,7 +140,7 @@ nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 -230 0 0 {name=l25 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 2620 -230 0 0 {name=l25 sig_type=std_logic lab=branch_n}
 C {devices/lab_pin.sym} 2580 -200 0 0 {name=l26 sig_type=std_logic lab=iref_n}
 C {devices/lab_pin.sym} 2620 -170 0 0 {name=l27 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} 2620 -200 0 0 {name=l28 sig_type=std_logic lab=vss}
@@ -191,7 +193,7 @@ nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l37 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l37 sig_type=std_logic lab=branch_p}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l38 sig_type=std_logic lab=iref_p}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l39 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l40 sig_type=std_logic lab=vdd}
@@ -208,7 +210,7 @@ nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 130 0 0 {name=l41 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1020 130 0 0 {name=l41 sig_type=std_logic lab=branch_n}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l42 sig_type=std_logic lab=iref_p}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=l43 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l44 sig_type=std_logic lab=vdd}
@@ -284,7 +286,7 @@ C {devices/lab_pin.sym} 2980 100 0 0 {name=l60 sig_type=std_logic lab=iref_n}
 C {devices/lab_pin.sym} 3020 130 0 0 {name=l61 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 3020 100 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MRefN
-L=1
+L=2
 W=2
 nf=1
 mult=1
@@ -385,7 +387,184 @@ nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 370 0 0 {name=l85 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 2620 370 0 0 {name=l85 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 2580 400 0 0 {name=l86 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} 2620 430 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 400 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {reset: output branches cut, common mode diode-connected} 140 620 0 0 0.3 0.3 {}
+T {In reset each output branch is cut from its output and tied to cmg, the sinks' gate node,
+which is parted from cmfb. The sinks then settle where they balance the sources, and no
+OTA current reaches vcm. On release cmg rejoins cmfb at that balance.} 1340 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 700 0 0 {name=MCutPN
+L=0.15
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 670 0 0 {name=l89 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l90 sig_type=std_logic lab=reset_b}
+C {devices/lab_pin.sym} 220 730 0 0 {name=l91 sig_type=std_logic lab=branch_p}
+C {devices/lab_pin.sym} 220 700 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {branch to output, 40 uA, R_on under 1 kohm} 140 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=MCutPP
+L=0.35
+W=8
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 670 0 0 {name=l93 sig_type=std_logic lab=branch_p}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l94 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 620 730 0 0 {name=l95 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 620 700 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 700 0 0 {name=MCutNN
+L=0.15
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 670 0 0 {name=l97 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 980 700 0 0 {name=l98 sig_type=std_logic lab=reset_b}
+C {devices/lab_pin.sym} 1020 730 0 0 {name=l99 sig_type=std_logic lab=branch_n}
+C {devices/lab_pin.sym} 1020 700 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 700 0 0 {name=MCutNP
+L=0.35
+W=8
+nf=1
+mult=1
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 670 0 0 {name=l101 sig_type=std_logic lab=branch_n}
+C {devices/lab_pin.sym} 1380 700 0 0 {name=l102 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 1420 730 0 0 {name=l103 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1420 700 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 700 0 0 {name=MDiodePN
+L=0.2
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 670 0 0 {name=l105 sig_type=std_logic lab=cmg}
+C {devices/lab_pin.sym} 1780 700 0 0 {name=l106 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 1820 730 0 0 {name=l107 sig_type=std_logic lab=branch_p}
+C {devices/lab_pin.sym} 1820 700 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {equal W, L 0.2 balances the halves at release} 1740 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 700 0 0 {name=MDiodePP
+L=0.35
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 670 0 0 {name=l109 sig_type=std_logic lab=branch_p}
+C {devices/lab_pin.sym} 2180 700 0 0 {name=l110 sig_type=std_logic lab=reset_b}
+C {devices/lab_pin.sym} 2220 730 0 0 {name=l111 sig_type=std_logic lab=cmg}
+C {devices/lab_pin.sym} 2220 700 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 700 0 0 {name=MDiodeNN
+L=0.2
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2620 670 0 0 {name=l113 sig_type=std_logic lab=cmg}
+C {devices/lab_pin.sym} 2580 700 0 0 {name=l114 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 2620 730 0 0 {name=l115 sig_type=std_logic lab=branch_n}
+C {devices/lab_pin.sym} 2620 700 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 700 0 0 {name=MDiodeNP
+L=0.35
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3020 670 0 0 {name=l117 sig_type=std_logic lab=branch_n}
+C {devices/lab_pin.sym} 2980 700 0 0 {name=l118 sig_type=std_logic lab=reset_b}
+C {devices/lab_pin.sym} 3020 730 0 0 {name=l119 sig_type=std_logic lab=cmg}
+C {devices/lab_pin.sym} 3020 700 0 0 {name=l120 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1000 0 0 {name=MGateN
+L=0.15
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l121 sig_type=std_logic lab=cmg}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l122 sig_type=std_logic lab=reset_b}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l123 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {equal W, channel charges cancel} 140 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MGateP
+L=0.35
+W=2
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l125 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l126 sig_type=std_logic lab=reset}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l127 sig_type=std_logic lab=cmg}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l128 sig_type=std_logic lab=vdd}

@@ -70,9 +70,14 @@ marked open are listed in signoff/pending.
 The tracking error is the largest difference, over every period after ready,
 between the sampled output and the ideal averager run on the sampled input
 at the coefficient that the speed pin selects, in % of the 1 V differential
-full scale. The noise figure is an estimate from .noise of the frozen channel plus the
-sampled kT/C and the OTA noise frozen on Ci, and the bench says so in its
-output. The wake bench also prints the enable-to-bias_ready time (174, 209
+full scale. The wake common-mode error is the largest difference, over the
+ADC's sample instants (the end of p1) after ready, between the output common
+mode and its settled value at the same instant, taken as the mean of the last
+four samples of a run that ends at least 1.5 us after ready. A run whose last
+four samples spread by more than 1 mV fails, and the bench also prints the
+settled output common mode less vcm (cm_final_mv). The noise figure is an
+estimate from .noise of the frozen channel plus the sampled kT/C and the OTA
+noise frozen on Ci, and the bench says so in its output. The wake bench also prints the enable-to-bias_ready time (174, 209
 and 142 ns) and the summing-node common mode one period after ready.
 
 ## Use

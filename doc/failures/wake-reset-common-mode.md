@@ -16,3 +16,25 @@ vcm's 13.7 kohm during reset, worst after the 50 ns enable-low pulse, and at ff 
 steady state sits about 25 mV under vcm, so the common mode steps by that much when reset is
 released. The bias was returned to the previous version, which meets the row at tt and ff.
 The next attempt has to remove the CMFB's steady-state offset and settle vcm within reset.
+
+Attempt 2, not kept: no OTA current reaches vcm in reset. Each OTA output branch (the drains of
+MCasNP and MCasPP) is parted from its output by a transmission gate (MCutPN, MCutPP and the n side)
+and tied instead to cmg, the sinks' gate node, which a third gate (MGateN, MGateP) parts from cmfb.
+The sinks then settle where they balance the sources, whatever the mismatch, while the reset
+switches hold the outputs at vcm with no current. On release cmg rejoins cmfb at that balance, so
+the sense capacitors already hold their final charge. In the bias, vbref comes from a replica of
+one sink unit held at the sinks' Vds by a cascode on iref_n (MREF under MREFC), and iref_p is
+sunk by its own low-Vdsat mirror (MO2P, MO2D, MO2), saturated at 0.14 V where MO2 was in triode.
+Every CMFB switch became a minimum transmission gate with equal N and P widths, whose channel
+charges largely cancel. In a scratch deck on benches/core_fixture.spice (slow speed, reset
+released at 700 ns, not committed) the first sample after release lay 15.5 / 21.7 / 38.5 mV
+from the settled value with minimum diode switches and the old CMFB switches, and 1.2 / 1.2 /
+2.3 mV with the balanced switches and wider diode gates. `signoff sim` of wake (on a
+configuration that only includes signoff/lavets.toml, so that corners could run side by side)
+then gave cm_error_mv 5.16 / 3.54 / 16.69 and a settled output common mode 8.5 / -5.6 / 11.9 mV
+from vcm. At the fast speed the sampler's top-plate switches kick the output common mode by
+about 20 mV and cmfb by about 14 mV when p2e opens, and p2, which opened the refresh capacitors
+from the outputs, follows 1.2 ns later with the kick still present. The refresh carried that
+state into the settled common mode every period, while reset released it undisturbed. Driving
+the refresh top switches from p2e did not help (scratch run at tt), because the kick starts on
+the same edge.
