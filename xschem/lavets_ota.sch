@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 620 -170 0 0 {name=l5 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l6 sig_type=std_logic lab=sum_p}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l8 sig_type=std_logic lab=tail}
-T {own n-well on its source} 540 -155 0 0 0.2 0.2 {}
+T {own n-well on its source, W 240 for a 1.1 mV sigma pair offset} 540 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MInN
 L=0.8
 W=240
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1020 -170 0 0 {name=l9 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l10 sig_type=std_logic lab=sum_n}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {own n-well on its source} 940 -155 0 0 0.2 0.2 {}
+T {own n-well on its source, W 240 for a 1.1 mV sigma pair offset} 940 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSinkP
 L=2
 W=14
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1420 -230 0 0 {name=l13 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l14 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {7 units of the vbref device} 1340 -155 0 0 0.2 0.2 {}
+T {7 units of the vbref device, L 2 halves the offset share} 1340 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=MSinkN
 L=2
 W=14
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1820 -230 0 0 {name=l17 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l18 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1820 -170 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {7 units of the vbref device} 1740 -155 0 0 0.2 0.2 {}
+T {7 units of the vbref device, L 2 halves the offset share} 1740 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -200 0 0 {name=MCasNP
 L=1
 W=16
@@ -391,7 +391,7 @@ C {devices/lab_pin.sym} 2620 370 0 0 {name=l85 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 2580 400 0 0 {name=l86 sig_type=std_logic lab=enable_b}
 C {devices/lab_pin.sym} 2620 430 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 400 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {reset: output branches cut, common mode diode-connected} 140 620 0 0 0.3 0.3 {}
+T {reset} 140 620 0 0 0.3 0.3 {}
 T {In reset each output branch is cut from its output and tied to cmg, the sinks' gate node,
 which is parted from cmfb. The sinks then settle where they balance the sources, and no
 OTA current reaches vcm. On release cmg rejoins cmfb at that balance.} 1340 620 0 0 0.2 0.2 {}

@@ -38,3 +38,13 @@ from the outputs, follows 1.2 ns later with the kick still present. The refresh 
 state into the settled common mode every period, while reset released it undisturbed. Driving
 the refresh top switches from p2e did not help (scratch run at tt), because the kick starts on
 the same edge.
+
+Attempt 3, kept: the refresh capacitors now take vcm and vbref in p2 and join the sense capacitors
+in p1, the hold phase, whose end is also the ADC's sample instant. The output is quiet at the end of
+p1, since the sampler's p1e and p1 switches only part the Cs plates from vxcm and the input. Two
+refresh units a side in place of one halve both the switch charge per volt and the share of the
+sense charge that survives a period. A scratch run of the wake deck at ff_1v98_85C with the second
+unit gave cm_error_mv 7.16 without it and 4.42 with it. `signoff sim` of wake on the committed
+schematics then gave cm_error_mv 0.44 / 1.84 / FFWAKE, with the settled output common mode at
+-1.4 / -6.6 / FFFINAL mV from vcm (tt / ss_1v62_m40C / ff_1v98_85C). The ten mismatch samples at
+ss_1v62_m40C are in doc/mismatch.rst.
