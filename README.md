@@ -56,7 +56,7 @@ marked open are listed in signoff/pending.
 | coefficient_fast | step_fast, coefficient | 0.2500 | 0.2500 | 0.2492 | 0.2375 to 0.2625 | met |
 | coefficient_slow | step_slow, coefficient | 0.06249 | 0.06251 | 0.06250 | 0.059375 to 0.065625 | met |
 | wake_time | wake, ready_ns | 650 ns | 702 ns | 601 ns | 1000 ns max | met |
-| wake_common_mode | wake, cm_error_mv | 9.8 mV | 64.8 mV | 6.7 mV | 10 mV max | open |
+| wake_common_mode | wake, cm_error_mv | 0.44 mV | 1.84 mV | 4.42 mV | 10 mV max | met |
 | noise | noise, output_uv (estimate) | 301 uV | | | 500 uV max, tt | met |
 | offset | offset, output_mv, 3 sigma of 30 | -7.8 to 7.2 mV | | | 15 mV max, tt | met |
 | active_power | power, active_uw | 405 uW | 243 uW | 638 uW | 900 uW max, tt | met |
@@ -77,8 +77,12 @@ four samples of a run that ends at least 1.5 us after ready. A run whose last
 four samples spread by more than 1 mV fails, and the bench also prints the
 settled output common mode less vcm (cm_final_mv). The noise figure is an
 estimate from .noise of the frozen channel plus the sampled kT/C and the OTA
-noise frozen on Ci, and the bench says so in its output. The wake bench also prints the enable-to-bias_ready time (174, 209
-and 142 ns) and the summing-node common mode one period after ready.
+noise frozen on Ci, and the bench says so in its output. The wake bench also
+prints the enable-to-bias_ready time (174, 209 and 142 ns), the settled output
+common mode less vcm (-1.4, -6.6 and 3.5 mV) and the summing-node common mode
+one period after ready. The wake figures are from `signoff sim` of wake at
+each corner, and ten mismatch samples at ss_1v62_m40C are in
+doc/mismatch.rst.
 
 ## Use
 
@@ -100,6 +104,9 @@ Run the tests (netlists and sequencer built from source, the tool tests, then
 One bench at one corner is `make bench BENCH=step_fast CORNER=tt`, and
 `make review` runs the block benches that no row names (input common-mode
 range, switch resistance, phase gaps, sequencer on transistors).
+`make mismatch` runs the fixed-seed mismatch draws that doc/mismatch.rst
+records, ten wake samples at ss_1v62_m40C and a second draw of the offset,
+which take about an hour on three cores.
 
 ## Files
 
@@ -114,4 +121,4 @@ The folders are laid out below.
 | tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, sequencer synthesis |
 | tests | tests of the tools; cases/ holds the inputs that they use |
 | signoff | lavets.toml, the locked limits, pending |
-| doc | design review, design failure notes, CI budget |
+| doc | design review, design failure notes, CI budget, mismatch runs |

@@ -23,28 +23,29 @@ and tied instead to cmg, the sinks' gate node, which a third gate (MGateN, MGate
 The sinks then settle where they balance the sources, whatever the mismatch, while the reset
 switches hold the outputs at vcm with no current. On release cmg rejoins cmfb at that balance, so
 the sense capacitors already hold their final charge. In the bias, vbref comes from a replica of
-one sink unit held at the sinks' Vds by a cascode on iref_n (MREF under MREFC), and iref_p is
-sunk by its own low-Vdsat mirror (MO2P, MO2D, MO2), saturated at 0.14 V where MO2 was in triode.
-Every CMFB switch became a minimum transmission gate with equal N and P widths, whose channel
-charges largely cancel. In a scratch deck on benches/core_fixture.spice (slow speed, reset
-released at 700 ns, not committed) the first sample after release lay 15.5 / 21.7 / 38.5 mV
-from the settled value with minimum diode switches and the old CMFB switches, and 1.2 / 1.2 /
-2.3 mV with the balanced switches and wider diode gates. `signoff sim` of wake (on a
-configuration that only includes signoff/lavets.toml, so that corners could run side by side)
-then gave cm_error_mv 5.16 / 3.54 / 16.69 and a settled output common mode 8.5 / -5.6 / 11.9 mV
-from vcm. At the fast speed the sampler's top-plate switches kick the output common mode by
-about 20 mV and cmfb by about 14 mV when p2e opens, and p2, which opened the refresh capacitors
-from the outputs, follows 1.2 ns later with the kick still present. The refresh carried that
-state into the settled common mode every period, while reset released it undisturbed. Driving
-the refresh top switches from p2e did not help (scratch run at tt), because the kick starts on
-the same edge.
+one sink unit held at the sinks' Vds by a cascode on iref_n (MREF under MREFC), and iref_p is sunk
+by its own low-Vdsat mirror (MO2P, MO2D, MO2), saturated at 0.14 V where MO2 was in triode. Every
+CMFB switch became a transmission gate with equal N and P widths, minimum except the cmfb reset
+gate, so that the two channel charges largely cancel. In a scratch deck on
+benches/core_fixture.spice (slow speed, reset released at 700 ns, not committed) the first sample
+after release lay 15.5 / 21.7 / 38.5 mV from the settled value with the first cut (minimum diode
+gates, the old CMFB switches and the old vbref), and 1.2 / 1.2 / 2.3 mV with the balanced switches,
+the replica and wider diode gates. `signoff sim` of wake (on a configuration that only includes
+signoff/lavets.toml, so that corners could run side by side) then gave cm_error_mv 5.16 / 3.54 /
+16.69 and a settled output common mode 8.5 / -5.6 / 11.9 mV from vcm. At the fast speed the
+sampler's top-plate switches kick the output common mode by about 20 mV and cmfb by about 14 mV
+when p2e opens, and p2, which opened the refresh capacitors from the outputs, follows 1.2 ns later
+with the kick still present. The refresh carried that state into the settled common mode every
+period, while reset released it undisturbed. Driving the refresh top switches from p2e did not help
+(scratch run at tt), because the kick starts on the same edge.
 
 Attempt 3, kept: the refresh capacitors now take vcm and vbref in p2 and join the sense capacitors
-in p1, the hold phase, whose end is also the ADC's sample instant. The output is quiet at the end of
-p1, since the sampler's p1e and p1 switches only part the Cs plates from vxcm and the input. Two
-refresh units a side in place of one halve both the switch charge per volt and the share of the
-sense charge that survives a period. A scratch run of the wake deck at ff_1v98_85C with the second
-unit gave cm_error_mv 7.16 without it and 4.42 with it. `signoff sim` of wake on the committed
-schematics then gave cm_error_mv 0.44 / 1.84 / FFWAKE, with the settled output common mode at
--1.4 / -6.6 / FFFINAL mV from vcm (tt / ss_1v62_m40C / ff_1v98_85C). The ten mismatch samples at
+in p1, the hold phase, whose end is also the ADC's sample instant. The output is quiet at the end
+of p1, since the p1e and p1 switches only part the Cs plates from vxcm and the input. With one
+refresh unit a side, `signoff sim` of wake gave cm_error_mv 1.29 / 1.84 / 7.16 and 5.0 mV at ff
+between the settled common mode and vcm, of which the sinks' balance against vbref was 0.9 mV in a
+scratch run and the rest switch charge over 50 fF. A second refresh unit a side halves that charge
+per volt and the share of the sense charge that survives a period. `signoff sim` of wake on the
+committed schematics then gave cm_error_mv 0.44 / 1.84 / 4.42, with the settled output common mode
+at -1.4 / -6.6 / 3.5 mV from vcm (tt / ss_1v62_m40C / ff_1v98_85C). The ten mismatch samples at
 ss_1v62_m40C are in doc/mismatch.rst.
