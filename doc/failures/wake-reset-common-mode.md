@@ -44,8 +44,8 @@ in p1, the hold phase, whose end is also the ADC's sample instant. The output is
 of p1, since the p1e and p1 switches only part the Cs plates from vxcm and the input. With one
 refresh unit a side, `signoff sim` of wake gave cm_error_mv 1.29 / 1.84 / 7.16 and 5.0 mV at ff
 between the settled common mode and vcm, of which the sinks' balance against vbref was 0.9 mV in a
-scratch run and the rest switch charge over 50 fF. A second refresh unit a side halves that charge
-per volt and the share of the sense charge that survives a period. `signoff sim` of wake on the
-committed schematics then gave cm_error_mv 0.44 / 1.84 / 4.42, with the settled output common mode
-at -1.4 / -6.6 / 3.5 mV from vcm (tt / ss_1v62_m40C / ff_1v98_85C). The ten mismatch samples at
-ss_1v62_m40C are in doc/mismatch.rst.
+scratch run and the rest switch charge over 50 fF. A second refresh unit a side halves the voltage
+that the switch charge leaves on it, and the share of the sense charge that survives a period.
+`signoff sim` of wake on the committed schematics then gave cm_error_mv 0.44 / 1.84 / 4.42, with
+the settled output common mode at -1.4 / -6.6 / 3.5 mV from vcm (tt / ss_1v62_m40C / ff_1v98_85C).
+The ten mismatch samples at ss_1v62_m40C are in doc/mismatch.rst.
