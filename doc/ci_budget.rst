@@ -46,11 +46,11 @@ Bench        Runs          Periods   s per    CPU, min
 step_fast    3 corners     142       5        36
 step_slow    3 corners     142       5        36
 channel      3 corners     113       8        45
-wake         3 corners     69        8        28
+wake         3 corners     90        8        36
 power        3 corners     45        8        18
 offset       30 samples    40        5        100
 others       3 corners     short              10
-Total                                         about 270
+Total                                         about 280
 ===========  ============  ========  =======  ============
 
 On the 8 cores of the CI machine that is about 35 minutes of wall time, and
