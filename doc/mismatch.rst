@@ -14,14 +14,34 @@ from the schematics, with the kit's mismatch models and fixed seeds.
 The locked wake rows have no samples, so signoff/mismatch.toml includes
 signoff/lavets.toml and adds two unlocked rows with ten samples at
 ss_1v62_m40C on wake.ready_ns (1000 ns max) and wake.cm_error_mv (10 mV
-max). `make mismatch` runs them as
+max). The draw below is the first command of `make mismatch`, run on two
+cores:
 
     signoff sim signoff/mismatch.toml wake --corner ss_1v62_m40C --samples 10 --seed 7 -j 2 --out build/signoff/mismatch.wake
 
-Each sample is the worst of the bench's three enable timings. The table
-below gives every sample, and the first line is the run without mismatch.
+Each sample is the worst of the bench's three enable timings, and
+cm_final_mv is the settled output common mode less vcm. The table below gives
+every sample, and the first line is the run without mismatch.
 
-WAKETABLE
+==============  =========  ==============  ============  ============
+Sample          ready_ns   bias_ready_ns   cm_error_mv   cm_final_mv
+==============  =========  ==============  ============  ============
+none (nominal)  701.6      208.8           1.84          -6.62
+70001           701.6      207.0           1.45          -7.44
+70002           650.6      195.6           1.91          1.44
+70003           699.5      199.4           0.22          -3.02
+70004           701.6      209.0           1.98          -2.42
+70005           701.5      215.1           0.51          -5.04
+70006           701.6      222.3           2.82          -6.86
+70007           701.6      206.8           2.64          -8.57
+70008           701.6      207.8           2.16          -12.13
+70009           701.5      212.8           1.88          -10.28
+70010           701.6      206.4           2.52          -4.94
+==============  =========  ==============  ============  ============
+
+Every sample met both rows. The settled common mode moved over 13.6 mV
+between samples, as the sinks' balance point moved against vbref, while the
+error after ready stayed between 0.22 and 2.82 mV.
 
 2 Output offset
 ---------------
