@@ -73,17 +73,29 @@ The sinks were the largest share. A current source's share scales with
 its threshold sigma falls with the square root of W L, so the sinks went to
 L = 2 (their replica MRefN in the OTA and MREF in the bias with them). The
 input pair doubled in width, which halves its area term. The charge that the
-CMFB's switches inject is common mode and adds no differential offset. The
-sampler's top-plate switches (1 and 2 um at L = 0.15) mismatch their
-charge by about 10 aC sigma, about 0.2 mV over a 50 fF Cs. The reset
-switches' charge is a one-off step that the settle fit of the offset bench
-removes with the settling.
+CMFB's switches inject is common mode and adds no differential offset. At
+the 1/16 speed of the offset bench one Cs unit is switched, and the charge of
+its top-plate switches (1 and 2 um wide at L = 0.15) differs between the
+halves by about 10 aC sigma, about 0.2 mV over 50 fF. The reset switches'
+charge is a one-off step that decays before the settle fit's final value.
 
 2.2 Draws
 .........
 
 The offset row (offset.output_mv, 3 sigma of 30 samples within 15 mV) was run
-on CI's draw and on a second fixed seed, which `make mismatch` runs. The
-table below gives both draws.
+on a second fixed seed, the second command of `make mismatch`, on one core:
 
-OFFSETTABLE
+    signoff sim signoff/lavets.toml offset --corner tt --samples 30 --seed 7 -j 1 --out build/signoff/mismatch.offset
+
+CI's draw (`signoff run`, no seed given) was not rerun on these schematics,
+for lack of time, and its line in the table below is the previous OTA's. The
+table gives both draws, in mV.
+
+================================  ========  =====  =====  ===============  ===============
+Draw                              Samples   Mean   Sigma  3-sigma range    Lowest, highest
+================================  ========  =====  =====  ===============  ===============
+CI's draw, previous OTA           30        -0.3   2.5    -7.8 to 7.2
+seed 7, these schematics          OFFSETROW
+================================  ========  =====  =====  ===============  ===============
+
+OFFSETNOTE
