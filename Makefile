@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNER   ?= tt
 
-.PHONY: all build netlists rtl unit sim bench review signoff test clean
+.PHONY: all build netlists rtl unit sim bench review crossings signoff test clean
 
 all: build
 
@@ -55,6 +55,15 @@ review: build
 	signoff sim $(CONFIG) switch_r --corner ss_1v62_m40C
 	signoff sim $(CONFIG) clkgen --corner ff_1v98_85C
 	signoff sim $(CONFIG) sequencer_tr --corner ss_1v62_m40C
+
+# Crossed corners, outside CI: each block's shortest bench and the wake
+# bench once at every crossing of signoff/crossings.toml, three runs at a
+# time. Logs and reports go to build/crossings.
+CROSSED  := ss_1v98_m40C,ss_1v62_85C,ff_1v62_85C,ff_1v98_m40C,ss_1v62_m40C_rclow,ff_1v98_85C_rchigh,sf_1v62_m40C,fs_1v62_m40C,sf_1v98_85C,fs_1v98_85C
+CROSSING_BENCHES := bias_start ota_loop cmfb_loop switch_r clkgen sequencer_tr wake
+
+crossings: build
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSED) -j 3 --out build/crossings
 
 signoff: build
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \

@@ -22,9 +22,9 @@ Xrstbuf reset_src  0 0 vbench vbench reset_in sky130_fd_sc_hd__buf_2
 Xspdbuf speed_src  0 0 vbench vbench speed    sky130_fd_sc_hd__buf_2
 Xenbuf  enable_src 0 0 vbench vbench enable   sky130_fd_sc_hd__buf_2
 
-* input: 1 kohm a side, 0.5 ns edges
-Vsrc_p  src_p  0  pwl(0 {input_cm} {step_time} {input_cm} {step_time+0.5n} {input_cm+step/2})
-Vsrc_n  src_n  0  pwl(0 {input_cm} {step_time} {input_cm} {step_time+0.5n} {input_cm-step/2})
+* input: 1 kohm a side, 0.5 ns edges, a differential step from -step/2 to +step/2
+Vsrc_p  src_p  0  pwl(0 {input_cm-step/4} {step_time} {input_cm-step/4} {step_time+0.5n} {input_cm+step/4})
+Vsrc_n  src_n  0  pwl(0 {input_cm+step/4} {step_time} {input_cm+step/4} {step_time+0.5n} {input_cm-step/4})
 Rsrc_p  src_p  vin_p  1k
 Rsrc_n  src_n  vin_n  1k
 

@@ -1,10 +1,10 @@
 lavets 128-period step at the 1/4 speed
 * ------------------------------------------------------------------------
-* step_fast.sp   step of core, clocks and bias, 1/4 speed
+* step_fast.sp   1 V step of core, clocks and bias, 1/4 speed
 * ------------------------------------------------------------------------
 
 .param speed_level = {vdd}
-.param step        = 0.4
+.param step        = 1.0
 .param input_cm    = {vdd/2}
 .param release     = 700n
 .param step_time   = 1275n

@@ -1,10 +1,10 @@
 lavets 128-period step at the 1/16 speed
 * ------------------------------------------------------------------------
-* step_slow.sp   step of core, clocks and bias, 1/16 speed
+* step_slow.sp   1 V step of core, clocks and bias, 1/16 speed
 * ------------------------------------------------------------------------
 
 .param speed_level = 0
-.param step        = 0.4
+.param step        = 1.0
 .param input_cm    = {vdd/2}
 .param release     = 700n
 .param step_time   = 1275n

@@ -173,41 +173,41 @@ test worst-2.1 {wake summary takes the worse run in either order} -body {
 # ------------------------------------------------------------------------
 
 test fit-1.1 {coefficient 1/4 and unity gain are recovered} -body {
-    set result [step_fit::step {0.0 0.0} [averager 0.25 1.0 0.0 0.4 128] 0.0 0.4]
+    set result [step_fit::step {0.0 0.0 0.0} [averager 0.25 1.0 0.0 0.4 128] 0.0 0.4]
     list [expr {abs([dict get $result coefficient] - 0.25) < 1e-4}] \
          [expr {abs([dict get $result dc_gain] - 1.0) < 1e-4}]
 } -result {1 1}
 
 test fit-1.2 {coefficient 1/16 with gain 0.99 is recovered} -body {
-    set result [step_fit::step {0.0} [averager 0.0625 0.99 0.0 0.4 128] 0.0 0.4]
+    set result [step_fit::step {0.0 0.0 0.0} [averager 0.0625 0.99 0.0 0.4 128] 0.0 0.4]
     list [expr {abs([dict get $result coefficient] - 0.0625) < 1e-4}] \
          [expr {abs([dict get $result dc_gain] - 0.99) < 1e-4}]
 } -result {1 1}
 
 test fit-2.1 {a coefficient off by a factor of 2 is reported as such} -body {
-    set result [step_fit::step {0.0} [averager 0.125 1.0 0.0 0.4 128] 0.0 0.4]
+    set result [step_fit::step {0.0 0.0 0.0} [averager 0.125 1.0 0.0 0.4 128] 0.0 0.4]
     list [expr {abs([dict get $result coefficient] - 0.125) < 1e-4}] \
          [expr {[dict get $result coefficient] < 0.2375}]
 } -result {1 1}
 
 test fit-2.2 {a doubled slow coefficient is reported as such} -body {
-    set result [step_fit::step {0.0} [averager 0.125 1.0 0.0 0.4 128] 0.0 0.4]
+    set result [step_fit::step {0.0 0.0 0.0} [averager 0.125 1.0 0.0 0.4 128] 0.0 0.4]
     expr {[dict get $result coefficient] > 0.065625}
 } -result 1
 
 test fit-2.3 {an inverted output gives a negative gain} -body {
-    set result [step_fit::step {0.0} [averager 0.25 -1.0 0.0 0.4 128] 0.0 0.4]
+    set result [step_fit::step {0.0 0.0 0.0} [averager 0.25 -1.0 0.0 0.4 128] 0.0 0.4]
     expr {abs([dict get $result dc_gain] + 1.0) < 1e-4}
 } -result 1
 
 test fit-2.4 {a falling step keeps a positive gain} -body {
-    set result [step_fit::step {0.3 0.3} [averager 0.25 1.0 0.3 -0.2 128] 0.3 -0.2]
+    set result [step_fit::step {0.3 0.3 0.3} [averager 0.25 1.0 0.3 -0.2 128] 0.3 -0.2]
     list [expr {abs([dict get $result dc_gain] - 1.0) < 1e-4}] \
          [expr {abs([dict get $result coefficient] - 0.25) < 1e-4}]
 } -result {1 1}
 
 test fit-2.5 {an input that does not step fails} -body {
-    step_fit::step {0.0} [averager 0.25 1.0 0.0 0.4 32] 0.2 0.2
+    step_fit::step {0.0 0.0 0.0} [averager 0.25 1.0 0.0 0.4 32] 0.2 0.2
 } -returnCodes error -match glob -result {*does not step*}
 
 test fit-2.6 {too few samples fail} -body {
@@ -217,7 +217,7 @@ test fit-2.6 {too few samples fail} -body {
 test fit-3.1 {fit from a raw file of a whole channel} -body {
     lassign [channel_waveform 0.25 1.0 0.4] times clk vod vid
     write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
-    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 1.25e-6]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.1e-6 1.25e-6]
     list [expr {abs([dict get $result coefficient] - 0.25) < 1e-3}] \
          [expr {abs([dict get $result dc_gain] - 1.0) < 1e-3}]
 } -result {1 1}
@@ -225,13 +225,69 @@ test fit-3.1 {fit from a raw file of a whole channel} -body {
 test fit-3.2 {fit from a raw file catches a halved coefficient and an inverted sign} -body {
     lassign [channel_waveform 0.125 -1.0 0.4] times clk vod vid
     write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
-    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 1.25e-6]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.1e-6 1.25e-6]
     list [expr {abs([dict get $result coefficient] - 0.125) < 1e-3}] \
          [expr {abs([dict get $result dc_gain] + 1.0) < 1e-3}]
 } -result {1 1}
 
+# Full-scale step from reset: the output is held at 0 until release_period,
+# settles toward gain * low, and the input steps to high at 1.25 us.
+proc full_scale_waveform {a gain low high release_period {periods 60}} {
+    set times {}; set clk {}; set vod {}; set vid {}
+    set y 0.0
+    for {set period 0} {$period < $periods} {incr period} {
+        set start [expr {$period * 100e-9}]
+        set x [expr {$start + 30e-9 >= 1.25e-6 ? $high : $low}]
+        foreach offset {0 1e-9 49e-9 50e-9 51e-9 99e-9} level {0 1.8 1.8 0 0 0} {
+            set time [expr {$start + $offset}]
+            lappend times $time
+            lappend clk $level
+            lappend vid [expr {$time >= 1.25e-6 ? $high : $low}]
+            lappend vod $y
+        }
+        if {$period >= $release_period} {
+            set y [expr {$y + $a * ($gain * $x - $y)}]
+        }
+    }
+    return [list $times $clk $vod $vid]
+}
+
+test fit-3.4 {a full-scale step whose start has not settled gives gain and 1/16} -body {
+    lassign [full_scale_waveform 0.0625 0.99 -0.5 0.5 7 140] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.75e-6 1.25e-6]
+    list [expr {abs([dict get $result coefficient] - 0.0625) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain] - 0.99) < 1e-4}] \
+         [expr {abs([dict get $result level] + 0.495) < 1e-4}]
+} -result {1 1 1}
+
+test fit-3.5 {a full-scale falling step at 1/4 with gain 0.5 is reported as such} -body {
+    lassign [full_scale_waveform 0.25 0.5 0.5 -0.5 7] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.75e-6 1.25e-6]
+    list [expr {abs([dict get $result coefficient] - 0.25) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain] - 0.5) < 1e-4}]
+} -result {1 1}
+
+test fit-3.6 {the samples held in reset are left out of the stretch before the step} -body {
+    lassign [full_scale_waveform 0.25 1.0 -0.5 0.5 7] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set kept [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.75e-6 1.25e-6]
+    set held [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.05e-6 1.25e-6]
+    list [expr {abs([dict get $kept dc_gain] - 1.0) < 1e-4}] \
+         [expr {abs([dict get $held dc_gain] - 1.0) > 1e-3}]
+} -result {1 1}
+
+test fit-3.7 {a step before the release fails} -body {
+    step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 1.25e-6 0.75e-6
+} -returnCodes error -match glob -result {*does not follow*}
+
+test fit-3.8 {too few samples before the step fail} -body {
+    step_fit::step {0.0 0.1} [averager 0.25 1.0 0.0 0.4 32] 0.0 0.4
+} -returnCodes error -match glob -result {*fewer than three*}
+
 test fit-3.3 {fit from a missing raw file fails} -body {
-    step_fit::step_from_raw [file join $scratch none.raw] vod vid clk 1.25e-6
+    step_fit::step_from_raw [file join $scratch none.raw] vod vid clk 0.1e-6 1.25e-6
 } -returnCodes error -match glob -result {*missing*}
 
 # ------------------------------------------------------------------------
@@ -387,6 +443,56 @@ test track-2.4 {a channel at 1/16 passes only when the speed pin asks for 1/16} 
     }
     set results
 } -result {1 0}
+
+# Channel at a speed set per period: -0.5 V in, ready at 0.2 us, a step to
+# +0.5 V at 1.25 us and one speed change at change_time while the output
+# still settles. Each period runs at the pin's level at its own rising clk
+# edge, shifted by lag periods (1: one period late, -1: one period early).
+proc speed_change_waveform {first change_time lag} {
+    set times {}; set clk {}; set vod {}; set vid {}; set speed {}; set ready {}
+    set y 0.0
+    for {set period 0} {$period < 40} {incr period} {
+        set start [expr {$period * 100e-9}]
+        set x [expr {$start + 30e-9 >= 1.25e-6 ? 0.5 : -0.5}]
+        set edge [expr {($period - $lag) * 100e-9}]
+        set fast [expr {$edge < $change_time ? $first : !$first}]
+        foreach offset {0 1e-9 20e-9 21e-9 49e-9 50e-9 51e-9 75e-9 76e-9 99e-9} \
+                level  {0 1.8  1.8   1.8   1.8   0     0     0     0     0} {
+            set time [expr {$start + $offset}]
+            lappend times $time
+            lappend clk $level
+            lappend vid [expr {$time >= 1.25e-6 ? 0.5 : -0.5}]
+            lappend vod $y
+            lappend speed [expr {($time < $change_time ? $first : !$first) ? 1.8 : 0.0}]
+            lappend ready [expr {$time < 0.2e-6 ? 0.0 : 1.8}]
+        }
+        if {$period >= 2} {
+            set a [expr {$fast ? 0.25 : 0.0625}]
+            set y [expr {$y + $a * ($x - $y)}]
+        }
+    }
+    set path [file join $::scratch channel.raw]
+    write_raw $path {time vod vid clk ready speed sum_cm} \
+        [list $times $vod $vid $clk $ready $speed [lrepeat [llength $times] 0.37]]
+    return [dict get [tracking::from_raw $path] tracking_error_pct]
+}
+
+test track-3.1 {a speed change in p1 during settling takes effect from the next period} -body {
+    expr {[speed_change_waveform 1 1.42e-6 0] < 0.01}
+} -result 1
+
+test track-3.2 {a channel that takes the new speed one period late is flagged} -body {
+    expr {[speed_change_waveform 1 1.42e-6 1] > 3.5}
+} -result 1
+
+test track-3.3 {a channel that takes the new speed in the period where the pin moved is flagged} -body {
+    expr {[speed_change_waveform 1 1.42e-6 -1] > 3.5}
+} -result 1
+
+test track-3.4 {a change from 1/16 to 1/4 in p2 during settling takes effect from the next period} -body {
+    list [expr {[speed_change_waveform 0 1.475e-6 0] < 0.01}] \
+         [expr {[speed_change_waveform 0 1.475e-6 1] > 1.0}]
+} -result {1 1}
 
 test settle-1.1 {offset settling at 1/16 is extrapolated to its final value} -body {
     set times {}; set clk {}; set vod {}

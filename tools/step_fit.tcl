@@ -8,18 +8,26 @@ source [file join [file dirname [info script]] waveform.tcl]
 namespace eval step_fit {}
 
 # Least-squares fit of y[n] = final + start * (1 - a)^n to samples taken
-# once a period from the first period after a step. For a fixed a the model
-# is linear in final and start, so a is searched on a grid and refined by
-# golden section. Returns a dict of coefficient, final and rms residual.
-proc step_fit::fit {samples} {
-    set count [llength $samples]
+# once a period, one run of samples for each stretch of constant input. Every
+# stretch has its own final value and start and all share a. For a fixed a the
+# model is linear in final and start, so a is searched on a grid and refined
+# by golden section. Returns a dict of coefficient, finals, starts and rms
+# residual over all samples.
+proc step_fit::fit_stretches {stretches} {
+    set count 0
+    foreach samples $stretches {
+        if {[llength $samples] < 3} {
+            error "a stretch of [llength $samples] samples is too short to fit"
+        }
+        foreach value $samples {
+            if {![string is double -strict $value]} {
+                error "sample '$value' is not a number"
+            }
+        }
+        incr count [llength $samples]
+    }
     if {$count < 4} {
         error "a step fit needs four or more samples, got $count"
-    }
-    foreach value $samples {
-        if {![string is double -strict $value]} {
-            error "sample '$value' is not a number"
-        }
     }
 
     # coarse grid
@@ -27,7 +35,7 @@ proc step_fit::fit {samples} {
     set best_error ""
     for {set step 1} {$step < 400} {incr step} {
         set a [expr {$step / 400.0}]
-        set error [lindex [linear_part $samples $a] 2]
+        set error [stretch_error $stretches $a]
         if {$best_error eq "" || $error < $best_error} {
             set best_error $error
             set best_a $a
@@ -41,16 +49,41 @@ proc step_fit::fit {samples} {
     for {set round 0} {$round < 60} {incr round} {
         set a1 [expr {$high - $ratio * ($high - $low)}]
         set a2 [expr {$low + $ratio * ($high - $low)}]
-        if {[lindex [linear_part $samples $a1] 2] < [lindex [linear_part $samples $a2] 2]} {
+        if {[stretch_error $stretches $a1] < [stretch_error $stretches $a2]} {
             set high $a2
         } else {
             set low $a1
         }
     }
     set a [expr {($low + $high) / 2.0}]
-    lassign [linear_part $samples $a] final start error
-    return [dict create coefficient $a final $final start $start \
+    set finals {}; set starts {}; set error 0.0
+    foreach samples $stretches {
+        lassign [linear_part $samples $a] final start part
+        lappend finals $final
+        lappend starts $start
+        set error [expr {$error + $part}]
+    }
+    return [dict create coefficient $a finals $finals starts $starts \
         rms [expr {sqrt($error / $count)}]]
+}
+
+proc step_fit::stretch_error {stretches a} {
+    set error 0.0
+    foreach samples $stretches {
+        set error [expr {$error + [lindex [linear_part $samples $a] 2]}]
+    }
+    return $error
+}
+
+# One stretch alone: coefficient, final, start and rms.
+proc step_fit::fit {samples} {
+    if {[llength $samples] < 4} {
+        error "a step fit needs four or more samples, got [llength $samples]"
+    }
+    set result [fit_stretches [list $samples]]
+    return [dict create coefficient [dict get $result coefficient] \
+        final [lindex [dict get $result finals] 0] start [lindex [dict get $result starts] 0] \
+        rms [dict get $result rms]]
 }
 
 # Final value, start and squared error for one coefficient.
@@ -81,25 +114,23 @@ proc step_fit::linear_part {samples a} {
     return [list $final $start $error]
 }
 
-# Gain and coefficient of a step: samples before and after the step of the
-# output, and the input level before and after.
+# Gain and coefficient of a step: the output samples of the stretch before
+# the step (from the release of reset) and after it, and the input level of
+# each. The stretch before need not have settled, because its final value is
+# fitted too, with the coefficient shared with the stretch after.
 proc step_fit::step {before after input_before input_after} {
-    if {[llength $before] < 1} {
-        error "no output sample lies before the step"
-    }
     set swing [expr {$input_after - $input_before}]
     if {abs($swing) < 1e-6} {
         error "the input does not step"
     }
-    set level 0.0
-    foreach value $before {
-        set level [expr {$level + $value}]
+    if {[llength $before] < 3} {
+        error "fewer than three output samples lie before the step"
     }
-    set level [expr {$level / [llength $before]}]
-
-    set result [fit $after]
+    set result [fit_stretches [list $before $after]]
+    lassign [dict get $result finals] level final
     dict set result level $level
-    dict set result dc_gain [expr {([dict get $result final] - $level) / $swing}]
+    dict set result final $final
+    dict set result dc_gain [expr {($final - $level) / $swing}]
     return $result
 }
 
@@ -116,8 +147,16 @@ proc step_fit::sample_instants {raw clock} {
 
 # Step fit of a transient raw file. The output and input are differential
 # vectors written by the deck, the clock marks the end of each sample
-# phase, and the step happens at step_time.
-proc step_fit::step_from_raw {path output input clock step_time} {
+# phase, reset is released at start_time and the input steps at step_time.
+proc step_fit::step_from_raw {path output input clock start_time step_time} {
+    foreach time [list $start_time $step_time] {
+        if {![string is double -strict $time]} {
+            error "time '$time' is not a number"
+        }
+    }
+    if {$step_time <= $start_time} {
+        error "the step at $step_time does not follow the release at $start_time"
+    }
     set raw [rawfile::read $path]
     set times [rawfile::scale $raw]
     set instants [sample_instants $raw $clock]
@@ -126,7 +165,9 @@ proc step_fit::step_from_raw {path output input clock step_time} {
 
     set before {}; set after {}; set input_before {}; set input_after {}
     foreach instant $instants value $outputs level $inputs {
-        if {$instant < $step_time} {
+        if {$instant < $start_time} {
+            continue
+        } elseif {$instant < $step_time} {
             lappend before $value
             lappend input_before $level
         } else {
@@ -134,10 +175,10 @@ proc step_fit::step_from_raw {path output input clock step_time} {
             lappend input_after $level
         }
     }
-    if {[llength $input_before] < 1 || [llength $input_after] < 4} {
-        error "step at $step_time leaves too few periods on one side"
+    if {[llength $input_before] < 3 || [llength $input_after] < 4} {
+        error "the step at $step_time leaves too few periods on one side"
     }
-    return [step [lrange $before end-1 end] $after [lindex $input_before end] [lindex $input_after end]]
+    return [step $before $after [lindex $input_before end] [lindex $input_after end]]
 }
 
 # Final value of an output that settles from reset, fitted to the samples
@@ -165,13 +206,13 @@ proc step_fit::settle_from_raw {path output clock start_time coefficient} {
 }
 
 # command line
-#   tclsh step_fit.tcl step RAW OUTPUT INPUT CLOCK STEP_TIME
+#   tclsh step_fit.tcl step RAW OUTPUT INPUT CLOCK START_TIME STEP_TIME
 #   tclsh step_fit.tcl settle RAW OUTPUT CLOCK START_TIME COEFFICIENT
 if {[info exists argv0] && [file tail $argv0] eq "step_fit.tcl"} {
     set mode [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {!(($mode eq "step" && [llength $arguments] == 5) || ($mode eq "settle" && [llength $arguments] == 5))} {
-        puts stderr "usage: tclsh step_fit.tcl step RAW OUTPUT INPUT CLOCK STEP_TIME"
+    if {!(($mode eq "step" && [llength $arguments] == 6) || ($mode eq "settle" && [llength $arguments] == 5))} {
+        puts stderr "usage: tclsh step_fit.tcl step RAW OUTPUT INPUT CLOCK START_TIME STEP_TIME"
         puts stderr "       tclsh step_fit.tcl settle RAW OUTPUT CLOCK START_TIME COEFFICIENT"
         exit 2
     }
@@ -182,6 +223,7 @@ if {[info exists argv0] && [file tail $argv0] eq "step_fit.tcl"} {
     if {$mode eq "step"} {
         puts [format "dc_gain = %.6f" [dict get $result dc_gain]]
         puts [format "coefficient = %.6f" [dict get $result coefficient]]
+        puts [format "level_mv = %.4f" [expr {1000.0 * [dict get $result level]}]]
     }
     set name [expr {$mode eq "step" ? "final_mv" : "output_mv"}]
     puts [format "%s = %.4f" $name [expr {1000.0 * [dict get $result final]}]]

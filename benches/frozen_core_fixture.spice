@@ -1,0 +1,70 @@
+* ------------------------------------------------------------------------
+* frozen_core_fixture.spice   core frozen in p1 or p2, bleeds, probes
+* ------------------------------------------------------------------------
+* The deck that includes this sets fast (1 for the 1/4 units) and input_ac
+* (AC magnitude of vin_p), and runs frozen_core_fixture.control once for
+* each state 0, 1 and 2 of its own loop.
+
+.param s1=1 s2=0 vtp=0 vtn=0 itp=0 itn=0
+.param hold_sum_p={0.2*vdd} hold_sum_n={0.2*vdd} hold_cmfb=0.78
+
+* Junction gmin must stay well under the bleed conductance, or it sets the floating nodes.
+.option gmin=1e-18
+
+* supplies and bias, iref currents probed
+Vdd     vdd          0            {vdd}
+Ven     enable       0            {vdd}
+Xbias   vdd 0 enable bias_iref_p bias_iref_n vcm vxcm vbref bias_ready lavets_bias
+Virefp  iref_p       bias_iref_p  0
+Virefn  bias_iref_n  iref_n       0
+
+* bench phases, p1 first, 100 ns period, 0.5 ns edges; DC values give the frozen state
+Vp1     p1      0  DC {vdd*s1}          PULSE({vdd} 0 48n  0.5n 0.5n 51n   100n)
+Vp1b    p1_b    0  DC {vdd*s2}          PULSE(0 {vdd} 48n  0.5n 0.5n 51n   100n)
+Vp1e    p1e     0  DC {vdd*s1}          PULSE({vdd} 0 47n  0.5n 0.5n 52n   100n)
+Vp2     p2      0  DC {vdd*s2}          PULSE(0 {vdd} 50n  0.5n 0.5n 47.5n 100n)
+Vp2b    p2_b    0  DC {vdd*s1}          PULSE({vdd} 0 50n  0.5n 0.5n 47.5n 100n)
+Vp2e    p2e     0  DC {vdd*s2}          PULSE(0 {vdd} 50n  0.5n 0.5n 46.5n 100n)
+Vp1g    p1g     0  DC {vdd*s1*fast}     PULSE({vdd*fast} 0 48n  0.5n 0.5n 51n   100n)
+Vp1gb   p1g_b   0  DC {vdd*(1-s1*fast)} PULSE({vdd*(1-fast)} {vdd} 48n  0.5n 0.5n 51n   100n)
+Vp1eg   p1eg    0  DC {vdd*s1*fast}     PULSE({vdd*fast} 0 47n  0.5n 0.5n 52n   100n)
+Vp2g    p2g     0  DC {vdd*s2*fast}     PULSE(0 {vdd*fast} 50n  0.5n 0.5n 47.5n 100n)
+Vp2gb   p2g_b   0  DC {vdd*(1-s2*fast)} PULSE({vdd} {vdd*(1-fast)} 50n  0.5n 0.5n 47.5n 100n)
+Vp2eg   p2eg    0  DC {vdd*s2*fast}     PULSE(0 {vdd*fast} 50n  0.5n 0.5n 46.5n 100n)
+Vhold   hold    0  {vdd*(1-fast)}
+Vholdb  hold_b  0  {vdd*fast}
+
+* Reset stays low. With the bias's high-impedance vcm divider, a reset that ties the outputs
+* to vcm drags vcm by hundreds of mV at ss, -40 C and it takes microseconds to come back, so
+* the transient starts from a frozen p1 op trimmed to vxcm and vcm instead.
+Vrst    reset   0  0
+Vrstb   reset_b 0  {vdd}
+
+* zero differential input, 1 kohm source
+Vinp    src_p   0  DC {vdd/2} AC {input_ac}
+Vinn    src_n   0  DC {vdd/2}
+Rinp    src_p   vin_p  1k
+Rinn    src_n   vin_n  1k
+
+* core from its leaves, broken at the OTA outputs for the Tian probes
+Xsampler vdd 0 vin_p vin_n sum_p sum_n out_p out_n vcm vxcm reset reset_b
++        p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b lavets_sampler
+Xota     vdd 0 sum_p sum_n ota_p ota_n cmfb iref_p iref_n enable lavets_ota
+Xcmfb    vdd 0 out_p out_n cmfb vcm vbref reset reset_b p1 p1_b p2 p2_b lavets_cmfb
+Vtp      out_p  ota_p  DC 0 AC {vtp}
+Vtn      out_n  ota_n  DC 0 AC {vtn}
+Itp      0      out_p  DC 0 AC {itp}
+Itn      0      out_n  DC 0 AC {itn}
+Cloadp   out_p  0  0.5p
+Cloadn   out_n  0  0.5p
+
+* bench-only bleeds for the nodes that the frozen switches leave floating
+* 1 Gohm, not 1 Tohm: about 0.1 pA of off-switch leakage at cmfb and a few fA of gate
+* leakage at the summing nodes leave the 1 Tohm operating point tens of mV off. The
+* bleed corner stays near 200 Hz, three decades under the gain reading at 10 kHz.
+Rbleedp  sum_p  bleed_p  1e9  noisy=0
+Rbleedn  sum_n  bleed_n  1e9  noisy=0
+Rbleedc  cmfb   bleed_c  1e9  noisy=0
+Vbleedp  bleed_p  0  {hold_sum_p}
+Vbleedn  bleed_n  0  {hold_sum_n}
+Vbleedc  bleed_c  0  {hold_cmfb}
