@@ -54,8 +54,8 @@ set num_threads=1
 save v(ena) v(vdda) v(vddb) v(rdya) v(rdyb) v(vcma) v(vxcma) v(vbrefa) v(vcmb) v(vxcmb) v(vbrefb)
 + v(xa.ns) v(xb.ns) i(Vdda) i(Vddc) i(v.xla.viref_p) i(v.xla.viref_n)
 + @m.xa.xms1.msky130_fd_pr__nfet_01v8[id] @m.xb.xms1.msky130_fd_pr__nfet_01v8[id]
-* time step: 0.2 ns at most
-tran 0.2n 4u
+* time step: 1 ns at most
+tran 1n 4u
 
 * sentinels, left in place by any measure that misses its event
 let vdd_fin = -1

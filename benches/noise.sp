@@ -31,7 +31,9 @@ foreach state 0 1 2
     if $state = 1
       let hold_v = {$totalplot}.onoise_total
       let temp_k = {$frozen_op}.v(temp_c) + 273.15
-      let fast_units = {$frozen_op}.v(hold_b) > {$frozen_op}.v(vdd)/2
+      let hold_level = {$frozen_op}.v(hold_b)
+      let supply = {$frozen_op}.v(vdd)
+      let fast_units = hold_level gt supply/2
     else
       let sum_v = {$totalplot}.onoise_total
     end
@@ -58,6 +60,7 @@ let ci_ff = ci_f*1e15
 echo "cs_ff = $&cs_ff"
 echo "ci_ff = $&ci_ff"
 echo "coefficient = $&a"
+echo "fast_units = $&fast_units"
 if cs_f < 10f or ci_f < 100f
   echo "noise: sampler capacitors not found"
   echo "output_uv = 99999"

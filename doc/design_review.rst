@@ -78,3 +78,39 @@ clkgen        ff_1v98_85C   nonoverlap_ns                               1.244
 clkgen        ff_1v98_85C   early_ns                                    0.940
 sequencer_tr  ss_1v62_m40C  bias_to_ready_ns, reset_periods             471.1, 3
 ============  ============  ==========================================  =========
+
+Review of the first channel
+---------------------------
+
+The first channel on transistors was reviewed as a whole. The table below
+gives the findings on the benches and their tools, with the change made and
+the run that shows it. The figures of these runs are in the README.
+
+====  ========  ===========================================  ============================================  ============================================
+No.   Severity  Failing case                                 Fix                                           Covered by
+====  ========  ===========================================  ============================================  ============================================
+R3    S         No bench drove the input past 0.4 V          The channel bench steps -0.5 to +0.5 V and    channel, step_fast and step_slow
+                differential, so a gain error of about       back at both speeds. The step benches step
+                8.7 % passed the function row and the        from -0.5 to +0.5 V, and the fitter fits the
+                output swing was never exercised.            stretch before the step and the one after it
+                                                             with one shared coefficient.
+R7    M         bias_start loaded the bias with lone         The bias drives the core as it sits during    bias_start; the bias_startup fault
+                diodes, left vcm, vxcm and vbref unloaded    start-up (clock generator stopped, reset
+                and clamped a negative ramp time to zero.    asserted), and the 200 ns supply ramp is
+                                                             timed from its start. A time that is not
+                                                             positive fails the bench.
+R8    M         No test pinned the period that takes a new   Unit cases change speed in p1 and in p2 while tracking tests track-3.1 to track-3.4;
+                speed, and the channel changed speed only    the output settles; a channel one period      channel bench
+                after the output had settled.                late or early must fail. The channel bench
+                                                             changes speed in mid-settling, in p1 and in
+                                                             p2.
+R10   M         Power-down current came only from a cold     Enable rises, the channel runs, enable falls  power at ff_1v98_85C
+                start.                                       and the current is averaged over 0.5 us from
+                                                             1 us after the fall.
+R11   M         The noise estimate read Cs from a probe      Cs and Ci are summed from the sampler's own   noise
+                unit and took a = 1/16 as typed.             capacitors, with the switched units counted
+                                                             from the deck's speed.
+R12   M         ota_loop, cmfb_loop and noise repeated one   One frozen-core fixture (circuit and control  ota_loop, cmfb_loop, noise
+                300-line frozen core.                        part). Each bench keeps its injection, its
+                                                             reading and its 5 mV operating-point check.
+====  ========  ===========================================  ============================================  ============================================
