@@ -3,9 +3,25 @@ lavets output noise at the 1/16 speed
 * noise.sp   output noise estimate of the frozen core
 * ------------------------------------------------------------------------
 
-.param fast=0 input_ac=1
+.param fast=0 input_ac=1 probe_ac=0
 
 .include $ROOT/benches/frozen_core_fixture.spice
+
+* Two more samplers, frozen in p1 and in p2 at the deck's speed, give Cs
+* and Ci from the netlist as it is simulated: seen from out_p, the summing
+* node carries Ci in p1 and Ci plus Cs in p2.
+Xcap1   vdd 0 vcm vcm cap1_sum_p cap1_sum_n cap1_out_p cap1_out_n vcm vxcm 0 vdd
++       vdd 0 vdd 0 vdd 0 hold_b hold hold_b 0 vdd 0 hold hold_b lavets_sampler
+Xcap2   vdd 0 vcm vcm cap2_sum_p cap2_sum_n cap2_out_p cap2_out_n vcm vxcm 0 vdd
++       0 vdd 0 vdd 0 vdd 0 vdd 0 hold_b hold hold_b hold hold_b lavets_sampler
+Vcap1s  cap1_sum_p 0 {0.2*vdd}
+Vcap1t  cap1_sum_n 0 {0.2*vdd}
+Vcap1o  cap1_out_p 0 DC {vdd/2} AC {probe_ac}
+Vcap1u  cap1_out_n 0 {vdd/2}
+Vcap2s  cap2_sum_p 0 {0.2*vdd}
+Vcap2t  cap2_sum_n 0 {0.2*vdd}
+Vcap2o  cap2_out_p 0 DC {vdd/2} AC {probe_ac}
+Vcap2u  cap2_out_n 0 {vdd/2}
 
 * poly resistor noise probe and corner temperature
 Ipoly    0  poly_top  DC 0 AC 1
@@ -31,36 +47,30 @@ foreach state 0 1 2
     if $state = 1
       let hold_v = {$totalplot}.onoise_total
       let temp_k = {$frozen_op}.v(temp_c) + 273.15
-      let hold_level = {$frozen_op}.v(hold_b)
-      let supply = {$frozen_op}.v(vdd)
-      let fast_units = hold_level gt supply/2
     else
       let sum_v = {$totalplot}.onoise_total
     end
   end
 end
 
-* Cs and Ci from the sampler's own capacitors, Cs with the four switched
-* units only where the deck runs at the fast speed
-let ci_f = 0
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  set device = "@c.xsampler.xcip{$unit}.c1[capacitance]"
-  let unit_f = $device
-  let ci_f = ci_f + unit_f
-end
-let cs_f = @c.xsampler.xcsp0.c1[capacitance]
-foreach unit 1 2 3 4
-  set device = "@c.xsampler.xcsp{$unit}.c1[capacitance]"
-  let unit_f = $device
-  let cs_f = cs_f + fast_units*unit_f
-end
+* Cs and Ci at 1 MHz from the frozen samplers
+alterparam probe_ac = 1
+alterparam input_ac = 0
+reset
+ac lin 1 1meg 1meg
+set capplot = $curplot
+setplot const
+let ci_f = abs(imag({$capplot}.vcap1s#branch))/(2*pi*1e6)
+let cs_f = abs(imag({$capplot}.vcap2s#branch))/(2*pi*1e6) - ci_f
+alterparam probe_ac = 0
+alterparam input_ac = 1
+reset
 let a = cs_f/(cs_f + ci_f)
 let cs_ff = cs_f*1e15
 let ci_ff = ci_f*1e15
 echo "cs_ff = $&cs_ff"
 echo "ci_ff = $&ci_ff"
 echo "coefficient = $&a"
-echo "fast_units = $&fast_units"
 if cs_f < 10f or ci_f < 100f
   echo "noise: sampler capacitors not found"
   echo "output_uv = 99999"
