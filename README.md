@@ -43,37 +43,65 @@ The channel's ports are listed below.
 ## Results
 
 The table below gives the figures of the locked rows. Every figure is from
-the schematic, since no layout is drawn yet. They were printed by
-`signoff run signoff/lavets.toml` on a clean clone of this revision, and
-`signoff sim` of each bench at each corner printed the same values. Rows
-marked open are listed in signoff/pending.
+the schematic. The rows whose benches were reworked for full-scale input,
+start-up into the core and power-down after a running channel (function,
+dc_gain, coefficient, bias_startup, powerdown_current) and the rows on the
+frozen-core fixture (noise, ota_stability, cmfb_stability) were printed by
+`signoff sim signoff/lavets.toml BENCH --corner CORNER` on revision c6ef9bc's
+benches. The power bench was rerun at ff_1v98_85C alone, so active_power at tt
+and ss_1v62_m40C is still the figure of the earlier power bench, and
+powerdown_current has no figure at those corners. The other figures were
+printed by `signoff run signoff/lavets.toml` on an earlier revision and were
+not rerun. Rows marked open are listed in
+signoff/pending.
 
 | Row | Bench | tt | ss_1v62_m40C | ff_1v98_85C | Limit | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function | channel, tracking_error_pct | 0.040 % | 0.037 % | 0.036 % | 3.5 % max | met |
+| function_tt, function | channel, tracking_error_pct | 0.043 % | 0.041 % | 0.048 % | 3.5 % max | met |
 | dc_gain_fast | step_fast, dc_gain | 0.9990 | 0.9989 | 1.0027 | 0.98 to 1.02 | met |
-| dc_gain_slow | step_slow, dc_gain | 0.9993 | 0.9992 | 0.9984 | 0.98 to 1.02 | met |
-| coefficient_fast | step_fast, coefficient | 0.2500 | 0.2500 | 0.2492 | 0.2375 to 0.2625 | met |
-| coefficient_slow | step_slow, coefficient | 0.06249 | 0.06251 | 0.06250 | 0.059375 to 0.065625 | met |
+| dc_gain_slow | step_slow, dc_gain | 0.9992 | 0.9992 | 0.9983 | 0.98 to 1.02 | met |
+| coefficient_fast | step_fast, coefficient | 0.2500 | 0.2500 | 0.2491 | 0.2375 to 0.2625 | met |
+| coefficient_slow | step_slow, coefficient | 0.06250 | 0.06251 | 0.06255 | 0.059375 to 0.065625 | met |
 | wake_time | wake, ready_ns | 650 ns | 702 ns | 601 ns | 1000 ns max | met |
 | wake_common_mode | wake, cm_error_mv | 9.8 mV | 64.8 mV | 6.7 mV | 10 mV max | open |
 | noise | noise, output_uv (estimate) | 301 uV | | | 500 uV max, tt | met |
 | offset | offset, output_mv, 3 sigma of 30 | -7.8 to 7.2 mV | | | 15 mV max, tt | met |
 | active_power | power, active_uw | 405 uW | 243 uW | 638 uW | 900 uW max, tt | met |
-| powerdown_current | power, powerdown_ua | 0.09 uA | 0.20 uA | 0.12 uA | 5 uA max, ff | met |
+| powerdown_current | power, powerdown_ua | | | 0.12 uA | 5 uA max, ff | met |
 | ota_stability | ota_loop, phase_margin_deg | 83.4 | 84.4 | 82.9 | 60 min | met |
 | cmfb_stability | cmfb_loop, phase_margin_deg | 78.3 | 74.4 | 78.6 | 45 min | met |
-| bias_startup | bias_start, settle_ns | 42.6 ns | 47.4 ns | 39.8 ns | 500 ns max | met |
+| bias_startup | bias_start, settle_ns | 172 ns | 207 ns | 178 ns | 500 ns max | met |
 | model_agreement, thd | model | | | | 1 %, -46 dB | open, model not built |
 | sequencer rows | sequencer_bench, sequencer_reset, sequencer_flow | | | | | open, not built |
 
-The tracking error is the largest difference, over every period after ready,
-between the sampled output and the ideal averager run on the sampled input
-at the coefficient that the speed pin selects, in % of the 1 V differential
-full scale. The noise figure is an estimate from .noise of the frozen channel plus the
+The channel bench wakes the channel from power-down with the input at
+-0.5 V differential and its common mode at vdd/2 - 0.1 V. It then steps the
+input over the whole 1 V full scale, up and down, at 1/4 and then at 1/16.
+The speed pin falls in a p1 and rises in a p2, each while the output is
+still settling from a step, and 53 periods follow ready. The tracking error
+is the largest difference, over every period after ready, between the
+sampled output and the ideal averager run on the sampled input at the
+coefficient that the speed pin selects, in % of the 1 V differential full
+scale. A period runs at the speed that the pin has at its rising clk edge.
+
+The step benches step the input from -0.5 to +0.5 V differential, 5.75
+periods after reset is released. The stretch before the step has not
+settled, so the fitter fits both stretches with one shared coefficient, and
+the DC gain is the difference of their fitted final values over the input
+step.
+
+bias_start loads the bias with the core as it sits during start-up (clock
+generator stopped, reset asserted, OTA running) and times the supply-ramp
+case from the start of its 200 ns ramp. The ramp case sets settle_ns at
+every corner (the enable case is 41, 46 and 40 ns). The power-down current
+is averaged from 1.0 to 1.5 us after enable falls from a running channel.
+
+The noise figure is an estimate from .noise of the frozen channel plus the
 sampled kT/C and the OTA noise frozen on Ci, and the bench says so in its
-output. The wake bench also prints the enable-to-bias_ready time (174, 209
-and 142 ns) and the summing-node common mode one period after ready.
+output. Cs and Ci are measured at 1 MHz on two copies of the sampler frozen
+in p1 and p2 at the deck's speed (53.0 and 795.7 fF at tt). The wake bench
+also prints the enable-to-bias_ready time (174, 209 and 142 ns) and the
+summing-node common mode one period after ready.
 
 ## Use
 
@@ -95,6 +123,9 @@ Run the tests (netlists and sequencer built from source, the tool tests, then
 One bench at one corner is `make bench BENCH=step_fast CORNER=tt`, and
 `make review` runs the block benches that no row names (input common-mode
 range, switch resistance, phase gaps, sequencer on transistors).
+`make crossings` runs the block benches and the wake bench at the ten
+crossed corners of signoff/crossings.toml, three runs at a time, outside CI.
+Its results are in doc/crossings.rst.
 
 ## Files
 
@@ -107,6 +138,6 @@ The folders are laid out below.
 | rtl | lavets_sequencer.sv |
 | benches | ngspice decks |
 | tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, sequencer synthesis |
-| tests | tests of the tools; cases/ holds the inputs that they use |
+| tests | tests of the tools; cases/ holds the inputs that they use, faults/ the planted faults |
 | signoff | lavets.toml, the locked limits, pending |
 | doc | design review, design failure notes, CI budget |
