@@ -45,13 +45,21 @@ Bench        Runs          Periods   s per    CPU, min
 ===========  ============  ========  =======  ============
 step_fast    3 corners     142       5        36
 step_slow    3 corners     142       5        36
-channel      3 corners     113       8        45
+channel      3 corners     63        8        25
 wake         3 corners     69        8        28
-power        3 corners     45        8        18
+power        3 corners     42        8        17
 offset       30 samples    40        5        100
+bias_start   3 corners,    40        1        18
+             3 fault runs
 others       3 corners     short              10
 Total                                         about 270
 ===========  ============  ========  =======  ============
+
+The channel bench holds 53 periods after ready since it was cut to full-scale
+steps (7.5 minutes of wall time at tt). bias_start simulates three copies of
+the bias, each loading a core and a stopped clock generator for 4 us at a
+1 ns largest step, about 3 minutes a run. Its planted start-up fault reruns
+it at every corner.
 
 On the 8 cores of the CI machine that is about 35 minutes of wall time, and
 the longest single run (channel at one corner, about 16 minutes) is well
