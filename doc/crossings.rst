@@ -193,3 +193,22 @@ they were not rerun on revision c6ef9bc. The other crossings were not rerun
 after the change, so their clkgen, sequencer_tr and wake figures are those
 of the clock generator before it. The channel bench at tt was rerun after
 the change (section 5).
+
+5 Locked rows after the change
+------------------------------
+
+The channel and step_fast benches were rerun at tt on the changed clock
+generator (`signoff sim signoff/lavets.toml channel --corner tt`, and the
+same for step_fast, schematic). The table below compares them with the runs
+on revision c6ef9bc. Every figure still meets its row. The step fit's
+residual grew from 0.004 to 0.057 mV, close to what a 0.5 ns time step gave
+in doc/ci_budget.rst, and its cause was not looked into. The other locked
+rows were not rerun after the change.
+
+==================  ======================  ==========  ==========
+Row                 Figure                  c6ef9bc     after
+==================  ======================  ==========  ==========
+function_tt         tracking_error_pct      0.0432      0.0716
+dc_gain_fast        dc_gain                 0.99902     1.00332
+coefficient_fast    coefficient             0.25001     0.24951
+==================  ======================  ==========  ==========
