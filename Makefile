@@ -12,12 +12,14 @@ LEAVES   := lavets_sampler lavets_ota lavets_cmfb lavets_bias lavets_clkgen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNER   ?= tt
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists rtl unit sim bench review signoff test clean
+.PHONY: all build netlists rtl layout plot unit sim bench review signoff test clean
 
 all: build
 
-build: netlists rtl
+build: netlists rtl layout
 
 # ---------------------------------------------------------------- netlists
 # Each xschem run gets its own undo store and a .xschem folder under HOME,
@@ -30,6 +32,24 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- layout
+# Magic keeps reading commands from stdin after an error in the script,
+# so the run reads /dev/null and the last file written is checked.
+
+layout: build/layout/lavets_core.mag build/layout/lavets_core.spice
+
+build/layout/lavets_core.mag: layout/lavets_core.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lavets_core.tcl < /dev/null
+	@test -s build/layout/lavets_core.gds || { echo "layout/lavets_core.tcl stopped early"; exit 1; }
+
+# schematic of the drawn core: the core and its leaves
+build/layout/lavets_core.spice: spice/lavets_core.spice $(CORE:%=build/xschem/%.spice) build/layout/lavets_core.mag
+	cat $(CORE:%=build/xschem/%.spice) spice/lavets_core.spice > $@
+
+plot: build/layout/lavets_core.mag
+	$(PYTHON_EXE) layout/plot_core.py build/layout/lavets_core.gds doc/lavets_core.png
 
 rtl: build/rtl/lavets_sequencer.spice
 

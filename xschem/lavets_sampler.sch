@@ -402,18 +402,6 @@ C {devices/lab_pin.sym} 2220 1030 0 0 {name=l109 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 2180 1000 0 0 {name=l110 sig_type=std_logic lab=reset_b}
 C {devices/lab_pin.sym} 2220 970 0 0 {name=l111 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2220 1000 0 0 {name=l112 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 2600 1000 0 0 {name=CwSumP
-m=1
-value=20f}
-C {devices/lab_pin.sym} 2600 970 0 0 {name=l113 sig_type=std_logic lab=sum_p}
-C {devices/lab_pin.sym} 2600 1030 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {wire load estimate} 2540 1045 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 1000 0 0 {name=CwOutP
-m=1
-value=30f}
-C {devices/lab_pin.sym} 3000 970 0 0 {name=l115 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 3000 1030 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {wire load estimate} 2940 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1300 0 0 {name=CIN1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1270 0 0 {name=l117 sig_type=std_logic lab=sum_n}
 C {devices/lab_pin.sym} 200 1330 0 0 {name=l118 sig_type=std_logic lab=out_n}
@@ -782,15 +770,3 @@ C {devices/lab_pin.sym} 2220 2530 0 0 {name=l225 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 2180 2500 0 0 {name=l226 sig_type=std_logic lab=reset_b}
 C {devices/lab_pin.sym} 2220 2470 0 0 {name=l227 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2220 2500 0 0 {name=l228 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 2600 2500 0 0 {name=CwSumN
-m=1
-value=20f}
-C {devices/lab_pin.sym} 2600 2470 0 0 {name=l229 sig_type=std_logic lab=sum_n}
-C {devices/lab_pin.sym} 2600 2530 0 0 {name=l230 sig_type=std_logic lab=vss}
-T {wire load estimate} 2540 2545 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 2500 0 0 {name=CwOutN
-m=1
-value=30f}
-C {devices/lab_pin.sym} 3000 2470 0 0 {name=l231 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 3000 2530 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {wire load estimate} 2940 2545 0 0 0.2 0.2 {}
