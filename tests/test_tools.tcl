@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach tool {rawfile waveform step_fit wake_time tracking} {
+foreach tool {rawfile waveform step_fit wake_time tracking coupling} {
     source [file join $root tools $tool.tcl]
 }
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lavets-unit-[pid]]
@@ -420,6 +420,38 @@ test raw-2.7 {a value that is not a number fails} -body {
     write_raw [file join $scratch nan.raw] {time v(a)} {{0 1e-9 2e-9} {0.1 nan 0.3}}
     rawfile::read [file join $scratch nan.raw]
 } -returnCodes error -match glob -result {*not a number*}
+
+# ------------------------------------------------------------------------
+# coupling
+# ------------------------------------------------------------------------
+
+set netlist [file join $decks coupling.spice]
+
+test coupling-1.1 {capacitors of both orders add up, self loops are left out} -body {
+    set others [coupling::of [coupling::read $netlist] a]
+    list [lindex $others 0 0] [format %.3f [lindex $others 0 1]] \
+         [lindex $others 1 0] [format %.3f [lindex $others 1 1]]
+} -result {b 3.000 c 0.500}
+
+test coupling-1.2 {the largest coupling comes first in either order of the lines} -body {
+    lindex [coupling::of [coupling::read $netlist] b] 0 0
+} -result c
+
+test coupling-1.3 {a missing netlist fails} -body {
+    coupling::read [file join $scratch none.spice]
+} -returnCodes error -match glob -result {*no such file*}
+
+test coupling-1.4 {a garbled value fails} -body {
+    set path [file join $scratch garbled.spice]
+    set channel [open $path w]
+    puts $channel "C0 a b 1.0e-15\nC1 a b 2f"
+    close $channel
+    coupling::read $path
+} -returnCodes error -match glob -result {*not a number*}
+
+test coupling-1.5 {a net with no capacitor fails} -body {
+    coupling::of [coupling::read $netlist] d
+} -returnCodes error -match glob -result {*no capacitor*}
 
 # ------------------------------------------------------------------------
 # summary
