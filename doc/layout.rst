@@ -1,0 +1,148 @@
+Lavets integrator core layout
+=============================
+
+1 Design
+--------
+
+The integrator core (lavets_core) is drawn by one Magic Tcl script,
+layout/lavets_core.tcl, which `make layout` runs in batch and which writes
+build/layout. It draws the sampler, the OTA and the CMFB as subcells and
+stacks them in the core, sampler on top, so that the summing nodes run only
+from the sampler to the OTA below it. Every transistor, MIM unit and poly
+resistor comes from Magic's own sky130 generators, each size drawn once as
+a cell. The enable inverter of the OTA is the kit's sky130_fd_sc_hd__inv_1
+with a tap cell beside it.
+
+Devices sit in rows, one guard ring to a row, tied to the row's body net.
+Gates and drains are carried up on metal2 stubs to metal3 tracks in the
+channel above the row, sources and the ring down to the channel below. Each
+track runs sideways to the metal2 spine of its net. The spines sit at the
+same x in all three leaves, so in the core every net is one metal2 line
+through them, and the core's ports are labelled on these lines.
+
+.. image:: lavets_core.png
+   :width: 60 %
+
+The image above was made by `make plot` (layout/plot_core.py through
+KLayout) from the GDS that `make layout` writes.
+
+2 Size
+------
+
+The table below gives the bounding boxes of the cells in the GDS written by
+`make layout`. The core's area is the figure lavets_core.area_um2 that
+`signoff run signoff/lavets_core.toml --only drc,lvs,pex` printed.
+
+==============  ==========  ===========  ==========
+Cell            Width, um   Height, um   Area, um2
+==============  ==========  ===========  ==========
+lavets_sampler  136.3       174.5        23784
+lavets_ota      136.3       112.7        15362
+lavets_cmfb     136.3        57.4         7819
+lavets_core     136.3       349.2        47592
+==============  ==========  ===========  ==========
+
+About 40 um of the width is the two spine fields, which carry one metal2
+line for each net of the core.
+
+3 Capacitor array
+-----------------
+
+The sampler holds both halves' 15 Ci units, their Cs0 unit and their four
+switchable Cs units in one array of 5 x 5 um cap_mim_m3_1 units, 8 columns
+by 5 rows, inside a ring of 30 dummies. Each unit is placed at a pitch of
+8.1 um. The map below lists the units by row (I and i are Ci, S and s are
+Cs0, G and g the switchable Cs units, of the p and n halves, D a dummy).
+
+::
+
+    D D D D D D D D D D
+    D I i I i I i I i D
+    D i G I g G i g I D
+    D I i i S s I I i D
+    D I g i G g I G i D
+    D i I i I i I i I D
+    D D D D D D D D D D
+
+The switchable units and the paired Ci units are point-symmetric about the
+array centre. Cs0 of the two halves takes the two centre positions, and
+the odd Ci unit of each half sits in the centre row, which leaves each
+half's Ci centroid 0.03 pitch off the centre. A dummy's top plate is
+shorted to its own bottom plate and both are tied to vss.
+
+4 Summing nodes and top plates
+------------------------------
+
+Top plates are strapped up to metal4 tracks in the channel above their row
+and bottom plates down to metal3 tracks in the channel below it, so no top
+plate strap runs over another unit's bottom plate. The summing nodes, the
+Cs top plates and the CMFB node have their spines on the right of the core
+between vss spines, and every other net on the left, so no track of a
+phase, bottom plate or input ever crosses them. In each channel such a
+track lies between two vss tracks. The top-plate switches have a row of
+their own, whose drains and sources share a channel with vxcm and vss only
+and whose gates go up to a channel of phases only.
+
+The table below gives the extracted capacitance of each summing node and
+Cs top plate (the whole net, wiring and devices' diffusion included, not
+the MIM units themselves) and its coupling from switched nets, in fF. The
+netlist is the one that `signoff extract signoff/lavets_core.toml` wrote
+(build/extracted/lavets_core.spice, capacitance only), and the figures are
+those printed by `tclsh tools/coupling.tcl build/extracted/lavets_core.spice
+sum_p sum_n xsampler_top_p xsampler_top_n xsampler_top_group_p
+xsampler_top_group_n`.
+
+=================  ======  ======  =========  =======  ========  ======  ===========
+Net                Total   vss     Own        Phases   Bottom    Inputs  Other half
+                                   plates              plates
+=================  ======  ======  =========  =======  ========  ======  ===========
+sum_p              209.9   138.8   40.95      0.84     1.15      0.003   4.24
+sum_n              206.8   134.7   41.12      0.85     0.88      0.000   4.61
+top_p (Cs0)         43.4    37.8    2.71      0.23     0.02      0.000   0.74
+top_n (Cs0)         40.6    35.0    2.72      0.15     0.21      0.000   0.55
+top_group_p         77.3    53.3   10.86      0.56     0.22      0.000   7.60
+top_group_n         76.4    52.0   10.86      0.57     0.25      0.000   7.52
+=================  ======  ======  =========  =======  ========  ======  ===========
+
+The column Own plates is the coupling to the same units' bottom plates
+outside the MIM area (out_p for sum_p), about 2.7 fF a unit, which adds to
+every unit alike and leaves the ratio Cs/(Cs+Ci) unchanged. Phases sums
+p1, p2, their gated, early and inverted copies, hold and reset. Bottom
+plates sums the bottom plates of the other units (bottom_group_n into
+sum_p is 0.59, held at vcm in slow mode). Other half sums the summing node,
+top plates and output of the other half. The largest single coupling into
+a summing node from a moving net is out_n into sum_p (1.53 fF), which acts
+as a Ci of opposite sign, about 0.2 % of Ci. The largest into a Cs0 top
+plate from a switched net other than its own bottom plate is out_n into
+top_p (0.21 fF) and bottom_p into top_n (0.20 fF), each about 0.4 % of a
+unit.
+
+The vss load of each summing node (about 135 fF) comes mostly from the
+shield tracks along its metal4 tracks in the array. It is in parallel with
+the input pair's gate capacitance and is not signal-dependent.
+
+5 Sign-off
+----------
+
+The table below lists the checks of signoff/lavets_core.toml that were run,
+each with its command.
+
+==================  ==========================================================  ===============
+Check               Command                                                     Result
+==================  ==========================================================  ===============
+drc, lvs, pex       `signoff run signoff/lavets_core.toml --only drc,lvs,pex`   pass
+coefficient_slow    `signoff sim signoff/lavets_core.toml step_slow --corner    see below
+                    tt`, extracted core
+faults              `signoff run signoff/lavets_core.toml --only faults`        caught by lvs
+==================  ==========================================================  ===============
+
+DRC is the kit's KLayout deck and Magic's full rules, antennas not run.
+The planted fault (tests/faults/layout_via.patch) leaves out the via1 that
+ties the enable inverter's VPWR rail to vdd, and LVS reports the extra
+well net.
+
+The three leaves are also extracted on their own by `signoff extract
+signoff/lavets.toml lavets_sampler lavets_ota lavets_cmfb`, and each
+matched its schematic. They now stand in every row of the channel's
+configuration extracted, and the sampler's estimated wire loads (CwSumP,
+CwSumN, CwOutP, CwOutN) are removed from its schematic.

@@ -43,7 +43,7 @@ The channel's ports are listed below.
 ## Results
 
 The table below gives the figures of the locked rows. Every figure is from
-the schematic, since no layout is drawn yet. They were printed by
+the schematic, from the revision before the core was drawn. They were printed by
 `signoff run signoff/lavets.toml` on a clean clone of this revision, and
 `signoff sim` of each bench at each corner printed the same values. Rows
 marked open are listed in signoff/pending.
@@ -75,6 +75,12 @@ sampled kT/C and the OTA noise frozen on Ci, and the bench says so in its
 output. The wake bench also prints the enable-to-bias_ready time (174, 209
 and 142 ns) and the summing-node common mode one period after ready.
 
+The sampler, OTA and CMFB are now drawn (layout/lavets_core.tcl, see
+doc/layout.rst), and signoff/lavets.toml simulates them extracted in every
+row. The rows above have not been rerun on the extracted leaves. The drawn
+core has its own configuration, signoff/lavets_core.toml, with DRC, LVS and
+coefficient_slow on the extracted core.
+
 ## Use
 
 The project needs `signoff`, the sign-off tool of this flow, together with
@@ -105,8 +111,9 @@ The folders are laid out below.
 | xschem | leaf cells |
 | spice | lavets_core.spice, lavets_channel.spice |
 | rtl | lavets_sequencer.sv |
+| layout | lavets_core.tcl (Magic script of the core), plot_core.py (its PNG) |
 | benches | ngspice decks |
-| tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, sequencer synthesis |
+| tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, coupling report, sequencer synthesis |
 | tests | tests of the tools; cases/ holds the inputs that they use |
 | signoff | lavets.toml, the locked limits, pending |
-| doc | design review, design failure notes, CI budget |
+| doc | design review, layout notes, design failure notes, CI budget |
