@@ -162,6 +162,7 @@ proc finish {ports} {
         set taps {}
         if {$sides ne "right"} {lappend taps {*}[spinex $net left]}
         if {$sides ne "left"}  {lappend taps {*}[spinex $net right]}
+        if {$taps eq ""} {error "$leaf: net $net has no spine"}
         foreach x $taps {
             via m2 $layer $x $ty
             dict lappend spans($leaf) "$net $x" $ty
