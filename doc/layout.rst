@@ -131,12 +131,16 @@ each with its command.
 Check               Command                                                     Result
 ==================  ==========================================================  ===============
 drc, lvs, pex       `signoff run signoff/lavets_core.toml --only drc,lvs,pex`   pass
-coefficient_slow    `signoff sim signoff/lavets_core.toml step_slow --corner    see below
+coefficient_slow    `signoff sim signoff/lavets_core.toml step_slow --corner    0.062498 at tt
                     tt`, extracted core
 faults              `signoff run signoff/lavets_core.toml --only faults`        caught by lvs
 ==================  ==========================================================  ===============
 
 DRC is the kit's KLayout deck and Magic's full rules, antennas not run.
+The step run at tt also printed dc_gain 0.99727 (0.9993 on the schematic)
+and a fit rms of 0.0006 mV. coefficient_slow at ss_1v62_m40C and
+ff_1v98_85C on the extracted core was not run here and is left to
+`signoff run` of the configuration.
 The planted fault (tests/faults/layout_via.patch) leaves out the via1 that
 ties the enable inverter's VPWR rail to vdd, and LVS reports the extra
 well net.
