@@ -138,7 +138,8 @@ faults              `signoff run signoff/lavets_core.toml --only faults`        
 
 DRC is the kit's KLayout deck and Magic's full rules, antennas not run.
 The step run at tt also printed dc_gain 0.99727 (0.9993 on the schematic)
-and a fit rms of 0.0006 mV. coefficient_slow at ss_1v62_m40C and
+and a fit rms of 0.0006 mV, and took 10.2 minutes of wall time (4.3 s a
+period) with three other simulations on the machine. coefficient_slow at ss_1v62_m40C and
 ff_1v98_85C on the extracted core was not run here and is left to
 `signoff run` of the configuration.
 The planted fault (tests/faults/layout_via.patch) leaves out the via1 that
@@ -149,4 +150,7 @@ The three leaves are also extracted on their own by `signoff extract
 signoff/lavets.toml lavets_sampler lavets_ota lavets_cmfb`, and each
 matched its schematic. They now stand in every row of the channel's
 configuration extracted, and the sampler's estimated wire loads (CwSumP,
-CwSumN, CwOutP, CwOutN) are removed from its schematic.
+CwSumN, CwOutP, CwOutN) are removed from its schematic. `signoff sim
+signoff/lavets.toml ota_loop --corner tt` with the extracted leaves printed
+phase_margin_deg_p1 84.48 (83.4 on the schematic). No other row of the
+channel was rerun on the extracted leaves.
