@@ -152,5 +152,7 @@ matched its schematic. They now stand in every row of the channel's
 configuration extracted, and the sampler's estimated wire loads (CwSumP,
 CwSumN, CwOutP, CwOutN) are removed from its schematic. `signoff sim
 signoff/lavets.toml ota_loop --corner tt` with the extracted leaves printed
-phase_margin_deg_p1 84.48 (83.4 on the schematic). No other row of the
+phase_margin_deg_p1 84.48 (83.4 on the schematic), and `signoff sim
+signoff/lavets.toml step_fast --corner tt` printed coefficient 0.25031 and
+dc_gain 0.99911 (0.2500 and 0.9990 on the schematic). No other row of the
 channel was rerun on the extracted leaves.
