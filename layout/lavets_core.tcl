@@ -49,7 +49,11 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    box1 $layer $x $y $half $half
+}
+
+proc box1 {layer x y halfx halfy} {
+    rect $layer [expr {$x - $halfx}] [expr {$y - $halfy}] [expr {$x + $halfx}] [expr {$y + $halfy}]
 }
 
 # via stack centred on (x, y)
@@ -58,7 +62,7 @@ proc via {from to x y} {
     for {set i [lsearch $stack $from]} {$i < [lsearch $stack $to]} {incr i} {
         switch [lindex $stack $i] {
             li { square li $x $y 0.085; square mcon $x $y 0.085; square m1 $x $y 0.145 }
-            m1 { square m1 $x $y 0.16;  square via1 $x $y 0.13;  square m2 $x $y 0.16 }
+            m1 { box1 m1 $x $y 0.13 0.16; square via1 $x $y 0.13; box1 m2 $x $y 0.13 0.18 }
             m2 { square m2 $x $y 0.19;  square via2 $x $y 0.14;  square m3 $x $y 0.25 }
             m3 { square m3 $x $y 0.25;  square via3 $x $y 0.16;  square m4 $x $y 0.21 }
         }
@@ -286,9 +290,14 @@ proc row {devs} {
         via m1 m2 $x0 $gy
         stub $x0 $gy [dict get $upy $g] m3
 
-        # drain on odd strips, source on even ones
+        # drain on odd strips, source on even ones; one finger takes both
+        # in the middle, so that a strip of 0.42 um serves
         set yd [expr {$sy1 - 0.16}]
         set ys [expr {$sy0 + 0.16}]
+        if {$nf == 1} {
+            set yd [expr {($sy0 + $sy1) / 2}]
+            set ys $yd
+        }
         set dxs {}
         set sxs {}
         foreach sx $xs i [lsearch -all $xs *] {
@@ -304,8 +313,8 @@ proc row {devs} {
             via m1 m2 $dlast $yd
             lappend pending [list $dlast $yd $d]
         }
-        rect m2 [expr {[lindex $dxs 0] - 0.16}] [expr {$yd - 0.13}] [expr {$dlast + 0.16}] [expr {$yd + 0.13}]
-        rect m2 [expr {$x0 - 0.16}] [expr {$ys - 0.13}] [expr {[lindex $sxs end] + 0.16}] [expr {$ys + 0.13}]
+        rect m2 [expr {[lindex $dxs 0] - 0.13}] [expr {$yd - 0.13}] [expr {$dlast + 0.13}] [expr {$yd + 0.13}]
+        rect m2 [expr {$x0 - 0.13}] [expr {$ys - 0.13}] [expr {[lindex $sxs end] + 0.13}] [expr {$ys + 0.13}]
         lappend pending [list $x0 $ys $s]
         set x [expr {$ox + $bx1 + $devgap}]
     }
