@@ -96,33 +96,33 @@ C {lab_pin.sym} 1610 -20 0 0 {name=l35 sig_type=std_logic lab=p2_late}
 C {lab_pin.sym} 1610 0 0 0 {name=l36 sig_type=std_logic lab=speed}
 C {lab_pin.sym} 1610 20 0 0 {name=l37 sig_type=std_logic lab=run}
 C {lab_pin.sym} 1790 -20 0 1 {name=l38 sig_type=std_logic lab=speed_q_pre}
-C {sky130_stdcells/buf_4.sym} 1700 140 0 0 {name=xspeed_buf VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_1.sym} 1700 140 0 0 {name=xspeed_buf VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1660 140 0 0 {name=l39 sig_type=std_logic lab=speed_q_pre}
 C {lab_pin.sym} 1740 140 0 1 {name=l40 sig_type=std_logic lab=speed_q}
 T {8 gate inputs} 1800 130 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_4.sym} 1700 280 0 0 {name=xhold VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_1.sym} 1700 280 0 0 {name=xhold VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1660 280 0 0 {name=l41 sig_type=std_logic lab=speed_q_pre}
 C {lab_pin.sym} 1740 280 0 1 {name=l42 sig_type=std_logic lab=hold}
 T {100 fF} 1800 270 0 0 0.25 0.25 {}
-C {sky130_stdcells/buf_4.sym} 1700 420 0 0 {name=xhold_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_1.sym} 1700 420 0 0 {name=xhold_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1660 420 0 0 {name=l43 sig_type=std_logic lab=speed_q_pre}
 C {lab_pin.sym} 1740 420 0 1 {name=l44 sig_type=std_logic lab=hold_b}
 T {100 fF} 1800 410 0 0 0.25 0.25 {}
 T {phase 1 drivers} 2140 -80 0 0 0.4 0.4 {}
-C {sky130_stdcells/buf_6.sym} 2200 0 0 0 {name=xp1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_4.sym} 2200 0 0 0 {name=xp1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2160 0 0 0 {name=l45 sig_type=std_logic lab=p1_late}
 C {lab_pin.sym} 2240 0 0 1 {name=l46 sig_type=std_logic lab=p1}
 T {150 fF} 2300 -10 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_6.sym} 2200 140 0 0 {name=xp1_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 2200 140 0 0 {name=xp1_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2160 140 0 0 {name=l47 sig_type=std_logic lab=p1_late}
 C {lab_pin.sym} 2240 140 0 1 {name=l48 sig_type=std_logic lab=p1_b}
 T {150 fF} 2300 130 0 0 0.25 0.25 {}
-C {sky130_stdcells/and2_4.sym} 2200 280 0 0 {name=xp1e VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and2_1.sym} 2200 280 0 0 {name=xp1e VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2140 260 0 0 {name=l49 sig_type=std_logic lab=p1_early}
 C {lab_pin.sym} 2140 300 0 0 {name=l50 sig_type=std_logic lab=p1_late}
 C {lab_pin.sym} 2260 280 0 1 {name=l51 sig_type=std_logic lab=p1e}
 T {100 fF} 2300 270 0 0 0.25 0.25 {}
-C {sky130_stdcells/and2_4.sym} 2200 420 0 0 {name=xp1g VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and2_2.sym} 2200 420 0 0 {name=xp1g VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2140 400 0 0 {name=l52 sig_type=std_logic lab=p1_late}
 C {lab_pin.sym} 2140 440 0 0 {name=l53 sig_type=std_logic lab=speed_q}
 C {lab_pin.sym} 2260 420 0 1 {name=l54 sig_type=std_logic lab=p1g}
@@ -132,27 +132,27 @@ C {lab_pin.sym} 2140 540 0 0 {name=l55 sig_type=std_logic lab=p1_late}
 C {lab_pin.sym} 2140 580 0 0 {name=l56 sig_type=std_logic lab=speed_q}
 C {lab_pin.sym} 2260 560 0 1 {name=l57 sig_type=std_logic lab=p1g_b}
 T {100 fF} 2300 550 0 0 0.25 0.25 {}
-C {sky130_stdcells/and3_4.sym} 2200 700 0 0 {name=xp1eg VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and3_2.sym} 2200 700 0 0 {name=xp1eg VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2140 660 0 0 {name=l58 sig_type=std_logic lab=p1_early}
 C {lab_pin.sym} 2140 700 0 0 {name=l59 sig_type=std_logic lab=p1_late}
 C {lab_pin.sym} 2140 740 0 0 {name=l60 sig_type=std_logic lab=speed_q}
 C {lab_pin.sym} 2260 700 0 1 {name=l61 sig_type=std_logic lab=p1eg}
 T {100 fF} 2300 690 0 0 0.25 0.25 {}
 T {phase 2 drivers} 2640 -80 0 0 0.4 0.4 {}
-C {sky130_stdcells/buf_6.sym} 2700 0 0 0 {name=xp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_4.sym} 2700 0 0 0 {name=xp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2660 0 0 0 {name=l62 sig_type=std_logic lab=p2_late}
 C {lab_pin.sym} 2740 0 0 1 {name=l63 sig_type=std_logic lab=p2}
 T {150 fF} 2800 -10 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_6.sym} 2700 140 0 0 {name=xp2_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 2700 140 0 0 {name=xp2_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2660 140 0 0 {name=l64 sig_type=std_logic lab=p2_late}
 C {lab_pin.sym} 2740 140 0 1 {name=l65 sig_type=std_logic lab=p2_b}
 T {150 fF} 2800 130 0 0 0.25 0.25 {}
-C {sky130_stdcells/and2_4.sym} 2700 280 0 0 {name=xp2e VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and2_1.sym} 2700 280 0 0 {name=xp2e VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2640 260 0 0 {name=l66 sig_type=std_logic lab=p2_early}
 C {lab_pin.sym} 2640 300 0 0 {name=l67 sig_type=std_logic lab=p2_late}
 C {lab_pin.sym} 2760 280 0 1 {name=l68 sig_type=std_logic lab=p2e}
 T {100 fF} 2800 270 0 0 0.25 0.25 {}
-C {sky130_stdcells/and2_4.sym} 2700 420 0 0 {name=xp2g VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and2_2.sym} 2700 420 0 0 {name=xp2g VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2640 400 0 0 {name=l69 sig_type=std_logic lab=p2_late}
 C {lab_pin.sym} 2640 440 0 0 {name=l70 sig_type=std_logic lab=speed_q}
 C {lab_pin.sym} 2760 420 0 1 {name=l71 sig_type=std_logic lab=p2g}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 2640 540 0 0 {name=l72 sig_type=std_logic lab=p2_late}
 C {lab_pin.sym} 2640 580 0 0 {name=l73 sig_type=std_logic lab=speed_q}
 C {lab_pin.sym} 2760 560 0 1 {name=l74 sig_type=std_logic lab=p2g_b}
 T {100 fF} 2800 550 0 0 0.25 0.25 {}
-C {sky130_stdcells/and3_4.sym} 2700 700 0 0 {name=xp2eg VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and3_2.sym} 2700 700 0 0 {name=xp2eg VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2640 660 0 0 {name=l75 sig_type=std_logic lab=p2_early}
 C {lab_pin.sym} 2640 700 0 0 {name=l76 sig_type=std_logic lab=p2_late}
 C {lab_pin.sym} 2640 740 0 0 {name=l77 sig_type=std_logic lab=speed_q}
@@ -172,11 +172,11 @@ T {reset drivers} 3140 -80 0 0 0.4 0.4 {}
 C {sky130_stdcells/buf_2.sym} 3200 0 0 0 {name=xreset_in VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 3160 0 0 0 {name=l79 sig_type=std_logic lab=reset_in}
 C {lab_pin.sym} 3240 0 0 1 {name=l80 sig_type=std_logic lab=reset_pre}
-C {sky130_stdcells/buf_6.sym} 3200 140 0 0 {name=xreset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_2.sym} 3200 140 0 0 {name=xreset VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 3160 140 0 0 {name=l81 sig_type=std_logic lab=reset_pre}
 C {lab_pin.sym} 3240 140 0 1 {name=l82 sig_type=std_logic lab=reset}
 T {150 fF} 3300 130 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_6.sym} 3200 280 0 0 {name=xreset_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 3200 280 0 0 {name=xreset_b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 3160 280 0 0 {name=l83 sig_type=std_logic lab=reset_pre}
 C {lab_pin.sym} 3240 280 0 1 {name=l84 sig_type=std_logic lab=reset_b}
 T {150 fF} 3300 270 0 0 0.25 0.25 {}
