@@ -15,7 +15,7 @@ CORNER   ?= tt
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists rtl layout plot unit sim bench review signoff test clean
+.PHONY: all build netlists rtl layout plot unit sim bench review mismatch crossings signoff test clean
 
 all: build
 
@@ -75,6 +75,28 @@ review: build
 	signoff sim $(CONFIG) switch_r --corner ss_1v62_m40C
 	signoff sim $(CONFIG) clkgen --corner ff_1v98_85C
 	signoff sim $(CONFIG) sequencer_tr --corner ss_1v62_m40C
+
+# ---------------------------------------------------------------- mismatch
+# Fixed-seed draws recorded in doc/mismatch.rst: ten samples of the wake
+# bench at the slow corner, and the offset bench on a second seed of 30
+# samples beside CI's draw. Each takes tens of minutes, three cores at most.
+
+MISMATCH_SEED := 7
+
+mismatch: build
+	signoff sim signoff/mismatch.toml wake --corner ss_1v62_m40C --samples 10 \
+	    --seed $(MISMATCH_SEED) -j 3 --out build/signoff/mismatch.wake
+	signoff sim $(CONFIG) offset --corner tt --samples 30 \
+	    --seed $(MISMATCH_SEED) -j 3 --out build/signoff/mismatch.offset
+
+# Crossed corners, outside CI: each block's shortest bench and the wake
+# bench once at every crossing of signoff/crossings.toml, three runs at a
+# time. Logs and reports go to build/crossings.
+CROSSED  := ss_1v98_m40C,ss_1v62_85C,ff_1v62_85C,ff_1v98_m40C,ss_1v62_m40C_rclow,ff_1v98_85C_rchigh,sf_1v62_m40C,fs_1v62_m40C,sf_1v98_85C,fs_1v98_85C
+CROSSING_BENCHES := bias_start ota_loop cmfb_loop switch_r clkgen sequencer_tr wake
+
+crossings: build
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSED) -j 3 --out build/crossings
 
 signoff: build
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \

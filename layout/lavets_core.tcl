@@ -29,7 +29,7 @@ set leftspines {
     reset reset_b p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg
     hold hold_b bottom_p bottom_n bottom_group_p bottom_group_n
     refresh_bottom_p refresh_bottom_n tail bias_p bias_n ref_p ref_n
-    enable_b fold_p fold_n ota_top_p ota_top_n vss
+    enable_b fold_p fold_n ota_top_p ota_top_n branch_p branch_n cmg vss
 }
 set rightspines {
     vss sum_p vss sum_n vss top_p vss top_n vss top_group_p top_group_n vss
@@ -593,37 +593,37 @@ set cmfb_legend {
     P {cmfb out_p}  N {cmfb out_n}
     R {refresh_top_p refresh_bottom_p}  r {refresh_top_n refresh_bottom_n}
 }
-set cmfb_map {"D R P N N P r D"}
+set cmfb_map {"D R r P N N P r R D"}
 
 set cmfb_n {
-    {MP1BotPN nfet_01v8_lvt 1 0.15 1 refresh_bottom_p p1    vcm   vss}
-    {MP2BotPN nfet_01v8_lvt 1 0.15 1 refresh_bottom_p p2    out_p vss}
-    {MRstBPN  nfet_01v8_lvt 1 0.15 1 refresh_bottom_p reset vcm   vss}
-    {MP1TopPN nfet_01v8_lvt 1 0.15 1 refresh_top_p    p1    vbref vss}
-    {MP2TopPN nfet_01v8_lvt 1 0.15 1 refresh_top_p    p2    cmfb  vss}
-    {MRstTPN  nfet_01v8_lvt 1 0.15 1 refresh_top_p    reset vbref vss}
-    {MRstCmN  nfet_01v8_lvt 1 0.15 1 cmfb             reset vbref vss}
-    {MRstTNN  nfet_01v8_lvt 1 0.15 1 refresh_top_n    reset vbref vss}
-    {MP2TopNN nfet_01v8_lvt 1 0.15 1 refresh_top_n    p2    cmfb  vss}
-    {MP1TopNN nfet_01v8_lvt 1 0.15 1 refresh_top_n    p1    vbref vss}
-    {MRstBNN  nfet_01v8_lvt 1 0.15 1 refresh_bottom_n reset vcm   vss}
-    {MP2BotNN nfet_01v8_lvt 1 0.15 1 refresh_bottom_n p2    out_n vss}
-    {MP1BotNN nfet_01v8_lvt 1 0.15 1 refresh_bottom_n p1    vcm   vss}
+    {MP2BotPN nfet_01v8_lvt 0.42 0.15 1 refresh_bottom_p p2    vcm   vss}
+    {MP1BotPN nfet_01v8_lvt 0.42 0.15 1 refresh_bottom_p p1    out_p vss}
+    {MRstBPN  nfet_01v8_lvt 0.42 0.15 1 refresh_bottom_p reset vcm   vss}
+    {MP2TopPN nfet_01v8_lvt 0.42 0.15 1 refresh_top_p    p2    vbref vss}
+    {MP1TopPN nfet_01v8_lvt 0.42 0.15 1 refresh_top_p    p1    cmfb  vss}
+    {MRstTPN  nfet_01v8_lvt 0.42 0.15 1 refresh_top_p    reset vbref vss}
+    {MRstCmN  nfet_01v8_lvt 1    0.15 1 cmfb             reset vbref vss}
+    {MRstTNN  nfet_01v8_lvt 0.42 0.15 1 refresh_top_n    reset vbref vss}
+    {MP1TopNN nfet_01v8_lvt 0.42 0.15 1 refresh_top_n    p1    cmfb  vss}
+    {MP2TopNN nfet_01v8_lvt 0.42 0.15 1 refresh_top_n    p2    vbref vss}
+    {MRstBNN  nfet_01v8_lvt 0.42 0.15 1 refresh_bottom_n reset vcm   vss}
+    {MP1BotNN nfet_01v8_lvt 0.42 0.15 1 refresh_bottom_n p1    out_n vss}
+    {MP2BotNN nfet_01v8_lvt 0.42 0.15 1 refresh_bottom_n p2    vcm   vss}
 }
 set cmfb_p {
-    {MP1BotPP pfet_01v8_lvt 2 0.35 1 refresh_bottom_p p1_b    vcm   vdd}
-    {MP2BotPP pfet_01v8_lvt 2 0.35 1 refresh_bottom_p p2_b    out_p vdd}
-    {MRstBPP  pfet_01v8_lvt 2 0.35 1 refresh_bottom_p reset_b vcm   vdd}
-    {MP1TopPP pfet_01v8_lvt 2 0.35 1 refresh_top_p    p1_b    vbref vdd}
-    {MP2TopPP pfet_01v8_lvt 2 0.35 1 refresh_top_p    p2_b    cmfb  vdd}
-    {MRstTPP  pfet_01v8_lvt 2 0.35 1 refresh_top_p    reset_b vbref vdd}
-    {MRstCmP  pfet_01v8_lvt 2 0.35 1 cmfb             reset_b vbref vdd}
-    {MRstTNP  pfet_01v8_lvt 2 0.35 1 refresh_top_n    reset_b vbref vdd}
-    {MP2TopNP pfet_01v8_lvt 2 0.35 1 refresh_top_n    p2_b    cmfb  vdd}
-    {MP1TopNP pfet_01v8_lvt 2 0.35 1 refresh_top_n    p1_b    vbref vdd}
-    {MRstBNP  pfet_01v8_lvt 2 0.35 1 refresh_bottom_n reset_b vcm   vdd}
-    {MP2BotNP pfet_01v8_lvt 2 0.35 1 refresh_bottom_n p2_b    out_n vdd}
-    {MP1BotNP pfet_01v8_lvt 2 0.35 1 refresh_bottom_n p1_b    vcm   vdd}
+    {MP2BotPP pfet_01v8_lvt 0.42 0.35 1 refresh_bottom_p p2_b    vcm   vdd}
+    {MP1BotPP pfet_01v8_lvt 0.42 0.35 1 refresh_bottom_p p1_b    out_p vdd}
+    {MRstBPP  pfet_01v8_lvt 0.42 0.35 1 refresh_bottom_p reset_b vcm   vdd}
+    {MP2TopPP pfet_01v8_lvt 0.42 0.35 1 refresh_top_p    p2_b    vbref vdd}
+    {MP1TopPP pfet_01v8_lvt 0.42 0.35 1 refresh_top_p    p1_b    cmfb  vdd}
+    {MRstTPP  pfet_01v8_lvt 0.42 0.35 1 refresh_top_p    reset_b vbref vdd}
+    {MRstCmP  pfet_01v8_lvt 1    0.35 1 cmfb             reset_b vbref vdd}
+    {MRstTNP  pfet_01v8_lvt 0.42 0.35 1 refresh_top_n    reset_b vbref vdd}
+    {MP1TopNP pfet_01v8_lvt 0.42 0.35 1 refresh_top_n    p1_b    cmfb  vdd}
+    {MP2TopNP pfet_01v8_lvt 0.42 0.35 1 refresh_top_n    p2_b    vbref vdd}
+    {MRstBNP  pfet_01v8_lvt 0.42 0.35 1 refresh_bottom_n reset_b vcm   vdd}
+    {MP1BotNP pfet_01v8_lvt 0.42 0.35 1 refresh_bottom_n p1_b    out_n vdd}
+    {MP2BotNP pfet_01v8_lvt 0.42 0.35 1 refresh_bottom_n p2_b    vcm   vdd}
 }
 
 set cmfb_ports {vdd vss out_p out_n cmfb vcm vbref reset reset_b p1 p1_b p2 p2_b}
@@ -638,36 +638,47 @@ set height(lavets_cmfb) $y
 # ---------------------------------------------------------------- ota
 # The input pair is split into four segments a side, interdigitated
 # ABBA ABBA in its own n-well ring tied to the tail. The folded cascode,
-# its bias branch and the enable gating follow in one row a type.
+# its bias branch, the reset cut and the enable gating follow in one row
+# a type.
 
 set ota_pair {}
 foreach side {P N N P P N N P} {
     set half [string tolower $side]
-    lappend ota_pair [list MIn$side pfet_01v8_lvt 30 0.8 3 fold_$half sum_$half tail tail down]
+    lappend ota_pair [list MIn$side pfet_01v8_lvt 60 0.8 6 fold_$half sum_$half tail tail down]
 }
 
 set ota_p {
-    {MOffP   pfet_01v8  1 0.15 1 bias_p    enable vdd       vdd}
-    {MOffPC  pfet_01v8  1 0.15 1 iref_p    enable vdd       vdd}
-    {MRefP   pfet_01v8  8 1    1 ref_p     bias_p vdd       vdd}
-    {MRefPC  pfet_01v8  4 0.5  1 bias_p    iref_p ref_p     vdd}
-    {MTail   pfet_01v8 48 1    6 tail      bias_p vdd       vdd}
-    {MTopP   pfet_01v8 32 1    4 ota_top_p bias_p vdd       vdd}
-    {MTopN   pfet_01v8 32 1    4 ota_top_n bias_p vdd       vdd}
-    {MCasPP  pfet_01v8 16 0.5  4 out_p     iref_p ota_top_p vdd}
-    {MCasPN  pfet_01v8 16 0.5  4 out_n     iref_p ota_top_n vdd}
+    {MOffP    pfet_01v8      1 0.15 1 bias_p    enable  vdd       vdd}
+    {MOffPC   pfet_01v8      1 0.15 1 iref_p    enable  vdd       vdd}
+    {MRefP    pfet_01v8      8 1    1 ref_p     bias_p  vdd       vdd}
+    {MRefPC   pfet_01v8      4 0.5  1 bias_p    iref_p  ref_p     vdd}
+    {MTail    pfet_01v8     48 1    6 tail      bias_p  vdd       vdd}
+    {MTopP    pfet_01v8     32 1    4 ota_top_p bias_p  vdd       vdd}
+    {MTopN    pfet_01v8     32 1    4 ota_top_n bias_p  vdd       vdd}
+    {MCasPP   pfet_01v8     16 0.5  4 branch_p  iref_p  ota_top_p vdd}
+    {MCasPN   pfet_01v8     16 0.5  4 branch_n  iref_p  ota_top_n vdd}
+    {MCutPP   pfet_01v8_lvt  8 0.35 1 out_p     reset   branch_p  vdd}
+    {MCutNP   pfet_01v8_lvt  8 0.35 1 out_n     reset   branch_n  vdd}
+    {MDiodePP pfet_01v8_lvt  2 0.35 1 cmg       reset_b branch_p  vdd}
+    {MDiodeNP pfet_01v8_lvt  2 0.35 1 cmg       reset_b branch_n  vdd}
+    {MGateP   pfet_01v8_lvt  2 0.35 1 cmg       reset   cmfb      vdd}
 }
 
 set ota_n {
-    {MSinkP  nfet_01v8 14 1    7 fold_p    cmfb     vss    vss}
-    {MSinkN  nfet_01v8 14 1    7 fold_n    cmfb     vss    vss}
-    {MCasNP  nfet_01v8 16 1    4 out_p     iref_n   fold_p vss}
-    {MCasNN  nfet_01v8 16 1    4 out_n     iref_n   fold_n vss}
-    {MRefNC  nfet_01v8  4 1    1 bias_n    iref_n   ref_n  vss}
-    {MRefN   nfet_01v8  2 1    1 ref_n     bias_n   vss    vss}
-    {MOffN   nfet_01v8  1 0.15 1 bias_n    enable_b vss    vss}
-    {MOffNC  nfet_01v8  1 0.15 1 iref_n    enable_b vss    vss}
-    {MOffCm  nfet_01v8  1 0.15 1 cmfb      enable_b vss    vss}
+    {MSinkP   nfet_01v8     14 2    7 fold_p    cmg      vss      vss}
+    {MSinkN   nfet_01v8     14 2    7 fold_n    cmg      vss      vss}
+    {MCasNP   nfet_01v8     16 1    4 branch_p  iref_n   fold_p   vss}
+    {MCasNN   nfet_01v8     16 1    4 branch_n  iref_n   fold_n   vss}
+    {MRefNC   nfet_01v8      4 1    1 bias_n    iref_n   ref_n    vss}
+    {MRefN    nfet_01v8      2 2    1 ref_n     bias_n   vss      vss}
+    {MOffN    nfet_01v8      1 0.15 1 bias_n    enable_b vss      vss}
+    {MOffNC   nfet_01v8      1 0.15 1 iref_n    enable_b vss      vss}
+    {MOffCm   nfet_01v8      1 0.15 1 cmg       enable_b vss      vss}
+    {MCutPN   nfet_01v8_lvt  4 0.15 1 out_p     reset_b  branch_p vss}
+    {MCutNN   nfet_01v8_lvt  4 0.15 1 out_n     reset_b  branch_n vss}
+    {MDiodePN nfet_01v8_lvt  2 0.2  1 cmg       reset    branch_p vss}
+    {MDiodeNN nfet_01v8_lvt  2 0.2  1 cmg       reset    branch_n vss}
+    {MGateN   nfet_01v8_lvt  2 0.15 1 cmg       reset_b  cmfb     vss}
 }
 
 set ota_r {
@@ -675,7 +686,7 @@ set ota_r {
     {XRBiasN 35 bias_n iref_n}
 }
 
-set ota_ports {vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable}
+set ota_ports {vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable reset reset_b}
 
 begin lavets_ota
 row $ota_pair

@@ -163,51 +163,60 @@ test worst-1.5 {negative values pick the largest, not the largest magnitude} -bo
 } -result {second -2.0}
 
 test worst-2.1 {wake summary takes the worse run in either order} -body {
-    set early {ready_ns 600.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40}
-    set late  {ready_ns 700.0 bias_ready_ns 240.0 cm_error_mv 1.0 sum_cm_v 0.38}
+    set early {ready_ns 600.0 bias_ready_ns 250.0 cm_error_mv 2.0 cm_final_mv 1.0 sum_cm_v 0.40}
+    set late  {ready_ns 700.0 bias_ready_ns 240.0 cm_error_mv 1.0 cm_final_mv -3.0 sum_cm_v 0.38}
     list [wake_time::worst [dict create a $early b $late]] [wake_time::worst [dict create a $late b $early]]
-} -result {{ready_ns 700.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40} {ready_ns 700.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40}}
+} -result {{ready_ns 700.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40 cm_final_mv -3.0} {ready_ns 700.0 bias_ready_ns 250.0 cm_error_mv 2.0 sum_cm_v 0.40 cm_final_mv -3.0}}
+
+test worst-2.2 {common-mode error and settled common mode, larger second and larger first} -body {
+    set small {ready_ns 600.0 bias_ready_ns 250.0 cm_error_mv 1.5 cm_final_mv 4.0 sum_cm_v 0.40}
+    set large {ready_ns 600.0 bias_ready_ns 250.0 cm_error_mv 6.5 cm_final_mv -2.0 sum_cm_v 0.40}
+    set first  [wake_time::worst [dict create a $small b $large]]
+    set second [wake_time::worst [dict create a $large b $small]]
+    list [dict get $first cm_error_mv] [dict get $second cm_error_mv] \
+         [dict get $first cm_final_mv] [dict get $second cm_final_mv]
+} -result {6.5 6.5 4.0 4.0}
 
 # ------------------------------------------------------------------------
 # step fitter
 # ------------------------------------------------------------------------
 
 test fit-1.1 {coefficient 1/4 and unity gain are recovered} -body {
-    set result [step_fit::step {0.0 0.0} [averager 0.25 1.0 0.0 0.4 128] 0.0 0.4]
+    set result [step_fit::step {0.0 0.0 0.0} [averager 0.25 1.0 0.0 0.4 128] 0.0 0.4]
     list [expr {abs([dict get $result coefficient] - 0.25) < 1e-4}] \
          [expr {abs([dict get $result dc_gain] - 1.0) < 1e-4}]
 } -result {1 1}
 
 test fit-1.2 {coefficient 1/16 with gain 0.99 is recovered} -body {
-    set result [step_fit::step {0.0} [averager 0.0625 0.99 0.0 0.4 128] 0.0 0.4]
+    set result [step_fit::step {0.0 0.0 0.0} [averager 0.0625 0.99 0.0 0.4 128] 0.0 0.4]
     list [expr {abs([dict get $result coefficient] - 0.0625) < 1e-4}] \
          [expr {abs([dict get $result dc_gain] - 0.99) < 1e-4}]
 } -result {1 1}
 
 test fit-2.1 {a coefficient off by a factor of 2 is reported as such} -body {
-    set result [step_fit::step {0.0} [averager 0.125 1.0 0.0 0.4 128] 0.0 0.4]
+    set result [step_fit::step {0.0 0.0 0.0} [averager 0.125 1.0 0.0 0.4 128] 0.0 0.4]
     list [expr {abs([dict get $result coefficient] - 0.125) < 1e-4}] \
          [expr {[dict get $result coefficient] < 0.2375}]
 } -result {1 1}
 
 test fit-2.2 {a doubled slow coefficient is reported as such} -body {
-    set result [step_fit::step {0.0} [averager 0.125 1.0 0.0 0.4 128] 0.0 0.4]
+    set result [step_fit::step {0.0 0.0 0.0} [averager 0.125 1.0 0.0 0.4 128] 0.0 0.4]
     expr {[dict get $result coefficient] > 0.065625}
 } -result 1
 
 test fit-2.3 {an inverted output gives a negative gain} -body {
-    set result [step_fit::step {0.0} [averager 0.25 -1.0 0.0 0.4 128] 0.0 0.4]
+    set result [step_fit::step {0.0 0.0 0.0} [averager 0.25 -1.0 0.0 0.4 128] 0.0 0.4]
     expr {abs([dict get $result dc_gain] + 1.0) < 1e-4}
 } -result 1
 
 test fit-2.4 {a falling step keeps a positive gain} -body {
-    set result [step_fit::step {0.3 0.3} [averager 0.25 1.0 0.3 -0.2 128] 0.3 -0.2]
+    set result [step_fit::step {0.3 0.3 0.3} [averager 0.25 1.0 0.3 -0.2 128] 0.3 -0.2]
     list [expr {abs([dict get $result dc_gain] - 1.0) < 1e-4}] \
          [expr {abs([dict get $result coefficient] - 0.25) < 1e-4}]
 } -result {1 1}
 
 test fit-2.5 {an input that does not step fails} -body {
-    step_fit::step {0.0} [averager 0.25 1.0 0.0 0.4 32] 0.2 0.2
+    step_fit::step {0.0 0.0 0.0} [averager 0.25 1.0 0.0 0.4 32] 0.2 0.2
 } -returnCodes error -match glob -result {*does not step*}
 
 test fit-2.6 {too few samples fail} -body {
@@ -217,7 +226,7 @@ test fit-2.6 {too few samples fail} -body {
 test fit-3.1 {fit from a raw file of a whole channel} -body {
     lassign [channel_waveform 0.25 1.0 0.4] times clk vod vid
     write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
-    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 1.25e-6]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.1e-6 1.25e-6]
     list [expr {abs([dict get $result coefficient] - 0.25) < 1e-3}] \
          [expr {abs([dict get $result dc_gain] - 1.0) < 1e-3}]
 } -result {1 1}
@@ -225,13 +234,69 @@ test fit-3.1 {fit from a raw file of a whole channel} -body {
 test fit-3.2 {fit from a raw file catches a halved coefficient and an inverted sign} -body {
     lassign [channel_waveform 0.125 -1.0 0.4] times clk vod vid
     write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
-    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 1.25e-6]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.1e-6 1.25e-6]
     list [expr {abs([dict get $result coefficient] - 0.125) < 1e-3}] \
          [expr {abs([dict get $result dc_gain] + 1.0) < 1e-3}]
 } -result {1 1}
 
+# Full-scale step from reset: the output is held at 0 until release_period,
+# settles toward gain * low, and the input steps to high at 1.25 us.
+proc full_scale_waveform {a gain low high release_period {periods 60}} {
+    set times {}; set clk {}; set vod {}; set vid {}
+    set y 0.0
+    for {set period 0} {$period < $periods} {incr period} {
+        set start [expr {$period * 100e-9}]
+        set x [expr {$start + 30e-9 >= 1.25e-6 ? $high : $low}]
+        foreach offset {0 1e-9 49e-9 50e-9 51e-9 99e-9} level {0 1.8 1.8 0 0 0} {
+            set time [expr {$start + $offset}]
+            lappend times $time
+            lappend clk $level
+            lappend vid [expr {$time >= 1.25e-6 ? $high : $low}]
+            lappend vod $y
+        }
+        if {$period >= $release_period} {
+            set y [expr {$y + $a * ($gain * $x - $y)}]
+        }
+    }
+    return [list $times $clk $vod $vid]
+}
+
+test fit-3.4 {a full-scale step whose start has not settled gives gain and 1/16} -body {
+    lassign [full_scale_waveform 0.0625 0.99 -0.5 0.5 7 140] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.75e-6 1.25e-6]
+    list [expr {abs([dict get $result coefficient] - 0.0625) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain] - 0.99) < 1e-4}] \
+         [expr {abs([dict get $result level] + 0.495) < 1e-4}]
+} -result {1 1 1}
+
+test fit-3.5 {a full-scale falling step at 1/4 with gain 0.5 is reported as such} -body {
+    lassign [full_scale_waveform 0.25 0.5 0.5 -0.5 7] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.75e-6 1.25e-6]
+    list [expr {abs([dict get $result coefficient] - 0.25) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain] - 0.5) < 1e-4}]
+} -result {1 1}
+
+test fit-3.6 {the samples held in reset are left out of the stretch before the step} -body {
+    lassign [full_scale_waveform 0.25 1.0 -0.5 0.5 7] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set kept [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.75e-6 1.25e-6]
+    set held [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.05e-6 1.25e-6]
+    list [expr {abs([dict get $kept dc_gain] - 1.0) < 1e-4}] \
+         [expr {abs([dict get $held dc_gain] - 1.0) > 1e-3}]
+} -result {1 1}
+
+test fit-3.7 {a step before the release fails} -body {
+    step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 1.25e-6 0.75e-6
+} -returnCodes error -match glob -result {*does not follow*}
+
+test fit-3.8 {too few samples before the step fail} -body {
+    step_fit::step {0.0 0.1} [averager 0.25 1.0 0.0 0.4 32] 0.0 0.4
+} -returnCodes error -match glob -result {*fewer than three*}
+
 test fit-3.3 {fit from a missing raw file fails} -body {
-    step_fit::step_from_raw [file join $scratch none.raw] vod vid clk 1.25e-6
+    step_fit::step_from_raw [file join $scratch none.raw] vod vid clk 0.1e-6 1.25e-6
 } -returnCodes error -match glob -result {*missing*}
 
 # ------------------------------------------------------------------------
@@ -239,10 +304,12 @@ test fit-3.3 {fit from a missing raw file fails} -body {
 # ------------------------------------------------------------------------
 
 # Wake: enable at 100 ns, bias_ready at 350 ns, ready at 800 ns, output
-# common mode settling from 20 mV above its final value.
-proc wake_waveform {} {
+# common mode settling from 20 mV above its final value of 0.9 V with a
+# 100 ns time constant, vcm at 0.895 V. A longer time constant or a larger
+# step leaves the run unsettled.
+proc wake_waveform {{constant 100.0} {end 3000} {amplitude 0.02}} {
     set times {}
-    for {set step 0} {$step <= 3000} {incr step} {
+    for {set step 0} {$step <= $end} {incr step} {
         lappend times [expr {$step * 1e-9}]
     }
     set columns [dict create]
@@ -252,8 +319,9 @@ proc wake_waveform {} {
         dict lappend columns bias_ready [expr {$ns < 350 ? 0.0 : 1.8}]
         dict lappend columns ready      [expr {$ns < 800 ? 0.0 : 1.8}]
         dict lappend columns clk        [expr {fmod($ns, 100.0) < 50.0 ? 1.8 : 0.0}]
-        dict lappend columns vout_cm    [expr {$ns < 800 ? 0.92 : 0.9 + 0.02 * exp(-($ns - 800) / 100.0)}]
+        dict lappend columns vout_cm    [expr {$ns < 800 ? 0.92 : 0.9 + $amplitude * exp(-($ns - 800) / $constant)}]
         dict lappend columns sum_cm     0.36
+        dict lappend columns vcm        0.895
     }
     return [list $times $columns]
 }
@@ -261,7 +329,7 @@ proc wake_waveform {} {
 proc wake_figures {times columns} {
     wake_time::measure $times [dict get $columns enable] [dict get $columns ready] \
         [dict get $columns bias_ready] [dict get $columns clk] [dict get $columns vout_cm] \
-        [dict get $columns sum_cm]
+        [dict get $columns sum_cm] [dict get $columns vcm]
 }
 
 test wake-1.1 {enable to ready and bias ready times} -body {
@@ -276,6 +344,41 @@ test wake-1.2 {common-mode error at the first sample after ready} -body {
     set result [wake_figures $times $columns]
     # first sample at 849 ns: 20 mV * exp(-0.49)
     expr {abs([dict get $result cm_error_mv] - 20.0 * exp(-0.49)) < 0.2}
+} -result 1
+
+test wake-1.3 {settled common mode against vcm, with its sign} -body {
+    lassign [wake_waveform] times columns
+    expr {abs([dict get [wake_figures $times $columns] cm_final_mv] - 5.0) < 0.01}
+} -result 1
+
+test wake-1.4 {a later sample farther from the settled value is the error} -body {
+    lassign [wake_waveform] times columns
+    set output {}
+    foreach time $times value [dict get $columns vout_cm] {
+        set ns [expr {$time * 1e9}]
+        lappend output [expr {$ns > 1000 && $ns < 1100 ? 0.9 - 0.025 : $value}]
+    }
+    dict set columns vout_cm $output
+    expr {abs([dict get [wake_figures $times $columns] cm_error_mv] - 25.0) < 0.01}
+} -result 1
+
+test wake-1.5 {the settled value is taken at the sample instants, not between them} -body {
+    lassign [wake_waveform] times columns
+    set output {}
+    foreach time $times value [dict get $columns vout_cm] {
+        set ns [expr {$time * 1e9}]
+        lappend output [expr {fmod($ns, 100.0) >= 50.0 ? $value + 0.005 : $value}]
+    }
+    dict set columns vout_cm $output
+    set result [wake_figures $times $columns]
+    list [expr {abs([dict get $result cm_final_mv] - 5.0) < 0.01}] \
+         [expr {abs([dict get $result cm_error_mv] - 20.0 * exp(-0.49)) < 0.2}]
+} -result {1 1}
+
+test wake-1.6 {a run that moves 0.8 mV over its last samples passes} -body {
+    # 20 mV * exp(-t/1 us): the last four samples span 0.82 mV
+    lassign [wake_waveform 1000.0] times columns
+    dict exists [wake_figures $times $columns] cm_error_mv
 } -result 1
 
 test wake-2.1 {swapped enable and ready edges fail} -body {
@@ -306,7 +409,7 @@ test wake-2.3 {the last enable edge before ready starts the wake} -body {
 
 test wake-2.4 {wake figures from a truncated raw file fail} -body {
     lassign [wake_waveform] times columns
-    set names {time enable ready bias_ready clk vout_cm sum_cm}
+    set names {time enable ready bias_ready clk vout_cm sum_cm vcm}
     set data [list $times]
     foreach name [lrange $names 1 end] {
         lappend data [dict get $columns $name]
@@ -320,6 +423,27 @@ test wake-2.4 {wake figures from a truncated raw file fail} -body {
     close $channel
     wake_time::from_raw $path
 } -returnCodes error -match glob -result {*truncated*}
+
+test wake-2.5 {a run that has not settled fails} -body {
+    # 40 mV * exp(-t/1 us): the last four samples span 1.63 mV
+    lassign [wake_waveform 1000.0 3000 0.04] times columns
+    wake_figures $times $columns
+} -returnCodes error -match glob -result {*still moves*}
+
+test wake-2.6 {a run that ends a few periods after ready fails} -body {
+    lassign [wake_waveform 100.0 1400] times columns
+    wake_figures $times $columns
+} -returnCodes error -match glob -result {*periods follow ready*}
+
+test wake-2.7 {a raw file without vcm fails} -body {
+    lassign [wake_waveform] times columns
+    set names {time enable ready bias_ready clk vout_cm sum_cm}
+    set data [list $times]
+    foreach name [lrange $names 1 end] {
+        lappend data [dict get $columns $name]
+    }
+    wake_time::from_raw [write_raw [file join $scratch wake.raw] $names $data]
+} -returnCodes error -match glob -result {*no vector vcm*}
 
 # ------------------------------------------------------------------------
 # tracking error
@@ -387,6 +511,56 @@ test track-2.4 {a channel at 1/16 passes only when the speed pin asks for 1/16} 
     }
     set results
 } -result {1 0}
+
+# Channel at a speed set per period: -0.5 V in, ready at 0.2 us, a step to
+# +0.5 V at 1.25 us and one speed change at change_time while the output
+# still settles. Each period runs at the pin's level at its own rising clk
+# edge, shifted by lag periods (1: one period late, -1: one period early).
+proc speed_change_waveform {first change_time lag} {
+    set times {}; set clk {}; set vod {}; set vid {}; set speed {}; set ready {}
+    set y 0.0
+    for {set period 0} {$period < 40} {incr period} {
+        set start [expr {$period * 100e-9}]
+        set x [expr {$start + 30e-9 >= 1.25e-6 ? 0.5 : -0.5}]
+        set edge [expr {($period - $lag) * 100e-9}]
+        set fast [expr {$edge < $change_time ? $first : !$first}]
+        foreach offset {0 1e-9 20e-9 21e-9 49e-9 50e-9 51e-9 75e-9 76e-9 99e-9} \
+                level  {0 1.8  1.8   1.8   1.8   0     0     0     0     0} {
+            set time [expr {$start + $offset}]
+            lappend times $time
+            lappend clk $level
+            lappend vid [expr {$time >= 1.25e-6 ? 0.5 : -0.5}]
+            lappend vod $y
+            lappend speed [expr {($time < $change_time ? $first : !$first) ? 1.8 : 0.0}]
+            lappend ready [expr {$time < 0.2e-6 ? 0.0 : 1.8}]
+        }
+        if {$period >= 2} {
+            set a [expr {$fast ? 0.25 : 0.0625}]
+            set y [expr {$y + $a * ($x - $y)}]
+        }
+    }
+    set path [file join $::scratch channel.raw]
+    write_raw $path {time vod vid clk ready speed sum_cm} \
+        [list $times $vod $vid $clk $ready $speed [lrepeat [llength $times] 0.37]]
+    return [dict get [tracking::from_raw $path] tracking_error_pct]
+}
+
+test track-3.1 {a speed change in p1 during settling takes effect from the next period} -body {
+    expr {[speed_change_waveform 1 1.42e-6 0] < 0.01}
+} -result 1
+
+test track-3.2 {a channel that takes the new speed one period late is flagged} -body {
+    expr {[speed_change_waveform 1 1.42e-6 1] > 3.5}
+} -result 1
+
+test track-3.3 {a channel that takes the new speed in the period where the pin moved is flagged} -body {
+    expr {[speed_change_waveform 1 1.42e-6 -1] > 3.5}
+} -result 1
+
+test track-3.4 {a change from 1/16 to 1/4 in p2 during settling takes effect from the next period} -body {
+    list [expr {[speed_change_waveform 0 1.475e-6 0] < 0.01}] \
+         [expr {[speed_change_waveform 0 1.475e-6 1] > 1.0}]
+} -result {1 1}
 
 test settle-1.1 {offset settling at 1/16 is extrapolated to its final value} -body {
     set times {}; set clk {}; set vod {}
