@@ -13,6 +13,13 @@ resistor comes from Magic's own sky130 generators, each size drawn once as
 a cell. The enable inverter of the OTA is the kit's sky130_fd_sc_hd__inv_1
 with a tap cell beside it.
 
+The OTA's input pair is split into four segments a side of six fingers
+each, interdigitated ABBA ABBA, so that both halves share one centroid, in
+a row of its own whose n-well ring is tied to the tail. The CMFB's four
+sense units and four refresh units lie in one row between two dummies,
+refresh units outside and sense units inside, each pair of units placed
+symmetrically about the centre of the row.
+
 Devices sit in rows, one guard ring to a row, tied to the row's body net.
 Gates and drains are carried up on metal2 stubs to metal3 tracks in the
 channel above the row, sources and the ring down to the channel below. Each
@@ -36,13 +43,13 @@ The table below gives the bounding boxes of the cells in the GDS written by
 ==============  ==========  ===========  ==========
 Cell            Width, um   Height, um   Area, um2
 ==============  ==========  ===========  ==========
-lavets_sampler  136.3       174.5        23784
-lavets_ota      136.3       112.7        15362
-lavets_cmfb     136.3        57.4         7819
-lavets_core     136.3       349.2        47592
+lavets_sampler  138.7       174.5        24202
+lavets_ota      138.7       126.3        17519
+lavets_cmfb     138.7        56.4         7818
+lavets_core     138.7       361.8        50177
 ==============  ==========  ===========  ==========
 
-About 40 um of the width is the two spine fields, which carry one metal2
+About 57 um of the width is the two spine fields, which carry one metal2
 line for each net of the core.
 
 3 Capacitor array
@@ -96,12 +103,12 @@ xsampler_top_group_n`.
 Net                Total   vss     Own        Phases   Bottom    Inputs  Other half
                                    plates              plates
 =================  ======  ======  =========  =======  ========  ======  ===========
-sum_p              209.9   138.8   40.95      0.84     1.15      0.003   4.24
-sum_n              206.8   134.7   41.12      0.85     0.88      0.000   4.61
-top_p (Cs0)         43.4    37.8    2.71      0.23     0.02      0.000   0.74
-top_n (Cs0)         40.6    35.0    2.72      0.15     0.21      0.000   0.55
-top_group_p         77.3    53.3   10.86      0.56     0.22      0.000   7.60
-top_group_n         76.4    52.0   10.86      0.57     0.25      0.000   7.52
+sum_p              230.2   140.5   40.95      0.80     1.15      0.003   4.15
+sum_n              226.6   135.9   41.12      0.81     0.88      0.000   4.51
+top_p (Cs0)         43.4    37.7    2.71      0.20     0.02      0.000   0.73
+top_n (Cs0)         40.5    34.9    2.71      0.12     0.21      0.000   0.55
+top_group_p         77.2    53.3   10.86      0.54     0.22      0.000   7.60
+top_group_n         76.3    52.0   10.86      0.55     0.25      0.000   7.52
 =================  ======  ======  =========  =======  ========  ======  ===========
 
 The column Own plates is the coupling to the same units' bottom plates
@@ -117,9 +124,12 @@ plate from a switched net other than its own bottom plate is out_n into
 top_p (0.21 fF) and bottom_p into top_n (0.20 fF), each about 0.4 % of a
 unit.
 
-The vss load of each summing node (about 135 fF) comes mostly from the
-shield tracks along its metal4 tracks in the array. It is in parallel with
-the input pair's gate capacitance and is not signal-dependent.
+The vss load of each summing node (about 138 fF) comes mostly from the
+shield tracks along its metal4 tracks in the array, and about 38 fF more
+lies between the input pair's gate wiring and its own tail and drain. Both
+are in parallel with the input pair's gate capacitance and are not
+signal-dependent. The largest coupling between the halves, top_group_p to
+top_group_n (6.5 fF), joins two nets that are held at vxcm in slow mode.
 
 5 Sign-off
 ----------
