@@ -141,17 +141,18 @@ each with its command.
 Check               Command                                                     Result
 ==================  ==========================================================  ===============
 drc, lvs, pex       `signoff run signoff/lavets_core.toml --only drc,lvs,pex`   pass
-coefficient_slow    `signoff sim signoff/lavets_core.toml step_slow --corner    0.062498 at tt
+coefficient_slow    `signoff sim signoff/lavets_core.toml step_slow --corner    0.062487 at tt
                     tt`, extracted core
 faults              `signoff run signoff/lavets_core.toml --only faults`        caught by lvs
 ==================  ==========================================================  ===============
 
 DRC is the kit's KLayout deck and Magic's full rules, antennas not run.
-The step run at tt also printed dc_gain 0.99727 (0.9993 on the schematic)
-and a fit rms of 0.0006 mV, and took 10.2 minutes of wall time (4.3 s a
-period) with three other simulations on the machine. coefficient_slow at ss_1v62_m40C and
+The step run at tt also printed dc_gain 0.99943 and a fit rms of
+0.0074 mV, and took about 14 minutes of wall time with three other
+simulations on the machine. coefficient_slow at ss_1v62_m40C and
 ff_1v98_85C on the extracted core was not run here and is left to
 `signoff run` of the configuration.
+
 The planted fault (tests/faults/layout_via.patch) leaves out the via1 that
 ties the enable inverter's VPWR rail to vdd, and LVS reports the extra
 well net.
@@ -160,9 +161,10 @@ The three leaves are also extracted on their own by `signoff extract
 signoff/lavets.toml lavets_sampler lavets_ota lavets_cmfb`, and each
 matched its schematic. They now stand in every row of the channel's
 configuration extracted, and the sampler's estimated wire loads (CwSumP,
-CwSumN, CwOutP, CwOutN) are removed from its schematic. `signoff sim
-signoff/lavets.toml ota_loop --corner tt` with the extracted leaves printed
-phase_margin_deg_p1 84.48 (83.4 on the schematic), and `signoff sim
-signoff/lavets.toml step_fast --corner tt` printed coefficient 0.25031 and
-dc_gain 0.99911 (0.2500 and 0.9990 on the schematic). No other row of the
-channel was rerun on the extracted leaves.
+CwSumN, CwOutP, CwOutN) are removed from its schematic. On the circuit
+before the OTA's reset cut and the CMFB's refresh change (the layout's
+first revision), `signoff sim signoff/lavets.toml ota_loop --corner tt`
+with the extracted leaves printed phase_margin_deg_p1 84.48 (83.4 on the
+schematic), and `signoff sim signoff/lavets.toml step_fast --corner tt`
+printed coefficient 0.25031 and dc_gain 0.99911 (0.2500 and 0.9990 on the
+schematic). No row of the channel was rerun on the present leaves.
