@@ -63,7 +63,7 @@ signoff/pending.
 | coefficient_fast | step_fast, coefficient | 0.2500 | 0.2500 | 0.2491 | 0.2375 to 0.2625 | met |
 | coefficient_slow | step_slow, coefficient | 0.06250 | 0.06251 | 0.06255 | 0.059375 to 0.065625 | met |
 | wake_time | wake, ready_ns | 650 ns | 702 ns | 601 ns | 1000 ns max | met |
-| wake_common_mode | wake, cm_error_mv | 9.8 mV | 64.8 mV | 6.7 mV | 10 mV max | open |
+| wake_common_mode | wake, cm_error_mv | 0.44 mV | 1.84 mV | 4.42 mV | 10 mV max | met |
 | noise | noise, output_uv (estimate) | 301 uV | | | 500 uV max, tt | met |
 | offset | offset, output_mv, 3 sigma of 30 | -7.8 to 7.2 mV | | | 15 mV max, tt | met |
 | active_power | power, active_uw | 405 uW | 243 uW | 638 uW | 900 uW max, tt | met |
@@ -106,9 +106,16 @@ is averaged from 1.0 to 1.5 us after enable falls from a running channel.
 The noise figure is an estimate from .noise of the frozen channel plus the
 sampled kT/C and the OTA noise frozen on Ci, and the bench says so in its
 output. Cs and Ci are measured at 1 MHz on two copies of the sampler frozen
-in p1 and p2 at the deck's speed (53.0 and 795.7 fF at tt). The wake bench
-also prints the enable-to-bias_ready time (174, 209 and 142 ns) and the
-summing-node common mode one period after ready.
+in p1 and p2 at the deck's speed (53.0 and 795.7 fF at tt).
+
+The wake bench also prints the enable-to-bias_ready time (174, 209 and
+142 ns), the settled output common mode less vcm (-1.4, -6.6 and 3.5 mV)
+and the summing-node common mode one period after ready. The wake figures
+are from `signoff sim` of wake at each corner, and ten mismatch samples at
+ss_1v62_m40C are in doc/mismatch.rst. `make mismatch` runs the fixed-seed
+mismatch draws that doc/mismatch.rst records, ten wake samples at
+ss_1v62_m40C and a second draw of the offset, which take about an hour on
+three cores.
 
 ## Use
 
@@ -134,6 +141,15 @@ range, switch resistance, phase gaps, sequencer on transistors).
 crossed corners of signoff/crossings.toml, three runs at a time, outside CI.
 Its results are in doc/crossings.rst.
 
+The wake bench also prints the enable-to-bias_ready time (174, 209 and
+142 ns), the settled output common mode less vcm (-1.4, -6.6 and 3.5 mV)
+and the summing-node common mode one period after ready. The wake figures
+are from `signoff sim` of wake at each corner, and ten mismatch samples at
+ss_1v62_m40C are in doc/mismatch.rst. `make mismatch` runs the fixed-seed
+mismatch draws that doc/mismatch.rst records, ten wake samples at
+ss_1v62_m40C and a second draw of the offset, which take about an hour on
+three cores.
+
 ## Files
 
 The folders are laid out below.
@@ -147,4 +163,4 @@ The folders are laid out below.
 | tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, sequencer synthesis |
 | tests | tests of the tools; cases/ holds the inputs that they use, faults/ the planted faults |
 | signoff | lavets.toml, the locked limits, pending |
-| doc | design review, design failure notes, CI budget |
+| doc | design review, design failure notes, CI budget, mismatch runs |
