@@ -46,13 +46,13 @@ Bench        Runs          Periods   s per    CPU, min
 step_fast    3 corners     142       5        36
 step_slow    3 corners     142       5        36
 channel      3 corners     63        8        25
-wake         3 corners     69        8        28
+wake         3 corners     90        8        36
 power        3 corners     42        8        17
 offset       30 samples    40        5        100
 bias_start   3 corners,    40        1        18
              3 fault runs
 others       3 corners     short              10
-Total                                         about 270
+Total                                         about 280
 ===========  ============  ========  =======  ============
 
 The channel bench holds 53 periods after ready since it was cut to full-scale
