@@ -98,9 +98,22 @@ CROSSING_BENCHES := bias_start ota_loop cmfb_loop switch_r clkgen sequencer_tr w
 crossings: build
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSED) -j 3 --out build/crossings
 
+# Both configurations run side by side, each into its own log, which is
+# printed whole once both have ended. Each log ends with the verdict, the
+# wall time and the CPU time of that configuration's simulations,
+# extractions and checks.
+CONFIGS  := signoff/lavets.toml signoff/lavets_core.toml
+
 signoff: build
-	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
-	    echo "signoff $(CONFIG): $$(( $$(date +%s) - start )) s wall"; exit $$status
+	@mkdir -p build/logs; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( /usr/bin/time -f "signoff $$config: %e s wall, %U s user and %S s system CPU" \
+	        signoff run $$config > build/logs/$$name.log 2>&1; \
+	      echo $$? > build/logs/$$name.status ) & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: build unit signoff
 
