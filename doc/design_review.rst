@@ -83,17 +83,40 @@ Review of the first channel
 ---------------------------
 
 The first channel on transistors was reviewed as a whole. The table below
-gives the findings on the benches and their tools, with the change made and
-the run that shows it. The figures of these runs are in the README.
+gives every finding, with the change made and the run that shows it. The
+figures of these runs are in the README.
 
 ====  ========  ===========================================  ============================================  ============================================
 No.   Severity  Failing case                                 Fix                                           Covered by
 ====  ========  ===========================================  ============================================  ============================================
+R1    S         wake_common_mode was 64.8 mV at              Reset parts each output branch from its       wake at three corners (cm_error_mv and
+                ss_1v62_m40C. In reset the outputs were      output and ties it to the sinks' gate node,   cm_final_mv); the failure note on the wake
+                tied to the 13.7 kohm vcm tap while the OTA  which is parted from cmfb, so no OTA current  reset common mode holds attempts 1 to 3
+                ran, and the source-side mirror in triode    reaches vcm. vbref is a replica of one sink
+                left about 6 uA flowing into vcm.            at the sinks' Vds, and iref_p has its own
+                                                             low-Vdsat mirror.
+R2    S         The reset balance was open-loop, about 5 uA  The fix of R1 does not rest on matched        make mismatch, ten wake samples at
+                sigma under mismatch at every corner, about  currents: the sinks settle where they         ss_1v62_m40C (doc/mismatch.rst)
+                65 mV sigma at vcm.                          balance the sources.
 R3    S         No bench drove the input past 0.4 V          The channel bench steps -0.5 to +0.5 V and    channel, step_fast and step_slow
                 differential, so a gain error of about       back at both speeds. The step benches step
                 8.7 % passed the function row and the        from -0.5 to +0.5 V, and the fitter fits the
                 output swing was never exercised.            stretch before the step and the one after it
                                                              with one shared coefficient.
+R4    S         A coupling capacitance from a switched net   The drawn core runs the summing nodes, Cs     coefficient_slow of signoff/lavets_core.toml
+                into a top plate or summing node acts as an  top plates and the CMFB node on their own     at three corners on the extracted core;
+                extra Cs, and 1 fF moves a = 1/16 by about   side, between vss tracks, away from phases,   coupling table in doc/layout.rst
+                2 %.                                         inputs and bottom plates. The coupling is
+                                                             read from the extracted core.
+R5    S         CI took about 32 minutes and 270 CPU         Clock generator drivers sized to their loads  CI prints each configuration's wall and CPU
+                minutes on 8 cores, over CI's limit on a     (about 20 % less time a period), the offset   time and the CPU time of make test;
+                2-core machine once the extracted core and   bench fitted over 16 periods after reset,     doc/ci_budget.rst
+                faults are added.                            the channel bench cut to its full-scale
+                                                             steps, both configurations run side by side.
+R6    M         The CMFB switches' common-mode charge set    Equal-width minimum transmission gates, two   wake prints cm_final_mv at three corners
+                the output common mode's final value, about  refresh units a side, and the refresh
+                17 mV at ff.                                 capacitors join the sense capacitors in p1,
+                                                             whose end is the ADC's sample instant.
 R7    M         bias_start loaded the bias with lone         The bias drives the core as it sits during    bias_start; the bias_startup fault
                 diodes, left vcm, vxcm and vbref unloaded    start-up (clock generator stopped, reset
                 and clamped a negative ramp time to zero.    asserted), and the 200 ns supply ramp is
@@ -104,6 +127,11 @@ R8    M         No test pinned the period that takes a new   Unit cases change s
                 after the output had settled.                late or early must fail. The channel bench
                                                              changes speed in mid-settling, in p1 and in
                                                              p2.
+R9    M         The wake bench took the final common mode    cm_error is taken at the end of each p1       wake bench; make unit (unsettled run, worst
+                from the last three samples of a 2.3 us run  after ready against the settled value, the    pick in both orders)
+                with no check that it had settled.           run lasts 3 us a timing, and a run whose
+                                                             last four samples spread by more than 1 mV
+                                                             fails. The definition is in the README.
 R10   M         Power-down current came only from a cold     Enable rises, the channel runs, enable falls  power at ff_1v98_85C
                 start.                                       and the current is averaged over 0.5 us from
                                                              1 us after the fall.
@@ -113,4 +141,7 @@ R11   M         The noise estimate read Cs from a probe      Cs and Ci are summe
 R12   M         ota_loop, cmfb_loop and noise repeated one   One frozen-core fixture (circuit and control  ota_loop, cmfb_loop, noise
                 300-line frozen core.                        part). Each bench keeps its injection, its
                                                              reading and its 5 mV operating-point check.
+R13   M         The offset row's sigma of about 2.5 mV was   The sinks, the largest share, went to L = 2   offset row on CI's draw; a second fixed-seed
+                above the 2.2 mV budget, and a 30-sample     and the input pair to twice its width (1.80   draw of 30 by make mismatch
+                sigma moves by about 13 % between draws.     mV sigma estimated against 2.77 mV).          (doc/mismatch.rst)
 ====  ========  ===========================================  ============================================  ============================================
