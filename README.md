@@ -65,7 +65,7 @@ signoff/pending.
 | coefficient_fast | step_fast, coefficient | 0.2500 | 0.2500 | 0.2491 | 0.2375 to 0.2625 | met |
 | coefficient_slow | step_slow, coefficient | 0.06250 | 0.06251 | 0.06255 | 0.059375 to 0.065625 | met |
 | wake_time | wake, ready_ns | 650 ns | 702 ns | 601 ns | 1000 ns max | met |
-| wake_common_mode | wake, cm_error_mv | 9.8 mV | 64.8 mV | 6.7 mV | 10 mV max | open |
+| wake_common_mode | wake, cm_error_mv | 0.44 mV | 1.84 mV | 4.42 mV | 10 mV max | met |
 | noise | noise, output_uv (estimate) | 301 uV | | | 500 uV max, tt | met |
 | offset | offset, output_mv, 3 sigma of 30 | -7.8 to 7.2 mV | | | 15 mV max, tt | met |
 | active_power | power, active_uw | 405 uW | 243 uW | 638 uW | 900 uW max, tt | met |
@@ -86,6 +86,13 @@ sampled output and the ideal averager run on the sampled input at the
 coefficient that the speed pin selects, in % of the 1 V differential full
 scale. A period runs at the speed that the pin has at its rising clk edge.
 
+The wake common-mode error is the largest difference, over the ADC's
+sample instants (the end of p1) after ready, between the output common mode
+and its settled value at the same instant, taken as the mean of the last
+four samples of a run that ends at least 1.5 us after ready. A run whose
+last four samples spread by more than 1 mV fails, and the bench also prints
+the settled output common mode less vcm (cm_final_mv).
+
 The step benches step the input from -0.5 to +0.5 V differential, 5.75
 periods after reset is released. The stretch before the step has not
 settled, so the fitter fits both stretches with one shared coefficient, and
@@ -101,9 +108,22 @@ is averaged from 1.0 to 1.5 us after enable falls from a running channel.
 The noise figure is an estimate from .noise of the frozen channel plus the
 sampled kT/C and the OTA noise frozen on Ci, and the bench says so in its
 output. Cs and Ci are measured at 1 MHz on two copies of the sampler frozen
-in p1 and p2 at the deck's speed (53.0 and 795.7 fF at tt). The wake bench
-also prints the enable-to-bias_ready time (174, 209 and 142 ns) and the
-summing-node common mode one period after ready.
+in p1 and p2 at the deck's speed (53.0 and 795.7 fF at tt).
+
+The wake bench also prints the enable-to-bias_ready time (174, 209 and
+142 ns), the settled output common mode less vcm (-1.4, -6.6 and 3.5 mV)
+and the summing-node common mode one period after ready. The wake figures
+are from `signoff sim` of wake at each corner, and ten mismatch samples at
+ss_1v62_m40C are in doc/mismatch.rst. `make mismatch` runs the fixed-seed
+mismatch draws that doc/mismatch.rst records, ten wake samples at
+ss_1v62_m40C and a second draw of the offset, which take about an hour on
+three cores.
+
+The sampler, OTA and CMFB are now drawn (layout/lavets_core.tcl, see
+doc/layout.rst), and signoff/lavets.toml simulates them extracted in every
+row. The rows above have not been rerun on the extracted leaves. The drawn
+core has its own configuration, signoff/lavets_core.toml, with DRC, LVS and
+coefficient_slow on the extracted core.
 
 ## Use
 
@@ -129,6 +149,15 @@ range, switch resistance, phase gaps, sequencer on transistors).
 crossed corners of signoff/crossings.toml, three runs at a time, outside CI.
 Its results are in doc/crossings.rst.
 
+The wake bench also prints the enable-to-bias_ready time (174, 209 and
+142 ns), the settled output common mode less vcm (-1.4, -6.6 and 3.5 mV)
+and the summing-node common mode one period after ready. The wake figures
+are from `signoff sim` of wake at each corner, and ten mismatch samples at
+ss_1v62_m40C are in doc/mismatch.rst. `make mismatch` runs the fixed-seed
+mismatch draws that doc/mismatch.rst records, ten wake samples at
+ss_1v62_m40C and a second draw of the offset, which take about an hour on
+three cores.
+
 ## Files
 
 The folders are laid out below.
@@ -138,8 +167,9 @@ The folders are laid out below.
 | xschem | leaf cells |
 | spice | lavets_core.spice, lavets_channel.spice |
 | rtl | lavets_sequencer.sv |
+| layout | lavets_core.tcl (Magic script of the core), plot_core.py (its PNG) |
 | benches | ngspice decks |
-| tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, sequencer synthesis |
+| tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, coupling report, sequencer synthesis |
 | tests | tests of the tools; cases/ holds the inputs that they use, faults/ the planted faults |
 | signoff | lavets.toml, the locked limits, pending |
-| doc | design review, design failure notes, CI budget |
+| doc | design review, layout notes, design failure notes, CI budget, mismatch runs |
