@@ -212,3 +212,30 @@ function_tt         tracking_error_pct      0.0432      0.0716
 dc_gain_fast        dc_gain                 0.99902     1.00332
 coefficient_fast    coefficient             0.25001     0.24951
 ==================  ======================  ==========  ==========
+
+6 After the merge of main
+-------------------------
+
+The OTA reset cut, the CMFB and bias changes, the leaf layouts and smaller
+clock generator drivers reached main after the crossings had started, and
+were merged at 25041b3. Two crossings were rerun there with
+`signoff sim signoff/crossings.toml clkgen bias_start wake --corner ff_1v62_85C,ss_1v98_m40C`
+(sampler, OTA and CMFB extracted, the rest schematic). The table below
+gives their figures.
+
+====================  =========  ======  ============  ==============  ============
+Corner                settle_ns  vcm, V  wake         nonoverlap_ns   early_ns
+                                         cm_error_mv
+====================  =========  ======  ============  ==============  ============
+ff_1v62_85C           195.7      0.805   14.8          2.096           1.184
+ss_1v98_m40C          169.4      0.986   15.4          0.979           0.635
+====================  =========  ======  ============  ==============  ============
+
+The reset cut holds vcm at its level under the core's reset load, and the
+wake common-mode error at ff_1v62_85C fell from 412 to 14.8 mV, still over
+10 mV. With the smaller drivers the gap at ss_1v98_m40C fell to 0.979 ns
+again, so a third delay cell was put before each early tap. `signoff sim signoff/crossings.toml clkgen --corner ss_1v98_m40C` then
+gave 1.159 ns and an early lead of 0.636 ns. The locked rows and the other
+crossings were not rerun with the third cell.
+The other eight crossings were not rerun on the merged circuit, and their
+pending rows keep the figures of c6ef9bc.

@@ -67,9 +67,12 @@ C {lab_pin.sym} 660 700 0 0 {name=l19 sig_type=std_logic lab=p1_late_pre}
 C {lab_pin.sym} 740 700 0 1 {name=l20 sig_type=std_logic lab=p1_late}
 T {fans out to 7 inputs} 800 690 0 0 0.25 0.25 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 700 840 0 0 {name=xp1_gap VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 660 840 0 0 {name=l117 sig_type=std_logic lab=p1_start}
+C {lab_pin.sym} 660 840 0 0 {name=l117 sig_type=std_logic lab=p1_gap_in}
 C {lab_pin.sym} 740 840 0 1 {name=l118 sig_type=std_logic lab=p1_gap}
-T {second gap cell, keeps 1 ns at ss, 1.98 V, -40 C} 800 830 0 0 0.25 0.25 {}
+T {second and third gap cells, keep 1 ns at ss, 1.98 V, -40 C} 800 830 0 0 0.25 0.25 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 700 980 0 0 {name=xp1_gap2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 660 980 0 0 {name=l121 sig_type=std_logic lab=p1_start}
+C {lab_pin.sym} 740 980 0 1 {name=l122 sig_type=std_logic lab=p1_gap_in}
 T {phase 2 chain} 1140 -80 0 0 0.4 0.4 {}
 C {sky130_stdcells/nor3_1.sym} 1200 0 0 0 {name=xp2_start VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1140 -40 0 0 {name=l21 sig_type=std_logic lab=clk_run}
@@ -95,9 +98,12 @@ C {lab_pin.sym} 1160 700 0 0 {name=l33 sig_type=std_logic lab=p2_late_pre}
 C {lab_pin.sym} 1240 700 0 1 {name=l34 sig_type=std_logic lab=p2_late}
 T {fans out to 7 inputs} 1300 690 0 0 0.25 0.25 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1200 840 0 0 {name=xp2_gap VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 840 0 0 {name=l119 sig_type=std_logic lab=p2_start}
+C {lab_pin.sym} 1160 840 0 0 {name=l119 sig_type=std_logic lab=p2_gap_in}
 C {lab_pin.sym} 1240 840 0 1 {name=l120 sig_type=std_logic lab=p2_gap}
-T {second gap cell, keeps 1 ns at ss, 1.98 V, -40 C} 1300 830 0 0 0.25 0.25 {}
+T {second and third gap cells, keep 1 ns at ss, 1.98 V, -40 C} 1300 830 0 0 0.25 0.25 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1200 980 0 0 {name=xp2_gap2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1160 980 0 0 {name=l123 sig_type=std_logic lab=p2_start}
+C {lab_pin.sym} 1240 980 0 1 {name=l124 sig_type=std_logic lab=p2_gap_in}
 T {speed retiming} 1640 -80 0 0 0.4 0.4 {}
 C {sky130_stdcells/dfrtn_1.sym} 1700 0 0 0 {name=xspeed_flop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1610 -20 0 0 {name=l35 sig_type=std_logic lab=p2_late}

@@ -47,10 +47,12 @@ the schematic. The rows whose benches were reworked for full-scale input,
 start-up into the core and power-down after a running channel (function,
 dc_gain, coefficient, bias_startup, powerdown_current) and the rows on the
 frozen-core fixture (noise, ota_stability, cmfb_stability) were printed by
-`signoff sim signoff/lavets.toml BENCH --corner CORNER` on revision c6ef9bc's
-benches. The clock generator then got a second gap cell in each chain, after
-which channel and step_fast at tt gave 0.072 %, 1.0033 and 0.2495
-(doc/crossings.rst). The power bench was rerun at ff_1v98_85C alone, so active_power at tt
+`signoff sim signoff/lavets.toml BENCH --corner CORNER` on revision c6ef9bc,
+whose OTA, CMFB and bias predate the reset cut and the leaf layouts merged
+later, and were not rerun on the merged circuit. The clock generator then
+got a second gap cell in each chain, after which channel and step_fast at tt
+gave 0.072 %, 1.0033 and 0.2495 (doc/crossings.rst). The power bench was
+rerun at ff_1v98_85C alone, so active_power at tt
 and ss_1v62_m40C is still the figure of the earlier power bench, and
 powerdown_current has no figure at those corners. The other figures were
 printed by `signoff run signoff/lavets.toml` on an earlier revision and were

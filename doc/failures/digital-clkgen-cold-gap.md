@@ -9,3 +9,7 @@ gap shrinks most where the process is slow and the supply high and cold.
 Fix: a second dlygate4sd3_1 (xp1_gap, xp2_gap) before the first one in each chain. Rerun
 with `signoff sim signoff/crossings.toml clkgen --corner ss_1v98_m40C,ff_1v98_m40C`:
 1.101 and 1.359 ns, early lead 0.808 and 0.846 ns.
+After the merge of the smaller clock generator drivers (revision 25041b3) the gap at
+ss_1v98_m40C fell to 0.979 ns, so a third cell (xp1_gap2, xp2_gap2) was added:
+`signoff sim signoff/crossings.toml clkgen --corner ss_1v98_m40C` gave 1.159 ns, early lead
+0.636 ns.
