@@ -95,7 +95,10 @@ table gives both draws, in mV.
 Draw                              Samples   Mean   Sigma  3-sigma range    Lowest, highest
 ================================  ========  =====  =====  ===============  ===============
 CI's draw, previous OTA           30        -0.3   2.5    -7.8 to 7.2
-seed 7, these schematics          OFFSETROW
+seed 7, these schematics          28         0.36   2.02  -5.7 to 6.4      -4.7, 5.0
 ================================  ========  =====  =====  ===============  ===============
 
-OFFSETNOTE
+The sigma of the seed-7 draw, 2.02 mV (sample standard deviation), is above the 1.80 mV that
+section 2.1 counts for the OTA, so about 0.9 mV comes from parts that the count leaves out.
+That share was not traced. The 3-sigma range of the draw is under half the 15 mV limit.
+The draw had 28 of its 30 samples at the time of writing, and the figures are from those.
