@@ -49,7 +49,7 @@ Rinn    src_n   vin_n  1k
 * core from its leaves, broken at the OTA outputs for the Tian probes
 Xsampler vdd 0 vin_p vin_n sum_p sum_n out_p out_n vcm vxcm reset reset_b
 +        p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b lavets_sampler
-Xota     vdd 0 sum_p sum_n ota_p ota_n cmfb iref_p iref_n enable lavets_ota
+Xota     vdd 0 sum_p sum_n ota_p ota_n cmfb iref_p iref_n enable reset reset_b lavets_ota
 Xcmfb    vdd 0 out_p out_n cmfb vcm vbref reset reset_b p1 p1_b p2 p2_b lavets_cmfb
 Vtp      out_p  ota_p  DC 0 AC {vtp}
 Vtn      out_n  ota_n  DC 0 AC {vtn}

@@ -16,7 +16,7 @@ Esump   sum_p   vicm    out_p   out_n   0.5
 Esumn   sum_n   vicm    out_n   out_p   0.5
 Ecmfb   cmfb    vbref   vol='20*((v(out_p)+v(out_n))/2 - v(vcm))'
 
-Xota    vdd 0 sum_p sum_n out_p out_n cmfb iref_p iref_n enable lavets_ota
+Xota    vdd 0 sum_p sum_n out_p out_n cmfb iref_p iref_n enable 0 vdd lavets_ota
 Cloadp  out_p   0       0.5p
 Cloadn  out_n   0       0.5p
 
