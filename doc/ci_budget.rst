@@ -27,44 +27,75 @@ behaviour. At 0.25 ns the figures agree with the 0.125 ns run within 0.01 %
 in gain, so 0.25 ns is the step of every deck. `.option trtol=1` and
 `reltol=1e-4` with a 1 ns step were tried and ran longer than 0.25 ns.
 
-A period of the core with its clock generator and bias costs about 4 s at
-tt with the machine otherwise idle, and 4.6 to 5.1 s with seven runs in
-parallel. A period of the whole channel costs 7.5 to 8.4 s with seven runs
-in parallel.
+A 0.5 ns step also moved the offset of two mismatch samples by several mV
+(1.90 and -3.41 mV at 0.25 ns, -0.55 and 0.30 mV at 0.5 ns), while 0.125 ns
+moved them by under 0.11 mV (`signoff sim` of offset at tt, seed 11, scratch
+decks), so the offset bench keeps 0.25 ns too. Gear integration at 0.5 and
+1 ns gave the same 0.3 % gain error as the trapezoidal rule, and KLU was
+slower than the default solver on a 2.5 us run of the step deck.
 
-2 Budget
---------
+2 Where the time goes
+---------------------
 
-The table below counts the simulated periods of one `signoff run` and the
-CPU time that they cost at the rates above. `signoff run` runs benches,
-corners and mismatch samples in parallel.
+Most of the time of a period is spent in the clock generator's kit cells. A
+2.5 us run of the step fixture took 69 s, and the clock generator alone
+with its clock buffer took 44 s of it, with the same number of time points.
+Its output drivers were sized for 100 to 150 fF loads with _4 and _6 cells,
+while the switch gates and wiring that they drive are a few tens of fF. The
+drivers were brought down to _1, _2 and _4 cells (buf_4 and inv_4 on p1, p2
+and their complements, nand2_4 on the gated complements, which drive the
+widest PMOS switches), and the same 2.5 us run then took 56 s against 70 s
+for the old netlist, run side by side. The clkgen bench gave a gap of 1.150,
+1.157 and 1.580 ns and an early lead of 0.80, 1.02 and 1.11 ns at
+ff_1v98_85C, ss_1v62_m40C and tt with its 100 to 150 fF loads.
 
-===========  ============  ========  =======  ============
-Bench        Runs          Periods   s per    CPU, min
-                           per run   period
-===========  ============  ========  =======  ============
-step_fast    3 corners     142       5        36
-step_slow    3 corners     142       5        36
-channel      3 corners     63        8        25
-wake         3 corners     90        8        36
-power        3 corners     42        8        17
-offset       30 samples    40        5        100
-bias_start   3 corners,    40        1        18
-             3 fault runs
-others       3 corners     short              10
-Total                                         about 280
-===========  ============  ========  =======  ============
+The offset bench fits its final value with the coefficient held at 1/16, so
+it does not need the 33 periods after reset that it ran before. Refitted on
+the same two raw files, 16 periods gave final values within 5 uV of 33
+periods (1.9047 against 1.9077 mV and -3.4091 against -3.4066 mV), and the
+deck now stops 16 periods after reset.
 
-The channel bench holds 53 periods after ready since it was cut to full-scale
-steps (7.5 minutes of wall time at tt). bias_start simulates three copies of
-the bias, each loading a core and a stopped clock generator for 4 us at a
-1 ns largest step, about 3 minutes a run. Its planted start-up fault reruns
-it at every corner.
+3 Measured run
+--------------
 
-On the 8 cores of the CI machine that is about 35 minutes of wall time, and
-the longest single run (channel at one corner, about 16 minutes) is well
-inside it. CI prints the wall time of `signoff run` after its verdict. The
-first whole run, on a clean clone of the revision that added this budget,
-took 2074 s, with at most eight ngspice runs at once. The
-offset row's 30 samples are the largest share, and a 2-core machine would
-need about 2.3 hours, over CI's limit.
+`.ci/run` was run once on a clean clone of revision 44afa8c, with ../shared
+beside it and an empty HOME, on the 8-core machine. For its first six
+minutes five runs of `make crossings` shared the machine, and they were then
+stopped until the end. Both configurations run side by side. The table below
+gives what CI printed.
+
+==========================  ===========  ==========
+Part                        Wall, min    CPU, min
+==========================  ===========  ==========
+signoff/lavets.toml         36.9         212.4
+signoff/lavets_core.toml    21.2         38.9
+make test, in all           37.0         251.4
+==========================  ===========  ==========
+
+The table below splits the time by bench. It sums the wall time of each
+run, from the times of its run folder, while up to eleven runs shared the
+8 cores, so the CPU time of a bench is about 0.77 times its figure.
+
+=====================  =====  ===============
+Bench                  Runs   Wall in runs,
+                              min
+=====================  =====  ===============
+step_fast              3      58.6
+step_slow              3      52.4
+step_slow, core        3      59.1
+offset                 30     55.2
+channel                3      42.1
+wake                   3      32.9
+bias_start and fault   6      14.6
+power                  2      6.2
+ota_loop, cmfb_loop,   7      6.4
+noise
+=====================  =====  ===============
+
+The run is over both of its targets: 251 CPU minutes against 200, and
+37 minutes of wall time on 8 cores against 30. On a 2-core machine it would
+take about 126 minutes, over CI's limit of 120. The three step benches of
+128 periods at three corners are half of the time. No row, sample or
+corner was dropped. The next places to look are the step fixture's own cost
+a period (the clock generator's delay chains and the bench's kit buffers)
+and the periods that each step deck spends before its step.

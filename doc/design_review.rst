@@ -91,10 +91,11 @@ No.   Severity  Failing case                                 Fix                
 ====  ========  ===========================================  ============================================  ============================================
 R1    S         wake_common_mode was 64.8 mV at              Reset parts each output branch from its       wake at three corners (cm_error_mv and
                 ss_1v62_m40C. In reset the outputs were      output and ties it to the sinks' gate node,   cm_final_mv); the failure note on the wake
-                tied to the 13.7 kohm vcm tap while the OTA  which is parted from cmfb, so no OTA current  reset common mode holds attempts 1 to 3
+                tied to the 13.7 kohm vcm tap while the OTA  which is parted from cmfb, so no OTA current  reset common mode holds attempts 1 to 4
                 ran, and the source-side mirror in triode    reaches vcm. vbref is a replica of one sink
                 left about 6 uA flowing into vcm.            at the sinks' Vds, and iref_p has its own
-                                                             low-Vdsat mirror.
+                                                             low-Vdsat mirror. The layout shields the
+                                                             sinks' gate node from reset_b.
 R2    S         The reset balance was open-loop, about 5 uA  The fix of R1 does not rest on matched        make mismatch, ten wake samples at
                 sigma under mismatch at every corner, about  currents: the sinks settle where they         ss_1v62_m40C (doc/mismatch.rst)
                 65 mV sigma at vcm.                          balance the sources.
@@ -110,9 +111,9 @@ R4    S         A coupling capacitance from a switched net   The drawn core runs
                                                              read from the extracted core.
 R5    S         CI took about 32 minutes and 270 CPU         Clock generator drivers sized to their loads  CI prints each configuration's wall and CPU
                 minutes on 8 cores, over CI's limit on a     (about 20 % less time a period), the offset   time and the CPU time of make test;
-                2-core machine once the extracted core and   bench fitted over 16 periods after reset,     doc/ci_budget.rst
-                faults are added.                            the channel bench cut to its full-scale
-                                                             steps, both configurations run side by side.
+                2-core machine once the extracted core and   bench fitted over 16 periods after reset,     doc/ci_budget.rst. Not met yet: 251 CPU
+                faults are added.                            the channel bench cut to its full-scale       minutes and 37 minutes on 8 cores, listed
+                                                             steps, both configurations run side by side.  in signoff/pending (ci_budget)
 R6    M         The CMFB switches' common-mode charge set    Equal-width minimum transmission gates, two   wake prints cm_final_mv at three corners
                 the output common mode's final value, about  refresh units a side, and the refresh
                 17 mV at ff.                                 capacitors join the sense capacitors in p1,

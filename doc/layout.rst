@@ -131,6 +131,13 @@ are in parallel with the input pair's gate capacitance and are not
 signal-dependent. The largest coupling between the halves, top_group_p to
 top_group_n (6.5 fF), joins two nets that are held at vxcm in slow mode.
 
+The sinks' gate node of the OTA (cmg) is kept with these nets too. Beside
+the reset_b spine it took 7.3 fF from reset_b against 2.1 fF from reset,
+which stepped the output common mode by about 18 mV when reset was released
+(doc/failures/wake-reset-common-mode.md). Between vss lines it takes 1.23 fF
+from reset_b and 1.42 fF from reset (`signoff extract signoff/lavets.toml
+lavets_ota` and tools/coupling.tcl).
+
 5 Sign-off
 ----------
 

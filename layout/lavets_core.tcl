@@ -13,10 +13,12 @@ undo disable
 # Coordinates are in um. Devices sit in rows inside one guard ring a row.
 # Every terminal is carried by a metal2 stub to a metal3 track in the
 # channel above or below its row, and each track runs sideways to the
-# metal2 spine of its net. The summing nodes, top plates and CMFB node
-# have their spines on the right, between vss spines, and every other net
-# on the left, so no switched track ever crosses them. Each of their tracks
-# also runs between two vss tracks.
+# metal2 spine of its net. The summing nodes, top plates, the CMFB node
+# and the sinks' gate node (cmg) have their spines on the right, between
+# vss spines, and every other net on the left, so no switched track ever
+# crosses them. Each of their tracks also runs between two vss tracks.
+# cmg must stay there: 7 fF from the reset_b track into it stepped the
+# output common mode by about 18 mV when reset was released.
 
 set pitch    0.8
 set spinegap 1.5
@@ -29,13 +31,13 @@ set leftspines {
     reset reset_b p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg
     hold hold_b bottom_p bottom_n bottom_group_p bottom_group_n
     refresh_bottom_p refresh_bottom_n tail bias_p bias_n ref_p ref_n
-    enable_b fold_p fold_n ota_top_p ota_top_n branch_p branch_n cmg vss
+    enable_b fold_p fold_n ota_top_p ota_top_n branch_p branch_n vss
 }
 set rightspines {
     vss sum_p vss sum_n vss top_p vss top_n vss top_group_p top_group_n vss
-    cmfb vss refresh_top_p refresh_top_n vss
+    cmfb vss cmg vss refresh_top_p refresh_top_n vss
 }
-set quiet {sum_p sum_n top_p top_n top_group_p top_group_n cmfb
+set quiet {sum_p sum_n top_p top_n top_group_p top_group_n cmfb cmg
            refresh_top_p refresh_top_n}
 
 # ---------------------------------------------------------------- drawing

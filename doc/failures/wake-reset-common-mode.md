@@ -49,3 +49,17 @@ that the switch charge leaves on it, and the share of the sense charge that surv
 `signoff sim` of wake on the committed schematics then gave cm_error_mv 0.44 / 1.84 / 4.42, with
 the settled output common mode at -1.4 / -6.6 / 3.5 mV from vcm (tt / ss_1v62_m40C / ff_1v98_85C).
 The ten mismatch samples at ss_1v62_m40C are in doc/mismatch.rst.
+
+On the extracted leaves the row failed again. The clean-clone run of `.ci/run` on revision 44afa8c
+gave cm_error_mv 17.56 / 11.97 / 22.57 (tt / ss_1v62_m40C / ff_1v98_85C). At tt the output common
+mode fell 17.6 mV in the p1 in which reset is released and came back with a time constant of
+about two periods. The extracted OTA (tools/coupling.tcl on the netlist of that run) showed
+7.3 fF from reset_b into cmg, the sinks' gate node, against 2.1 fF from reset, because the cmg
+spine ran beside the reset_b spine. When reset_b rises the net charge of about 9 fC lands on cmg
+and the sinks' gates, and the sinks' current steps with it.
+
+Attempt 4, kept: cmg joins the quiet nets of layout/lavets_core.tcl, so its spine and tracks lie
+on the right between vss lines. The coupling from reset_b fell to 1.23 fF and from reset to
+1.42 fF (`signoff extract signoff/lavets.toml lavets_ota`), and DRC and LVS of the core passed.
+`signoff sim signoff/lavets.toml wake` on the extracted leaves then gave cm_error_mv 3.01 / 4.95 /
+4.71 (tt / ss_1v62_m40C / ff_1v98_85C).
