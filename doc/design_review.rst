@@ -144,5 +144,7 @@ R12   M         ota_loop, cmfb_loop and noise repeated one   One frozen-core fix
                                                              reading and its 5 mV operating-point check.
 R13   M         The offset row's sigma of about 2.5 mV was   The sinks, the largest share, went to L = 2   offset row on CI's draw; a second fixed-seed
                 above the 2.2 mV budget, and a 30-sample     and the input pair to twice its width (1.80   draw of 30 by make mismatch
-                sigma moves by about 13 % between draws.     mV sigma estimated against 2.77 mV).          (doc/mismatch.rst)
+                sigma moves by about 13 % between draws.     mV sigma estimated against 2.77 mV).          (doc/mismatch.rst). Not met yet: CI's draw
+                                                                                                           on the extracted leaves gave 2.50 mV,
+                                                                                                           listed in signoff/pending (offset_sigma)
 ====  ========  ===========================================  ============================================  ============================================

@@ -87,18 +87,24 @@ on a second fixed seed, the second command of `make mismatch`, on one core:
 
     signoff sim signoff/lavets.toml offset --corner tt --samples 30 --seed 7 -j 1 --out build/signoff/mismatch.offset
 
-CI's draw (`signoff run`, no seed given) was not rerun on these schematics,
-for lack of time, and its line in the table below is the previous OTA's. The
-table gives both draws, in mV.
+CI's draw (`signoff run`, no seed given) is that of the clean-clone run of
+`.ci/run` on revision 44afa8c, with the sampler, OTA and CMFB extracted and
+the offset bench's 16 periods after reset. The seed-7 draw ran on the
+schematics and the earlier 33-period deck. The table gives both draws and
+the draw of the previous OTA, in mV.
 
 ================================  ========  =====  =====  ===============  ===============
 Draw                              Samples   Mean   Sigma  3-sigma range    Lowest, highest
 ================================  ========  =====  =====  ===============  ===============
 CI's draw, previous OTA           30        -0.3   2.5    -7.8 to 7.2
-seed 7, these schematics          28         0.36   2.02  -5.7 to 6.4      -4.7, 5.0
+CI's draw, 44afa8c, extracted     30        -1.03  2.50   -8.52 to 6.47    -4.86, 5.69
+seed 7, these schematics          28         0.36  2.02   -5.7 to 6.4      -4.7, 5.0
 ================================  ========  =====  =====  ===============  ===============
 
-The sigma of the seed-7 draw, 2.02 mV (sample standard deviation), is above the 1.80 mV that
-section 2.1 counts for the OTA, so about 0.9 mV comes from parts that the count leaves out.
-That share was not traced. The 3-sigma range of the draw is under half the 15 mV limit.
-The draw had 28 of its 30 samples at the time of writing, and the figures are from those.
+The row holds on both draws, with the 3-sigma range under 60 % of the 15 mV
+limit. The sigma of CI's draw, 2.50 mV, is still above the 2.2 mV budget
+and above the 1.80 mV that section 2.1 counts for the OTA, so about 1.7 mV
+comes from parts that the count leaves out, the extracted wiring among
+them. That share was not traced. The seed-7 draw had 28 of its 30 samples
+when its run was stopped (the last two were cut short), and its figures are
+from those 28.
