@@ -110,7 +110,7 @@ Every margin holds (60 and 45 degrees). The OTA's loop gain is under its
 
 switch_r gives the worst bottom-plate switch R times C over 0.45 to 1.15 V
 (6 ns max). clkgen gives the non-overlap gap (1 ns at the fast corner) and
-the lead of the early copies (0.5 ns min). Gated copies, hold levels and
+the early copies' lead (0.5 ns min). Gated copies, hold levels and
 stopped phases were correct at every crossing.
 
 ====================  =============  ==============  =========
