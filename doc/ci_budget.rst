@@ -99,3 +99,10 @@ take about 126 minutes, over CI's limit of 120. The three step benches of
 corner was dropped. The next places to look are the step fixture's own cost
 a period (the clock generator's delay chains and the bench's kit buffers)
 and the periods that each step deck spends before its step.
+
+A second clean-clone run, of revision abb3731 after the layout change that
+shields the OTA's sinks' gate node, had the machine to itself but for three
+short crossing runs in its first two minutes. It printed 31.6 minutes of wall
+time and 224.4 CPU minutes for make test, 31.5 and 190.7 minutes for
+signoff/lavets.toml and 16.7 and 33.6 minutes for signoff/lavets_core.toml
+(wall and CPU), still over both targets.

@@ -108,3 +108,9 @@ comes from parts that the count leaves out, the extracted wiring among
 them. That share was not traced. The seed-7 draw had 28 of its 30 samples
 when its run was stopped (the last two were cut short), and its figures are
 from those 28.
+
+The clean-clone run of revision abb3731, after the layout change that
+shields the OTA's sinks' gate node, drew the same CI samples on the new
+extraction and gave a mean of -0.53 mV, a sigma of 3.03 mV and a 3-sigma
+range of -9.63 to 8.57 mV, so the offset sigma stays open in
+signoff/pending.

@@ -44,7 +44,7 @@ The channel's ports are listed below.
 ## Results
 
 The table below gives every locked row at each corner, as printed by
-`.ci/run` on a clean clone of revision 44afa8c (both configurations). Rows of
+`.ci/run` on a clean clone of revision abb3731 (both configurations). Rows of
 signoff/lavets.toml simulate the sampler, OTA and CMFB from their extracted
 layouts (capacitance only) and the bias, clock generator and sequencer as
 schematics. The row of signoff/lavets_core.toml simulates the whole core
@@ -54,19 +54,19 @@ mismatch samples at tt. Rows that are not met are listed in signoff/pending.
 | Row | Figure | tt | ss_1v62_m40C | ff_1v98_85C | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt | channel.tracking_error_pct | 0.2222 |  |  | 3.5 % max | leaves extracted | met |
-| function | channel.tracking_error_pct | 0.2222 | 0.289 | 0.2693 | 3.5 % max | leaves extracted | met |
+| function | channel.tracking_error_pct | 0.2222 | 0.2899 | 0.2722 | 3.5 % max | leaves extracted | met |
 | dc_gain_fast | step_fast.dc_gain | 0.9998 | 0.9965 | 0.9957 | 0.98 to 1.02 | leaves extracted | met |
-| dc_gain_slow | step_slow.dc_gain | 0.9999 | 0.9964 | 0.9951 | 0.98 to 1.02 | leaves extracted | met |
+| dc_gain_slow | step_slow.dc_gain | 0.9999 | 0.9964 | 0.9949 | 0.98 to 1.02 | leaves extracted | met |
 | coefficient_fast | step_fast.coefficient | 0.2502 | 0.25 | 0.2503 | 0.2375 to 0.2625 | leaves extracted | met |
-| coefficient_slow | step_slow.coefficient | 0.06246 | 0.06241 | 0.06258 | 0.059375 to 0.065625 | leaves extracted | met |
+| coefficient_slow | step_slow.coefficient | 0.06246 | 0.06241 | 0.06257 | 0.059375 to 0.065625 | leaves extracted | met |
 | wake_time | wake.ready_ns | 650.2 | 701.4 | 601.1 | 1000 ns max | leaves extracted | met |
-| wake_common_mode | wake.cm_error_mv | 17.56 | 11.97 | 22.57 | 10 mV max | leaves extracted | unmet |
-| noise | noise.output_uv | 220.0 |  |  | 500 uV max | leaves extracted | met |
-| offset | offset.output_mv | -8.52 to 6.47 |  |  | -15 to 15 mV | leaves extracted | met |
+| wake_common_mode | wake.cm_error_mv | 3.01 | 4.95 | 4.71 | 10 mV max | leaves extracted | met |
+| noise | noise.output_uv | 220.2 |  |  | 500 uV max | leaves extracted | met |
+| offset | offset.output_mv | -9.63 to 8.57 |  |  | -15 to 15 mV | leaves extracted | met |
 | active_power | power.active_uw | 440.7 |  |  | 900 uW max | leaves extracted | met |
 | powerdown_current | power.powerdown_ua |  |  | 0.1559 | 5 uA max | leaves extracted | met |
-| ota_stability | ota_loop.phase_margin_deg | 84.49 | 83.80 | 87.35 | 60 deg min | leaves extracted | met |
-| cmfb_stability | cmfb_loop.phase_margin_deg | 79.37 | 64.97 | 93.72 | 45 deg min | leaves extracted | met |
+| ota_stability | ota_loop.phase_margin_deg | 84.48 | 83.79 | 87.34 | 60 deg min | leaves extracted | met |
+| cmfb_stability | cmfb_loop.phase_margin_deg | 79.31 | 64.88 | 93.62 | 45 deg min | leaves extracted | met |
 | bias_startup | bias_start.settle_ns | 173.1 | 205.3 | 176.7 | 500 ns max | leaves extracted | met |
 | model_agreement | model.step_error_pct |  |  |  | 1 % max |  | open, not built |
 | thd | model.thd_db |  |  |  | -46 dB max |  | stretch, not measured |
@@ -77,16 +77,11 @@ mismatch samples at tt. Rows that are not met are listed in signoff/pending.
 | sequencer_hold_slow | sequencer_flow.hold_slack_slow_ns |  |  |  | 0 ns min |  | open, not built |
 | sequencer_hold_fast | sequencer_flow.hold_slack_fast_ns |  |  |  | 0 ns min |  | open, not built |
 | sequencer_violations | sequencer_flow.violations |  |  |  | 0 max |  | open, not built |
-| coefficient_slow | step_slow.coefficient | 0.06246 | 0.06241 | 0.06257 | 0.059375 to 0.065625 | core extracted | met |
-
-After that run the sinks' gate node of the OTA was moved between vss lines
-in the layout (doc/failures/wake-reset-common-mode.md), and `signoff sim` of
-wake on the extracted leaves gave cm_error_mv 3.01, 4.95 and 4.71 at tt,
-ss_1v62_m40C and ff_1v98_85C.
+| coefficient_slow | step_slow.coefficient | 0.06246 | 0.0624 | 0.06257 | 0.059375 to 0.065625 | core extracted | met |
 
 The drawn core passed DRC with zero errors and LVS with a match in the same
 run, and its planted missing via was caught by LVS. The planted stuck
-start-up branch of the bias was caught by bias_startup. Its area is 50177
+start-up branch of the bias was caught by bias_startup. Its area is 50690
 um2 (doc/layout.rst).
 
 The channel bench wakes the channel from power-down with the input at
