@@ -15,7 +15,7 @@ CORNER   ?= tt
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists rtl layout plot unit sim bench review mismatch crossings signoff test clean
+.PHONY: all build netlists rtl layout plot unit sim bench review mismatch crossings wake-sweep signoff test clean
 
 all: build
 
@@ -97,6 +97,15 @@ CROSSING_BENCHES := bias_start ota_loop cmfb_loop switch_r clkgen sequencer_tr w
 
 crossings: build
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSED) -j 3 --out build/crossings
+
+# Wake time against the enable phase, outside CI: the enable edge moves
+# over one clock period in ten steps at the slow and the fast corner, four
+# runs at a time. doc/wake_sweep.rst records every step.
+WAKE_PHASES := 300n,310n,320n,330n,340n,350n,360n,370n,380n,390n
+
+wake-sweep: build
+	signoff sim $(CONFIG) wake_phase --corner ss_1v62_m40C,ff_1v98_85C \
+	    --at enable_rise=$(WAKE_PHASES) -j 4 --out build/wake_sweep
 
 # Both configurations run side by side, each into its own log, which is
 # printed whole once both have ended. Each log ends with the verdict, the
