@@ -15,7 +15,8 @@ CORNER   ?= tt
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists rtl layout plot unit sim bench review mismatch crossings signoff test clean
+.PHONY: all build netlists rtl layout plot unit sim bench review mismatch crossings signoff test clean \
+        sequencer sequencer_reset sequencer_bench sequencer_flow
 
 all: build
 
@@ -75,6 +76,21 @@ review: build
 	signoff sim $(CONFIG) switch_r --corner ss_1v62_m40C
 	signoff sim $(CONFIG) clkgen --corner ff_1v98_85C
 	signoff sim $(CONFIG) sequencer_tr --corner ss_1v62_m40C
+
+# ---------------------------------------------------------------- sequencer
+# The logic's three checks, also run by signoff as command benches. The
+# flow works in build/flow and takes about two minutes on two threads.
+
+sequencer: sequencer_reset sequencer_bench sequencer_flow
+
+sequencer_reset: rtl
+	tclsh benches/sequencer_reset.tcl
+
+sequencer_bench:
+	tclsh benches/sequencer_bench.tcl
+
+sequencer_flow:
+	tclsh flow/sequencer_flow.tcl
 
 # ---------------------------------------------------------------- mismatch
 # Fixed-seed draws recorded in doc/mismatch.rst: ten samples of the wake

@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------
+# sequencer_flow.tcl   stock OpenROAD flow of the sequencer, routed
+# ------------------------------------------------------------------------
+
+set root   [file dirname [file dirname [file normalize [info script]]]]
+set design lavets_sequencer
+set work   [file join $root build flow]
+
+proc fail {message} {
+    puts stderr "sequencer_flow: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# tools and kit
+foreach name {FLOW_HOME PDK_ROOT} {
+    if {![info exists env($name)] || ![file isdirectory $env($name)]} {
+        fail "$name is not set to a folder"
+    }
+}
+foreach tool {make openroad yosys klayout} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool not found"
+    }
+}
+set lib_folder [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+set corners [dict create \
+    slow [file join $lib_folder sky130_fd_sc_hd__ss_n40C_1v60.lib] \
+    fast [file join $lib_folder sky130_fd_sc_hd__ff_n40C_1v95.lib]]
+set env(TMPDIR) /tmp
+
+# Every run starts from synthesis.
+foreach stage {logs objects reports results} {
+    file delete -force [file join $work $stage sky130hd $design]
+}
+file mkdir $work
+set results [file join $work results sky130hd $design base]
+set reports [file join $work reports sky130hd $design base]
+set logs    [file join $work logs sky130hd $design base]
+
+# flow: routed, finished and checked by the flow's own KLayout deck
+set flow_log [file join $work flow.log]
+set start [clock seconds]
+set command [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
+    WORK_HOME=$work NUM_CORES=2 finish drc]
+if {[catch {exec {*}$command > $flow_log 2>@1} message]} {
+    fail "the flow stopped, see $flow_log"
+}
+puts [format "flow_seconds = %d" [expr {[clock seconds] - $start}]]
+
+# timing, one corner a session
+dict for {corner lib} $corners {
+    set env(LAVETS_CORNER) $corner
+    set env(LAVETS_LIB)    $lib
+    set env(LAVETS_ODB)    [file join $results 6_final.odb]
+    set env(LAVETS_SPEF)   [file join $results 6_final.spef]
+    set env(LAVETS_SDC)    [file join $root flow constraint.sdc]
+    set report_log [file join $work timing_$corner.log]
+    if {[catch {exec openroad -no_init -exit -threads 1 [file join $root flow report.tcl] \
+            > $report_log 2>@1} message]} {
+        fail "timing at $corner failed, see $report_log"
+    }
+    set text [read_text $report_log]
+    foreach check {setup hold} {
+        set figure ${check}_slack_${corner}_ns
+        if {![regexp -line "^$figure = (\\S+)\$" $text -> value]} {
+            fail "no $figure in $report_log"
+        }
+        puts "$figure = $value"
+    }
+}
+
+# violations
+set route [read_text [file join $logs 5_2_route.json]]
+foreach {key name} {
+    detailedroute__route__drc_errors              routing
+    detailedroute__antenna__violating__nets       antenna_nets
+    detailedroute__antenna__violating__pins       antenna_pins
+} {
+    if {![regexp "\"$key\": (\[0-9\]+)" $route -> count($name)]} {
+        fail "no $key in 5_2_route.json"
+    }
+}
+set drc_count [string trim [read_text [file join $reports 6_drc_count.rpt]]]
+if {![string is integer -strict $drc_count]} {
+    fail "6_drc_count.rpt holds '$drc_count'"
+}
+set count(drc) $drc_count
+set total 0
+foreach name {routing antenna_nets antenna_pins drc} {
+    puts [format "%s_violations = %d" $name $count($name)]
+    incr total $count($name)
+}
+puts [format "violations = %d" $total]
