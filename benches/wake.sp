@@ -27,8 +27,8 @@ set num_threads=1
 * wake_time.tcl fails a run whose last samples still move by over 1 mV.
 
 * enable 1 ns before a rising clk edge
-* time step: 0.25 ns at most
-tran 0.1n 3.0u 0 0.25n
+* time step: 1 ns at most (doc/ci_budget.rst)
+tran 0.1n 3.0u 0 1n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)
@@ -38,7 +38,7 @@ write wake_before.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm vcm
 * enable 1 ns after a rising clk edge
 alterparam enable_rise = 301n
 reset
-tran 0.1n 3.0u 0 0.25n
+tran 0.1n 3.0u 0 1n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)
@@ -50,7 +50,7 @@ alterparam first_on = 1
 alterparam enable_fall = 500n
 alterparam enable_rise = 550n
 reset
-tran 0.1n 3.0u 0 0.25n
+tran 0.1n 3.0u 0 1n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)

@@ -4,35 +4,60 @@ Lavets CI budget
 1 Cost of one period
 --------------------
 
-Every transient deck of the channel runs with a largest time step of
-0.25 ns. The table below gives the step-response figures of step_fast at tt
-for several largest steps, from one run each of `signoff sim` on the same
-netlists (the 0.25 ns row is a later run of the committed deck). Wall times
-were taken with up to seven runs sharing the machine, so they are upper
-bounds for a lone run.
+The transient decks of the channel state their largest time step. The step,
+channel and wake decks run with 1 ns, and the offset and power decks with
+0.25 ns. The table below gives step_fast at tt, cut to 4.5 us (32 periods
+after the step), for several largest steps. Each row is one `signoff sim`
+run of a scratch copy of the deck on the netlists of revision 1527be0
+(sampler, OTA and CMFB extracted). Newton iterations are given rather than
+seconds, because the machine was shared and ngspice's analysis time moved
+by 60 % between two runs of the same deck.
 
-=============  ========  ===========  ===========  ========  =================
-Largest step   dc_gain   coefficient  fit rms, mV  Wall, s   s per period
-=============  ========  ===========  ===========  ========  =================
-2 ns           1.0032    0.24865      0.227        287       2.0
-1 ns           1.0031    0.24866      0.255        322       2.3
-0.5 ns         1.0034    0.24872      0.040        385       2.7
-0.25 ns        0.99900   0.24999      0.0016       about 570 4.0
-0.125 ns       0.99901   0.25010      0.005        1057      7.4
-=============  ========  ===========  ===========  ========  =================
+=============  ========  ===========  ===========  ==========  ==========
+Largest step   dc_gain   coefficient  fit rms, mV  Time points Iterations
+=============  ========  ===========  ===========  ==========  ==========
+0.25 ns        0.9998    0.25015      0.017        19729       77520
+0.35 ns        0.9996    0.25018      0.013        15089       64586
+0.4 ns         0.99929   0.25022      0.008        13770       61226
+0.5 ns         1.0001    0.2501       0.019        11854       55657
+0.75 ns        0.99998   0.25015      0.047        9231        47873
+1 ns           0.99998   0.25015      0.046        7941        43645
+=============  ========  ===========  ===========  ==========  ==========
 
-Steps of 0.5 ns and more move the gain by 0.3 % and the coefficient by 0.5 %
-against the 0.125 ns run, which is numerical error and not circuit
-behaviour. At 0.25 ns the figures agree with the 0.125 ns run within 0.01 %
-in gain, so 0.25 ns is the step of every deck. `.option trtol=1` and
-`reltol=1e-4` with a 1 ns step were tried and ran longer than 0.25 ns.
+The whole 128-period decks were then run with a 1 ns step at the three
+corners and compared with the 0.25 ns figures that `.ci/run` printed for
+revision abb3731, which has the same netlists. The table below gives both.
 
-A 0.5 ns step also moved the offset of two mismatch samples by several mV
-(1.90 and -3.41 mV at 0.25 ns, -0.55 and 0.30 mV at 0.5 ns), while 0.125 ns
-moved them by under 0.11 mV (`signoff sim` of offset at tt, seed 11, scratch
-decks), so the offset bench keeps 0.25 ns too. Gear integration at 0.5 and
-1 ns gave the same 0.3 % gain error as the trapezoidal rule, and KLU was
-slower than the default solver on a 2.5 us run of the step deck.
+==================  =================  =================  =================  =================
+Corner              step_fast dc_gain  step_fast coeff.   step_slow dc_gain  step_slow coeff.
+                    1 ns / 0.25 ns     1 ns / 0.25 ns     1 ns / 0.25 ns     1 ns / 0.25 ns
+==================  =================  =================  =================  =================
+tt                  1.0001 / 0.9998    0.25011 / 0.2502   0.99915 / 0.9999   0.062492 / 0.06246
+ss_1v62_m40C        0.99642 / 0.9965   0.25004 / 0.2500   0.99642 / 0.9964   0.062409 / 0.06241
+ff_1v98_85C         0.99682 / 0.9957   0.25003 / 0.2503   0.99479 / 0.9949   0.062572 / 0.06257
+==================  =================  =================  =================  =================
+
+The gain moves by 0.11 % at most and the coefficient by 0.1 %, against
+limits 2 % and 5 % away, and a 0.5 ns step moved them by as much (0.12 %
+and 0.1 %). An earlier channel, before the OTA's reset cut, moved its gain
+by 0.3 % with steps of 0.5 ns and more, which is why 0.25 ns was kept until
+now. With `.option chgtol=1e-16` the gain read 1.0006 at every largest step
+from 0.25 to 1 ns, so the charge tolerance and not the step sets the last
+0.1 %, and the runs took about twice as long. `.option bypass=1` moved the
+gain by 0.8 %.
+
+At ss_1v62_m40C the channel deck gave a tracking error of 0.2946 % with a
+1 ns step and 0.2947 % with 0.5 ns (0.2899 % at 0.25 ns in `.ci/run` on
+abb3731), with 59064 against 74892 iterations. The wake deck there gave
+ready_ns 701.38 and cm_error_mv 4.63 with 1 ns, 4.67 with 0.5 ns and 4.95
+with 0.25 ns.
+
+The offset bench keeps 0.25 ns. A 0.5 ns step moved the offset of two
+mismatch samples by several mV (1.90 and -3.41 mV at 0.25 ns, -0.55 and
+0.30 mV at 0.5 ns), while 0.125 ns moved them by under 0.11 mV (`signoff
+sim` of offset at tt, seed 11, scratch decks). The power deck also keeps
+0.25 ns, at two runs. Gear integration gave the same figures as the
+trapezoidal rule, and KLU was slower than the default solver.
 
 2 Where the time goes
 ---------------------
