@@ -15,7 +15,7 @@ CORNER   ?= tt
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists rtl layout plot unit sim bench review mismatch crossings wake-sweep signoff test clean \
+.PHONY: all build netlists symbols rtl layout plot plots unit sim bench review mismatch crossings wake-sweep signoff test clean \
         sequencer sequencer_reset sequencer_bench sequencer_flow
 
 all: build
@@ -33,6 +33,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- symbols
+# The leaf symbols are made by xschem's make_symbol and committed. Each
+# keeps its schematic's pin order, which is also the order of the netlist's
+# subcircuit line. lavets_channel.sym is drawn by hand.
+
+symbols: $(LEAVES:%=xschem/%.sym)
+
+xschem/%.sym: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    --command 'make_symbol [file normalize $<] yes; exit' $<
+	@test -s $@ || { echo "make_symbol wrote no $@"; exit 1; }
+	awk '$$1 == "P" && !top { top = $$5 } { lines[NR] = $$0 } END { \
+	    print lines[1]; \
+	    printf "T {$*.sym   symbol of $*, made by make symbols} -130 %d 0 0 0.2 0.2 {hide=instance}\n", top - 40; \
+	    for (line = 2; line <= NR; line++) print lines[line] }' $@ > $@.tmp && mv $@.tmp $@
 
 # ---------------------------------------------------------------- layout
 # Magic keeps reading commands from stdin after an error in the script,
@@ -52,6 +69,28 @@ build/layout/lavets_core.spice: spice/lavets_core.spice $(CORE:%=build/xschem/%.
 plot: build/layout/lavets_core.mag
 	$(PYTHON_EXE) layout/plot_core.py build/layout/lavets_core.gds doc/lavets_core.png
 
+# ---------------------------------------------------------------- plots
+# The datasheet's plots, from transistor runs at tt through signoff sim,
+# two at a time. The core's PNG is drawn by make plot and only checked
+# here, because its drawing needs the layout and not a simulation.
+
+PLOTS    := build/plots
+REVISION := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- 2>/dev/null || echo -modified)
+PLOT_RUN  = $(PLOTS)/spec/$(1)/tt/$(1).txt
+
+plots: build doc/lavets_core.png
+	@command -v gnuplot > /dev/null || { echo "make plots needs gnuplot (Debian package gnuplot-nox)"; exit 1; }
+	signoff sim $(CONFIG) plot_step_fast plot_step_slow plot_wake --corner tt -j 2 --out $(PLOTS)
+	tclsh doc/plots/samples.tcl step $(call PLOT_RUN,plot_step_fast) 0.25 64 $(PLOTS)/step_fast.dat
+	tclsh doc/plots/samples.tcl step $(call PLOT_RUN,plot_step_slow) 0.0625 96 $(PLOTS)/step_slow.dat
+	tclsh doc/plots/samples.tcl common_mode $(call PLOT_RUN,plot_wake) $(PLOTS)/wake.dat
+	gnuplot -e "data='$(PLOTS)'; revision='$(REVISION)'" doc/plots/step_response.gp
+	gnuplot -e "data='$(call PLOT_RUN,plot_wake)'; samples='$(PLOTS)/wake.dat'; revision='$(REVISION)'" \
+	    doc/plots/wake_up.gp
+
+doc/lavets_core.png:
+	@echo "doc/lavets_core.png is missing; make plot draws it from the layout"; exit 1
+
 rtl: build/rtl/lavets_sequencer.spice
 
 build/rtl/lavets_sequencer.spice: rtl/lavets_sequencer.sv tools/synth_sequencer.tcl
@@ -59,8 +98,9 @@ build/rtl/lavets_sequencer.spice: rtl/lavets_sequencer.sv tools/synth_sequencer.
 
 # ---------------------------------------------------------------- tests
 
-unit:
+unit: netlists
 	tclsh tests/test_tools.tcl
+	tclsh tests/test_symbols.tcl
 
 sim: build
 	signoff sim $(CONFIG) channel --corner $(CORNER)

@@ -1,0 +1,29 @@
+lavets step response for the datasheet plot, 1/16 speed
+* ------------------------------------------------------------------------
+* plot_step_slow.sp   1 V step over 96 periods for doc/plots
+* ------------------------------------------------------------------------
+
+.param speed_level = 0
+.param step        = 1.0
+.param input_cm    = {vdd/2}
+.param release     = 700n
+.param step_time   = 1275n
+
+.include $ROOT/benches/core_fixture.spice
+
+.save v(vout_p) v(vout_n) v(src_p) v(src_n) v(clk)
+
+.control
+set num_threads=1
+
+* Reset is released at 0.7 us and 96 sample phases follow.
+* time step: 0.5 ns at most
+tran 0.1n 10.3u 0 0.5n
+let vod = v(vout_p) - v(vout_n)
+let vid = v(src_p) - v(src_n)
+meas tran vod_final find vod at=10.249u
+set wr_singlescale
+set wr_vecnames
+wrdata plot_step_slow.txt vod vid v(clk)
+.endc
+.end
