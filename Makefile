@@ -15,7 +15,7 @@ CORNER   ?= tt
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists rtl layout plot unit sim bench review mismatch crossings signoff test clean
+.PHONY: all build netlists rtl layout plot unit lint-model sim bench review mismatch crossings signoff test clean
 
 all: build
 
@@ -60,6 +60,20 @@ build/rtl/lavets_sequencer.spice: rtl/lavets_sequencer.sv tools/synth_sequencer.
 
 unit:
 	tclsh tests/test_tools.tcl
+
+# ---------------------------------------------------------------- model
+# The channel model and the sequencer compile in Icarus with the kit's own
+# cell models, and lint clean in Verilator with those read as libraries.
+KIT_VERILOG   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+MODEL_SOURCES := model/lavets_channel_model.sv rtl/lavets_sequencer.sv
+
+lint-model:
+	@mkdir -p build/model
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s lavets_channel_model -o build/model/lavets_channel_model.vvp \
+	    $(MODEL_SOURCES) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	verilator --lint-only -Wall --timing --timescale 1ns/1ps -DFUNCTIONAL -DUNIT_DELAY=#1 \
+	    --top-module lavets_channel_model $(MODEL_SOURCES) \
+	    -v $(KIT_VERILOG)/primitives.v -v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 sim: build
 	signoff sim $(CONFIG) channel --corner $(CORNER)
@@ -115,7 +129,7 @@ signoff: build
 	    [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
-test: build unit signoff
+test: build unit lint-model signoff
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach tool {rawfile waveform step_fit wake_time tracking coupling} {
+foreach tool {rawfile waveform step_fit wake_time tracking coupling model_params} {
     source [file join $root tools $tool.tcl]
 }
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lavets-unit-[pid]]
@@ -626,6 +626,198 @@ test coupling-1.4 {a garbled value fails} -body {
 test coupling-1.5 {a net with no capacitor fails} -body {
     coupling::of [coupling::read $netlist] d
 } -returnCodes error -match glob -result {*no capacitor*}
+
+# ------------------------------------------------------------------------
+# channel-model parameters
+# ------------------------------------------------------------------------
+
+set sampler [file join $root tests cases sampler_caps.spice]
+set units_40f [dict create {2.0 2.0} 40e-15]
+
+test model-1.1 {fast coefficient from units, wires and the cross-half wire} -body {
+    set result [model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f fast]
+    format "%.2f %.2f %.6f %.6f" [expr {[dict get $result cs] * 1e15}] [expr {[dict get $result ci] * 1e15}] \
+        [dict get $result a_p] [dict get $result a_n]
+} -result [format "121.00 169.00 %.6f %.6f" [expr {121.0 / 289.0}] [expr {121.0 / 291.0}]]
+
+test model-1.2 {slow coefficient leaves the held group out and takes the mean of the halves} -body {
+    set result [model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f slow]
+    format "%.6f" [dict get $result a]
+} -result [format "%.6f" [expr {(41.0 / 209.0 + 41.0 / 211.0) / 2}]]
+
+test model-1.3 {a unit left out of Ci moves the slow coefficient by its share} -body {
+    set capacitors [model_params::sampler_capacitors $sampler]
+    set units [lrange [dict get $capacitors units] 0 end]
+    set index [lsearch -exact $units [list sum_p out_p 2.0 2.0 1]]
+    dict set capacitors units [lreplace $units $index $index]
+    format "%.6f" [dict get [model_params::coefficient $capacitors $units_40f slow] a]
+} -result [format "%.6f" [expr {(41.0 / 169.0 + 41.0 / 211.0) / 2}]]
+
+test model-1.4 {the other subcircuit's units are not read} -body {
+    llength [dict get [model_params::sampler_capacitors $sampler] units]
+} -result 13
+
+test model-1.5 {a unit size with no measured capacitance fails} -body {
+    model_params::coefficient [model_params::sampler_capacitors $sampler] [dict create {5.0 5.0} 50e-15] fast
+} -returnCodes error -match glob -result {*no measured capacitance*}
+
+test model-1.6 {a missing netlist fails} -body {
+    model_params::sampler_capacitors [file join $scratch none.spice]
+} -returnCodes error -match glob -result {*missing*}
+
+test model-1.7 {a garbled wire capacitor fails} -body {
+    set path [file join $scratch garbled_sampler.spice]
+    set channel [open $path w]
+    puts $channel ".subckt lavets_sampler sum_p out_p\nX0 sum_p out_p sky130_fd_pr__cap_mim_m3_1 l=2 w=2\nC0 sum_p out_p 1q0\n.ends"
+    close $channel
+    model_params::sampler_capacitors $path
+} -returnCodes error -match glob -result {*not a number*}
+
+test model-1.8 {a sampler with no MIM unit fails} -body {
+    set path [file join $scratch empty_sampler.spice]
+    set channel [open $path w]
+    puts $channel ".subckt lavets_sampler sum_p out_p\nC0 sum_p out_p 1f\n.ends"
+    close $channel
+    model_params::sampler_capacitors $path
+} -returnCodes error -match glob -result {*no MIM unit*}
+
+test model-2.1 {unit capacitance from the AC current of wrdata} -body {
+    set path [file join $scratch units.txt]
+    set channel [open $path w]
+    puts $channel " 1.00000000e+06  0.00000000e+00 -3.14159265e-07 "
+    close $channel
+    format "%.3f" [expr {1e15 * [dict get [model_params::unit_farads $path {{5.0 5.0}}] {5.0 5.0}]}]
+} -result 50.000
+
+test model-2.2 {a unit file with too few columns fails} -body {
+    set path [file join $scratch units_short.txt]
+    set channel [open $path w]
+    puts $channel " 1.00000000e+06  0.00000000e+00"
+    close $channel
+    model_params::unit_farads $path {{5.0 5.0}}
+} -returnCodes error -match glob -result {*values for 1 units*}
+
+# Sweep points of a known curve, both halves.
+proc curve_points {gain positive negative sharpness {offset 0.0} {sign 1.0}} {
+    set points {}
+    for {set index -100} {$index <= 100} {incr index} {
+        set y [expr {$index >= 0 ? 1.5 * $positive * $index / 100.0 : 1.5 * $negative * $index / 100.0}]
+        set e [model_params::curve_input $y $gain $positive $negative $sharpness $offset]
+        lappend points [list [expr {$sign * $e}] $y]
+    }
+    return $points
+}
+
+# Fitted values within 0.5 % of the known ones.
+proc near {value expected} {
+    expr {abs($value - $expected) <= 0.005 * abs($expected)}
+}
+
+test model-3.1 {gain, unequal swings and sharpness are recovered} -body {
+    set fit [model_params::fit_curve [curve_points 1000.0 1.0 1.3 3 2e-4]]
+    list [near [dict get $fit gain] 1000.0] [near [dict get $fit positive] 1.0] \
+        [near [dict get $fit negative] 1.3] [dict get $fit sharpness] [near [dict get $fit offset] 2e-4]
+} -result {1 1 1 3 1}
+
+test model-3.2 {swapped swings are recovered in the other order} -body {
+    set fit [model_params::fit_curve [curve_points 1000.0 1.3 1.0 2]]
+    list [near [dict get $fit gain] 1000.0] [near [dict get $fit positive] 1.3] [near [dict get $fit negative] 1.0]
+} -result {1 1 1}
+
+test model-3.3 {a gain of half is reported as such} -body {
+    near [dict get [model_params::fit_curve [curve_points 500.0 1.0 1.0 2]] gain] 500.0
+} -result 1
+
+test model-3.4 {an OTA that does not invert fails} -body {
+    model_params::fit_curve [curve_points 1000.0 1.0 1.0 2 0.0 -1.0]
+} -returnCodes error -match glob -result {*does not invert*}
+
+test model-3.5 {too few sweep points fail} -body {
+    model_params::fit_curve [lrange [curve_points 1000.0 1.0 1.0 2] 0 9]
+} -returnCodes error -match glob -result {*20 or more*}
+
+# One p2 phase settling exponentially from start to final with time
+# constant tau, from 50 ns to 100 ns, sampled every 0.25 ns.
+proc settling_waveform {start final tau} {
+    set times {}; set clock {}; set output {}
+    for {set index 0} {$index <= 600} {incr index} {
+        set time [expr {$index * 0.25e-9}]
+        lappend times $time
+        set phase [expr {fmod($time, 100e-9)}]
+        lappend clock [expr {$phase < 50e-9 ? 1.8 : 0.0}]
+        if {$time < 50e-9} {
+            lappend output $start
+        } elseif {$time < 100e-9} {
+            lappend output [expr {$final + ($start - $final) * exp(-($time - 50e-9) / $tau)}]
+        } else {
+            lappend output [lindex $output end]
+        }
+    }
+    return [list $times $clock $output]
+}
+
+# The clock's edges cross mid-level 0.125 ns before the output moves, so
+# the last reading lies 46.875 ns into the settling.
+test model-4.1 {settling error of an exponential, read 3 ns before p2 ends} -body {
+    lassign [settling_waveform 0.0 0.1 10e-9] times clock output
+    format "%.2e" [model_params::settling_error $times $output $clock 10e-9]
+} -result [format "%.2e" [expr {exp(-46.875 / 10.0)}]]
+
+test model-4.2 {a falling move and a faster time constant give the smaller error} -body {
+    lassign [settling_waveform 0.1 0.0 5e-9] times clock output
+    format "%.2e" [model_params::settling_error $times $output $clock 10e-9]
+} -result [format "%.2e" [expr {exp(-46.875 / 5.0)}]]
+
+test model-4.3 {an output that does not move in p2 fails} -body {
+    lassign [settling_waveform 0.1 0.1 5e-9] times clock output
+    model_params::settling_error $times $output $clock 10e-9
+} -returnCodes error -match glob -result {*too little*}
+
+test model-5.1 {step error is the largest difference, in either order} -body {
+    list [model_params::step_error {0.0 0.5 1.0} {0.001 0.49 1.0} 1.0] \
+        [model_params::step_error {0.0 0.49 1.0} {0.001 0.5 1.0} 1.0] \
+        [model_params::step_error {0.0 0.5 1.0} {0.01 0.499 1.0} 0.5]
+} -match glob -result {1.0000000000000009 1.0000000000000009 2.0*}
+
+test model-5.2 {unequal sample counts fail} -body {
+    model_params::step_error {0.0 0.5} {0.0 0.5 1.0} 1.0
+} -returnCodes error -match glob -result {*cannot be compared*}
+
+test model-5.3 {a garbled sample fails} -body {
+    model_params::step_error {0.0 nan} {0.0 0.5} 1.0
+} -returnCodes error -match glob -result {*not a number*}
+
+# Sine samples with given harmonic levels, dB below the fundamental.
+proc sine_samples {count cycles levels} {
+    set samples {}
+    set pi [expr {acos(-1)}]
+    for {set index 0} {$index < $count} {incr index} {
+        set phase [expr {2 * $pi * $cycles * $index / double($count)}]
+        set value [expr {0.3 + 0.5 * sin($phase)}]
+        dict for {harmonic level} $levels {
+            set value [expr {$value + 0.5 * pow(10, $level / 20.0) * cos($harmonic * $phase)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+
+test model-6.1 {THD of one third harmonic at -40 dB} -body {
+    format "%.2f" [model_params::thd_db [sine_samples 1024 7 {3 -40}] 7]
+} -result -40.00
+
+test model-6.2 {THD sums second and third harmonics in either order of size} -body {
+    list [format "%.2f" [model_params::thd_db [sine_samples 1024 7 {2 -50 3 -60}] 7]] \
+        [format "%.2f" [model_params::thd_db [sine_samples 1024 7 {2 -60 3 -50}] 7]]
+} -result {-49.59 -49.59}
+
+test model-6.3 {a flat record fails} -body {
+    model_params::thd_db [lrepeat 1024 0.2] 7
+} -returnCodes error -match glob -result {*no fundamental*}
+
+test model-6.4 {a wrong cycle count finds no fundamental} -body {
+    model_params::thd_db [sine_samples 1024 7 {3 -40}] 5
+} -returnCodes error -match glob -result {*no fundamental*}
 
 # ------------------------------------------------------------------------
 # summary
