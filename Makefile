@@ -15,7 +15,7 @@ CORNER   ?= tt
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists symbols rtl layout plot plots unit lint-model sim bench review mismatch crossings wake-sweep \
+.PHONY: all build netlists symbols rtl layout plot plots model-tt unit lint-model sim bench review mismatch crossings wake-sweep \
         signoff test clean sequencer sequencer_reset sequencer_bench sequencer_flow
 
 all: build
@@ -78,15 +78,40 @@ PLOTS    := build/plots
 REVISION := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- 2>/dev/null || echo -modified)
 PLOT_RUN  = $(PLOTS)/spec/$(1)/tt/$(1).txt
 
-plots: build doc/lavets_core.png
+plots: build doc/lavets_core.png $(MODEL_TT)
 	@command -v gnuplot > /dev/null || { echo "make plots needs gnuplot (Debian package gnuplot-nox)"; exit 1; }
 	signoff sim $(CONFIG) plot_step_fast plot_step_slow plot_wake --corner tt -j 2 --out $(PLOTS)
 	tclsh doc/plots/samples.tcl step $(call PLOT_RUN,plot_step_fast) 0.25 64 $(PLOTS)/step_fast.dat
 	tclsh doc/plots/samples.tcl step $(call PLOT_RUN,plot_step_slow) 0.0625 96 $(PLOTS)/step_slow.dat
 	tclsh doc/plots/samples.tcl common_mode $(call PLOT_RUN,plot_wake) $(PLOTS)/wake.dat
-	gnuplot -e "data='$(PLOTS)'; revision='$(REVISION)'" doc/plots/step_response.gp
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I doc/plots -s model_step_tb -o $(PLOTS)/model_step_tb.vvp \
+	    doc/plots/model_step_tb.sv $(MODEL_SOURCES) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	cd $(PLOTS) && vvp -n model_step_tb.vvp > model_step_tb.log
+	@grep -q '^model_step_tb: failures = 0$$' $(PLOTS)/model_step_tb.log || \
+	    { echo "the model's step run failed, see $(PLOTS)/model_step_tb.log"; exit 1; }
+	gnuplot -e "data='$(PLOTS)'; revision='$(REVISION)'; model_revision='$(MODEL_REVISION)'" \
+	    doc/plots/step_response.gp
 	gnuplot -e "data='$(call PLOT_RUN,plot_wake)'; samples='$(PLOTS)/wake.dat'; revision='$(REVISION)'" \
 	    doc/plots/wake_up.gp
+
+# The model's parameters at tt come from the model bench's block runs, which
+# take longer than the plots themselves, so they are kept in
+# doc/plots/model_tt.svh and remade by make model-tt.
+MODEL_TT       := doc/plots/model_tt.svh
+MODEL_TT_RUN   := build/model_tt/spec/model/tt
+MODEL_REVISION := $(shell sed -n 's|^// made at revision ||p' $(MODEL_TT) 2>/dev/null)
+
+model-tt: build
+	signoff sim $(CONFIG) model --corner tt --out build/model_tt
+	@test -s $(MODEL_TT_RUN)/model_parameters.svh || { echo "the model bench wrote no parameters"; exit 1; }
+	{ echo "// ------------------------------------------------------------------------"; \
+	  echo "// model_tt.svh   model parameters at tt, made by make model-tt"; \
+	  echo "// ------------------------------------------------------------------------"; \
+	  echo "// made at revision $(REVISION)"; echo; \
+	  cat $(MODEL_TT_RUN)/model_parameters.svh; } > $(MODEL_TT)
+
+$(MODEL_TT):
+	@echo "$(MODEL_TT) is missing; make model-tt makes it"; exit 1
 
 doc/lavets_core.png:
 	@echo "doc/lavets_core.png is missing; make plot draws it from the layout"; exit 1

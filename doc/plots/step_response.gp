@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------------
 # step_response.gp   step response at both speeds, doc/step_response.png
 # ------------------------------------------------------------------------
-# gnuplot -e "data='build/plots'; revision='abc1234'" doc/plots/step_response.gp
+# gnuplot -e "data='build/plots'; revision='abc1234'; model_revision='abc1234'" doc/plots/step_response.gp
 
 if (!exists("data"))     data = "build/plots"
 if (!exists("revision")) revision = "unknown"
-if (!exists("model"))    model = 0
+if (!exists("model_revision") || model_revision eq "") model_revision = "unknown"
 
-files = data."/step_fast.dat ".data."/step_slow.dat"
+files = data."/step_fast.dat ".data."/step_slow.dat ".data."/model_fast.dat ".data."/model_slow.dat"
 do for [file in files] {
     if (system("test -s '".file."' && echo found") ne "found") {
         print "step_response.gp: no ".file
@@ -18,17 +18,42 @@ do for [file in files] {
 set terminal pngcairo size 800,500 font "DejaVu Sans,10"
 set output "doc/step_response.png"
 
-set title sprintf("Step response of a 1 V differential input step at tt (make plots, revision %s)\n{/*0.85 Transistors: leaves extracted at tt, 64 periods at 1/4 and 96 at 1/16, vout sampled 1 ns before each sample phase ends}", revision)
-set xlabel "Period after the release of reset"
-set ylabel "Differential output (V)"
+set multiplot title sprintf("Step response to a 1 V differential input step at tt (make plots, revision %s)\n{/*0.85 Transistors: leaves extracted at tt. Model: parameters of the tt block runs (make model-tt, revision %s).}\n{/*0.85 64 periods at 1/4 and 96 at 1/16, each sampled 1 ns before its sample phase ends.}", revision, model_revision)
+
+set lmargin at screen 0.11
+set rmargin at screen 0.97
 set xrange [0:96]
+set grid
+
+# response
+set tmargin at screen 0.84
+set bmargin at screen 0.40
+set format x ""
+set ylabel "Differential output (V)"
 set yrange [-0.6:0.6]
 set ytics 0.25
-set grid
-set key right center box opaque
+set key right center box opaque font ",9"
 
-# columns: period, vid, vod, ideal
-plot data."/step_fast.dat" using 1:4 with lines linewidth 4 linecolor rgb "#a9c4e6" title "a = 1/4, ideal averager", \
+# columns: period, vid, vod, ideal; the model's: period, vod
+plot data."/step_fast.dat" using 1:4 with lines linewidth 5 linecolor rgb "#b9d0ec" title "a = 1/4, ideal averager", \
      data."/step_fast.dat" using 1:3 with points pointtype 7 pointsize 0.6 linecolor rgb "#1f5fa8" title "a = 1/4, transistors", \
-     data."/step_slow.dat" using 1:4 with lines linewidth 4 linecolor rgb "#efb5ae" title "a = 1/16, ideal averager", \
-     data."/step_slow.dat" using 1:3 with points pointtype 7 pointsize 0.6 linecolor rgb "#c0392b" title "a = 1/16, transistors"
+     data."/model_fast.dat" using 1:2 with lines linewidth 1 linecolor rgb "#0b2a55" title "a = 1/4, model", \
+     data."/step_slow.dat" using 1:4 with lines linewidth 5 linecolor rgb "#f2c4be" title "a = 1/16, ideal averager", \
+     data."/step_slow.dat" using 1:3 with points pointtype 7 pointsize 0.6 linecolor rgb "#c0392b" title "a = 1/16, transistors", \
+     data."/model_slow.dat" using 1:2 with lines linewidth 1 linecolor rgb "#5e1a13" title "a = 1/16, model"
+
+# difference from the ideal averager
+set tmargin at screen 0.37
+set bmargin at screen 0.10
+set format x "%g"
+set xlabel "Period after the release of reset"
+set ylabel "Less ideal (mV)"
+set autoscale y
+set ytics auto
+set key right bottom box opaque font ",9"
+plot data."/step_fast.dat" using 1:(1e3*($3-$4)) with linespoints pointtype 7 pointsize 0.4 linecolor rgb "#1f5fa8" title "1/4, transistors", \
+     "< paste ".data."/step_fast.dat ".data."/model_fast.dat" using 1:(1e3*($6-$4)) with lines linecolor rgb "#0b2a55" dashtype 2 title "1/4, model", \
+     data."/step_slow.dat" using 1:(1e3*($3-$4)) with linespoints pointtype 7 pointsize 0.4 linecolor rgb "#c0392b" title "1/16, transistors", \
+     "< paste ".data."/step_slow.dat ".data."/model_slow.dat" using 1:(1e3*($6-$4)) with lines linecolor rgb "#5e1a13" dashtype 2 title "1/16, model"
+
+unset multiplot
