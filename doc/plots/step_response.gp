@@ -18,7 +18,7 @@ do for [file in files] {
 set terminal pngcairo size 800,500 font "DejaVu Sans,10"
 set output "doc/step_response.png"
 
-set multiplot title sprintf("Step response to a 1 V differential input step at tt (make plots, revision %s)\n{/*0.85 Transistors: leaves extracted at tt. Model: parameters of the tt block runs (make model-tt, revision %s).}\n{/*0.85 64 periods at 1/4 and 96 at 1/16, each sampled 1 ns before its sample phase ends.}", revision, model_revision)
+set multiplot title sprintf("Step response to a 1 V differential input step at tt (make plots, revision %s)\n{/*0.85 Transistors at tt: sampler, OTA and CMFB extracted, bias and clock generator schematics.}\n{/*0.85 Model: parameters of the tt block runs (make model-tt, revision %s). 64 periods at 1/4, 96 at 1/16.}", revision, model_revision)
 
 set lmargin at screen 0.11
 set rmargin at screen 0.97
@@ -50,7 +50,8 @@ set xlabel "Period after the release of reset"
 set ylabel "Less ideal (mV)"
 set autoscale y
 set ytics auto
-set key right bottom box opaque font ",9"
+set offsets 0, 0, graph 0.45, 0
+set key right top horizontal maxrows 2 box opaque font ",9"
 plot data."/step_fast.dat" using 1:(1e3*($3-$4)) with linespoints pointtype 7 pointsize 0.4 linecolor rgb "#1f5fa8" title "1/4, transistors", \
      "< paste ".data."/step_fast.dat ".data."/model_fast.dat" using 1:(1e3*($6-$4)) with lines linecolor rgb "#0b2a55" dashtype 2 title "1/4, model", \
      data."/step_slow.dat" using 1:(1e3*($3-$4)) with linespoints pointtype 7 pointsize 0.4 linecolor rgb "#c0392b" title "1/16, transistors", \

@@ -18,7 +18,7 @@ set terminal pngcairo size 800,500 font "DejaVu Sans,10"
 set output "doc/wake_up.png"
 
 # columns: time, enable, bias_ready, ready, vout_cm, vcm, clk
-set multiplot title sprintf("Wake-up of the whole channel at tt (make plots, revision %s)\n{/*0.85 Transistors: leaves extracted at tt, sequencer synthesized to sky130\\_fd\\_sc\\_hd cells}", revision)
+set multiplot title sprintf("Wake-up of the whole channel at tt (make plots, revision %s)\n{/*0.85 Transistors at tt: sampler, OTA and CMFB extracted, bias, clock generator and synthesized sequencer schematics}", revision)
 
 set lmargin at screen 0.12
 set rmargin at screen 0.97
@@ -50,11 +50,11 @@ plot data using ($1*1e6):5 with lines linewidth 1.5 linecolor rgb "#1e8449" titl
 set tmargin at screen 0.37
 set bmargin at screen 0.12
 set ylabel "mV"
-set yrange [-20:20]
+set yrange [-32:20]
 set ytics 10
 set format x "%g"
 set xlabel "Time (us)"
-set key left bottom box opaque
+set key left bottom horizontal box opaque font ",9"
 plot data using ($1*1e6):(1e3*($5-$6)) with lines linewidth 1 linecolor rgb "#a3d9b1" title "output common mode less vcm", \
      samples using ($1*1e6):2 with points pointtype 7 pointsize 0.7 linecolor rgb "#1e8449" title "the same, 1 ns before each sample phase ends"
 

@@ -145,6 +145,9 @@ The make targets below serve design work and the records in doc/.
 | make bench BENCH=step_fast CORNER=tt | one bench at one corner |
 | make layout | the core's layout into build/layout |
 | make plot | doc/lavets_core.png from the layout |
+| make plots | doc/step_response.png and doc/wake_up.png from transistor runs at tt and the model (doc/plots.rst) |
+| make model-tt | doc/plots/model_tt.svh, the model's parameters from the model bench at tt |
+| make symbols | the leaf symbols in xschem/ from their schematics |
 | make review | the block benches that no row names (input common-mode range, switch resistance, phase gaps, sequencer on transistors) |
 | make mismatch | ten wake samples at ss_1v62_m40C and a second offset draw, through signoff/mismatch.toml |
 | make crossings | the block benches and the wake bench at the ten crossed corners of signoff/crossings.toml |
@@ -153,18 +156,32 @@ signoff/mismatch.toml and signoff/crossings.toml include signoff/lavets.toml
 and serve `signoff sim` alone, outside CI. The first adds unlocked mismatch
 rows for the wake bench, the second adds the crossed corners.
 
+## Symbols
+
+Every leaf has an xschem symbol beside its schematic, made by `make
+symbols` with xschem's make_symbol, and the channel has lavets_channel.sym,
+drawn by hand. Each symbol lists its pins in the order of the subcircuit
+line, so that a chip's xschem top level can place the leaves or the whole
+channel. lavets_channel.sym has no schematic behind it. Its spice_sym_def
+attribute writes an .include of spice/lavets_channel.spice into the
+netlist, and the chip's deck must also include spice/lavets_core.spice, the
+leaf netlists of build/xschem and build/rtl/lavets_sequencer.spice. `make
+unit` places all six symbols in a scratch schematic, netlists it with
+xschem and checks every call line against the subcircuit line
+(tests/test_symbols.tcl).
+
 ## Files
 
 The folders are laid out below.
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells |
+| xschem | leaf cells and their symbols, lavets_channel.sym |
 | spice | lavets_core.spice, lavets_channel.spice |
 | rtl | lavets_sequencer.sv |
 | layout | lavets_core.tcl (Magic script of the core), plot_core.py (its PNG) |
 | benches | ngspice decks |
 | tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, coupling report, sequencer synthesis |
-| tests | tests of the tools; cases/ holds the inputs that they use, faults/ the planted faults |
+| tests | tests of the tools and the symbols; cases/ holds the inputs that they use, faults/ the planted faults |
 | signoff | lavets.toml, lavets_core.toml, the locked limits, crossings.toml, mismatch.toml, pending |
-| doc | design review, layout notes and PNG, design failure notes, CI budget, mismatch runs, crossed corners |
+| doc | design review, layout notes and PNG, datasheet plots (plots/ holds their scripts), design failure notes, CI budget, mismatch runs, crossed corners |
