@@ -35,9 +35,11 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------- symbols
-# The leaf symbols are made by xschem's make_symbol and committed. Each
-# keeps its schematic's pin order, which is also the order of the netlist's
-# subcircuit line. lavets_channel.sym is drawn by hand.
+# The leaf symbols are made by xschem's make_symbol and committed, and
+# lavets_channel.sym is drawn by hand. A symbol's pin order sets the order
+# of the netlist's subcircuit line, and make_symbol takes it from where the
+# pins are placed in the schematic, so make unit checks every symbol
+# against the netlists (tests/test_symbols.tcl).
 
 symbols: $(LEAVES:%=xschem/%.sym)
 

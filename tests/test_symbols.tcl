@@ -37,6 +37,20 @@ proc subckt_ports {path cell} {
     error "no .subckt $cell in $path"
 }
 
+# Pin labels of a schematic's ipin, opin and iopin instances in file order.
+proc schematic_pins {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pins {}
+    foreach line [split $text \n] {
+        if {[regexp {^C \{(?:devices/)?(?:io|i|o)pin\.sym\} .*\ylab=([^\s\}]+)} $line -> label]} {
+            lappend pins $label
+        }
+    }
+    return $pins
+}
+
 # Pins of a symbol in file order, each as {name x y}.
 proc symbol_pins {path} {
     set channel [open $path]
@@ -149,6 +163,17 @@ foreach cell $leaves {
             lappend pins [lindex $pin 0]
         }
         expr {$pins eq [subckt_ports [file join $root build xschem $cell.spice] $cell]}
+    } -result 1
+}
+
+foreach cell $leaves {
+    test order-$cell "$cell.sym lists the pins in the order of its schematic's pin instances" -body {
+        set pins {}
+        foreach pin [symbol_pins [file join $root xschem $cell.sym]] {
+            lappend pins [lindex $pin 0]
+        }
+        set order [schematic_pins [file join $root xschem $cell.sch]]
+        expr {[llength $order] > 0 && $pins eq $order}
     } -result 1
 }
 

@@ -1,0 +1,114 @@
+Lavets datasheet plots
+======================
+
+1 Plots
+-------
+
+The datasheet's plots are drawn by gnuplot from text that ngspice's
+`wrdata` and the model's testbench write. The table below lists them.
+
+======================  ==========================================  ==============================
+File                    Shows                                       Source
+======================  ==========================================  ==============================
+doc/step_response.png   1 V step at a = 1/4 and 1/16                transistors and model, tt
+doc/wake_up.png         enable to ready and output common mode      transistors, tt
+doc/lavets_core.png     drawn core                                  layout (doc/layout.rst)
+======================  ==========================================  ==============================
+
+Every transistor run is a deck in benches/ run by `signoff sim` at tt,
+with the sampler, OTA and CMFB extracted from their layouts (capacitance
+only) and the bias, clock generator and sequencer as schematics. The plot
+decks take a largest time step of 0.5 ns, twice that of the decks behind
+the specification's rows, because a plot needs less accuracy than a fit.
+doc/ci_budget.rst gives the cost of 0.5 ns as 0.3 % in DC gain and 0.5 %
+in the coefficient of step_fast, so figures are read from the rows and not
+from these plots.
+
+2 Step response
+---------------
+
+.. image:: step_response.png
+   :width: 100 %
+
+The core, clock generator and bias (benches/core_fixture.spice) take a
+differential step from -0.5 to +0.5 V, 5.75 periods after reset is
+released, at each speed (benches/plot_step_fast.sp and plot_step_slow.sp).
+The differential output is sampled 1 ns before each falling clk edge, where
+the ADC reads it, and plotted against the period after the release of
+reset. The a = 1/4 run shows 64 periods and the a = 1/16 run 96, which is
+5.8 time constants after the step.
+
+The ideal averager is run on the sampled input,
+
+    y[k+1] = y[k] + a (x[k] - y[k]),     y[0] = 0,
+
+from zero because reset leaves no differential charge on Ci. The lower
+panel gives each curve less the ideal averager. In the committed plot the
+transistor samples stay within 0.61 mV of it at a = 1/4 and within 1.11 mV
+at a = 1/16.
+
+The model curves are the channel model (model/lavets_channel_model.sv)
+with its sequencer, run by Icarus on the same input and clock from
+doc/plots/model_step_tb.sv, sampled at the same instants. Its parameters
+are those that the model bench found from its block runs at tt, kept in
+doc/plots/model_tt.svh. That file is made by `make model-tt` and names
+the revision it was made at.
+
+3 Wake-up
+---------
+
+.. image:: wake_up.png
+   :width: 100 %
+
+The whole channel (benches/channel_harness.spice and channel_fixture.spice,
+as the wake bench uses them) wakes from power-down with enable rising 1 ns
+before a rising clk edge and the input at zero differential on a vdd/2
+common mode (benches/plot_wake.sp). The upper panel gives enable,
+bias_ready and ready. The middle panel gives the output common mode and
+vcm, and the lower one their difference, as a trace and at the ADC's
+sample instants. The run ends 0.8 us after ready. In the committed plot
+ready rises at 900.8 ns, 601.8 ns after enable, and the sampled output
+common mode settles 3.2 mV below vcm. The wake bench judges the
+specification's figures on three enable timings at 0.25 ns.
+
+4 Core layout
+-------------
+
+doc/lavets_core.png is drawn by `make plot` from the GDS that `make layout`
+writes, and is described in doc/layout.rst. `make plots` requires it to be
+present and does not redraw it.
+
+5 Making the plots
+------------------
+
+`make plots` builds the netlists, the layout and the sequencer, runs the
+three plot decks through `signoff sim` at tt, two at a time, into
+build/plots, samples them (doc/plots/samples.tcl), runs the model's step
+in Icarus and writes both PNGs. It stops with a message when gnuplot
+(Debian package gnuplot-nox) is not installed, when doc/lavets_core.png or
+doc/plots/model_tt.svh is missing, or when any run or sampled file is
+missing. Each plot's title names the revision that made it. The revision
+ends in -modified when the working tree differed from it.
+
+The table below gives the runs behind the committed plots, with the CPU
+time of every process that the command started (user and system, from
+/usr/bin/time). The machine was shared with other runs, which accounts for
+most of the spread between the two runs of `make plots`. The committed
+PNGs are those of a7e6add, which differs from b4c6dd2 only in the plots'
+keys and captions.
+
+==========================  ==========  ===========  ==============
+Command                     Revision    Wall, s      CPU, s
+==========================  ==========  ===========  ==============
+make model-tt               2b45ef3     281          368
+make plots                  b4c6dd2     410          764
+make plots                  a7e6add     438          849
+==========================  ==========  ===========  ==============
+
+The model bench in `make model-tt` runs its own three transistor decks at
+a largest step of 0.25 ns. Its parameters change only with the leaves, so
+it is kept out of `make plots`. The committed doc/plots/model_tt.svh was
+made by the two steps of that target run one after the other by hand,
+`signoff sim signoff/lavets.toml model --corner tt --out build/model_tt`
+and the copy of its model_parameters.svh. The bench printed a
+model_agreement figure of 0.0611 % at tt in the same run.
