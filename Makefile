@@ -15,8 +15,8 @@ CORNER   ?= tt
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists rtl layout plot unit sim bench review mismatch crossings wake-sweep signoff test clean \
-        sequencer sequencer_reset sequencer_bench sequencer_flow
+.PHONY: all build netlists symbols rtl layout plot plots model-tt unit lint-model sim bench review mismatch crossings wake-sweep \
+        signoff test clean sequencer sequencer_reset sequencer_bench sequencer_flow
 
 all: build
 
@@ -33,6 +33,25 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- symbols
+# The leaf symbols are made by xschem's make_symbol and committed, and
+# lavets_channel.sym is drawn by hand. A symbol's pin order sets the order
+# of the netlist's subcircuit line, and make_symbol takes it from where the
+# pins are placed in the schematic, so make unit checks every symbol
+# against the netlists (tests/test_symbols.tcl).
+
+symbols: $(LEAVES:%=xschem/%.sym)
+
+xschem/%.sym: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    --command 'make_symbol [file normalize $<] yes; exit' $<
+	@test -s $@ || { echo "make_symbol wrote no $@"; exit 1; }
+	awk '$$1 == "P" && !top { top = $$5 } { lines[NR] = $$0 } END { \
+	    print lines[1]; \
+	    printf "T {$*.sym   symbol of $*, made by make symbols} -130 %d 0 0 0.2 0.2 {hide=instance}\n", top - 40; \
+	    for (line = 2; line <= NR; line++) print lines[line] }' $@ > $@.tmp && mv $@.tmp $@
 
 # ---------------------------------------------------------------- layout
 # Magic keeps reading commands from stdin after an error in the script,
@@ -52,6 +71,53 @@ build/layout/lavets_core.spice: spice/lavets_core.spice $(CORE:%=build/xschem/%.
 plot: build/layout/lavets_core.mag
 	$(PYTHON_EXE) layout/plot_core.py build/layout/lavets_core.gds doc/lavets_core.png
 
+# ---------------------------------------------------------------- plots
+# The datasheet's plots, from transistor runs at tt through signoff sim,
+# two at a time. The core's PNG is drawn by make plot and only checked
+# here, because its drawing needs the layout and not a simulation.
+
+PLOTS    := build/plots
+REVISION := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- 2>/dev/null || echo -modified)
+PLOT_RUN  = $(PLOTS)/spec/$(1)/tt/$(1).txt
+
+plots: build doc/lavets_core.png $(MODEL_TT)
+	@command -v gnuplot > /dev/null || { echo "make plots needs gnuplot (Debian package gnuplot-nox)"; exit 1; }
+	signoff sim $(CONFIG) plot_step_fast plot_step_slow plot_wake --corner tt -j 2 --out $(PLOTS)
+	tclsh doc/plots/samples.tcl step $(call PLOT_RUN,plot_step_fast) 0.25 64 $(PLOTS)/step_fast.dat
+	tclsh doc/plots/samples.tcl step $(call PLOT_RUN,plot_step_slow) 0.0625 96 $(PLOTS)/step_slow.dat
+	tclsh doc/plots/samples.tcl common_mode $(call PLOT_RUN,plot_wake) $(PLOTS)/wake.dat
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I doc/plots -s model_step_tb -o $(PLOTS)/model_step_tb.vvp \
+	    doc/plots/model_step_tb.sv $(MODEL_SOURCES) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	cd $(PLOTS) && vvp -n model_step_tb.vvp > model_step_tb.log
+	@grep -q '^model_step_tb: failures = 0$$' $(PLOTS)/model_step_tb.log || \
+	    { echo "the model's step run failed, see $(PLOTS)/model_step_tb.log"; exit 1; }
+	gnuplot -e "data='$(PLOTS)'; revision='$(REVISION)'; model_revision='$(MODEL_REVISION)'" \
+	    doc/plots/step_response.gp
+	gnuplot -e "data='$(call PLOT_RUN,plot_wake)'; samples='$(PLOTS)/wake.dat'; revision='$(REVISION)'" \
+	    doc/plots/wake_up.gp
+
+# The model's parameters at tt come from the model bench's block runs, which
+# take longer than the plots themselves, so they are kept in
+# doc/plots/model_tt.svh and remade by make model-tt.
+MODEL_TT       := doc/plots/model_tt.svh
+MODEL_TT_RUN   := build/model_tt/spec/model/tt
+MODEL_REVISION := $(shell sed -n 's|^// made at revision ||p' $(MODEL_TT) 2>/dev/null)
+
+model-tt: build
+	signoff sim $(CONFIG) model --corner tt --out build/model_tt
+	@test -s $(MODEL_TT_RUN)/model_parameters.svh || { echo "the model bench wrote no parameters"; exit 1; }
+	{ echo "// ------------------------------------------------------------------------"; \
+	  echo "// model_tt.svh   model parameters at tt, made by make model-tt"; \
+	  echo "// ------------------------------------------------------------------------"; \
+	  echo "// made at revision $(REVISION)"; echo; \
+	  cat $(MODEL_TT_RUN)/model_parameters.svh; } > $(MODEL_TT)
+
+$(MODEL_TT):
+	@echo "$(MODEL_TT) is missing; make model-tt makes it"; exit 1
+
+doc/lavets_core.png:
+	@echo "doc/lavets_core.png is missing; make plot draws it from the layout"; exit 1
+
 rtl: build/rtl/lavets_sequencer.spice
 
 build/rtl/lavets_sequencer.spice: rtl/lavets_sequencer.sv tools/synth_sequencer.tcl
@@ -59,8 +125,23 @@ build/rtl/lavets_sequencer.spice: rtl/lavets_sequencer.sv tools/synth_sequencer.
 
 # ---------------------------------------------------------------- tests
 
-unit:
+unit: netlists
 	tclsh tests/test_tools.tcl
+	tclsh tests/test_symbols.tcl
+
+# ---------------------------------------------------------------- model
+# The channel model and the sequencer compile in Icarus with the kit's own
+# cell models, and lint clean in Verilator with those read as libraries.
+KIT_VERILOG   := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+MODEL_SOURCES := model/lavets_channel_model.sv rtl/lavets_sequencer.sv
+
+lint-model:
+	@mkdir -p build/model
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s lavets_channel_model -o build/model/lavets_channel_model.vvp \
+	    $(MODEL_SOURCES) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+	verilator --lint-only -Wall --timing --timescale 1ns/1ps -DFUNCTIONAL -DUNIT_DELAY=#1 \
+	    --top-module lavets_channel_model $(MODEL_SOURCES) \
+	    -v $(KIT_VERILOG)/primitives.v -v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
 sim: build
 	signoff sim $(CONFIG) channel --corner $(CORNER)
@@ -140,7 +221,7 @@ signoff: build
 	    [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
-test: build unit signoff
+test: build unit lint-model signoff
 
 clean:
 	rm -rf build
