@@ -6,7 +6,7 @@ lavets output offset at the 1/16 speed
 .param speed_level = 0
 .param step        = 0
 .param input_cm    = {vdd/2}
-.param release     = 700n
+.param release     = 400n
 .param step_time   = 1275n
 
 .include $ROOT/benches/core_fixture.spice
@@ -19,7 +19,7 @@ set num_threads=1
 * coefficient at 1/16, so its final value moved by under 5 uV against 33
 * periods on the same samples (doc/ci_budget.rst).
 * time step: 0.25 ns at most
-tran 0.1n 2.3u 0 0.25n
+tran 0.1n 2.0u 0 0.25n
 let vod = v(vout_p) - v(vout_n)
 let vid = v(src_p) - v(src_n)
 write offset.raw vod vid v(clk)

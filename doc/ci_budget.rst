@@ -80,6 +80,13 @@ the same two raw files, 16 periods gave final values within 5 uV of 33
 periods (1.9047 against 1.9077 mV and -3.4091 against -3.4066 mV), and the
 deck now stops 16 periods after reset.
 
+The offset deck now releases reset at 400 ns in place of 700 ns and ends
+16 periods later, at 2.0 us. The bias has settled by about 210 ns at every
+corner. Four mismatch samples at tt (seed 11, `signoff sim` of the old and
+the new deck side by side) gave 0.1628, -0.3573, 1.7828 and 10.6114 mV with
+the old deck and 0.1872, -0.3334, 1.8059 and 10.6325 mV with the new one, a
+shift of 21 to 24 uV against a 15 mV limit.
+
 3 Measured run
 --------------
 
