@@ -6,7 +6,7 @@
 * each state 0, 1 and 2 of its own loop.
 
 .param s1=1 s2=0 vtp=0 vtn=0 itp=0 itn=0
-.param hold_sum_p={0.2*vdd} hold_sum_n={0.2*vdd} hold_cmfb=0.78
+.param hold_sum_p={0.2*vdd} hold_sum_n={0.2*vdd} hold_cmfb=0.78 hold_ocm={vdd/2}
 
 * Junction gmin must stay well under the bleed conductance, or it sets the floating nodes.
 .option gmin=1e-18
@@ -67,4 +67,15 @@ Rbleedn  sum_n  bleed_n  1e9  noisy=0
 Rbleedc  cmfb   bleed_c  1e9  noisy=0
 Vbleedp  bleed_p  0  {hold_sum_p}
 Vbleedn  bleed_n  0  {hold_sum_n}
-Vbleedc  bleed_c  0  {hold_cmfb}
+Bbleedc  bleed_c  0  V={hold_cmfb}+v(ocm_servo)
+
+* DC-only servo of the output common mode onto the cmfb bleed. Frozen, the switched-capacitor
+* CMFB has no DC path, so the output common mode moves over 2000 times the cmfb bleed's
+* source, and the secant trim of that source that stood here stopped with both outputs railed
+* at 1.557 V at ff_1v98_85C (0.55 V off their running value, p-cascodes in triode), which read
+* a 28.7 dB loop gain (doc/failures/ota-gain-hot.md). The 1e6 F capacitor holds the servo's
+* output through the transient and shorts it in every AC and noise analysis, so the loops
+* under test are not touched.
+Bocmerr  ocm_err    0  V=10*((v(out_p)+v(out_n))/2-{hold_ocm})
+Rocm     ocm_err    ocm_servo  1  noisy=0
+Cocm     ocm_servo  0  1e6

@@ -69,6 +69,12 @@ if op_error_mv > 5
   echo "phase_margin_deg = -1"
   quit 1
 end
+* an output common mode off its running value leaves the output devices out of saturation
+if op_out_error_mv > 5
+  echo "ota_loop: frozen outputs off the running values"
+  echo "phase_margin_deg = -1"
+  quit 1
+end
 echo "phase_margin_deg = $&worst_pm"
 .endc
 .end
