@@ -17,9 +17,9 @@ S1    S         A reset that shorts Ci leaves the summing    Reset ties the summ
                 ss_1v62_m40C the lvt pair is then cut off    shorts Ci, and is released on a rising clk    ready; wake at ss_1v62_m40C
                 for several periods.                         edge in p1.
 S2    S         The summing node sits at vxcm + (vcm -       vxcm about 0.2 vdd, pfet_01v8_lvt pair in     ota_cm bench sweeps the input common mode
-                vin_cm). With vxcm = 0.3 vdd the tail has    its own n-well tied to its source.            over vxcm within 0.15 V and prints the
-                no headroom at ss_1v62_m40C.                                                               tail's Vsd margin; channel bench runs with
-                                                                                                           vin_cm = vdd/2 - 0.1 V
+                vin_cm). With vxcm = 0.3 vdd the tail has    its own n-well, first tied to its source      over vxcm within 0.15 V and prints the
+                no headroom at ss_1v62_m40C.                 and then to vdd to keep the pair out of       tail's Vsd margin; channel bench runs with
+                                                             triode at ff_1v98_85C.                        vin_cm = vdd/2 - 0.1 V
 S3    S         Frozen switches leave the summing nodes      Bench-only noiseless bleeds to the running    noise, ota_loop and cmfb_loop print
                 and the CMFB node without a DC path, so      values of the summing nodes and the CMFB      op_error_mv and fail above 5 mV
                 .op and .noise can pass falsely.             node. The bench fails if its operating point

@@ -15,9 +15,11 @@ with a tap cell beside it.
 
 The OTA's input pair is split into four segments a side of six fingers
 each, interdigitated ABBA ABBA, so that both halves share one centroid, in
-a row of its own whose n-well ring is tied to the tail. The CMFB's four
-sense units and four refresh units lie in one row between two dummies,
-refresh units outside and sense units inside, each pair of units placed
+a row of its own whose n-well ring is tied to vdd. The body effect lifts
+the tail, which keeps the pair out of triode at ff_1v98_85C
+(doc/failures/ota-gain-hot.md). The CMFB's four sense units and four
+refresh units lie in one row between two dummies, refresh units outside
+and sense units inside, each pair of units placed
 symmetrically about the centre of the row.
 
 Devices sit in rows, one guard ring to a row, tied to the row's body net.
@@ -43,10 +45,10 @@ The table below gives the bounding boxes of the cells in the GDS written by
 ==============  ==========  ===========  ==========
 Cell            Width, um   Height, um   Area, um2
 ==============  ==========  ===========  ==========
-lavets_sampler  138.7       174.5        24202
-lavets_ota      138.7       126.3        17519
-lavets_cmfb     138.7        56.4         7818
-lavets_core     138.7       361.8        50177
+lavets_sampler  139.5       174.5        24342
+lavets_ota      139.5       128.7        17955
+lavets_cmfb     139.5        56.4         7863
+lavets_core     139.5       364.2        50802
 ==============  ==========  ===========  ==========
 
 About 57 um of the width is the two spine fields, which carry one metal2

@@ -639,14 +639,14 @@ set height(lavets_cmfb) $y
 
 # ---------------------------------------------------------------- ota
 # The input pair is split into four segments a side, interdigitated
-# ABBA ABBA in its own n-well ring tied to the tail. The folded cascode,
+# ABBA ABBA in its own n-well ring tied to vdd. The folded cascode,
 # its bias branch, the reset cut and the enable gating follow in one row
 # a type.
 
 set ota_pair {}
 foreach side {P N N P P N N P} {
     set half [string tolower $side]
-    lappend ota_pair [list MIn$side pfet_01v8_lvt 60 0.8 6 fold_$half sum_$half tail tail down]
+    lappend ota_pair [list MIn$side pfet_01v8_lvt 60 0.8 6 fold_$half sum_$half tail vdd down]
 }
 
 set ota_p {

@@ -54,8 +54,8 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l5 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l6 sig_type=std_logic lab=sum_p}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l7 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 620 -200 0 0 {name=l8 sig_type=std_logic lab=tail}
-T {own n-well on its source, W 240 for a 1.1 mV sigma pair offset} 540 -155 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {own n-well on vdd to lift the tail at ff hot, W 240 for a 1.1 mV sigma pair offset} 540 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MInN
 L=0.8
 W=240
@@ -72,8 +72,8 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l9 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l10 sig_type=std_logic lab=sum_n}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l11 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1020 -200 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {own n-well on its source, W 240 for a 1.1 mV sigma pair offset} 940 -155 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {own n-well on vdd to lift the tail at ff hot, W 240 for a 1.1 mV sigma pair offset} 940 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSinkP
 L=2
 W=14

@@ -3,12 +3,89 @@
 The ota_loop bench of `.ci/run` on revision 44afa8c (sampler, OTA and CMFB extracted) gave a p1
 loop gain at 10 kHz of 58.8 dB at tt, 60.0 dB at ss_1v62_m40C and 28.7 dB at ff_1v98_85C, against
 the 60 dB that the OTA is budgeted at every corner. `make crossings` on b42aae5 gave 22.5 to 41.0 dB
-at the five crossings at 85 C and 58.2 to 61.7 dB at the cold ones. The first crossing run, on
-c6ef9bc (schematic leaves, before the reset cut of the output branches and the longer sinks), gave
-49.3 to 61.6 dB at the same hot crossings, so the loss came with those changes or with the
-extraction. The phase margins hold (87.3 degrees at ff_1v98_85C), the frozen operating point was
-within 1.7 mV of the transient's, and dc_gain_fast and dc_gain_slow at ff_1v98_85C are 0.9957 and
-0.9951.
+at the five crossings at 85 C and 58.2 to 61.7 dB at the cold ones. The phase margins held (87.3
+degrees at ff_1v98_85C), and dc_gain_fast and dc_gain_slow at ff_1v98_85C were 0.9957 and 0.9951.
 
-Cause: not traced. Not fixed. The devices added to each output branch (the reset cut, the diode
-switches to cmg) and the sinks' Vds margin at L = 2 are where to look first.
+## Cause
+
+There were two causes, one in the bench and one in the OTA.
+
+The frozen-core fixture held the CMFB node through a 1 Gohm bleed whose source was trimmed by secant
+steps on the output common mode. Frozen, the output common mode moves over 2000 times that source,
+and at ff_1v98_85C the steps overshot between the two rails and stopped with both outputs at 1.557 V,
+0.55 V above their running value, the p-cascodes in triode. The bench printed op_out_error_mv =
+547.8 but only judged op_error_mv (summing nodes and CMFB node, 1.5 mV). The 28.7 dB was this
+artefact.
+
+With the outputs held at their running value, the OTA's own gain (v(ota_p, ota_n) over v(sum_p,
+sum_n) under its real load, 1 kHz) was 66.1 dB at tt and 54.5 dB at ff_1v98_85C. The operating
+point of the frozen p1 state (schematic, after attempt 1) shows where the gain goes. Margin is
+|Vds| - Vdsat.
+
+| Device | tt gds, uS | tt margin, V | ff_1v98_85C gds, uS | ff_1v98_85C margin, V |
+|---|---|---|---|---|
+| MInP, MInN (pair) | 15.0 | 0.328 | 80.5 | 0.043 |
+| MSinkP, MSinkN | 9.2 | 0.157 | 10.1 | 0.203 |
+| MCasNP, MCasNN | 4.8 | 0.346 | 8.0 | 0.253 |
+| MTopP, MTopN | 5.1 | 0.130 | 5.3 | 0.182 |
+| MCasPP, MCasPN | 4.7 | 0.402 | 6.9 | 0.323 |
+| MTail | 1.8 | 0.802 | 2.2 | 1.038 |
+
+The gain is set at the folding node. At ff_1v98_85C the input pair is at the edge of triode (Vsd
+0.156 V, Vdsat 0.112 V), so its gds is eight times the sink's, and the n-side output resistance
+falls to (gm/gds of MCasN, 73) / (80.5 + 10.1 uS) = 0.8 Mohm. The tail sits at vxcm plus the pair's
+|Vgs|, 0.393 + 0.311 = 0.704 V, because the low-Vt pair is fast and hot and its n-well was on its
+source, while the n-cascode bias (iref_n 1.377 V) holds the folding node at 0.548 V. The suspects
+named first are not the cause. MCut* are in series with the outputs and carry no DC current. The
+off MDiode* conduct under 1e-17 S and MGate* is on. The sinks at L = 2 keep 0.2 V of margin at
+ff_1v98_85C (0.124 V at ss_1v62_m40C, their tightest).
+
+## Attempts
+
+1. Bench: the secant trim of the CMFB bleed was replaced by a DC-only servo in
+   benches/frozen_core_fixture.spice that adds ten times the output common-mode error to the bleed's
+   source through 1 ohm and 1e6 F, so it holds its value in the transient and is shorted in every
+   AC and noise analysis. The summing-node trim settles in one pass, so the passes went from twelve
+   to three. ota_loop and cmfb_loop now fail when the outputs are more than 5 mV off. Schematic,
+   `signoff sim signoff/lavets.toml ota_loop cmfb_loop --corner tt,ss_1v62_m40C,ff_1v98_85C
+   --schematic -j 3`: ota_loop p1 loop gain 61.0 dB at tt, 62.5 dB at ss_1v62_m40C and 48.6 dB at
+   ff_1v98_85C (28.5 dB there before), outputs within 2.3 mV. The artefact went, and the
+   48.6 dB that was left is the OTA's, so this attempt did not meet 60 dB.
+
+2. Circuit: the input pair's n-well ring was tied to vdd instead of the tail (xschem/lavets_ota.sch,
+   layout/lavets_core.tcl), with no device added. The body effect raises the pair's |Vth| and lifts
+   the tail to 0.904 V at ff_1v98_85C, so the pair's Vsd is 0.356 V (margin 0.255 V) and its gds
+   22.5 uS. The tail's margin at ss_1v62_m40C falls from 0.531 to 0.413 V. The OTA's own gain (1
+   kHz, extracted, which holds it within 0.1 dB of the schematic) is 66.6 dB at tt, 67.2 dB at
+   ss_1v62_m40C and 63.4 dB at ff_1v98_85C. Extracted, `signoff sim signoff/lavets.toml ota_loop
+   cmfb_loop --corner tt,ss_1v62_m40C,ff_1v98_85C -j 3 --out build/scratch/bodyvdd_ext`: ota_loop
+   p1 loop gain 59.7, 60.7 and 55.9 dB, phase margin (worst of p1 and p2) 84.4, 83.1 and 84.2
+   degrees. The loop gain is the OTA's gain times the p1 feedback factor, which the extracted
+   summing-node load sets at -6.3 dB at tt and -7.3 dB at ff_1v98_85C. At the hot crossings
+   (`signoff sim signoff/crossings.toml ota_loop cmfb_loop --corner
+   ss_1v62_85C,ff_1v62_85C,ff_1v98_85C_rchigh,sf_1v98_85C,fs_1v98_85C -j 3`, extracted) the p1 loop
+   gain is 55.8, 48.0, 60.4, 59.2 and 57.2 dB. At ff_1v62_85C the n-cascode is now the limit (Vds
+   0.289 V, margin 0.115 V), because the folding node does not move with vdd and the outputs do.
+   The OTA's gain meets the 60 dB budget at the three corners, but the p1 loop gain at
+   ff_1v98_85C does not reach 60 dB. The other rows held, extracted: cmfb_loop phase margin 81.1,
+   65.9 and 84.8 degrees at tt, ss_1v62_m40C and ff_1v98_85C (same run); step_fast dc_gain 0.99989
+   at tt and 0.99912 at ff_1v98_85C (0.9998 and 0.9957 before), coefficient 0.25017 and 0.25021
+   (`signoff sim signoff/lavets.toml step_fast --corner tt,ff_1v98_85C -j 2`); wake at
+   ss_1v62_m40C ready_ns 701.4 and cm_error_mv 4.84 (`signoff sim signoff/lavets.toml wake
+   --corner ss_1v62_m40C -j 1`). The DC-gain loss at ff_1v98_85C was the pair in triode. The core
+   passed DRC and LVS (`signoff run signoff/lavets_core.toml --only drc,lvs`), area 50802 um2.
+
+Scratch variants on the schematic, not adopted, each on top of attempt 2 unless noted (p1 loop gain
+at tt, ss_1v62_m40C, ff_1v98_85C):
+
+| Variant | tt | ss | ff | Why not |
+|---|---|---|---|---|
+| RBiasN L 35 to 28 (alone, pair on tail) | 60.6 | 61.6 | 54.9 | sink margin 84 mV at ss |
+| MCasN L 1 to 2 (alone) | 61.6 | 62.9 | 53.0 | 4 degrees of phase margin |
+| MSink W 21, L 1.5 (alone) | 59.5 | 62.2 | 30.3 | vbref's replica no longer matches, outputs 90 mV low |
+| MCasN W 32, L 2 | 64.3 | 64.7 | 60.8 | 7.5 degrees of phase margin, four times the area |
+| pair L 0.8 to 1.0 | 62.8 | 63.6 | 59.3 | 25 % more pair area for 0.9 dB |
+| RBiasN L 35 to 28 | 61.7 | 62.4 | 59.2 | 0.8 dB at ff, sink margin 85 mV at ss |
+
+Status: the bench artefact is fixed and the OTA's gain is at least 63.4 dB at the three corners.
+The p1 loop gain at ff_1v98_85C is 55.9 dB extracted, under 60 dB by the feedback factor.
