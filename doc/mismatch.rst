@@ -114,3 +114,63 @@ shields the OTA's sinks' gate node, drew the same CI samples on the new
 extraction and gave a mean of -0.53 mV, a sigma of 3.03 mV and a 3-sigma
 range of -9.63 to 8.57 mV, so the offset sigma stays open in
 signoff/pending.
+
+2.3 Offset gain of the switched top plate
+.........................................
+
+The extracted draws have a larger sigma than the count of section 2.1
+because the OTA's offset reaches the output with a gain of about 1.8 at
+the 1/16 speed, not one. The top plate of the switched Cs unit (top_p,
+top_n) is moved between vxcm in p1 and the summing node, at vxcm plus the
+offset, in p2. Its load to vss (37.7 fF of the 43.4 fF on top_p, mostly
+metal4 shielding along its track) is switched with it, so the charge that
+reaches Ci each period is (Cs + 43 fF) times the offset instead of Cs
+times the offset, with Cs one 50 fF unit.
+
+The shares were measured by shifting the gates of the p-side devices of
+each group by 5 mV in the offset bench at tt without mismatch (scratch
+copies of the composed deck, not committed), so that the change of the
+fitted output offset over 5 mV is the gain from that group's threshold
+to the output. Each share is that gain times the kit's threshold sigma of
+the device (sw_mm_vth0 over the square root of W L) times the square root
+of 2. The schematic runs are from
+`signoff sim signoff/lavets.toml offset --corner tt --schematic --samples 0`
+and the extracted ones from the same command without `--schematic`, both
+with the input pair's n-well on vdd (revision fefe2af). The table below
+gives the gains and the shares in mV, one sigma.
+
+==========================  ================  ==========  =========  =========  =========
+Devices                     W / L, um         Gain,       Share,     Gain,      Share,
+                                              schematic   schematic  extracted  extracted
+==========================  ================  ==========  =========  =========  =========
+input pair MInP, MInN       240 / 0.8         0.963       1.07       1.75       1.94
+sources MTopP, MTopN        32 / 1            0.724       1.06       1.34       1.96
+sinks MSinkP, MSinkN        14 / 2            0.844       0.76       1.56       1.40
+top-plate switch MTopS*     2 / 0.15          0.081       0.70       0.006      0.05
+n-cascodes MCasN*           16 / 1            0.038       0.05
+p-cascodes MCasP*           16 / 0.5          0.008       0.02
+CMFB bottom and top         0.42 / 0.15       0.000       0.00
+switches (MP1Bot, MP2Bot,
+MP1Top)
+root sum of squares                                       1.83                  3.09
+==========================  ================  ==========  =========  =========  =========
+
+The extracted count, 3.09 mV, agrees with the draws. A draw of the 30
+samples of the row on the extracted sampler, OTA and CMFB with the pair's
+n-well on vdd,
+
+    signoff sim signoff/lavets.toml offset --corner tt --samples 30 -j 3 --out build/scratch/offset30
+
+gave a mean of -1.05 mV, a sigma of 3.22 mV and a 3-sigma range of -10.71
+to 8.61 mV (samples from -7.04 to 6.86 mV), so the row is met and the
+sigma stays over the 2.2 mV budget. The mean is the extracted layout's own
+offset (-1.06 mV without mismatch).
+
+The largest shares are the input pair and the sources, about equal, and
+the switched top plate's load multiplies all three OTA shares. No change
+was made, because none is cheap. The sources' share falls as 1/L at a
+fixed current, but a longer MTop moves the mirror ratio against MTail and
+MRefP on the same bias_p, and the pair is already 240 um wide. Taking the
+shielding off the top_p and top_n tracks in the array, or moving it to the
+summing-node side, would lower that gain, and is the first place to look.
+With the gain at one the count gives 1.8 mV.

@@ -74,6 +74,11 @@ ff_1v98_85C (0.124 V at ss_1v62_m40C, their tightest).
    ss_1v62_m40C ready_ns 701.4 and cm_error_mv 4.84 (`signoff sim signoff/lavets.toml wake
    --corner ss_1v62_m40C -j 1`). The DC-gain loss at ff_1v98_85C was the pair in triode. The core
    passed DRC and LVS (`signoff run signoff/lavets_core.toml --only drc,lvs`), area 50802 um2.
+   The noise bench, which shares the fixture, printed 209.1 uV at tt (extracted). At the cold
+   crossings (`signoff sim signoff/crossings.toml ota_loop cmfb_loop --corner
+   ss_1v98_m40C,ff_1v98_m40C,ss_1v62_m40C_rclow,sf_1v62_m40C,fs_1v62_m40C -j 1`, extracted) the
+   p1 loop gain is 62.6, 61.6, 59.0, 59.6 and 60.5 dB, the worst phase margins 82.9 degrees
+   (ota_loop) and 62.8 degrees (cmfb_loop), both at ss_1v62_m40C_rclow.
 
 Scratch variants on the schematic, not adopted, each on top of attempt 2 unless noted (p1 loop gain
 at tt, ss_1v62_m40C, ff_1v98_85C):
