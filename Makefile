@@ -153,7 +153,7 @@ bench: build
 # Block benches that no locked row names, so signoff run leaves them out:
 # each at the corner that its design-review finding is about.
 review: build
-	signoff sim $(CONFIG) ota_cm --corner ss_1v62_m40C
+	signoff sim $(CONFIG) ota_cm --corner ss_1v62_m40C --schematic
 	signoff sim $(CONFIG) switch_r --corner ss_1v62_m40C
 	signoff sim $(CONFIG) clkgen --corner ff_1v98_85C
 	signoff sim $(CONFIG) sequencer_tr --corner ss_1v62_m40C
