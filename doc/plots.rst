@@ -18,11 +18,11 @@ doc/lavets_core.png     drawn core                                  layout (doc/
 Every transistor run is a deck in benches/ run by `signoff sim` at tt,
 with the sampler, OTA and CMFB extracted from their layouts (capacitance
 only) and the bias, clock generator and sequencer as schematics. The plot
-decks take a largest time step of 0.5 ns, twice that of the decks behind
-the specification's rows, because a plot needs less accuracy than a fit.
-doc/ci_budget.rst gives the cost of 0.5 ns as 0.3 % in DC gain and 0.5 %
-in the coefficient of step_fast, so figures are read from the rows and not
-from these plots.
+decks take a largest time step of 0.5 ns, and the decks behind the
+specification's rows 1 ns (0.25 ns for offset and power). doc/ci_budget.rst
+gives the gain and coefficient of step_fast within 0.12 % and 0.1 % of a
+0.25 ns run for both steps, so figures are still read from the rows and
+not from these plots.
 
 2 Step response
 ---------------
