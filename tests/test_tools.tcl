@@ -736,6 +736,20 @@ test model-3.5 {too few sweep points fail} -body {
     model_params::fit_curve [lrange [curve_points 1000.0 1.0 1.0 2] 0 9]
 } -returnCodes error -match glob -result {*20 or more*}
 
+test model-3.6 {staircase levels climb to the top, return to zero and fall} -body {
+    set levels [model_params::staircase_levels 0.2 0.05]
+    list [llength $levels] [format %.2f [lindex $levels 3]] [lindex $levels 4] [format %.2f [lindex $levels end]]
+} -result {9 0.20 0.0 -0.20}
+
+test model-3.7 {staircase read instants fall 1 ns before each level ends} -body {
+    set instants [model_params::staircase_instants {0.1 0.2} 400e-9 100e-9]
+    lmap instant $instants {format %.0f [expr {$instant * 1e9}]}
+} -result {399 499 599}
+
+test model-3.8 {a staircase of one level fails} -body {
+    model_params::staircase_levels 0.05 0.05
+} -returnCodes error -match glob -result {*too few levels*}
+
 # One p2 phase settling exponentially from start to final with time
 # constant tau, from 50 ns to 100 ns, sampled every 0.25 ns.
 proc settling_waveform {start final tau} {

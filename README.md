@@ -148,6 +148,7 @@ The make targets below serve design work and the records in doc/.
 | make review | the block benches that no row names (input common-mode range, switch resistance, phase gaps, sequencer on transistors) |
 | make mismatch | ten wake samples at ss_1v62_m40C and a second offset draw, through signoff/mismatch.toml |
 | make crossings | the block benches and the wake bench at the ten crossed corners of signoff/crossings.toml |
+| make lint-model | the channel model compiled in Icarus and linted in Verilator |
 
 signoff/mismatch.toml and signoff/crossings.toml include signoff/lavets.toml
 and serve `signoff sim` alone, outside CI. The first adds unlocked mismatch
@@ -162,9 +163,10 @@ The folders are laid out below.
 | xschem | leaf cells |
 | spice | lavets_core.spice, lavets_channel.spice |
 | rtl | lavets_sequencer.sv |
+| model | lavets_channel_model.sv, the real-number model of the channel (doc/model.rst) |
 | layout | lavets_core.tcl (Magic script of the core), plot_core.py (its PNG) |
 | benches | ngspice decks |
-| tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, coupling report, sequencer synthesis |
+| tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, coupling report, sequencer synthesis, model parameters |
 | tests | tests of the tools; cases/ holds the inputs that they use, faults/ the planted faults |
 | signoff | lavets.toml, lavets_core.toml, the locked limits, crossings.toml, mismatch.toml, pending |
 | doc | design review, layout notes and PNG, design failure notes, CI budget, mismatch runs, crossed corners |
