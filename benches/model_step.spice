@@ -17,8 +17,8 @@
 
 .control
 set num_threads=1
-* time step: 0.25 ns at most
-tran 0.1n 7.46u 0 0.25n
+* time step: 1 ns at most (doc/ci_budget.rst)
+tran 0.1n 7.46u 0 1n
 let vod = v(vout_p) - v(vout_n)
 let vid = v(src_p) - v(src_n)
 write model_step.raw vod vid v(clk)

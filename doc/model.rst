@@ -68,7 +68,9 @@ around the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in which the
 sampler, OTA and CMFB are extracted (capacitance only) and the bias and
 clock generator are schematics. The OTA curve deck and the short step run
 one after the other beside the long step, so two ngspice runs at most share
-the machine. Every transient deck has a largest time step of 0.25 ns.
+the machine. The short step keeps a largest time step of 0.25 ns, and the
+OTA curve and the 64-period step take 1 ns, as the step benches do
+(doc/ci_budget.rst).
 
 =====================  =====================================================  ===========
 Deck                   What it gives                                          Length
@@ -168,6 +170,13 @@ short_a_fast        0.25003     0.24992       0.24989      extracted short step,
 final_transistor_v  0.50006     0.49842       0.49805      extracted, 64th period
 final_model_v       0.49986     0.49988       0.49844      model, 64th period
 ==================  ==========  ============  ===========  =====================================
+
+These runs were made with every transient at 0.25 ns. With the OTA curve
+and the 64-period step at 1 ns (revision 37ad064 with that change, tt, the
+same command), step_error_pct was 0.0734, gain 2036 (66.18 dB),
+settle_error_ppm 137.23 and offset_mv 0.1916, with a_fast and a_slow
+unchanged, in 328 s of CPU for the whole bench. The OTA pair's n-well was
+tied to vdd between the two runs, which moves the gain.
 
 The ss_1v62_m40C run printed no short_dc_gain or short_a_fast. The values
 above were fitted afterwards from its model_block.raw with the same
