@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach tool {rawfile waveform step_fit wake_time tracking coupling model_params} {
+foreach tool {rawfile waveform step_fit wake_time tracking coupling model_params results_table} {
     source [file join $root tools $tool.tcl]
 }
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lavets-unit-[pid]]
@@ -836,6 +836,44 @@ test model-6.4 {a wrong cycle count finds no fundamental} -body {
 # ------------------------------------------------------------------------
 # summary
 # ------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------
+# results table
+# ------------------------------------------------------------------------
+
+proc write_scratch {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set table_limits [write_scratch limits.toml "kind = \"models\"\n\n\[\[corner\]\]\nname = \"tt\"\n\n\[\[spec\]\]\nname = \"gain\"\nfigure = \"step.dc_gain\"\nmin = 0.98\nmax = 1.02\n\n\[\[spec\]\]\nname = \"error\"\nfigure = \"model.step_error_pct\"\nmax = 1\nunit = \"%\"\n"]
+
+test table-1.1 {a figure outside its limit at one corner reads missed, in both orders} -body {
+    set first  [write_scratch first.csv "row,where,value,unit,netlist\ngain,tt,0.999,,schematic\ngain,ss_1v62_m40C,0.97,,schematic\n"]
+    set second [write_scratch second.csv "row,where,value,unit,netlist\ngain,tt,0.97,,schematic\ngain,ss_1v62_m40C,0.999,,schematic\n"]
+    list [lindex [results_table::rows [results_table::specs $table_limits] [results_table::values $first] x] 0] \
+         [lindex [results_table::rows [results_table::specs $table_limits] [results_table::values $second] x] 0]
+} -result {{| gain | step.dc_gain | 0.999 | 0.97 |  | 0.98 to 1.02 | x | missed |} {| gain | step.dc_gain | 0.97 | 0.999 |  | 0.98 to 1.02 | x | missed |}}
+
+test table-1.2 {a model row names the model, and an absent row reads not measured} -body {
+    set values [write_scratch model.csv "row,where,value,unit,netlist\nerror,tt,0.07,%,schematic\n"]
+    results_table::rows [results_table::specs $table_limits] [results_table::values $values] x
+} -result {{| gain | step.dc_gain |  |  |  | 0.98 to 1.02 | x | not measured |} {| error | model.step_error_pct | 0.07 |  |  | 1 % max | model against x | met |}}
+
+test table-2.1 {a missing values file fails} -body {
+    results_table::values [file join $scratch absent.csv]
+} -returnCodes error -match glob -result {cannot read *}
+
+test table-2.2 {a garbled value fails} -body {
+    results_table::values [write_scratch garbled.csv "row,where,value,unit,netlist\ngain,tt,abc,,schematic\n"]
+} -returnCodes error -match glob -result {*is not a number}
+
+test table-2.3 {a file with no spec table fails} -body {
+    results_table::specs [write_scratch empty.toml "kind = \"models\"\n"]
+} -returnCodes error -match glob -result {no *spec* table*}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
