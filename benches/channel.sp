@@ -29,8 +29,9 @@ Vsrc_n  src_n  0  pwl(0 {high} 1575n {high} 1575.5n {low}  2575n {low}  2575.5n 
 
 .control
 set num_threads=1
-* time step: 1 ns at most (doc/ci_budget.rst)
-tran 0.1n 6.3u 0 1n
+* time step: 0.25 ns at most. With 1 ns one wake at ff_1v98_m40C raised
+* ready with bias_ready (doc/failures/wake-step-upset.md).
+tran 0.1n 6.3u 0 0.25n
 let vod = v(vout_p) - v(vout_n)
 let vid = v(src_p) - v(src_n)
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2

@@ -27,8 +27,9 @@ set num_threads=1
 * wake_time.tcl fails a run whose last samples still move by over 1 mV.
 
 * enable 1 ns before a rising clk edge
-* time step: 1 ns at most (doc/ci_budget.rst)
-tran 0.1n 3.0u 0 1n
+* time step: 0.25 ns at most. With 1 ns one wake at ff_1v98_m40C raised
+* ready with bias_ready (doc/failures/wake-step-upset.md).
+tran 0.1n 3.0u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)
@@ -38,7 +39,7 @@ write wake_before.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm vcm
 * enable 1 ns after a rising clk edge
 alterparam enable_rise = 301n
 reset
-tran 0.1n 3.0u 0 1n
+tran 0.1n 3.0u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)
@@ -50,7 +51,7 @@ alterparam first_on = 1
 alterparam enable_fall = 500n
 alterparam enable_rise = 550n
 reset
-tran 0.1n 3.0u 0 1n
+tran 0.1n 3.0u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)

@@ -25,8 +25,9 @@ set num_threads=1
 
 * The clock rises at every 100 ns mark, so make wake-sweep sets
 * enable_rise from 300 to 390 ns to cover one period.
-* time step: 1 ns at most (doc/ci_budget.rst)
-tran 0.1n 3.0u 0 1n
+* time step: 0.25 ns at most. With 1 ns one wake at ff_1v98_m40C raised
+* ready with bias_ready (doc/failures/wake-step-upset.md).
+tran 0.1n 3.0u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
 let sum_cm = (v(xdut.xcore.sum_p) + v(xdut.xcore.sum_n)) / 2
 let bias_ready = v(xdut.bias_ready)

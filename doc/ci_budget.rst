@@ -4,9 +4,9 @@ Lavets CI budget
 1 Cost of one period
 --------------------
 
-The transient decks of the channel state their largest time step. The step,
-channel and wake decks run with 1 ns, and the offset and power decks with
-0.25 ns. The table below gives step_fast at tt, cut to 4.5 us (32 periods
+The transient decks of the channel state their largest time step. The step
+decks and the model bench's long step run with 1 ns, and the channel, wake,
+offset and power decks with 0.25 ns. The table below gives step_fast at tt, cut to 4.5 us (32 periods
 after the step), for several largest steps. Each row is one `signoff sim`
 run of a scratch copy of the deck on the netlists of revision 1527be0
 (sampler, OTA and CMFB extracted). Newton iterations are given rather than
@@ -50,7 +50,11 @@ At ss_1v62_m40C the channel deck gave a tracking error of 0.2946 % with a
 1 ns step and 0.2947 % with 0.5 ns (0.2899 % at 0.25 ns in `.ci/run` on
 abb3731), with 59064 against 74892 iterations. The wake deck there gave
 ready_ns 701.38 and cm_error_mv 4.63 with 1 ns, 4.67 with 0.5 ns and 4.95
-with 0.25 ns.
+with 0.25 ns. With 1 ns, though, the wake deck at the crossed corner
+ff_1v98_m40C raised ready together with bias_ready in one of its three
+runs, which a 0.25 ns step does not do
+(doc/failures/wake-step-upset.md). The decks that hold the synthesized
+sequencer (channel, wake and wake_phase) therefore keep 0.25 ns.
 
 The offset bench keeps 0.25 ns. A 0.5 ns step moved the offset of two
 mismatch samples by several mV (1.90 and -3.41 mV at 0.25 ns, -0.55 and
