@@ -94,51 +94,80 @@ shift of 21 to 24 uV against a 15 mV limit.
 3 Measured run
 --------------
 
-`.ci/run` was run once on a clean clone of revision 44afa8c, with ../shared
-beside it and an empty HOME, on the 8-core machine. For its first six
-minutes five runs of `make crossings` shared the machine, and they were then
-stopped until the end. Both configurations run side by side. The table below
-gives what CI printed.
+`.ci/run` was run on a clean clone of revision 53d59f0, with ../shared
+beside it (read-only), an empty HOME and the machine to itself, on 8
+cores. It ended with exit 0, SIGNOFF PASS for both configurations and
+`make unit` at 99 and 20 passed. The table below gives the times that CI
+printed.
 
 ==========================  ===========  ==========
 Part                        Wall, min    CPU, min
 ==========================  ===========  ==========
-signoff/lavets.toml         36.9         212.4
-signoff/lavets_core.toml    21.2         38.9
-make test, in all           37.0         251.4
+signoff/lavets.toml         39.6         219.7
+signoff/lavets_core.toml    11.6         23.6
+make test, in all           39.8         243.5
 ==========================  ===========  ==========
 
-The table below splits the time by bench. It sums the wall time of each
-run, from the times of its run folder, while up to eleven runs shared the
-8 cores, so the CPU time of a bench is about 0.77 times its figure.
+signoff/lavets.toml spent 28.3 minutes on its rows and then 11.3 minutes
+on its three planted faults, which run after the rows. The table below
+splits the time by bench. It sums the wall time of each run, from the
+times of its run folder, while up to sixteen runs shared the 8 cores for
+the first 12 minutes, so the CPU time of a bench is about 0.85 times its
+figure.
 
-=====================  =====  ===============
-Bench                  Runs   Wall in runs,
-                              min
-=====================  =====  ===============
-step_fast              3      58.6
-step_slow              3      52.4
-step_slow, core        3      59.1
-offset                 30     55.2
-channel                3      42.1
-wake                   3      32.9
-bias_start and fault   6      14.6
-power                  2      6.2
-ota_loop, cmfb_loop,   7      6.4
-noise
-=====================  =====  ===============
+=========================  =====  ===============
+Bench                      Runs   Wall in runs,
+                                  min
+=========================  =====  ===============
+offset                     30     52.7
+channel                    3      38.3
+wake                       3      32.9
+step_slow, core            3      32.8
+step_fast                  3      31.1
+step_slow                  3      28.3
+step_slow, Ci-unit fault   3      17.2
+model                      3      about 11
+power                      2      10.8
+bias_start                 3      9.1
+bias_start, start-up fault 3      7.9
+ota_loop, cmfb_loop, noise 7      4.5
+sequencer_flow             1      1.5
+=========================  =====  ===============
 
-The run is over both of its targets: 251 CPU minutes against 200, and
-37 minutes of wall time on 8 cores against 30. On a 2-core machine it would
-take about 126 minutes, over CI's limit of 120. The three step benches of
-128 periods at three corners are half of the time. No row, sample or
-corner was dropped. The next places to look are the step fixture's own cost
-a period (the clock generator's delay chains and the bench's kit buffers)
-and the periods that each step deck spends before its step.
+The run is over both of its targets: 243.5 CPU minutes against 200, and
+39.8 minutes of wall time on 8 cores against 30. On a 2-core machine it
+would take about 122 minutes, over CI's limit of 120. No row, sample or
+corner was dropped.
 
-A second clean-clone run, of revision abb3731 after the layout change that
-shields the OTA's sinks' gate node, had the machine to itself but for three
-short crossing runs in its first two minutes. It printed 31.6 minutes of wall
-time and 224.4 CPU minutes for make test, 31.5 and 190.7 minutes for
-signoff/lavets.toml and 16.7 and 33.6 minutes for signoff/lavets_core.toml
-(wall and CPU), still over both targets.
+4 Attempts
+----------
+
+The table below lists what was done to bring CI within its budget, each
+with the run that measured it.
+
+==  ==========================================  ===============================================
+No  Change                                      Result
+==  ==========================================  ===============================================
+1   Clock generator drivers sized to their      251.4 CPU and 37.0 wall minutes on 44afa8c
+    loads, offset deck cut to 16 periods        (crossing runs beside it for six minutes), then
+    after reset                                 224.4 and 31.6 on abb3731
+2   Step decks at a 1 ns largest step, offset   243.5 and 39.8 on 53d59f0, with the model bench
+    deck released at 400 ns                     (about 14 CPU minutes), the Ci-unit fault
+                                                (about 15) and the sequencer flow added since
+3   Channel and wake decks at 1 ns, offset      rejected: the wake deck raised ready with
+    deck at 0.5 ns                              bias_ready at ff_1v98_m40C with 1 ns
+                                                (doc/failures/wake-step-upset.md), and four
+                                                offset samples moved from 0.19, -0.33, 1.81 and
+                                                10.63 mV to -0.74, -1.01, -0.66 and -0.51 mV
+                                                with 0.5 ns (`signoff sim` of scratch decks,
+                                                seed 11, tt)
+==  ==========================================  ===============================================
+
+What is left is set by accuracy. The offset row needs 0.25 ns and 30
+samples, and the decks that hold the sequencer need 0.25 ns. The step
+decks are at 1 ns already. The rows' own benches at three corners, the
+core's configuration and the planted faults then come to about 240 CPU
+minutes. The Ci-unit fault could move to the core's configuration, which
+ends 28 minutes before the channel's, to shorten the wall time by about
+7 minutes, but that would not bring the CPU time within 200 minutes, and
+it has not been run.

@@ -79,7 +79,7 @@ proc results_table::number {value} {
     } elseif {$magnitude >= 10} {
         return [format %.2f $value]
     } elseif {$magnitude >= 1} {
-        return [format %.3f $value]
+        return [format %.4f $value]
     }
     return [format %.4g $value]
 }

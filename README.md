@@ -44,45 +44,52 @@ The channel's ports are listed below.
 ## Results
 
 The table below gives every locked row at each corner, as printed by
-`.ci/run` on a clean clone of revision abb3731 (both configurations). Rows of
-signoff/lavets.toml simulate the sampler, OTA and CMFB from their extracted
-layouts (capacitance only) and the bias, clock generator and sequencer as
-schematics. The row of signoff/lavets_core.toml simulates the whole core
-extracted. The offset row is the mean plus and minus three sigma of 30
-mismatch samples at tt. Rows that are not met are listed in signoff/pending.
+`.ci/run` on a clean clone of revision 53d59f0, where both configurations
+ended in SIGNOFF PASS. It is printed from the run's values.csv files by
+tools/results_table.tcl. Rows of signoff/lavets.toml simulate the sampler,
+OTA and CMFB from their extracted layouts (capacitance only) and the bias,
+clock generator and sequencer as schematics. The row of
+signoff/lavets_core.toml simulates the whole core extracted. The offset row
+is the mean plus and minus three sigma of 30 mismatch samples at tt. The
+model rows compare the real-number model with the transistors, and the
+sequencer rows judge the RTL in Icarus and the routed hd cells.
 
 | Row | Figure | tt | ss_1v62_m40C | ff_1v98_85C | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | channel.tracking_error_pct | 0.2222 |  |  | 3.5 % max | leaves extracted | met |
-| function | channel.tracking_error_pct | 0.2222 | 0.2899 | 0.2722 | 3.5 % max | leaves extracted | met |
-| dc_gain_fast | step_fast.dc_gain | 0.9998 | 0.9965 | 0.9957 | 0.98 to 1.02 | leaves extracted | met |
-| dc_gain_slow | step_slow.dc_gain | 0.9999 | 0.9964 | 0.9949 | 0.98 to 1.02 | leaves extracted | met |
-| coefficient_fast | step_fast.coefficient | 0.2502 | 0.25 | 0.2503 | 0.2375 to 0.2625 | leaves extracted | met |
-| coefficient_slow | step_slow.coefficient | 0.06246 | 0.06241 | 0.06257 | 0.059375 to 0.065625 | leaves extracted | met |
-| wake_time | wake.ready_ns | 650.2 | 701.4 | 601.1 | 1000 ns max | leaves extracted | met |
-| wake_common_mode | wake.cm_error_mv | 3.01 | 4.95 | 4.71 | 10 mV max | leaves extracted | met |
-| noise | noise.output_uv | 220.2 |  |  | 500 uV max | leaves extracted | met |
-| offset | offset.output_mv | -9.63 to 8.57 |  |  | -15 to 15 mV | leaves extracted | met |
-| active_power | power.active_uw | 440.7 |  |  | 900 uW max | leaves extracted | met |
-| powerdown_current | power.powerdown_ua |  |  | 0.1559 | 5 uA max | leaves extracted | met |
-| ota_stability | ota_loop.phase_margin_deg | 84.48 | 83.79 | 87.34 | 60 deg min | leaves extracted | met |
-| cmfb_stability | cmfb_loop.phase_margin_deg | 79.31 | 64.88 | 93.62 | 45 deg min | leaves extracted | met |
-| bias_startup | bias_start.settle_ns | 173.1 | 205.3 | 176.7 | 500 ns max | leaves extracted | met |
-| model_agreement | model.step_error_pct |  |  |  | 1 % max |  | open, not built |
-| thd | model.thd_db |  |  |  | -46 dB max |  | stretch, not measured |
-| sequencer_bench | sequencer_bench.failures |  |  |  | 0 max |  | open, not built |
-| sequencer_reset | sequencer_reset.unknown_outputs |  |  |  | 0 max |  | open, not built |
-| sequencer_setup_slow | sequencer_flow.setup_slack_slow_ns |  |  |  | 0 ns min |  | open, not built |
-| sequencer_setup_fast | sequencer_flow.setup_slack_fast_ns |  |  |  | 0 ns min |  | open, not built |
-| sequencer_hold_slow | sequencer_flow.hold_slack_slow_ns |  |  |  | 0 ns min |  | open, not built |
-| sequencer_hold_fast | sequencer_flow.hold_slack_fast_ns |  |  |  | 0 ns min |  | open, not built |
-| sequencer_violations | sequencer_flow.violations |  |  |  | 0 max |  | open, not built |
-| coefficient_slow | step_slow.coefficient | 0.06246 | 0.0624 | 0.06257 | 0.059375 to 0.065625 | core extracted | met |
+| function_tt | channel.tracking_error_pct | 0.2245 |  |  | 3.5 % max | leaves extracted | met |
+| function | channel.tracking_error_pct | 0.2245 | 0.2745 | 0.2695 | 3.5 % max | leaves extracted | met |
+| dc_gain_fast | step_fast.dc_gain | 1.0003 | 0.9971 | 1.0005 | 0.98 to 1.02 | leaves extracted | met |
+| dc_gain_slow | step_slow.dc_gain | 0.9993 | 0.9969 | 0.9984 | 0.98 to 1.02 | leaves extracted | met |
+| coefficient_fast | step_fast.coefficient | 0.2501 | 0.2501 | 0.2499 | 0.2375 to 0.2625 | leaves extracted | met |
+| coefficient_slow | step_slow.coefficient | 0.06249 | 0.06242 | 0.06251 | 0.059375 to 0.065625 | leaves extracted | met |
+| wake_time | wake.ready_ns | 650.2 | 701.4 | 601.0 | 1000 ns max | leaves extracted | met |
+| wake_common_mode | wake.cm_error_mv | 3.3124 | 4.8438 | 4.2469 | 10 mV max | leaves extracted | met |
+| noise | noise.output_uv | 209.1 |  |  | 500 uV max | leaves extracted | met |
+| offset | offset.output_mv | -10.70 to 8.6333 |  |  | -15 to 15 mV | leaves extracted | met |
+| active_power | power.active_uw | 440.1 |  |  | 900 uW max | leaves extracted | met |
+| powerdown_current | power.powerdown_ua |  |  | 0.1561 | 5 uA max | leaves extracted | met |
+| ota_stability | ota_loop.phase_margin_deg | 84.44 | 83.14 | 84.16 | 60 deg min | leaves extracted | met |
+| cmfb_stability | cmfb_loop.phase_margin_deg | 81.10 | 65.91 | 84.81 | 45 deg min | leaves extracted | met |
+| bias_startup | bias_start.settle_ns | 173.1 | 205.3 | 176.5 | 500 ns max | leaves extracted | met |
+| model_agreement | model.step_error_pct | 0.0734 | 0.1998 | 0.0919 | 1 % max | model against leaves extracted | met |
+| thd | model.thd_db | -86.81 | -84.49 | -73.23 | -46 dB max | model | met (stretch) |
+| sequencer_bench | sequencer_bench.failures | 0 |  |  | 0 max | RTL in the model, Icarus | met |
+| sequencer_reset | sequencer_reset.unknown_outputs | 0 |  |  | 0 max | RTL and gates, Icarus | met |
+| sequencer_setup_slow | sequencer_flow.setup_slack_slow_ns | 75.95 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_setup_fast | sequencer_flow.setup_slack_fast_ns | 78.53 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_hold_slow | sequencer_flow.hold_slack_slow_ns | 0.8933 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_hold_fast | sequencer_flow.hold_slack_fast_ns | 0.0992 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_violations | sequencer_flow.violations | 0 |  |  | 0 max | routed hd cells, OpenROAD | met |
+| coefficient_slow | step_slow.coefficient | 0.0625 | 0.06243 | 0.06251 | 0.059375 to 0.065625 | core extracted | met |
 
-The drawn core passed DRC with zero errors and LVS with a match in the same
-run, and its planted missing via was caught by LVS. The planted stuck
-start-up branch of the bias was caught by bias_startup. Its area is 50690
-um2 (doc/layout.rst).
+In the same run the drawn core passed DRC with zero errors and LVS with a
+match, its area was 50802 um2, and all four planted faults were caught:
+the missing via by LVS, the stuck start-up branch by bias_startup, the
+early ready by sequencer_bench and the Ci unit left out of each half by
+coefficient_slow. The OTA's DC gain that the model bench fitted was 66.18,
+66.49 and 63.41 dB at tt, ss_1v62_m40C and ff_1v98_85C. The run took 39.8
+minutes of wall time and 243.5 CPU minutes on 8 cores, over the 30 and 200
+minutes that CI is held to (doc/ci_budget.rst and signoff/pending).
 
 The channel bench wakes the channel from power-down with the input at
 -0.5 V differential and its common mode at vdd/2 - 0.1 V. It then steps the
@@ -120,20 +127,25 @@ in p1 and p2 at the deck's speed.
 
 Runs outside CI are recorded in doc/: ten wake samples at ss_1v62_m40C and
 a second offset draw (doc/mismatch.rst), the ten crossed corners
-(doc/crossings.rst) and the CI budget (doc/ci_budget.rst).
+(doc/crossings.rst), the wake time against the enable phase
+(doc/wake_sweep.rst) and the CI budget (doc/ci_budget.rst). The datasheet
+is doc/datasheet.rst.
 
 ## Use
 
 The project needs `signoff`, the sign-off tool of this flow, together with
-ngspice, xschem, Magic, Netgen, KLayout, Yosys, Tcl and the sky130A kit
-under PDK_ROOT. `signoff run` ends in one verdict line, and only SIGNOFF
-PASS is signed off. A row that is not met yet is listed with its best
-figure in signoff/pending, and while any is listed the run ends in SIGNOFF
-OPEN.
+ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Verilator,
+OpenROAD with the OpenROAD flow scripts under FLOW_HOME, Tcl and the
+sky130A kit under PDK_ROOT. `signoff run` ends in one verdict line, and
+only SIGNOFF PASS is signed off. A locked row that is not met yet is listed
+with its best figure in signoff/pending, and while any is listed the run
+ends in SIGNOFF OPEN. The same file lists the project's own open items
+(budgets, crossed corners, cases that no row catches) under keys without a
+colon, which the verdict does not read.
 
 Run the tests (netlists, layout and sequencer built from source, the tool
-tests, then `signoff run` of signoff/lavets.toml and signoff/lavets_core.toml
-side by side):
+and symbol tests, the model's lint, then `signoff run` of
+signoff/lavets.toml and signoff/lavets_core.toml side by side):
 
     make test
 
@@ -151,6 +163,8 @@ The make targets below serve design work and the records in doc/.
 | make review | the block benches that no row names (input common-mode range, switch resistance, phase gaps, sequencer on transistors) |
 | make mismatch | ten wake samples at ss_1v62_m40C and a second offset draw, through signoff/mismatch.toml |
 | make crossings | the block benches and the wake bench at the ten crossed corners of signoff/crossings.toml |
+| make wake-sweep | the wake bench at ten enable phases over one clock period, at ss_1v62_m40C and ff_1v98_85C |
+| make sequencer | the sequencer's reset test, testbench and OpenROAD flow, as their command benches run them |
 | make lint-model | the channel model compiled in Icarus and linted in Verilator |
 
 signoff/mismatch.toml and signoff/crossings.toml include signoff/lavets.toml
