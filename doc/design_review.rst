@@ -49,8 +49,9 @@ M6    M         A start-up time taken from the start of a    Timed from vdd reac
                 slow ramp fails by construction, and a       bench fails if the start-up branch still
                 start-up branch that never turns off         conducts.
                 passes.
-M7    M         The wake time depends on the enable phase    Enable just before and just after a rising    wake bench; the recorded phase sweep is not
-                against clk.                                 edge, the worst printed.                      built yet
+M7    M         The wake time depends on the enable phase    Enable just before and just after a rising    wake bench; make wake-sweep, ten phases at
+                against clk.                                 edge, the worst printed.                      ss_1v62_m40C and ff_1v98_85C
+                                                                                                           (doc/wake_sweep.rst)
 M8    M         Wake slack is one period at ss_1v62_m40C.    bias_ready time printed on its own;           wake bench prints bias_ready_ns
                                                              RESET_PERIODS drops to 2 if the slack falls
                                                              under one period.
@@ -124,9 +125,11 @@ R4    S         A coupling capacitance from a switched net   The drawn core runs
                                                              read from the extracted core.
 R5    S         CI took about 32 minutes and 270 CPU         Clock generator drivers sized to their loads  CI prints each configuration's wall and CPU
                 minutes on 8 cores, over CI's limit on a     (about 20 % less time a period), the offset   time and the CPU time of make test;
-                2-core machine once the extracted core and   bench fitted over 16 periods after reset,     doc/ci_budget.rst. Not met yet: 251 CPU
-                faults are added.                            the channel bench cut to its full-scale       minutes and 37 minutes on 8 cores, listed
-                                                             steps, both configurations run side by side.  in signoff/pending (ci_budget)
+                2-core machine once the extracted core and   bench fitted over 16 periods after reset      doc/ci_budget.rst. Not met: 243.5 CPU
+                faults are added.                            from a 400 ns release, the step decks at a    minutes and 39.8 minutes on 8 cores on
+                                                             1 ns largest step, both configurations run    53d59f0 with the model bench, the Ci-unit
+                                                             side by side.                                 fault and the flow added, listed in
+                                                                                                           signoff/pending (ci_budget)
 R6    M         The CMFB switches' common-mode charge set    Equal-width minimum transmission gates, two   wake prints cm_final_mv at three corners
                 the output common mode's final value, about  refresh units a side, and the refresh
                 17 mV at ff.                                 capacitors join the sense capacitors in p1,

@@ -1,0 +1,271 @@
+Lavets pulse-integration filter
+===============================
+
+1 Description
+-------------
+
+Lavets is a fully differential switched-capacitor exponential averager for
+the receive channel of an impulse-radar sensor in SKY130. It runs at the
+10 MHz pulse repetition rate and feeds a 6-bit flash ADC. Once a period the
+input is sampled on Cs, which is then placed in parallel with the
+integrating capacitor Ci around a folded-cascode OTA, so that
+
+    y[n] = (1 - a) y[n-1] + a x[n] / (1 + 1/A),     a = Cs / (Cs + Ci)
+
+The DC gain is unity apart from the OTA's finite gain A, and the
+coefficient is a ratio of cap_mim_m3_1 units. The speed pin adds four
+switched units to Cs, as listed below.
+
+===========  ==========  ==========  =======  =============
+Speed        Cs, units   Ci, units   a        Time constant
+===========  ==========  ==========  =======  =============
+1 (fast)     5           15          1/4      3.5 periods
+0 (slow)     1           15          1/16     15.5 periods
+===========  ==========  ==========  =======  =============
+
+The channel holds five leaf cells and a synthesized sequencer, as the
+diagram below shows. The integrator core (sampler, OTA and CMFB) is drawn
+in Magic.
+
+::
+
+    vin_p/n --> lavets_sampler --sum_p/n--> lavets_ota --out_p/n--+--> vout_p/n --> ADC
+                 (Cs bank, Ci,  <------- feedback ----------------+
+                  switches, reset)              lavets_cmfb <-----+
+               +------------- lavets_core (drawn) -----------+
+    clk --> lavets_clkgen --> phases     lavets_bias --> currents, vcm, vxcm, vbref, bias_ready
+    enable, bias_ready --> lavets_sequencer --> run, reset, ready     speed --> lavets_clkgen
+
+2 Pins
+------
+
+The channel's pins are listed below. The input and output common mode is
+vdd/2.
+
+============  =========  =======================================================
+Pin           Direction  Description
+============  =========  =======================================================
+vdd, vss      supply     1.62 to 1.98 V
+clk           input      10 MHz clock, high is the sample phase
+enable        input      high runs the channel, low powers it down (asynchronous)
+speed         input      1 selects a = 1/4, 0 selects a = 1/16, from the next period
+vin_p, vin_n  input      1 V peak-to-peak differential full scale, from 1 kohm
+vout_p        output     averaged output, valid at the end of the sample phase
+vout_n        output     as vout_p, the other side
+ready         output     high once the output is valid after wake-up
+============  =========  =======================================================
+
+3 Operating conditions
+----------------------
+
+The conditions under which every figure below was taken are listed here.
+The three corners of the sign-off are tt (1.80 V, 27 C), ss_1v62_m40C
+(slow transistors, 1.62 V, -40 C, high resistors and capacitors) and
+ff_1v98_85C (fast transistors, 1.98 V, 85 C, low resistors and
+capacitors). Ten crossed corners are recorded in doc/crossings.rst.
+
+=========================  ======  ======  ======  ======
+Condition                  Min     Typ     Max     Unit
+=========================  ======  ======  ======  ======
+Supply vdd                 1.62    1.80    1.98    V
+Temperature                -40     27      85      C
+Clock frequency                    10              MHz
+Input common mode          vdd/2 - 0.1     vdd/2   V
+Input source resistance            1               kohm
+Load, each output                  0.5             pF
+=========================  ======  ======  ======  ======
+
+4 Electrical characteristics
+----------------------------
+
+The table below gives the figures of `.ci/run` on a clean clone of
+revision 53d59f0, where `signoff run` of both configurations ended in
+SIGNOFF PASS. Min and max are taken over tt, ss_1v62_m40C and ff_1v98_85C
+and Typ is tt. Where a row is judged at one corner only, that corner's
+figure stands alone. In the Source column, extracted means the sampler,
+OTA and CMFB from their extracted layouts (capacitance only) with the bias,
+clock generator and sequencer as schematics, core extracted means the whole
+core extracted, and model means the real-number model. The limits are the
+specification's and are listed in README.md.
+
+=================================  ========  ========  ========  ======  ===============
+Parameter                          Min       Typ       Max       Unit    Source
+=================================  ========  ========  ========  ======  ===============
+DC gain, a = 1/4                   0.99708   1.00025   1.00048           extracted
+DC gain, a = 1/16                  0.99685   0.99932   0.99932           extracted
+Coefficient, a = 1/4               0.24992   0.25011   0.25011           extracted
+Coefficient, a = 1/16              0.062417  0.062491  0.062505          extracted
+Coefficient, a = 1/16              0.062427  0.062499  0.062513          core extracted
+Tracking error, full scale         0.2245    0.2245    0.2745    %       extracted
+Enable to ready                    601.0     650.2     701.4     ns      extracted
+Output common mode at ready        3.31      3.31      4.84      mV      extracted
+Enable to bias_ready               142.2     173.9     208.8     ns      extracted
+Bias start-up, to 5 % of final     173.1     173.1     205.3     ns      extracted
+Output noise at a = 1/16 (est.)              209.1               uV rms  extracted
+Output offset, mean                          -1.03               mV      extracted
+Output offset, sigma                         3.22                mV      extracted
+Output offset, mean -/+ 3 sigma    -10.70              8.63      mV      extracted
+Active power                                 440.1     693.1     uW      extracted
+Power-down current                           0.128     0.156     uA      extracted
+OTA phase margin                   83.1      84.4      84.4      deg     extracted
+CMFB phase margin                  65.9      81.1      84.8      deg     extracted
+OTA DC gain                        63.41     66.18     66.49     dB      extracted
+OTA loop gain, p1, 10 kHz          55.9      59.7      60.7      dB      extracted
+Model against transistors, step    0.0734    0.0734    0.1998    %       model
+THD, 1 Vpp, a = 1/4                -86.81    -86.81    -73.23    dB      model
+=================================  ========  ========  ========  ======  ===============
+
+The output noise is an estimate from .noise of the frozen channel plus
+the sampled kT/C, as section 6 explains. The offset comes from 30 mismatch
+samples at tt. Active power at ff_1v98_85C and power-down current at tt are
+printed by the power bench beside the rows' own corners. The OTA's DC gain
+is the one that the model bench fits to the OTA's staircase in feedback,
+and the loop gain is that gain times the p1 feedback factor (ota_loop,
+Tian's method). The sequencer's routed slack in the same run was 75.95 ns
+(setup) and 0.893 ns (hold) at the slow corner and 78.53 ns and 0.099 ns at
+the fast corner, with no routing or DRC violation, and its testbench and
+reset test reported no failure and no unknown output (doc/sequencer.rst).
+
+5 Wake-up
+---------
+
+Enable starts the bias, whose start-up branch injects current until the
+core current flows and then turns off. bias_ready rises once the core
+current exceeds half of nominal and is held low while enable is low. The
+sequencer synchronizes the release of its clear to clk, starts the clock
+generator (run) and holds reset for three periods, during which the summing
+nodes sit at vxcm, the outputs at vcm and the CMFB capacitors take their
+operating charge. Reset falls on a rising clk edge and ready rises with it.
+doc/sequencer.rst gives the sequencer's timing, and doc/wake_up.png shows a
+wake at tt.
+
+.. image:: wake_up.png
+   :width: 100 %
+
+The table below gives the wake bench's three cases at each corner in the
+same run. The cases are enable 1 ns before and 1 ns after a rising clk
+edge, and a 50 ns enable-low pulse after the bias has started. The common
+mode is taken at the ADC's sample instants after ready against its settled
+value at the same instant, and cm_final is the settled output common mode
+less vcm.
+
+================  ==============  ==============  ==============  ===========
+Corner            ready, ns       bias_ready, ns  cm error, mV    cm_final,
+                  (worst case)                    (worst case)    mV
+================  ==============  ==============  ==============  ===========
+tt                650.2           173.9           3.31            -3.29
+ss_1v62_m40C      701.4           208.8           4.84            -9.11
+ff_1v98_85C       601.0           142.2           4.25            0.36
+================  ==============  ==============  ==============  ===========
+
+Ready follows enable by the bias start-up, two periods of the synchronizer
+and three periods of reset, so the wake time moves by one period with the
+enable phase. doc/wake_sweep.rst records ten enable phases over one period
+at ss_1v62_m40C and ff_1v98_85C, and doc/crossings.rst the ten crossed
+corners.
+
+6 Noise
+-------
+
+The output noise at the 1/16 speed is an estimate. ngspice has no
+periodic noise analysis, so .noise of the channel frozen in its hold phase
+gives the OTA's noise, and the sampled kT/C of Cs and the OTA noise frozen
+on Ci when p2e opens are added as terms. Cs and Ci are read from the
+netlist at 1 MHz. The table below gives the terms at tt in the run of
+section 4.
+
+===============================  ==========  =================================
+Term                             uV rms      Basis
+===============================  ==========  =================================
+OTA noise in hold                183.7       .noise, 10 kHz to 1 GHz
+Sampled kT/C                     97.9        4kT/Cs times a/(2 - a), Cs 55.8 fF
+OTA noise frozen on Ci at p2e    19.5        summing-node .noise in p2
+Total (root sum of squares)      209.1       against 500 uV
+===============================  ==========  =================================
+
+
+7 Layout
+--------
+
+.. image:: lavets_core.png
+   :width: 50 %
+
+The integrator core is drawn by one Magic Tcl script, layout/lavets_core.tcl,
+which places the sampler, the OTA and the CMFB as subcells in one stack.
+The sampler's 40 MIM units of both halves lie in one common-centroid array
+inside a ring of dummies, and the OTA's input pair is interdigitated ABBA
+in its own n-well. The summing nodes, the Cs top plates and the sinks' gate
+node run on their own side of the core between vss lines, away from every
+phase, input and bottom plate. doc/layout.rst gives the array's map, the
+extracted load of each summing node and top plate, and the coupling into
+them from switched nets (below 1.2 fF from any phase or bottom plate).
+
+The core measures 139.5 um by 364.2 um. Its area is 50802 um2, as
+lavets_core.area_um2 printed by the run of section 4, in which DRC found
+no error and LVS matched. The plot above is made by `make plot` from the
+GDS that `make layout` writes.
+
+8 Model
+-------
+
+model/lavets_channel_model.sv is a real-number SystemVerilog model with the
+channel's pins (real values on vdd, vss, vin and vout). Once a period it
+moves the sampled input into the charge held on Ci and drives the output
+from that charge through the OTA's DC transfer curve, with the OTA's gain,
+swing, offset and the p2 settling error as parameters. The wake-up runs
+through the sequencer's RTL inside the model. A chip simulation instances
+it in place of lavets_channel, compiles it with rtl/lavets_sequencer.sv and
+the kit's functional models of sky130_fd_sc_hd (Icarus, -g2012,
+-DFUNCTIONAL), and sets the parameters of the corner that it simulates from
+the model bench's printout. doc/model.rst gives the equations and how each
+parameter is taken.
+
+The model bench takes the parameters from block runs at the corner and
+then runs the model and the transistors through one 64-period step of 1 V
+at the 1/4 speed. The table below gives its figures from the run named in
+section 4.
+
+=====================  ==========  ============  ===========  =======================
+Figure                 tt          ss_1v62_m40C  ff_1v98_85C  Source
+=====================  ==========  ============  ===========  =======================
+step_error_pct         0.0734      0.1998        0.0919       model against extracted
+thd_db                 -86.81      -84.49        -73.23       model
+a_fast                 0.24986     0.24988       0.24984      extracted capacitances
+a_slow                 0.062346    0.062366      0.062321     extracted capacitances
+gain_db                66.18       66.49         63.41        extracted OTA
+swing_positive_v       0.6388      0.6011        0.4779       extracted OTA
+sharpness              5           5             3            extracted OTA
+offset_mv              0.1916      0.1948        0.2980       extracted core step
+settle_error_ppm       137.23      656.38        14.99        extracted core step
+=====================  ==========  ============  ===========  =======================
+
+The plot below shows a 1 V step at both speeds on transistors (leaves
+extracted) and on the model with its tt parameters, with the ideal
+averager. doc/plots.rst names the runs that made it.
+
+.. image:: step_response.png
+   :width: 100 %
+
+9 Open items
+------------
+
+The items below are open in signoff/pending. None is a locked row at the
+locked corners, and both configurations end in SIGNOFF PASS.
+
+- CI budget: 243.5 CPU minutes and 39.8 minutes on 8 cores against 200
+  and 30 (doc/ci_budget.rst). The offset row's accuracy and the
+  sequencer's decks set most of the rest.
+- Offset sigma: 3.22 mV against the 2.2 mV budget. The offset row holds at
+  -10.70 to 8.63 mV (doc/mismatch.rst).
+- The OTA input common-mode sweep of `make review` does not yet show the
+  pair's margin at ss_1v62_m40C (doc/design_review.rst).
+- A Ci unit left out of one half alone moves coefficient_slow by about
+  3 %, inside its 5 % window, so no row catches that slip. The planted
+  fault leaves a unit out of each half (doc/model.rst).
+- At the crossed corner ss_1v98_m40C the non-overlap gap is 0.979 ns
+  against the 1 ns set for the fast corner. At ss_1v62_85C and ff_1v62_85C
+  the OTA's gain falls under its 60 dB budget (p1 loop gain 55.8 and
+  48.0 dB), and at ff_1v62_85C the model's fit of the OTA fails and the
+  model misses 1 % agreement (2.13 %). The wake, both loops' margins, the
+  switches and the sequencer hold at all ten crossings
+  (doc/crossings.rst).

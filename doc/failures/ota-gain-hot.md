@@ -94,3 +94,8 @@ at tt, ss_1v62_m40C, ff_1v98_85C):
 
 Status: the bench artefact is fixed and the OTA's gain is at least 63.4 dB at the three corners.
 The p1 loop gain at ff_1v98_85C is 55.9 dB extracted, under 60 dB by the feedback factor.
+
+In the clean-clone `.ci/run` of revision 53d59f0 the model bench fitted the OTA's DC gain at 66.18,
+66.49 and 63.41 dB at tt, ss_1v62_m40C and ff_1v98_85C (leaves extracted), so the budget is met at
+the locked corners, and ota_loop printed a p1 loop gain of 59.7, 60.7 and 55.9 dB. At the crossed
+corners at 1.62 V and 85 C the OTA's gain is under 60 dB (doc/crossings.rst).
