@@ -6,7 +6,9 @@ asserted the OTA's output branches are parted from the outputs and tied to
 the sinks' gate node, so the sinks settle where they balance the sources and
 no OTA current reaches vcm. The output offset is set by the OTA's own
 mismatch, whose largest share came from the sinks. Every figure below is
-from the schematics, with the kit's mismatch models and fixed seeds.
+from the kit's mismatch models with fixed seeds. The draws of revision
+054ba5b simulate the sampler, OTA and CMFB from their extracted layouts, as
+signoff/lavets.toml does, and the earlier draws named below the schematics.
 
 1 Wake common mode
 ------------------
@@ -14,10 +16,11 @@ from the schematics, with the kit's mismatch models and fixed seeds.
 The locked wake rows have no samples, so signoff/mismatch.toml includes
 signoff/lavets.toml and adds two unlocked rows with ten samples at
 ss_1v62_m40C on wake.ready_ns (1000 ns max) and wake.cm_error_mv (10 mV
-max). The draw below is the first command of `make mismatch`, run on two
-cores:
+max). The draw below is the first command of `make mismatch`, run on
+revision 054ba5b (the circuits and decks of 53d59f0, wake deck at a 0.25 ns
+largest step) on five cores:
 
-    signoff sim signoff/mismatch.toml wake --corner ss_1v62_m40C --samples 10 --seed 7 -j 2 --out build/signoff/mismatch.wake
+    signoff sim signoff/mismatch.toml wake --corner ss_1v62_m40C --samples 10 --seed 7 -j 5 --out build/signoff/mismatch.wake
 
 Each sample is the worst of the bench's three enable timings, and
 cm_final_mv is the settled output common mode less vcm. The table below gives
@@ -26,22 +29,24 @@ every sample, and the first line is the run without mismatch.
 ==============  =========  ==============  ============  ============
 Sample          ready_ns   bias_ready_ns   cm_error_mv   cm_final_mv
 ==============  =========  ==============  ============  ============
-none (nominal)  701.6      208.8           1.84          -6.62
-70001           701.6      207.0           1.45          -7.44
-70002           650.6      195.6           1.91          1.44
-70003           699.5      199.4           0.22          -3.02
-70004           701.6      209.0           1.98          -2.42
-70005           701.5      215.1           0.51          -5.04
-70006           701.6      222.3           2.82          -6.86
-70007           701.6      206.8           2.64          -8.57
-70008           701.6      207.8           2.16          -12.13
-70009           701.5      212.8           1.88          -10.28
-70010           701.6      206.4           2.52          -4.94
+none (nominal)  701.4      208.8           4.84          -9.11
+70001           701.4      207.1           5.62          -13.66
+70002           650.4      195.6           4.61          -1.59
+70003           699.3      199.5           4.03          -5.72
+70004           701.4      209.0           5.17          -10.72
+70005           701.3      215.3           3.63          3.76
+70006           701.4      222.4           3.67          -4.11
+70007           701.4      206.9           5.69          -15.55
+70008           701.4      207.9           6.19          -20.51
+70009           701.3      212.9           6.95          -26.79
+70010           701.4      206.6           5.75          -16.06
 ==============  =========  ==============  ============  ============
 
-Every sample met both rows. The settled common mode moved over 13.6 mV
+Every sample met both rows. The settled common mode moved over 30.5 mV
 between samples, as the sinks' balance point moved against vbref, while the
-error after ready stayed between 0.22 and 2.82 mV.
+error after ready stayed between 3.63 and 6.95 mV. An earlier draw on the
+same seed, with the schematics and before the input pair's n-well was tied
+to vdd, gave errors of 0.22 to 2.82 mV and settled values over 13.6 mV.
 
 2 Output offset
 ---------------
@@ -83,37 +88,30 @@ charge is a one-off step that decays before the settle fit's final value.
 .........
 
 The offset row (offset.output_mv, 3 sigma of 30 samples within 15 mV) was run
-on a second fixed seed, the second command of `make mismatch`, on one core:
+on a second fixed seed, the second command of `make mismatch`, on revision
+054ba5b with the leaves extracted, on three cores:
 
-    signoff sim signoff/lavets.toml offset --corner tt --samples 30 --seed 7 -j 1 --out build/signoff/mismatch.offset
+    signoff sim signoff/lavets.toml offset --corner tt --samples 30 --seed 7 -j 3 --out build/signoff/mismatch.offset
 
 CI's draw (`signoff run`, no seed given) is that of the clean-clone run of
-`.ci/run` on revision 44afa8c, with the sampler, OTA and CMFB extracted and
-the offset bench's 16 periods after reset. The seed-7 draw ran on the
-schematics and the earlier 33-period deck. The table gives both draws and
-the draw of the previous OTA, in mV.
+`.ci/run` on revision 53d59f0, on the same netlists. The table gives both
+draws and the earlier ones, in mV.
 
 ================================  ========  =====  =====  ===============  ===============
 Draw                              Samples   Mean   Sigma  3-sigma range    Lowest, highest
 ================================  ========  =====  =====  ===============  ===============
-CI's draw, previous OTA           30        -0.3   2.5    -7.8 to 7.2
+CI's draw, 53d59f0, extracted     30        -1.03  3.22   -10.70 to 8.63   -7.02, 6.92
+seed 7, 054ba5b, extracted        30        -0.57  2.76   -8.85 to 7.71    -6.06, 3.72
+CI's draw, abb3731, extracted     30        -0.53  3.03   -9.63 to 8.57
 CI's draw, 44afa8c, extracted     30        -1.03  2.50   -8.52 to 6.47    -4.86, 5.69
-seed 7, these schematics          28         0.36  2.02   -5.7 to 6.4      -4.7, 5.0
+seed 7, schematics, before        28         0.36  2.02   -5.7 to 6.4      -4.7, 5.0
 ================================  ========  =====  =====  ===============  ===============
 
-The row holds on both draws, with the 3-sigma range under 60 % of the 15 mV
-limit. The sigma of CI's draw, 2.50 mV, is still above the 2.2 mV budget
-and above the 1.80 mV that section 2.1 counts for the OTA, so about 1.7 mV
-comes from parts that the count leaves out, the extracted wiring among
-them. That share was not traced. The seed-7 draw had 28 of its 30 samples
-when its run was stopped (the last two were cut short), and its figures are
-from those 28.
-
-The clean-clone run of revision abb3731, after the layout change that
-shields the OTA's sinks' gate node, drew the same CI samples on the new
-extraction and gave a mean of -0.53 mV, a sigma of 3.03 mV and a 3-sigma
-range of -9.63 to 8.57 mV, so the offset sigma stays open in
-signoff/pending.
+The row holds on both draws of the present circuit, with the 3-sigma range
+at 71 % and 59 % of the 15 mV limit. Both sigmas are above the 2.2 mV
+budget, and the offset sigma stays open in signoff/pending. Section 2.3
+gives where it comes from. The earlier seed-7 draw had 28 of its 30
+samples when its run was stopped, and its figures are from those 28.
 
 2.3 Offset gain of the switched top plate
 .........................................
