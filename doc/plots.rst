@@ -44,7 +44,7 @@ The ideal averager is run on the sampled input,
 
 from zero because reset leaves no differential charge on Ci. The lower
 panel gives each curve less the ideal averager. In the committed plot the
-transistor samples stay within 0.61 mV of it at a = 1/4 and within 1.11 mV
+transistor samples stay within 0.54 mV of it at a = 1/4 and within 1.06 mV
 at a = 1/16.
 
 The model curves are the channel model (model/lavets_channel_model.sv)
@@ -68,7 +68,7 @@ bias_ready and ready. The middle panel gives the output common mode and
 vcm, and the lower one their difference, as a trace and at the ADC's
 sample instants. The run ends 0.8 us after ready. In the committed plot
 ready rises at 900.8 ns, 601.8 ns after enable, and the sampled output
-common mode settles 3.2 mV below vcm. The wake bench judges the
+common mode settles 3.7 mV below vcm. The wake bench judges the
 specification's figures on three enable timings at 0.25 ns.
 
 4 Core layout
@@ -90,25 +90,15 @@ doc/plots/model_tt.svh is missing, or when any run or sampled file is
 missing. Each plot's title names the revision that made it. The revision
 ends in -modified when the working tree differed from it.
 
-The table below gives the runs behind the committed plots, with the CPU
-time of every process that the command started (user and system, from
-/usr/bin/time). The machine was shared with other runs, which accounts for
-most of the spread between the two runs of `make plots`. The committed
-PNGs are those of a7e6add, which differs from b4c6dd2 only in the plots'
-keys and captions.
+The committed plots were made on revision 96f4e4c, after the OTA's input
+pair had its n-well tied to vdd. doc/plots/model_tt.svh was made by
+`make model-tt` on revision 5c58825 (the same circuits), whose model bench
+printed a model_agreement figure of 0.0734 % at tt, and `make plots` then
+ran on the commit that holds it. Neither command was timed. The earlier
+runs of the same targets, on revisions 2b45ef3 (make model-tt, 368 s of
+CPU) and a7e6add (make plots, 849 s of CPU, on a shared machine), drew the
+plots before the pair's change.
 
-==========================  ==========  ===========  ==============
-Command                     Revision    Wall, s      CPU, s
-==========================  ==========  ===========  ==============
-make model-tt               2b45ef3     281          368
-make plots                  b4c6dd2     410          764
-make plots                  a7e6add     438          849
-==========================  ==========  ===========  ==============
-
-The model bench in `make model-tt` runs its own three transistor decks at
-a largest step of 0.25 ns. Its parameters change only with the leaves, so
-it is kept out of `make plots`. The committed doc/plots/model_tt.svh was
-made by the two steps of that target run one after the other by hand,
-`signoff sim signoff/lavets.toml model --corner tt --out build/model_tt`
-and the copy of its model_parameters.svh. The bench printed a
-model_agreement figure of 0.0611 % at tt in the same run.
+The model bench in `make model-tt` runs its OTA curve and its 64-period
+step at a largest step of 1 ns and its short step at 0.25 ns. Its
+parameters change only with the leaves, so it is kept out of `make plots`.
