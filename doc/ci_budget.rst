@@ -13,16 +13,16 @@ run of a scratch copy of the deck on the netlists of revision 1527be0
 seconds, because the machine was shared and ngspice's analysis time moved
 by 60 % between two runs of the same deck.
 
-=============  ========  ===========  ===========  ==========  ==========
-Largest step   dc_gain   coefficient  fit rms, mV  Time points Iterations
-=============  ========  ===========  ===========  ==========  ==========
-0.25 ns        0.9998    0.25015      0.017        19729       77520
-0.35 ns        0.9996    0.25018      0.013        15089       64586
-0.4 ns         0.99929   0.25022      0.008        13770       61226
-0.5 ns         1.0001    0.2501       0.019        11854       55657
-0.75 ns        0.99998   0.25015      0.047        9231        47873
-1 ns           0.99998   0.25015      0.046        7941        43645
-=============  ========  ===========  ===========  ==========  ==========
+=============  ========  ===========  ===========  ===========  ==========
+Largest step   dc_gain   coefficient  fit rms, mV  Time points  Iterations
+=============  ========  ===========  ===========  ===========  ==========
+0.25 ns        0.9998    0.25015      0.017        19729        77520
+0.35 ns        0.9996    0.25018      0.013        15089        64586
+0.4 ns         0.99929   0.25022      0.008        13770        61226
+0.5 ns         1.0001    0.2501       0.019        11854        55657
+0.75 ns        0.99998   0.25015      0.047        9231         47873
+1 ns           0.99998   0.25015      0.046        7941         43645
+=============  ========  ===========  ===========  ===========  ==========
 
 The whole 128-period decks were then run with a 1 ns step at the three
 corners and compared with the 0.25 ns figures that `.ci/run` printed for
@@ -115,24 +115,24 @@ times of its run folder, while up to sixteen runs shared the 8 cores for
 the first 12 minutes, so the CPU time of a bench is about 0.85 times its
 figure.
 
-=========================  =====  ===============
-Bench                      Runs   Wall in runs,
-                                  min
-=========================  =====  ===============
-offset                     30     52.7
-channel                    3      38.3
-wake                       3      32.9
-step_slow, core            3      32.8
-step_fast                  3      31.1
-step_slow                  3      28.3
-step_slow, Ci-unit fault   3      17.2
-model                      3      about 11
-power                      2      10.8
-bias_start                 3      9.1
-bias_start, start-up fault 3      7.9
-ota_loop, cmfb_loop, noise 7      4.5
-sequencer_flow             1      1.5
-=========================  =====  ===============
+============================  =====  ===============
+Bench                         Runs   Wall in runs,
+                                     min
+============================  =====  ===============
+offset                        30     52.7
+channel                       3      38.3
+wake                          3      32.9
+step_slow, core               3      32.8
+step_fast                     3      31.1
+step_slow                     3      28.3
+step_slow, Ci-unit fault      3      17.2
+model                         3      about 11
+power                         2      10.8
+bias_start                    3      9.1
+bias_start, start-up fault    3      7.9
+ota_loop, cmfb_loop, noise    7      4.5
+sequencer_flow                1      1.5
+============================  =====  ===============
 
 The run is over both of its targets: 243.5 CPU minutes against 200, and
 39.8 minutes of wall time on 8 cores against 30. On a 2-core machine it

@@ -70,7 +70,7 @@ Condition                  Min     Typ     Max     Unit
 Supply vdd                 1.62    1.80    1.98    V
 Temperature                -40     27      85      C
 Clock frequency                    10              MHz
-Input common mode          vdd/2 - 0.1     vdd/2   V
+Input common mode - vdd/2  -0.1    0       0.1     V
 Input source resistance            1               kohm
 Load, each output                  0.5             pF
 =========================  ======  ======  ======  ======

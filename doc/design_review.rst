@@ -139,11 +139,11 @@ R7    M         bias_start loaded the bias with lone         The bias drives the
                 and clamped a negative ramp time to zero.    asserted), and the 200 ns supply ramp is
                                                              timed from its start. A time that is not
                                                              positive fails the bench.
-R8    M         No test pinned the period that takes a new   Unit cases change speed in p1 and in p2 while tracking tests track-3.1 to track-3.4;
-                speed, and the channel changed speed only    the output settles; a channel one period      channel bench
-                after the output had settled.                late or early must fail. The channel bench
-                                                             changes speed in mid-settling, in p1 and in
-                                                             p2.
+R8    M         No test pinned the period that takes a new   Unit cases change speed in p1 and in p2       tracking tests track-3.1 to track-3.4;
+                speed, and the channel changed speed only    while the output settles, and a channel one   channel bench
+                after the output had settled.                period late or early must fail. The channel
+                                                             bench changes speed in mid-settling, in p1
+                                                             and in p2.
 R9    M         The wake bench took the final common mode    cm_error is taken at the end of each p1       wake bench; make unit (unsettled run, worst
                 from the last three samples of a 2.3 us run  after ready against the settled value, the    pick in both orders)
                 with no check that it had settled.           run lasts 3 us a timing, and a run whose

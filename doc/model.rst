@@ -4,7 +4,7 @@ Lavets channel model
 model/lavets_channel_model.sv is a real-number SystemVerilog model of the
 whole channel for the chip's simulations. Once a period it transfers the
 sampled input into the charge held on Ci and drives the output from that
-charge through the OTA's DC transfer curve:
+charge through the OTA's DC transfer curve::
 
     u[n] = (1 - a) u[n-1] + a (x[n] + offset),   then u[n] -= settle (u[n] - u[n-1])
     y[n] = the output for which y + e(y) = u[n],   e(y) = (y / A) (1 + |y / V|^p)
@@ -21,19 +21,19 @@ sequencer RTL.
 The module carries the channel's ports, with real values on the analog
 pins. The parameters are listed below, and section 2 gives their sources.
 
-==================  ========  =====================================================
-Parameter           Default   Meaning
-==================  ========  =====================================================
-RESET_PERIODS       3         passed to the sequencer
-GAIN                1000      OTA DC gain A
-SWING_POSITIVE      1.2 V     V for y above zero, where the OTA's secant gain halves
-SWING_NEGATIVE      1.2 V     V for y below zero
-SHARPNESS           2         p, how sharply the gain falls off
-A_FAST, A_SLOW      1/4, 1/16 coefficient a at speed 1 and 0
-OFFSET              0 V       output offset, differential
-SETTLE_ERROR        0         share of each p2 transfer left unsettled
-BIAS_READY_NS       200 ns    bias start-up time from enable
-==================  ========  =====================================================
+==================  ==========  =====================================================
+Parameter           Default     Meaning
+==================  ==========  =====================================================
+RESET_PERIODS       3           passed to the sequencer
+GAIN                1000        OTA DC gain A
+SWING_POSITIVE      1.2 V       V for y above zero, where the OTA's secant gain halves
+SWING_NEGATIVE      1.2 V       V for y below zero
+SHARPNESS           2           p, how sharply the gain falls off
+A_FAST, A_SLOW      1/4, 1/16   coefficient a at speed 1 and 0
+OFFSET              0 V         output offset, differential
+SETTLE_ERROR        0           share of each p2 transfer left unsettled
+BIAS_READY_NS       200 ns      bias start-up time from enable
+==================  ==========  =====================================================
 
 Inside the module, bias_ready is low at once when enable falls and rises
 BIAS_READY_NS after enable rises, unless enable has fallen meanwhile. The
