@@ -139,6 +139,12 @@ The run is over both of its targets: 243.5 CPU minutes against 200, and
 would take about 122 minutes, over CI's limit of 120. No row, sample or
 corner was dropped.
 
+A second clean-clone run, of revision b99fcdd (the same circuits, benches
+and configurations, with documents, plots and tools/results_table.tcl
+changed), printed the same figures for every row and took 38.3 minutes of
+wall time and 235.7 CPU minutes for make test (38.1 and 211.9 for
+signoff/lavets.toml, 11.5 and 23.6 for signoff/lavets_core.toml).
+
 4 Attempts
 ----------
 

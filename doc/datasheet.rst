@@ -252,8 +252,8 @@ averager. doc/plots.rst names the runs that made it.
 The items below are open in signoff/pending. None is a locked row at the
 locked corners, and both configurations end in SIGNOFF PASS.
 
-- CI budget: 243.5 CPU minutes and 39.8 minutes on 8 cores against 200
-  and 30 (doc/ci_budget.rst). The offset row's accuracy and the
+- CI budget: 235.7 CPU minutes and 38.3 minutes on 8 cores against 200
+  and 30, in the last run (doc/ci_budget.rst). The offset row's accuracy and the
   sequencer's decks set most of the rest.
 - Offset sigma: 3.22 mV against the 2.2 mV budget. The offset row holds at
   -10.70 to 8.63 mV (doc/mismatch.rst).

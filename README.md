@@ -89,7 +89,9 @@ early ready by sequencer_bench and the Ci unit left out of each half by
 coefficient_slow. The OTA's DC gain that the model bench fitted was 66.18,
 66.49 and 63.41 dB at tt, ss_1v62_m40C and ff_1v98_85C. The run took 39.8
 minutes of wall time and 243.5 CPU minutes on 8 cores, over the 30 and 200
-minutes that CI is held to (doc/ci_budget.rst and signoff/pending).
+minutes that CI is held to (doc/ci_budget.rst and signoff/pending). The
+last `.ci/run`, on revision b99fcdd, printed the same figures, ended in
+SIGNOFF PASS for both configurations and took 38.3 and 235.7 minutes.
 
 The channel bench wakes the channel from power-down with the input at
 -0.5 V differential and its common mode at vdd/2 - 0.1 V. It then steps the
