@@ -532,14 +532,14 @@ set sampler_map {
 set sampler_top {
     {MTopXP  nfet_01v8 1 0.15 1 top_p       p1e   vxcm  vss}
     {MTopSP  nfet_01v8 2 0.15 1 top_p       p2e   sum_p vss}
-    {MTopGXP nfet_01v8 4 0.15 2 top_group_p p1eg  vxcm  vss}
-    {MTopGSP nfet_01v8 8 0.15 4 top_group_p p2eg  sum_p vss}
+    {MTopGXP nfet_01v8 4 0.15 1 top_group_p p1eg  vxcm  vss}
+    {MTopGSP nfet_01v8 8 0.15 2 top_group_p p2eg  sum_p vss}
     {MHoldTP nfet_01v8 1 0.15 1 top_group_p hold  vxcm  vss}
     {MRstSP  nfet_01v8 1 0.15 1 sum_p       reset vxcm  vss}
     {MRstSN  nfet_01v8 1 0.15 1 sum_n       reset vxcm  vss}
     {MHoldTN nfet_01v8 1 0.15 1 top_group_n hold  vxcm  vss}
-    {MTopGSN nfet_01v8 8 0.15 4 top_group_n p2eg  sum_n vss}
-    {MTopGXN nfet_01v8 4 0.15 2 top_group_n p1eg  vxcm  vss}
+    {MTopGSN nfet_01v8 8 0.15 2 top_group_n p2eg  sum_n vss}
+    {MTopGXN nfet_01v8 4 0.15 1 top_group_n p1eg  vxcm  vss}
     {MTopSN  nfet_01v8 2 0.15 1 top_n       p2e   sum_n vss}
     {MTopXN  nfet_01v8 1 0.15 1 top_n       p1e   vxcm  vss}
 }
@@ -548,14 +548,14 @@ set sampler_top {
 set sampler_bottom_n {
     {MInPN    nfet_01v8_lvt 2 0.15 1 bottom_p       p1    vin_p vss}
     {MOutPN   nfet_01v8_lvt 2 0.15 1 bottom_p       p2    out_p vss}
-    {MInGPN   nfet_01v8_lvt 8 0.15 4 bottom_group_p p1g   vin_p vss}
-    {MOutGPN  nfet_01v8_lvt 8 0.15 4 bottom_group_p p2g   out_p vss}
+    {MInGPN   nfet_01v8_lvt 8 0.15 2 bottom_group_p p1g   vin_p vss}
+    {MOutGPN  nfet_01v8_lvt 8 0.15 2 bottom_group_p p2g   out_p vss}
     {MHoldBPN nfet_01v8_lvt 1 0.15 1 bottom_group_p hold  vcm   vss}
     {MRstOPN  nfet_01v8_lvt 2 0.15 1 out_p          reset vcm   vss}
     {MRstONN  nfet_01v8_lvt 2 0.15 1 out_n          reset vcm   vss}
     {MHoldBNN nfet_01v8_lvt 1 0.15 1 bottom_group_n hold  vcm   vss}
-    {MOutGNN  nfet_01v8_lvt 8 0.15 4 bottom_group_n p2g   out_n vss}
-    {MInGNN   nfet_01v8_lvt 8 0.15 4 bottom_group_n p1g   vin_n vss}
+    {MOutGNN  nfet_01v8_lvt 8 0.15 2 bottom_group_n p2g   out_n vss}
+    {MInGNN   nfet_01v8_lvt 8 0.15 2 bottom_group_n p1g   vin_n vss}
     {MOutNN   nfet_01v8_lvt 2 0.15 1 bottom_n       p2    out_n vss}
     {MInNN    nfet_01v8_lvt 2 0.15 1 bottom_n       p1    vin_n vss}
 }
@@ -564,14 +564,14 @@ set sampler_bottom_n {
 set sampler_bottom_p {
     {MInPP    pfet_01v8_lvt  4 0.35 1 bottom_p       p1_b    vin_p vdd}
     {MOutPP   pfet_01v8_lvt  4 0.35 1 bottom_p       p2_b    out_p vdd}
-    {MInGPP   pfet_01v8_lvt 16 0.35 4 bottom_group_p p1g_b   vin_p vdd}
-    {MOutGPP  pfet_01v8_lvt 16 0.35 4 bottom_group_p p2g_b   out_p vdd}
+    {MInGPP   pfet_01v8_lvt 16 0.35 2 bottom_group_p p1g_b   vin_p vdd}
+    {MOutGPP  pfet_01v8_lvt 16 0.35 2 bottom_group_p p2g_b   out_p vdd}
     {MHoldBPP pfet_01v8_lvt  2 0.35 1 bottom_group_p hold_b  vcm   vdd}
     {MRstOPP  pfet_01v8_lvt  4 0.35 1 out_p          reset_b vcm   vdd}
     {MRstONP  pfet_01v8_lvt  4 0.35 1 out_n          reset_b vcm   vdd}
     {MHoldBNP pfet_01v8_lvt  2 0.35 1 bottom_group_n hold_b  vcm   vdd}
-    {MOutGNP  pfet_01v8_lvt 16 0.35 4 bottom_group_n p2g_b   out_n vdd}
-    {MInGNP   pfet_01v8_lvt 16 0.35 4 bottom_group_n p1g_b   vin_n vdd}
+    {MOutGNP  pfet_01v8_lvt 16 0.35 2 bottom_group_n p2g_b   out_n vdd}
+    {MInGNP   pfet_01v8_lvt 16 0.35 2 bottom_group_n p1g_b   vin_n vdd}
     {MOutNP   pfet_01v8_lvt  4 0.35 1 bottom_n       p2_b    out_n vdd}
     {MInNP    pfet_01v8_lvt  4 0.35 1 bottom_n       p1_b    vin_n vdd}
 }
@@ -646,7 +646,7 @@ set height(lavets_cmfb) $y
 set ota_pair {}
 foreach side {P N N P P N N P} {
     set half [string tolower $side]
-    lappend ota_pair [list MIn$side pfet_01v8_lvt 60 0.8 6 fold_$half sum_$half tail vdd down]
+    lappend ota_pair [list MIn$side pfet_01v8_lvt 60 0.8 3 fold_$half sum_$half tail vdd down]
 }
 
 set ota_p {
@@ -654,11 +654,11 @@ set ota_p {
     {MOffPC   pfet_01v8      1 0.15 1 iref_p    enable  vdd       vdd}
     {MRefP    pfet_01v8      8 1    1 ref_p     bias_p  vdd       vdd}
     {MRefPC   pfet_01v8      4 0.5  1 bias_p    iref_p  ref_p     vdd}
-    {MTail    pfet_01v8     48 1    6 tail      bias_p  vdd       vdd}
-    {MTopP    pfet_01v8     32 1    4 ota_top_p bias_p  vdd       vdd}
-    {MTopN    pfet_01v8     32 1    4 ota_top_n bias_p  vdd       vdd}
-    {MCasPP   pfet_01v8     16 0.5  4 branch_p  iref_p  ota_top_p vdd}
-    {MCasPN   pfet_01v8     16 0.5  4 branch_n  iref_p  ota_top_n vdd}
+    {MTail    pfet_01v8     48 1    2 tail      bias_p  vdd       vdd}
+    {MTopP    pfet_01v8     32 1    2 ota_top_p bias_p  vdd       vdd}
+    {MTopN    pfet_01v8     32 1    2 ota_top_n bias_p  vdd       vdd}
+    {MCasPP   pfet_01v8     16 0.5  2 branch_p  iref_p  ota_top_p vdd}
+    {MCasPN   pfet_01v8     16 0.5  2 branch_n  iref_p  ota_top_n vdd}
     {MCutPP   pfet_01v8_lvt  8 0.35 1 out_p     reset   branch_p  vdd}
     {MCutNP   pfet_01v8_lvt  8 0.35 1 out_n     reset   branch_n  vdd}
     {MDiodePP pfet_01v8_lvt  2 0.35 1 cmg       reset_b branch_p  vdd}
@@ -667,10 +667,10 @@ set ota_p {
 }
 
 set ota_n {
-    {MSinkP   nfet_01v8     14 2    7 fold_p    cmg      vss      vss}
-    {MSinkN   nfet_01v8     14 2    7 fold_n    cmg      vss      vss}
-    {MCasNP   nfet_01v8     16 1    4 branch_p  iref_n   fold_p   vss}
-    {MCasNN   nfet_01v8     16 1    4 branch_n  iref_n   fold_n   vss}
+    {MSinkP   nfet_01v8     14 2    2 fold_p    cmg      vss      vss}
+    {MSinkN   nfet_01v8     14 2    2 fold_n    cmg      vss      vss}
+    {MCasNP   nfet_01v8     16 1    2 branch_p  iref_n   fold_p   vss}
+    {MCasNN   nfet_01v8     16 1    2 branch_n  iref_n   fold_n   vss}
     {MRefNC   nfet_01v8      4 1    1 bias_n    iref_n   ref_n    vss}
     {MRefN    nfet_01v8      2 2    1 ref_n     bias_n   vss      vss}
     {MOffN    nfet_01v8      1 0.15 1 bias_n    enable_b vss      vss}

@@ -23,12 +23,12 @@ C {devices/ipin.sym} -600 130 0 0 {name=p12 lab=reset_b}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MTail
 L=1
 W=48
-nf=6
+nf=2
 mult=1
 ad=6.96
-pd=49.74
-as=9.28
-ps=66.32
+pd=48.58
+as=13.92
+ps=97.16
 nrd=0.006 nrs=0.006
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -41,12 +41,12 @@ T {6 reference units, 60 uA} 140 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MInP
 L=0.8
 W=240
-nf=24
+nf=12
 mult=1
 ad=34.8
-pd=246.96
-as=37.7
-ps=267.54
+pd=243.48
+as=40.6
+ps=284.06
 nrd=0.001208 nrs=0.001208
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -59,12 +59,12 @@ T {own n-well on vdd to lift the tail at ff hot, W 240 for a 1.1 mV sigma pair o
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MInN
 L=0.8
 W=240
-nf=24
+nf=12
 mult=1
 ad=34.8
-pd=246.96
-as=37.7
-ps=267.54
+pd=243.48
+as=40.6
+ps=284.06
 nrd=0.001208 nrs=0.001208
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -77,12 +77,12 @@ T {own n-well on vdd to lift the tail at ff hot, W 240 for a 1.1 mV sigma pair o
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSinkP
 L=2
 W=14
-nf=7
+nf=2
 mult=1
-ad=2.32
-pd=18.32
-as=2.32
-ps=18.32
+ad=2.03
+pd=14.58
+as=4.06
+ps=29.16
 nrd=0.0207 nrs=0.0207
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -95,12 +95,12 @@ T {7 units of the vbref device, L 2 halves the offset share} 1340 -155 0 0 0.2 0
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=MSinkN
 L=2
 W=14
-nf=7
+nf=2
 mult=1
-ad=2.32
-pd=18.32
-as=2.32
-ps=18.32
+ad=2.03
+pd=14.58
+as=4.06
+ps=29.16
 nrd=0.0207 nrs=0.0207
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -113,12 +113,12 @@ T {7 units of the vbref device, L 2 halves the offset share} 1740 -155 0 0 0.2 0
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -200 0 0 {name=MCasNP
 L=1
 W=16
-nf=4
+nf=2
 mult=1
 ad=2.32
-pd=17.16
-as=3.48
-ps=25.74
+pd=16.58
+as=4.64
+ps=33.16
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -130,12 +130,12 @@ C {devices/lab_pin.sym} 2220 -200 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -200 0 0 {name=MCasNN
 L=1
 W=16
-nf=4
+nf=2
 mult=1
 ad=2.32
-pd=17.16
-as=3.48
-ps=25.74
+pd=16.58
+as=4.64
+ps=33.16
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -147,12 +147,12 @@ C {devices/lab_pin.sym} 2620 -200 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -200 0 0 {name=MTopP
 L=1
 W=32
-nf=4
+nf=2
 mult=1
 ad=4.64
-pd=33.16
-as=6.96
-ps=49.74
+pd=32.58
+as=9.28
+ps=65.16
 nrd=0.0091 nrs=0.0091
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -165,12 +165,12 @@ T {4 reference units, 40 uA} 2940 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MTopN
 L=1
 W=32
-nf=4
+nf=2
 mult=1
 ad=4.64
-pd=33.16
-as=6.96
-ps=49.74
+pd=32.58
+as=9.28
+ps=65.16
 nrd=0.0091 nrs=0.0091
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -183,12 +183,12 @@ T {4 reference units, 40 uA} 140 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MCasPP
 L=0.5
 W=16
-nf=4
+nf=2
 mult=1
 ad=2.32
-pd=17.16
-as=3.48
-ps=25.74
+pd=16.58
+as=4.64
+ps=33.16
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -200,12 +200,12 @@ C {devices/lab_pin.sym} 620 100 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MCasPN
 L=0.5
 W=16
-nf=4
+nf=2
 mult=1
 ad=2.32
-pd=17.16
-as=3.48
-ps=25.74
+pd=16.58
+as=4.64
+ps=33.16
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8

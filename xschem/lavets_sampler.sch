@@ -166,12 +166,12 @@ C {devices/lab_pin.sym} 3020 400 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 700 0 0 {name=MInGPN
 L=0.15
 W=8
-nf=4
+nf=2
 mult=1
 ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
+pd=8.58
+as=2.32
+ps=17.16
 nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -184,12 +184,12 @@ T {4x, serves four units} 140 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=MInGPP
 L=0.35
 W=16
-nf=4
+nf=2
 mult=1
 ad=2.32
-pd=17.16
-as=3.48
-ps=25.74
+pd=16.58
+as=4.64
+ps=33.16
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -201,12 +201,12 @@ C {devices/lab_pin.sym} 620 700 0 0 {name=l64 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 700 0 0 {name=MOutGPN
 L=0.15
 W=8
-nf=4
+nf=2
 mult=1
 ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
+pd=8.58
+as=2.32
+ps=17.16
 nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -218,12 +218,12 @@ C {devices/lab_pin.sym} 1020 700 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 700 0 0 {name=MOutGPP
 L=0.35
 W=16
-nf=4
+nf=2
 mult=1
 ad=2.32
-pd=17.16
-as=3.48
-ps=25.74
+pd=16.58
+as=4.64
+ps=33.16
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -269,12 +269,12 @@ C {devices/lab_pin.sym} 2220 700 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 700 0 0 {name=MTopGXP
 L=0.15
 W=4
-nf=2
+nf=1
 mult=1
-ad=0.58
-pd=4.58
+ad=1.16
+pd=8.58
 as=1.16
-ps=9.16
+ps=8.58
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -286,12 +286,12 @@ C {devices/lab_pin.sym} 2620 700 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 700 0 0 {name=MTopGSP
 L=0.15
 W=8
-nf=4
+nf=2
 mult=1
 ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
+pd=8.58
+as=2.32
+ps=17.16
 nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -534,12 +534,12 @@ C {devices/lab_pin.sym} 3020 1900 0 0 {name=l172 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2200 0 0 {name=MInGNN
 L=0.15
 W=8
-nf=4
+nf=2
 mult=1
 ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
+pd=8.58
+as=2.32
+ps=17.16
 nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -552,12 +552,12 @@ T {4x, serves four units} 140 2245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2200 0 0 {name=MInGNP
 L=0.35
 W=16
-nf=4
+nf=2
 mult=1
 ad=2.32
-pd=17.16
-as=3.48
-ps=25.74
+pd=16.58
+as=4.64
+ps=33.16
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -569,12 +569,12 @@ C {devices/lab_pin.sym} 620 2200 0 0 {name=l180 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2200 0 0 {name=MOutGNN
 L=0.15
 W=8
-nf=4
+nf=2
 mult=1
 ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
+pd=8.58
+as=2.32
+ps=17.16
 nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -586,12 +586,12 @@ C {devices/lab_pin.sym} 1020 2200 0 0 {name=l184 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 2200 0 0 {name=MOutGNP
 L=0.35
 W=16
-nf=4
+nf=2
 mult=1
 ad=2.32
-pd=17.16
-as=3.48
-ps=25.74
+pd=16.58
+as=4.64
+ps=33.16
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -637,12 +637,12 @@ C {devices/lab_pin.sym} 2220 2200 0 0 {name=l196 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 2200 0 0 {name=MTopGXN
 L=0.15
 W=4
-nf=2
+nf=1
 mult=1
-ad=0.58
-pd=4.58
+ad=1.16
+pd=8.58
 as=1.16
-ps=9.16
+ps=8.58
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -654,12 +654,12 @@ C {devices/lab_pin.sym} 2620 2200 0 0 {name=l200 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2200 0 0 {name=MTopGSN
 L=0.15
 W=8
-nf=4
+nf=2
 mult=1
 ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
+pd=8.58
+as=2.32
+ps=17.16
 nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=nfet_01v8
