@@ -91,6 +91,34 @@ the new deck side by side) gave 0.1628, -0.3573, 1.7828 and 10.6114 mV with
 the old deck and 0.1872, -0.3334, 1.8059 and 10.6325 mV with the new one, a
 shift of 21 to 24 uV against a 15 mV limit.
 
+Magic extracts one transistor for every finger, and the extracted leaves
+held 207 transistors against the schematics' 92. A 2.5 us cut of the
+step_fast deck at tt took 70.0 s of analysis time, 21.9 s of it in the
+clock generator alone (a scratch deck of the clock generator with the
+same drivers and loads), and 33.0 s with the leaves as schematics. With
+the fingers as long as rule LU.3 allows (doc/layout.rst), the leaves
+extract to 135 transistors and the same cut took 56.9 s in 24660
+iterations against 24390 (revision 5b5515d, `signoff sim` of scratch
+decks, the machine otherwise idle). `signoff sim
+signoff/lavets.toml step_fast step_slow ota_loop cmfb_loop --corner tt`
+on that revision printed dc_gain 1.0009 and 0.99936, coefficients 0.24997
+and 0.062489, and phase margins of 84.5 and 81.2 degrees, against 1.0003,
+0.9993, 0.25011, 0.062491, 84.4 and 81.1 on the shorter fingers.
+
+The offset deck now ends eight periods after reset, at 1.2 us. Refitted
+on the 30 raw files of the seed-7 draw of doc/mismatch.rst (revision
+054ba5b), the first eight periods gave final values within 0.085 mV of
+the first sixteen, and twelve periods within 0.038 mV. The draw of the
+row at tt on revision 5b5515d (`signoff sim signoff/lavets.toml offset
+--corner tt --samples 30 -j 8`) took 32.3 CPU minutes and printed a
+3-sigma range of -12.23 to 8.17 mV (sigma 3.40 mV).
+
+A largest step of 1 ns with `.option trtol=1` in the offset deck moved
+four mismatch samples by up to 0.17 mV against 0.25 ns, and took more
+iterations (24332 to 24853 against 20266 to 20559), and 0.5 ns with the
+same option took more still (`signoff sim` of scratch decks, seed 11, tt,
+revision 5b5515d), so the deck keeps 0.25 ns and the default trtol.
+
 3 Measured run
 --------------
 

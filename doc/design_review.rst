@@ -72,26 +72,29 @@ below gives their figures from `signoff sim` on the schematic.
 ============  ============  ==========================================  =========
 Bench         Corner        Figure                                      Value
 ============  ============  ==========================================  =========
-ota_cm        ss_1v62_m40C  tail_vds_margin_mv over vxcm +- 0.15 V      264.2
-ota_cm        ss_1v62_m40C  pair_vds_margin_mv over vxcm +- 0.15 V      -79.0
+ota_cm        ss_1v62_m40C  tail_vds_margin_mv over vxcm +- 0.15 V      289.7
+ota_cm        ss_1v62_m40C  pair_vds_margin_mv over vxcm +- 0.15 V      609.5
 switch_r      ss_1v62_m40C  switch_rc_ns, worst over 0.45 to 1.15 V     0.556
 clkgen        ff_1v98_85C   nonoverlap_ns                               1.244
 clkgen        ff_1v98_85C   early_ns                                    0.940
 sequencer_tr  ss_1v62_m40C  bias_to_ready_ns, reset_periods             471.1, 3
 ============  ============  ==========================================  =========
 
-The ota_cm figures come from a run of revision 1de5ae4 with the OTA as a
-schematic (`signoff sim signoff/lavets.toml ota_cm --corner
-ss_1v62_m40C,tt --schematic`), because the bench reads device parameters,
-which the extracted OTA renumbers. Its DC sweep left the beta-multiplier
-bias at its zero-current point, so the bench now starts the bias in a
-transient and ramps the input common mode over 3 us. Its ideal
-common-mode loop, clamped to 0.3 V about vbref, held the output common mode
-only between 0.68 and 0.98 V at ss_1v62_m40C, and the pair's margin of
--79 mV (-40 mV at tt) is read in that state. The S2 case is therefore not
-shown by this bench and stays open in signoff/pending. The channel bench,
-which runs with vin_cm = vdd/2 - 0.1 V through the real CMFB, and the step
-rows pass at ss_1v62_m40C.
+The ota_cm figures come from a run of revision 2d45725 with the OTA as a
+schematic (`signoff sim signoff/lavets.toml ota_cm --corner ss_1v62_m40C
+--schematic`), because the bench reads device parameters, which the
+extracted OTA renumbers. The other figures of the table are from revision
+1de5ae4. The bench starts the beta-multiplier bias in a transient, because
+a DC sweep leaves it at its zero-current point, and then ramps the input
+common mode over 3 us. Its common-mode source has the switched-capacitor
+CMFB's static transfer, and it held the output common mode at 0.772 V (vcm
+0.805 V) over the whole ramp. Its first source, a gain of 20 with a clamp,
+oscillated and read a pair margin of -79 mV
+(doc/failures/bench-ota-cm-loop.md). The pair's margin is least at the low
+end of the ramp and the tail's at the high end, so both hold over the
+input common-mode budget of vxcm within 0.1 V and 50 mV beyond it. The
+channel bench, which runs with vin_cm = vdd/2 - 0.1 V through the real
+CMFB, and the step rows pass at ss_1v62_m40C.
 
 Review of the first channel
 ---------------------------

@@ -13,8 +13,8 @@ resistor comes from Magic's own sky130 generators, each size drawn once as
 a cell. The enable inverter of the OTA is the kit's sky130_fd_sc_hd__inv_1
 with a tap cell beside it.
 
-The OTA's input pair is split into four segments a side of six fingers
-each, interdigitated ABBA ABBA, so that both halves share one centroid, in
+The OTA's input pair is split into four segments a side of three 20 um
+fingers each, interdigitated ABBA ABBA, so that both halves share one centroid, in
 a row of its own whose n-well ring is tied to vdd. The body effect lifts
 the tail, which keeps the pair out of triode at ff_1v98_85C
 (doc/failures/ota-gain-hot.md). The CMFB's four sense units and four
@@ -39,20 +39,28 @@ KLayout) from the GDS that `make layout` writes.
 ------
 
 The table below gives the bounding boxes of the cells in the GDS written by
-`make layout`. The core's area is the figure lavets_core.area_um2 that
+`make layout` on revision 5b5515d. The core's area is the figure lavets_core.area_um2 that
 `signoff run signoff/lavets_core.toml --only drc,lvs,pex` printed.
 
 ==============  ==========  ===========  ==========
 Cell            Width, um   Height, um   Area, um2
 ==============  ==========  ===========  ==========
-lavets_sampler  139.5       174.5        24342
-lavets_ota      139.5       128.7        17955
+lavets_sampler  139.5       182.5        25458
+lavets_ota      139.5       158.7        22140
 lavets_cmfb     139.5        56.4         7863
-lavets_core     139.5       364.2        50802
+lavets_core     139.5       402.2        56103
 ==============  ==========  ===========  ==========
 
 About 57 um of the width is the two spine fields, which carry one metal2
 line for each net of the core.
+
+Magic extracts one transistor for every finger, and each transistor run of
+the channel spends most of its time in the device equations. The fingers
+are therefore long, up to the 15 um that rule LU.3 allows between a
+diffusion and its tap, and the three leaves extract to 135 transistors
+(207 with the shorter fingers of revision cc85c80). A 2.5 us step deck at
+tt took 56.9 s of analysis time against 70.0 s
+(doc/failures/layout-pair-long-fingers.md).
 
 3 Capacitor array
 -----------------
@@ -96,6 +104,7 @@ The table below gives the extracted capacitance of each summing node and
 Cs top plate (the whole net, wiring and devices' diffusion included, not
 the MIM units themselves) and its coupling from switched nets, in fF. The
 netlist is the one that `signoff extract signoff/lavets_core.toml` wrote
+on revision 5b5515d
 (build/extracted/lavets_core.spice, capacitance only), and the figures are
 those printed by `tclsh tools/coupling.tcl build/extracted/lavets_core.spice
 sum_p sum_n xsampler_top_p xsampler_top_n xsampler_top_group_p
@@ -105,12 +114,12 @@ xsampler_top_group_n`.
 Net                Total   vss     Own        Phases   Bottom    Inputs  Other half
                                    plates              plates
 =================  ======  ======  =========  =======  ========  ======  ===========
-sum_p              230.2   140.5   40.95      0.80     1.15      0.003   4.15
-sum_n              226.6   135.9   41.12      0.81     0.88      0.000   4.51
-top_p (Cs0)         43.4    37.7    2.71      0.20     0.02      0.000   0.73
-top_n (Cs0)         40.5    34.9    2.71      0.12     0.21      0.000   0.55
-top_group_p         77.2    53.3   10.86      0.54     0.22      0.000   7.60
-top_group_n         76.3    52.0   10.86      0.55     0.25      0.000   7.52
+sum_p              223.9   140.1   40.95      0.90     1.15      0.003   4.22
+sum_n              221.2   136.1   41.12      0.86     0.88      0.000   4.59
+top_p (Cs0)         43.8    38.0    2.71      0.11     0.02      0.000   0.73
+top_n (Cs0)         41.5    35.7    2.71      0.14     0.21      0.000   0.55
+top_group_p         77.9    53.6   10.86      0.54     0.22      0.000   7.72
+top_group_n         77.1    52.5   10.86      0.44     0.25      0.000   7.63
 =================  ======  ======  =========  =======  ========  ======  ===========
 
 The column Own plates is the coupling to the same units' bottom plates

@@ -218,11 +218,10 @@ layout/lavets_core.tcl, where dummies take their places. It is a slip in
 the circuit, not in the drawing. Schematic and layout still agree, so LVS
 passes and a row must catch it. Because the leaves are simulated from
 their layouts, the capacitor map is what moves the figures. Its [[fault]]
-entry in signoff/lavets.toml aims at coefficient_slow there, where the
-leaves are extracted one by one. The core's own configuration runs the same
-128-period step on the whole extracted core, after extracting it, and its
-three step_slow runs took 59.1 against 52.4 minutes in CI
-(doc/ci_budget.rst).
+entry is in signoff/lavets_core.toml and aims at coefficient_slow on the
+whole extracted core. That configuration runs beside the channel's and
+ends well before it, so the fault's three step runs no longer follow the
+channel's rows (doc/ci_budget.rst).
 
 A unit left out of one half alone is not caught by coefficient_slow. Each
 half averages with its own coefficient, and the differential step follows
