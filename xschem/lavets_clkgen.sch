@@ -7,7 +7,9 @@ E {}
 T {------------------------------------------------------------------------
 lavets_clkgen.sch   non-overlapping phases, speed gating, reset drivers
 ------------------------------------------------------------------------} -40 -420 0 0 0.4 0.4 {}
-T {Each family starts only after the other family's last node (p1_late, p2_late) has fallen.
+T {Each family starts only after the other family's main phase (p1, p2) has fallen at its load.
+Taking the start gates from the driven phases and not from p1_late, p2_late puts the output
+drivers inside the loop, so a slow driver at ss, 1.98 V, -40 C widens the gap instead of eating it.
 Speed is retimed on the fall of p2_late, when both phases are low, so each period
 runs wholly at one speed and no gated pulse is cut short.} -40 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
@@ -46,7 +48,7 @@ C {lab_pin.sym} 240 280 0 1 {name=l7 sig_type=std_logic lab=run_b}
 T {phase 1 chain} 640 -80 0 0 0.4 0.4 {}
 C {sky130_stdcells/nor2_1.sym} 700 0 0 0 {name=xp1_start VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 640 -20 0 0 {name=l8 sig_type=std_logic lab=clk_run_b}
-C {lab_pin.sym} 640 20 0 0 {name=l9 sig_type=std_logic lab=p2_late}
+C {lab_pin.sym} 640 20 0 0 {name=l9 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 760 0 0 1 {name=l10 sig_type=std_logic lab=p1_start}
 C {sky130_stdcells/dlygate4sd3_1.sym} 700 140 0 0 {name=xp1_delay VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 660 140 0 0 {name=l11 sig_type=std_logic lab=p1_gap}
@@ -65,15 +67,15 @@ C {lab_pin.sym} 740 560 0 1 {name=l18 sig_type=std_logic lab=p1_late_pre}
 C {sky130_stdcells/buf_2.sym} 700 700 0 0 {name=xp1_late VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 660 700 0 0 {name=l19 sig_type=std_logic lab=p1_late_pre}
 C {lab_pin.sym} 740 700 0 1 {name=l20 sig_type=std_logic lab=p1_late}
-T {fans out to 7 inputs} 800 690 0 0 0.25 0.25 {}
+T {fans out to 6 inputs} 800 690 0 0 0.25 0.25 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 700 840 0 0 {name=xp1_gap VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 660 840 0 0 {name=l117 sig_type=std_logic lab=p1_start}
 C {lab_pin.sym} 740 840 0 1 {name=l118 sig_type=std_logic lab=p1_gap}
-T {second gap cell, keeps 1 ns at ss, 1.98 V, -40 C} 800 830 0 0 0.25 0.25 {}
+T {second gap cell, about 0.2 ns more gap at ss, 1.98 V, -40 C} 800 830 0 0 0.25 0.25 {}
 T {phase 2 chain} 1140 -80 0 0 0.4 0.4 {}
 C {sky130_stdcells/nor3_1.sym} 1200 0 0 0 {name=xp2_start VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1140 -40 0 0 {name=l21 sig_type=std_logic lab=clk_run}
-C {lab_pin.sym} 1140 0 0 0 {name=l22 sig_type=std_logic lab=p1_late}
+C {lab_pin.sym} 1140 0 0 0 {name=l22 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1140 40 0 0 {name=l23 sig_type=std_logic lab=run_b}
 C {lab_pin.sym} 1260 0 0 1 {name=l24 sig_type=std_logic lab=p2_start}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1200 140 0 0 {name=xp2_delay VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -97,7 +99,7 @@ T {fans out to 7 inputs} 1300 690 0 0 0.25 0.25 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1200 840 0 0 {name=xp2_gap VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1160 840 0 0 {name=l119 sig_type=std_logic lab=p2_start}
 C {lab_pin.sym} 1240 840 0 1 {name=l120 sig_type=std_logic lab=p2_gap}
-T {second gap cell, keeps 1 ns at ss, 1.98 V, -40 C} 1300 830 0 0 0.25 0.25 {}
+T {second gap cell, about 0.2 ns more gap at ss, 1.98 V, -40 C} 1300 830 0 0 0.25 0.25 {}
 T {speed retiming} 1640 -80 0 0 0.4 0.4 {}
 C {sky130_stdcells/dfrtn_1.sym} 1700 0 0 0 {name=xspeed_flop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1610 -20 0 0 {name=l35 sig_type=std_logic lab=p2_late}
