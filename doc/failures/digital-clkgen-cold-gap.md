@@ -36,7 +36,8 @@ cells are fastest, and that time came off the gap.
 
 Fix: the nor2 of p1_start takes p2 and the nor3 of p2_start takes p1, the buf_4 outputs
 at their 150 fF, in place of p2_late and p1_late (revision aae5a16). No device is added.
-Only the few tens of picoseconds by which p1_b or p1g can trail p1 stay outside the loop.
+Only the time by which p1_b or p1g trails p1 (0.09 ns at ss_1v98_m40C) stays outside
+the loop.
 
 The new figures come from `signoff sim signoff/crossings.toml clkgen --corner
 ss_1v98_m40C,ss_1v62_85C,ff_1v62_85C,ff_1v98_m40C,ss_1v62_m40C_rclow,ff_1v98_85C_rchigh,
@@ -60,8 +61,8 @@ were correct at every corner. The table below lists them.
 | ss_1v62_m40C       | 1.916         | 1.011    | 47.6     |
 | ff_1v98_85C        | 1.667         | 0.796    | 72.7     |
 
-The gap grows by 0.2 to 0.4 ns against doc/crossings.rst section 3.3, and every phase
-loses that much of its 48 ns. The channel's step does not see it. `signoff sim
+The gap grows by 0.23 to 0.48 ns against doc/crossings.rst section 3.3 (revision 474f30a),
+and every phase loses that much of its 48 ns. At tt the channel's step does not move. `signoff sim
 signoff/lavets.toml step_fast --corner tt` gave dc_gain 1.000916 and coefficient 0.249975
 on aae5a16, against 1.000930 and 0.249969 on 2d45725. `signoff sim signoff/lavets.toml
 sequencer_tr --corner tt,ss_1v62_m40C -j 2` on aae5a16 gave bias_to_ready_ns 470.67 and
