@@ -44,6 +44,7 @@ Benches                               Revision  Output folder
 ====================================  ========  ================================
 bias_start, switch_r, clkgen,         474f30a   build/crossings_blocks
 sequencer_tr
+clkgen, again                         aae5a16   build/scratch/clk
 ota_loop, cmfb_loop                   1de5ae4   build/crossings_core
 wake                                  53d59f0   build/crossings_wake
 ====================================  ========  ================================
@@ -145,21 +146,27 @@ stopped phases were correct at every crossing.
 ====================  =============  ==============  =========
 Corner                switch_rc_ns   nonoverlap_ns   early_ns
 ====================  =============  ==============  =========
-ss_1v98_m40C          0.248          0.979           0.635
-ss_1v62_85C           0.428          1.683           1.040
-ff_1v62_85C           0.212          2.096           1.184
-ff_1v98_m40C          0.095          1.259           0.732
-ss_1v62_m40C_rclow    0.770          1.433           1.016
-ff_1v98_85C_rchigh    0.117          1.425           0.799
-sf_1v62_m40C          0.533          2.981           1.916
-fs_1v62_m40C          0.330          2.345           1.284
-sf_1v98_85C           0.132          1.713           1.004
-fs_1v98_85C           0.160          1.587           0.838
+ss_1v98_m40C          0.248          1.295           0.632
+ss_1v62_85C           0.428          2.153           1.034
+ff_1v62_85C           0.212          2.407           1.180
+ff_1v98_m40C          0.095          1.486           0.729
+ss_1v62_m40C_rclow    0.770          1.916           1.011
+ff_1v98_85C_rchigh    0.117          1.667           0.796
+sf_1v62_m40C          0.533          3.392           1.912
+fs_1v62_m40C          0.330          2.722           1.280
+sf_1v98_85C           0.132          1.992           1.001
+fs_1v98_85C           0.160          1.866           0.832
 ====================  =============  ==============  =========
 
-The gap is 0.979 ns at ss_1v98_m40C. It was 0.918 ns there before the
-second gap cell of each chain (doc/failures/digital-clkgen-cold-gap.md), and
-the smaller drivers of revision 3bf86aa took part of that back.
+switch_rc_ns is from revision 474f30a. The clkgen columns are from
+revision aae5a16 (`signoff sim signoff/crossings.toml clkgen --corner <the
+ten crossings>,tt,ss_1v62_m40C,ff_1v98_85C -j 2`, schematic), which also
+gave 2.273, 1.916 and 1.667 ns of gap at tt, ss_1v62_m40C and ff_1v98_85C.
+On revision 474f30a the gap was 0.979 ns at ss_1v98_m40C, where the
+slow-process drivers pulled the other family down after the start gate had
+already seen its p1_late or p2_late fall. The start gates now take the
+driven phases p1 and p2, so the drivers sit inside the non-overlap loop
+(doc/failures/digital-clkgen-cold-gap.md).
 
 3.4 Sequencer and wake
 ~~~~~~~~~~~~~~~~~~~~~~
