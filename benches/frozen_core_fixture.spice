@@ -6,7 +6,7 @@
 * each state 0, 1 and 2 of its own loop.
 
 .param s1=1 s2=0 vtp=0 vtn=0 itp=0 itn=0
-.param hold_sum_p={0.2*vdd} hold_sum_n={0.2*vdd} hold_cmfb=0.78 hold_ocm={vdd/2}
+.param hold_sum_p={0.2*vdd} hold_sum_n={0.2*vdd} hold_cmfb=0.78 hold_ocm={vdd/2} hold_odm=0
 
 * Junction gmin must stay well under the bleed conductance, or it sets the floating nodes.
 .option gmin=1e-18
@@ -65,8 +65,8 @@ Cloadn   out_n  0  0.5p
 Rbleedp  sum_p  bleed_p  1e9  noisy=0
 Rbleedn  sum_n  bleed_n  1e9  noisy=0
 Rbleedc  cmfb   bleed_c  1e9  noisy=0
-Vbleedp  bleed_p  0  {hold_sum_p}
-Vbleedn  bleed_n  0  {hold_sum_n}
+Bbleedp  bleed_p  0  V={hold_sum_p}+v(odm_servo)/2
+Bbleedn  bleed_n  0  V={hold_sum_n}-v(odm_servo)/2
 Bbleedc  bleed_c  0  V={hold_cmfb}+v(ocm_servo)
 
 * DC-only servo of the output common mode onto the cmfb bleed. Frozen, the switched-capacitor
@@ -79,3 +79,11 @@ Bbleedc  bleed_c  0  V={hold_cmfb}+v(ocm_servo)
 Bocmerr  ocm_err    0  V=10*((v(out_p)+v(out_n))/2-{hold_ocm})
 Rocm     ocm_err    ocm_servo  1  noisy=0
 Cocm     ocm_servo  0  1e6
+
+* DC-only servo of the differential output onto the summing-node bleeds, held and shorted in
+* the same way. Frozen, the OTA's open-loop gain multiplies the few uV of settling residue that
+* the summing nodes carry at the end of the running p1, and at ss_1v62_m40C with 63 dB of gain
+* that put the outputs 7 mV off their running values with the summing nodes trimmed to 27 uV.
+Bodmerr  odm_err    0  V=v(out_p)-v(out_n)-{hold_odm}
+Rodm     odm_err    odm_servo  1  noisy=0
+Codm     odm_servo  0  1e6

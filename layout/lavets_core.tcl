@@ -667,12 +667,12 @@ set ota_p {
 }
 
 set ota_n {
-    {MSinkP   nfet_01v8     14 2    2 fold_p    cmg      vss      vss}
-    {MSinkN   nfet_01v8     14 2    2 fold_n    cmg      vss      vss}
+    {MSinkP   nfet_01v8     42 3    6 fold_p    cmg      vss      vss}
+    {MSinkN   nfet_01v8     42 3    6 fold_n    cmg      vss      vss}
     {MCasNP   nfet_01v8     16 1    2 branch_p  iref_n   fold_p   vss}
     {MCasNN   nfet_01v8     16 1    2 branch_n  iref_n   fold_n   vss}
     {MRefNC   nfet_01v8      4 1    1 bias_n    iref_n   ref_n    vss}
-    {MRefN    nfet_01v8      2 2    1 ref_n     bias_n   vss      vss}
+    {MRefN    nfet_01v8      6 3    1 ref_n     bias_n   vss      vss}
     {MOffN    nfet_01v8      1 0.15 1 bias_n    enable_b vss      vss}
     {MOffNC   nfet_01v8      1 0.15 1 iref_n    enable_b vss      vss}
     {MOffCm   nfet_01v8      1 0.15 1 cmg       enable_b vss      vss}
@@ -685,7 +685,7 @@ set ota_n {
 
 set ota_r {
     {XRBiasP 33 iref_p bias_p}
-    {XRBiasN 35 bias_n iref_n}
+    {XRBiasN 31 bias_n iref_n}
 }
 
 set ota_ports {vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable reset reset_b}

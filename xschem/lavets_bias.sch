@@ -305,16 +305,16 @@ C {lab_pin.sym} 580 1380 0 0 {name=l110 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1410 0 0 {name=l111 sig_type=std_logic lab=vdd}
 T {two units, 10 uA} 520 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1410 0 0 {name=MREF
-L=2
-W=2
+L=3
+W=6
 nf=1
 mult=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
+nrd=0.0483
+nrs=0.0483
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -323,7 +323,7 @@ C {lab_pin.sym} 840 1380 0 0 {name=l114 sig_type=std_logic lab=vbref_s}
 C {lab_pin.sym} 800 1410 0 1 {name=l115 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 840 1440 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 1410 0 0 {name=l117 sig_type=std_logic lab=vss}
-T {unit of the OTA sinks, L = 2} 780 1460 0 0 0.2 0.2 {}
+T {unit of the OTA sinks, W 6, L 3} 780 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1410 0 0 {name=CB model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1380 0 0 {name=l120 sig_type=std_logic lab=vbref}
 C {lab_pin.sym} 1080 1440 0 0 {name=l121 sig_type=std_logic lab=vss}

@@ -75,15 +75,15 @@ C {devices/lab_pin.sym} 1020 -230 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {own n-well on vdd to lift the tail at ff hot, W 240 for a 1.1 mV sigma pair offset} 940 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSinkP
-L=2
-W=14
-nf=2
+L=3
+W=42
+nf=6
 mult=1
-ad=2.03
-pd=14.58
-as=4.06
-ps=29.16
-nrd=0.0207 nrs=0.0207
+ad=6.09
+pd=43.74
+as=8.12
+ps=58.32
+nrd=0.0069 nrs=0.0069
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -91,17 +91,17 @@ C {devices/lab_pin.sym} 1420 -230 0 0 {name=l13 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l14 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {7 units of the vbref device, L 2 halves the offset share} 1340 -155 0 0 0.2 0.2 {}
+T {7 units of the vbref device, W/L 14 for a 0.23 V Vdsat at ff hot, L 3 for gds and offset} 1340 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=MSinkN
-L=2
-W=14
-nf=2
+L=3
+W=42
+nf=6
 mult=1
-ad=2.03
-pd=14.58
-as=4.06
-ps=29.16
-nrd=0.0207 nrs=0.0207
+ad=6.09
+pd=43.74
+as=8.12
+ps=58.32
+nrd=0.0069 nrs=0.0069
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1820 -230 0 0 {name=l17 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l18 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1820 -170 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 -200 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {7 units of the vbref device, L 2 halves the offset share} 1740 -155 0 0 0.2 0.2 {}
+T {7 units of the vbref device, W/L 14 for a 0.23 V Vdsat at ff hot, L 3 for gds and offset} 1740 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 -200 0 0 {name=MCasNP
 L=1
 W=16
@@ -260,14 +260,14 @@ C {devices/lab_pin.sym} 2180 100 0 0 {name=l55 sig_type=std_logic lab=vss}
 T {sets the source devices' Vsd} 2140 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2600 100 0 0 {name=RBiasN
 W=0.35
-L=35
+L=31
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2600 70 0 0 {name=l56 sig_type=std_logic lab=iref_n}
 C {devices/lab_pin.sym} 2600 130 0 0 {name=l57 sig_type=std_logic lab=bias_n}
 C {devices/lab_pin.sym} 2580 100 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {sets the sinks' Vds} 2540 145 0 0 0.2 0.2 {}
+T {sets the sinks' Vds, about 0.14 V over Vdsat hot} 2540 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 100 0 0 {name=MRefNC
 L=1
 W=4
@@ -286,15 +286,15 @@ C {devices/lab_pin.sym} 2980 100 0 0 {name=l60 sig_type=std_logic lab=iref_n}
 C {devices/lab_pin.sym} 3020 130 0 0 {name=l61 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 3020 100 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MRefN
-L=2
-W=2
+L=3
+W=6
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.74
+pd=12.58
+as=1.74
+ps=12.58
+nrd=0.0483 nrs=0.0483
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}

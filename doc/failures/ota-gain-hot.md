@@ -99,3 +99,92 @@ In the clean-clone `.ci/run` of revision 53d59f0 the model bench fitted the OTA'
 66.49 and 63.41 dB at tt, ss_1v62_m40C and ff_1v98_85C (leaves extracted), so the budget is met at
 the locked corners, and ota_loop printed a p1 loop gain of 59.7, 60.7 and 55.9 dB. At the crossed
 corners at 1.62 V and 85 C the OTA's gain is under 60 dB (doc/crossings.rst).
+
+## Attempt 3: sinks with a lower Vdsat
+
+At the hot crossings the folding node rises with temperature while the tail falls. The sinks' Vdsat
+grows from 0.16 V at ss_1v62_m40C to 0.31 V at ff_1v62_85C (W/L 7 at 83 uA), and RBiasN holds
+their Vds about 0.19 V above it, so the folding node sits at 0.50 V. With the outputs near 0.76 V
+this leaves the n-cascode 82 mV of margin and the pair 0.24 V of Vsd, and the folding node's
+conductance (pair and sink) over the n-cascode's gm/gds sets the gain. The table gives the frozen
+p1 state at ff_1v62_85C (schematic, before and after this attempt). Margin is |Vds| - Vdsat.
+
+| Device | before gds, uS | before margin, V | after gds, uS | after margin, V |
+|---|---|---|---|---|
+| MInP, MInN (pair) | 25.9 | 0.148 | 17.3 | 0.296 |
+| MSinkP, MSinkN | 9.0 | 0.190 | 10.5 | 0.137 |
+| MCasNP, MCasNN | 16.0 (gm/gds 32) | 0.082 | 5.6 (gm/gds 94) | 0.242 |
+| MTopP, MTopN | 5.9 | 0.131 | 5.9 | 0.131 |
+| MCasPP, MCasPN | 6.1 | 0.292 | 6.4 | 0.268 |
+
+The figures come from the ota_loop deck that `signoff sim signoff/crossings.toml ota_loop --corner
+tt,ss_1v62_m40C,ff_1v98_85C,ss_1v62_85C,ff_1v62_85C --schematic -j 2` composed on 2d45725, run
+again with the device parameters printed after the p1 operating point. Such a copy must keep the
+`.spiceinit` that signoff writes beside it (`set ngbehavior=hsa` among others), or the kit's
+models read differently and iref_p at ff_1v62_85C comes out 8.4 uA instead of 12.2 uA.
+
+The fix gives the sinks a lower Vdsat and takes the saved headroom off their Vds:
+
+- MSinkP and MSinkN go from W 14, L 2 to W 42, L 3 (W/L 14, six fingers of 7 um), so Vdsat at
+  ff_1v62_85C is 0.23 V. Their replicas follow at the same unit, MRefN in the OTA and MREF in the
+  bias from W 2, L 2 to W 6, L 3, so cmg still balances the sinks at vbref and the output common
+  mode is not moved (it rose by about 25 mV towards vcm at every corner).
+- RBiasN goes from L 35 to L 31. The sinks keep 85 mV of margin at ss_1v62_m40C and 0.14 V at
+  ff_1v62_85C.
+
+No transistor is added and no current changes. The n-cascode keeps 0.24 V of margin at ff_1v62_85C
+at rest, so it reaches its Vdsat as the output falls 0.25 V (it was 0.17 V into triode there
+before). The core passed DRC, LVS and extraction (`make layout && signoff run
+signoff/lavets_core.toml --only drc,lvs,pex --out build/scratch/core`), area 55545 um2.
+
+Scratch variants on the schematic that were not adopted, p1 loop gain at tt, ss_1v62_m40C,
+ff_1v98_85C, ss_1v62_85C and ff_1v62_85C in dB (baseline 63.3, 64.2, 59.0, 58.3, 49.9):
+
+| Variant | tt | ss_m40 | ff_1v98 | ss_1v62_85 | ff_1v62_85 | Why not |
+|---|---|---|---|---|---|---|
+| RBiasN L 31, sinks W 28 L 2 | 63.7 | 63.6 | 62.0 | 61.6 | 58.5 | 0.75 dB under the L 3 sinks hot |
+| RBiasN L 28, sinks W 28 L 2 | 63.2 | 63.1 | 61.8 | 61.4 | 58.7 | sink margin 82 mV at ss_1v62_m40C |
+| as above, pair L 1.2 | 62.8 | 62.7 | 61.4 | 61.1 | 58.4 | pair gds halves, the feedback factor falls as much |
+| sinks W 28 L 2, both cascodes twice as long | 65.5 | 65.6 | 63.3 | 63.0 | 58.5 | MTop margin 58 mV at ss_1v62_m40C, 8 degrees of phase margin lost |
+| RBiasN L 28 alone | 63.0 | 63.6 | 60.3 | 59.7 | 54.5 | sink gds 12.9 uS at 0.13 V of margin |
+
+The higher gain exposed a fixture fault at ss_1v62_m40C. The summing nodes carry a few uV of
+settling residue at the end of the running p1 (6.3 uV differential there), the frozen op amplifies
+it by the open-loop gain, and the outputs sat 7.0 mV off their running values, so ota_loop and
+cmfb_loop failed their 5 mV output check. benches/frozen_core_fixture.spice now has a DC-only
+servo of the differential output onto the summing-node bleeds, held and shorted like the common-mode
+one, and the control part trims only the summing nodes' common mode. The outputs then sit within
+10 uV, and the loop gain at tt is unchanged (61.56 dB before and after).
+
+Results with leaves extracted. `signoff sim signoff/crossings.toml ota_loop cmfb_loop --corner
+tt,ss_1v62_m40C -j 2` and `signoff sim signoff/lavets.toml ota_loop cmfb_loop --corner ff_1v98_85C
+-j 2` gave a p1 loop gain of 61.6, 61.2 and 60.2 dB at tt, ss_1v62_m40C and ff_1v98_85C (60.6 and
+55.9 dB at tt and ff_1v98_85C before), ota_loop phase margin 83.7, 82.3 and 83.5 degrees and
+cmfb_loop phase margin 82.3, 66.8 and 85.6 degrees. The ten crossings (`signoff sim
+signoff/crossings.toml ota_loop cmfb_loop --corner <all ten> -j 1`) gave the following.
+
+| Crossing | p1 loop gain, dB | ota_loop PM, deg | cmfb_loop PM, deg |
+|---|---|---|---|
+| ss_1v98_m40C | 63.0 | 83.8 | 81.2 |
+| ss_1v62_85C | 59.9 | 82.8 | 72.3 |
+| ff_1v62_85C | 56.8 | 83.7 | 82.5 |
+| ff_1v98_m40C | 62.3 | 84.1 | 85.7 |
+| ss_1v62_m40C_rclow | 60.7 | 82.2 | 65.3 |
+| ff_1v98_85C_rchigh | 61.6 | 83.9 | 83.8 |
+| sf_1v62_m40C | 59.95 | 83.7 | 81.8 |
+| fs_1v62_m40C | 61.5 | 83.2 | 68.6 |
+| sf_1v98_85C | 61.5 | 83.5 | 84.5 |
+| fs_1v98_85C | 61.2 | 83.3 | 82.4 |
+
+`signoff sim signoff/lavets.toml step_fast --corner ff_1v98_85C` gave dc_gain 1.0016 and
+coefficient 0.24983 (leaves extracted). The model bench, step_slow, noise, offset, wake and power
+were not run after this attempt.
+
+Status: the locked corners meet 60 dB of p1 loop gain, extracted. ss_1v62_85C (59.9 dB) and
+sf_1v62_m40C (59.95 dB) miss it by under 0.2 dB, and ff_1v62_85C misses it by 3.2 dB (44.3 dB
+before). At ff_1v62_85C the pair's gds (17 uS at 0.39 V of Vsd, L 0.8) and the sinks' gds still
+load the folding node, and the p-side's resistance is now a quarter of the total conductance. The
+variants above show no further size change in the OTA worth more than about 1 dB there without
+costing phase margin, swing or the feedback factor, so the last 3 dB needs a larger change, for
+example a higher summing-node common mode (vxcm) to lift the tail, or gain boosting of the
+n-cascodes.
