@@ -667,8 +667,8 @@ set ota_p {
 }
 
 set ota_n {
-    {MSinkP   nfet_01v8     42 3    6 fold_p    cmg      vss      vss}
-    {MSinkN   nfet_01v8     42 3    6 fold_n    cmg      vss      vss}
+    {MSinkP   nfet_01v8     42 3    3 fold_p    cmg      vss      vss}
+    {MSinkN   nfet_01v8     42 3    3 fold_n    cmg      vss      vss}
     {MCasNP   nfet_01v8     16 1    2 branch_p  iref_n   fold_p   vss}
     {MCasNN   nfet_01v8     16 1    2 branch_n  iref_n   fold_n   vss}
     {MRefNC   nfet_01v8      4 1    1 bias_n    iref_n   ref_n    vss}

@@ -77,12 +77,12 @@ T {own n-well on vdd to lift the tail at ff hot, W 240 for a 1.1 mV sigma pair o
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MSinkP
 L=3
 W=42
-nf=6
+nf=3
 mult=1
-ad=6.09
-pd=43.74
+ad=8.12
+pd=57.16
 as=8.12
-ps=58.32
+ps=57.16
 nrd=0.0069 nrs=0.0069
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -95,12 +95,12 @@ T {7 units of the vbref device, W/L 14 for a 0.23 V Vdsat at ff hot, L 3 for gds
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=MSinkN
 L=3
 W=42
-nf=6
+nf=3
 mult=1
-ad=6.09
-pd=43.74
+ad=8.12
+pd=57.16
 as=8.12
-ps=58.32
+ps=57.16
 nrd=0.0069 nrs=0.0069
 sa=0 sb=0 sd=0
 model=nfet_01v8
