@@ -39,16 +39,16 @@ KLayout) from the GDS that `make layout` writes.
 ------
 
 The table below gives the bounding boxes of the cells in the GDS written by
-`make layout` on revision 5b5515d. The core's area is the figure lavets_core.area_um2 that
+`make layout` on revision bdfe880. The core's area is the figure lavets_core.area_um2 that
 `signoff run signoff/lavets_core.toml --only drc,lvs,pex` printed.
 
 ==============  ==========  ===========  ==========
 Cell            Width, um   Height, um   Area, um2
 ==============  ==========  ===========  ==========
 lavets_sampler  139.5       182.5        25458
-lavets_ota      139.5       158.7        22140
+lavets_ota      139.5       160.7        22419
 lavets_cmfb     139.5        56.4         7863
-lavets_core     139.5       402.2        56103
+lavets_core     139.5       404.2        56382
 ==============  ==========  ===========  ==========
 
 About 57 um of the width is the two spine fields, which carry one metal2
@@ -57,9 +57,9 @@ line for each net of the core.
 Magic extracts one transistor for every finger, and each transistor run of
 the channel spends most of its time in the device equations. The fingers
 are therefore long, up to the 15 um that rule LU.3 allows between a
-diffusion and its tap, and the three leaves extract to 135 transistors
+diffusion and its tap, and the three leaves extract to 137 transistors
 (207 with the shorter fingers of revision cc85c80). A 2.5 us step deck at
-tt took 56.9 s of analysis time against 70.0 s
+tt took 56.9 s of analysis time against 70.0 s on revision 5b5515d
 (doc/failures/layout-pair-long-fingers.md).
 
 3 Capacitor array
@@ -104,7 +104,7 @@ The table below gives the extracted capacitance of each summing node and
 Cs top plate (the whole net, wiring and devices' diffusion included, not
 the MIM units themselves) and its coupling from switched nets, in fF. The
 netlist is the one that `signoff extract signoff/lavets_core.toml` wrote
-on revision 5b5515d
+on revision bdfe880
 (build/extracted/lavets_core.spice, capacitance only), and the figures are
 those printed by `tclsh tools/coupling.tcl build/extracted/lavets_core.spice
 sum_p sum_n xsampler_top_p xsampler_top_n xsampler_top_group_p

@@ -125,7 +125,7 @@ models read differently and iref_p at ff_1v62_85C comes out 8.4 uA instead of 12
 
 The fix gives the sinks a lower Vdsat and takes the saved headroom off their Vds:
 
-- MSinkP and MSinkN go from W 14, L 2 to W 42, L 3 (W/L 14, six fingers of 7 um), so Vdsat at
+- MSinkP and MSinkN go from W 14, L 2 to W 42, L 3 (W/L 14, three fingers of 14 um), so Vdsat at
   ff_1v62_85C is 0.23 V. Their replicas follow at the same unit, MRefN in the OTA and MREF in the
   bias from W 2, L 2 to W 6, L 3, so cmg still balances the sinks at vbref and the output common
   mode is not moved (it rose by about 25 mV towards vcm at every corner).
@@ -135,7 +135,10 @@ The fix gives the sinks a lower Vdsat and takes the saved headroom off their Vds
 No transistor is added and no current changes. The n-cascode keeps 0.24 V of margin at ff_1v62_85C
 at rest, so it reaches its Vdsat as the output falls 0.25 V (it was 0.17 V into triode there
 before). The core passed DRC, LVS and extraction (`make layout && signoff run
-signoff/lavets_core.toml --only drc,lvs,pex --out build/scratch/core`), area 55545 um2.
+signoff/lavets_core.toml --only drc,lvs,pex --out build/scratch/core`), area 55545 um2 with the
+sinks in six fingers of 7 um. They are drawn in three fingers of 14 um, which extract to six
+transistors fewer, and the core then passed the same checks with an area of 56382 um2 (revision
+bdfe880).
 
 Scratch variants on the schematic that were not adopted, p1 loop gain at tt, ss_1v62_m40C,
 ff_1v98_85C, ss_1v62_85C and ff_1v62_85C in dB (baseline 63.3, 64.2, 59.0, 58.3, 49.9):
