@@ -34,11 +34,16 @@ set leftspines {
     enable_b fold_p fold_n ota_top_p ota_top_n branch_p branch_n vss
 }
 set rightspines {
-    vss sum_p vss sum_n vss top_p vss top_n vss top_group_p top_group_n vss
+    vss sum_p vss sum_n vss gap top_p gap vss gap top_n gap vss top_group_p top_group_n vss
     cmfb vss cmg vss refresh_top_p refresh_top_n vss
 }
 set quiet {sum_p sum_n top_p top_n top_group_p top_group_n cmfb cmg
            refresh_top_p refresh_top_n}
+
+# The Cs0 top plates keep an empty track (gap) between them and their vss
+# shields. Their load to vss is switched from vxcm to the summing node
+# every period, so it adds to Cs in the OTA offset's path at the 1/16 speed.
+set spaced {top_p top_n}
 
 # ---------------------------------------------------------------- drawing
 
@@ -132,13 +137,15 @@ proc track {net layer {sides ""}} {
 
 # tracks for a list of nets; quiet nets get a vss track on either side
 proc channel {nets layer} {
-    global quiet tracks
+    global quiet spaced tracks y pitch
     set ys [dict create]
     foreach net $nets {
         set last [expr {[lindex $tracks end 1] eq $layer ? [lindex $tracks end 0] : ""}]
         if {$net in $quiet} {
             if {$last ne "vss"} {track vss $layer both}
+            if {$net in $spaced} {set y [expr {$y - $pitch}]}
             dict set ys $net [track $net $layer]
+            if {$net in $spaced} {set y [expr {$y - $pitch}]}
             track vss $layer both
         } elseif {$net eq "vss" && $last eq "vss"} {
             dict set ys $net [lindex $tracks end 2]
