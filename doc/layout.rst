@@ -39,16 +39,16 @@ KLayout) from the GDS that `make layout` writes.
 ------
 
 The table below gives the bounding boxes of the cells in the GDS written by
-`make layout` on revision bdfe880. The core's area is the figure lavets_core.area_um2 that
+`make layout` on revision ee4a2b7. The core's area is the figure lavets_core.area_um2 that
 `signoff run signoff/lavets_core.toml --only drc,lvs,pex` printed.
 
 ==============  ==========  ===========  ==========
 Cell            Width, um   Height, um   Area, um2
 ==============  ==========  ===========  ==========
-lavets_sampler  139.5       182.5        25458
-lavets_ota      139.5       160.7        22419
-lavets_cmfb     139.5        56.4         7863
-lavets_core     139.5       404.2        56382
+lavets_sampler  142.7       188.9        26955
+lavets_ota      142.7       160.7        22933
+lavets_cmfb     142.7        56.4         8043
+lavets_core     142.7       410.6        58588
 ==============  ==========  ===========  ==========
 
 About 57 um of the width is the two spine fields, which carry one metal2
@@ -100,11 +100,19 @@ track lies between two vss tracks. The top-plate switches have a row of
 their own, whose drains and sources share a channel with vxcm and vss only
 and whose gates go up to a channel of phases only.
 
+The Cs0 top plates (top_p, top_n) keep an empty track between them and
+their vss shields, in every channel and in the spine field. Their load to
+vss is moved from vxcm to the summing node every period, so at the 1/16
+speed it adds to Cs in the path of the OTA's offset (doc/mismatch.rst).
+With the shields one track away it fell from 38.0 to 25.0 fF on top_p,
+while the coupling from moving nets stayed the same, and the core grew by
+3.2 um in width and 6.4 um in height.
+
 The table below gives the extracted capacitance of each summing node and
 Cs top plate (the whole net, wiring and devices' diffusion included, not
 the MIM units themselves) and its coupling from switched nets, in fF. The
 netlist is the one that `signoff extract signoff/lavets_core.toml` wrote
-on revision bdfe880
+on revision ee4a2b7
 (build/extracted/lavets_core.spice, capacitance only), and the figures are
 those printed by `tclsh tools/coupling.tcl build/extracted/lavets_core.spice
 sum_p sum_n xsampler_top_p xsampler_top_n xsampler_top_group_p
@@ -114,12 +122,12 @@ xsampler_top_group_n`.
 Net                Total   vss     Own        Phases   Bottom    Inputs  Other half
                                    plates              plates
 =================  ======  ======  =========  =======  ========  ======  ===========
-sum_p              223.9   140.1   40.95      0.90     1.15      0.003   4.22
-sum_n              221.2   136.1   41.12      0.86     0.88      0.000   4.59
-top_p (Cs0)         43.8    38.0    2.71      0.11     0.02      0.000   0.73
-top_n (Cs0)         41.5    35.7    2.71      0.14     0.21      0.000   0.55
-top_group_p         77.9    53.6   10.86      0.54     0.22      0.000   7.72
-top_group_n         77.1    52.5   10.86      0.44     0.25      0.000   7.63
+sum_p              226.3   141.9   40.95      0.90     1.15      0.003   4.34
+sum_n              223.4   137.9   41.12      0.86     0.88      0.000   4.72
+top_p (Cs0)         31.2    25.0    2.71      0.11     0.01      0.000   0.85
+top_n (Cs0)         30.8    24.8    2.71      0.13     0.20      0.000   0.64
+top_group_p         80.8    55.8   10.86      0.54     0.22      0.000   8.03
+top_group_n         80.1    54.7   10.86      0.44     0.25      0.000   7.95
 =================  ======  ======  =========  =======  ========  ======  ===========
 
 The column Own plates is the coupling to the same units' bottom plates

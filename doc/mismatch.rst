@@ -172,3 +172,34 @@ MRefP on the same bias_p, and the pair is already 240 um wide. Taking the
 shielding off the top_p and top_n tracks in the array, or moving it to the
 summing-node side, would lower that gain, and is the first place to look.
 With the gain at one the count gives 1.8 mV.
+
+2.4 Later changes
+.................
+
+Three later changes moved the offset. The draws below are all CI's draw
+of the row (`signoff sim signoff/lavets.toml offset --corner tt --samples
+30`, no seed given, leaves extracted), in mV. A change of the extracted
+device list changes the draw, so only the last two lines are paired
+draws of the same devices.
+
+========  ==============================================  =====  =====  ===============
+Revision  Change                                          Mean   Sigma  3-sigma range
+========  ==============================================  =====  =====  ===============
+53d59f0   as in section 2.2                               -1.03  3.22   -10.70 to 8.63
+5b5515d   longer fingers, deck ended 8 periods after      -2.03  3.40   -12.23 to 8.17
+          reset (doc/ci_budget.rst)
+bdfe880   sinks W 42, L 3 with their replicas              -1.42  3.00   -10.42 to 7.58
+          (doc/failures/ota-gain-hot.md)
+ee4a2b7   Cs0 top plates one track from their shields     -0.97  2.68   -9.01 to 7.06
+          (doc/layout.rst)
+========  ==============================================  =====  =====  ===============
+
+The sinks' share falls with their larger area, by the count of section
+2.1 from 1.40 to about 0.93 mV at the gain of section 2.3. Spacing the
+shields took the vss load of top_p from 38.0 to 25.0 fF, so the gain of
+section 2.3 falls from about 1 + 41/50 to about 1 + 28/50, and the paired
+draw fell by 11 %. The sigma stays over the 2.2 mV budget. The remaining
+shares are the input pair and the sources at that gain, and the next
+steps would be a longer MTop (with MTail and MRefP on the same bias_p) or
+an offset-compensated integrator, neither of which was tried.
+
