@@ -105,13 +105,20 @@ on that revision printed dc_gain 1.0009 and 0.99936, coefficients 0.24997
 and 0.062489, and phase margins of 84.5 and 81.2 degrees, against 1.0003,
 0.9993, 0.25011, 0.062491, 84.4 and 81.1 on the shorter fingers.
 
-The offset deck now ends eight periods after reset, at 1.2 us. Refitted
-on the 30 raw files of the seed-7 draw of doc/mismatch.rst (revision
-054ba5b), the first eight periods gave final values within 0.085 mV of
-the first sixteen, and twelve periods within 0.038 mV. The draw of the
-row at tt on revision 5b5515d (`signoff sim signoff/lavets.toml offset
---corner tt --samples 30 -j 8`) took 32.3 CPU minutes and printed a
-3-sigma range of -12.23 to 8.17 mV (sigma 3.40 mV).
+The offset deck now releases reset at 300 ns and ends six periods later,
+at 0.9 us. Refitted on the 30 raw files of the seed-7 draw of
+doc/mismatch.rst (revision 054ba5b), the first eight periods gave final
+values within 0.085 mV of the first sixteen, and six periods within
+0.108 mV. The draw of the row at tt on revision 5b5515d, with eight periods
+from a 400 ns release (`signoff sim signoff/lavets.toml offset --corner tt
+--samples 30 -j 8`), took 32.3 CPU minutes and printed a 3-sigma range of
+-12.23 to 8.17 mV (sigma 3.40 mV). Six samples (seed 11, tt, revision
+7bc8088, scratch decks side by side) then gave -1.9659, 1.4650, -2.9381,
+-1.9005, -2.1238 and 0.6527 mV from a 400 ns release and eight periods,
+and -1.9130, 1.5443, -2.8949, -1.8183, -2.0640 and 0.6583 mV from a 300 ns
+release and six periods, a shift of 0.006 to 0.082 mV with the same
+sigma (1.76 mV). The bias settles by 175 ns at tt, where the row is
+judged.
 
 A largest step of 1 ns with `.option trtol=1` in the offset deck moved
 four mismatch samples by up to 0.17 mV against 0.25 ns, and took more
