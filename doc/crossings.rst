@@ -33,28 +33,21 @@ fs_1v98_85C           fs       1.98    85          typical
 2 Runs
 ------
 
-Every figure below comes from one of three `signoff sim` runs of
-signoff/crossings.toml at the ten crossings, with the sampler, OTA and
-CMFB simulated from their extracted layouts (capacitance only) and the
-bias, clock generator and sequencer as schematics. Together they are the
-benches of `make crossings`.
+Every figure below comes from two `signoff sim` runs of
+signoff/crossings.toml at the ten crossings on revision ee4a2b7, with the
+sampler, OTA and CMFB simulated from their extracted layouts (capacitance
+only) and the bias, clock generator and sequencer as schematics. The first
+holds the benches of `make crossings`, run with six runs at a time in
+place of three:
 
-====================================  ========  ================================
-Benches                               Revision  Output folder
-====================================  ========  ================================
-bias_start, switch_r, clkgen,         474f30a   build/crossings_blocks
-sequencer_tr
-clkgen, again                         aae5a16   build/scratch/clk
-ota_loop, cmfb_loop                   1de5ae4   build/crossings_core
-wake                                  53d59f0   build/crossings_wake
-====================================  ========  ================================
+    signoff sim signoff/crossings.toml bias_start ota_loop cmfb_loop switch_r clkgen sequencer_tr wake --corner <the ten crossings> -j 6 --out build/crossings
 
-The first run came before the OTA's input pair had its n-well tied to vdd
-(revision 1de5ae4), which none of its four benches depends on. The second
-run also ran the wake bench, with its 1 ns largest step of that revision,
-and at ff_1v98_m40C one of its cases raised ready with bias_ready
-(doc/failures/wake-step-upset.md). The wake figures below are from the
-third run, with the 0.25 ns step that the wake bench has since.
+The second is the model bench at the five crossings at 85 C:
+
+    signoff sim signoff/crossings.toml model --corner ss_1v62_85C,ff_1v62_85C,ff_1v98_85C_rchigh,sf_1v98_85C,fs_1v98_85C -j 2 --out build/crossings_model
+
+The wake bench has its 0.25 ns largest step. Section 4 lists the earlier
+runs and what they found.
 
 3 Results
 ---------
@@ -67,20 +60,20 @@ bias_startup figure (500 ns max), the later of the enable case and the
 supply-ramp case, the latter timed from the start of its 200 ns ramp. The
 start-up branch current is taken at the end of the run.
 
-====================  ==========  ===============  =============
-Corner                settle_ns   bias_ready, ns   start-up, nA
-====================  ==========  ===============  =============
-ss_1v98_m40C          169.4       192.6            0.0000
-ss_1v62_85C           187.7       234.8            0.0013
-ff_1v62_85C           195.7       155.5            0.0028
-ff_1v98_m40C          153.3       123.9            0.0000
-ss_1v62_m40C_rclow    195.1       131.9            0.0000
-ff_1v98_85C_rchigh    138.9       235.8            0.0031
-sf_1v62_m40C          205.9       146.6            0.0000
-fs_1v62_m40C          177.3       192.7            0.0000
-sf_1v98_85C           170.8       162.1            0.0056
-fs_1v98_85C           168.9       203.8            0.0007
-====================  ==========  ===============  =============
+==================  =========  ==============  ============
+Corner              settle_ns  bias_ready, ns  start-up, nA
+==================  =========  ==============  ============
+ss_1v98_m40C        169.4      192.1           0.0000
+ss_1v62_85C         187.6      234.8           0.0013
+ff_1v62_85C         195.6      155.5           0.0028
+ff_1v98_m40C        153.3      124.0           0.0000
+ss_1v62_m40C_rclow  195.1      132.3           0.0000
+ff_1v98_85C_rchigh  138.9      235.8           0.0031
+sf_1v62_m40C        206.0      146.7           0.0000
+fs_1v62_m40C        177.3      192.6           0.0000
+sf_1v98_85C         170.7      162.1           0.0056
+fs_1v98_85C         168.7      203.8           0.0007
+==================  =========  ==============  ============
 
 Start-up settles within 206 ns and its branch turns off at every crossing.
 
@@ -91,49 +84,46 @@ The table below gives the worst phase margin of the two frozen phases, the
 p1 loop gain at 10 kHz, and the larger difference of the frozen outputs
 from their running values, which the benches hold within 5 mV.
 
-====================  ============  =============  =============  =============  ===========
-Corner                ota PM, deg   ota gain, dB   cmfb PM, deg   cmfb gain, dB  out op, mV
-====================  ============  =============  =============  =============  ===========
-ss_1v98_m40C          84.9          62.6           80.7           43.0           0.09
-ss_1v62_85C           83.5          55.8           70.7           42.1           2.40
-ff_1v62_85C           84.4          48.0           80.3           38.8           2.31
-ff_1v98_m40C          85.1          61.6           85.1           40.5           0.13
-ss_1v62_m40C_rclow    82.9          59.0           62.8           40.3           0.97
-ff_1v98_85C_rchigh    84.7          60.4           83.8           42.8           3.27
-sf_1v62_m40C          84.9          59.6           79.3           41.5           1.05
-fs_1v62_m40C          84.0          60.5           67.7           41.7           2.40
-sf_1v98_85C           84.2          59.2           84.2           41.5           2.87
-fs_1v98_85C           84.0          57.2           81.5           41.4           1.58
-====================  ============  =============  =============  =============  ===========
+==================  ===========  ============  ============  =============  ==========
+Corner              ota PM, deg  ota gain, dB  cmfb PM, deg  cmfb gain, dB  out op, mV
+==================  ===========  ============  ============  =============  ==========
+ss_1v98_m40C        83.8         63.0          81.2          40.0           0.00
+ss_1v62_85C         82.8         59.9          72.2          39.7           0.67
+ff_1v62_85C         83.6         56.8          82.5          37.0           1.93
+ff_1v98_m40C        84.1         62.3          85.7          37.5           0.00
+ss_1v62_m40C_rclow  82.3         60.7          65.4          37.4           0.00
+ff_1v98_85C_rchigh  83.8         61.6          83.8          40.0           1.86
+sf_1v62_m40C        83.7         60.0          81.7          38.1           0.00
+fs_1v62_m40C        83.2         61.5          68.5          38.6           0.00
+sf_1v98_85C         83.5         61.5          84.4          38.9           1.59
+fs_1v98_85C         83.3         61.2          82.4          39.0           0.69
+==================  ===========  ============  ============  =============  ==========
 
 Every margin holds (60 and 45 degrees). The OTA's loop gain is its DC gain
 times the p1 feedback factor, about -6 to -7 dB, so a loop gain under
 60 dB does not by itself miss the OTA's 60 dB budget. The model bench fits
-the OTA's own gain to a staircase of the OTA in feedback, and it was run at
-the five hot crossings (`signoff sim signoff/crossings.toml model --corner
-ss_1v62_85C,ff_1v62_85C,ff_1v98_85C_rchigh,sf_1v98_85C,fs_1v98_85C -j 2
---out build/crossings_model`, revision 054ba5b, leaves extracted). The
-table below gives its figures.
+the OTA's own gain to a staircase of the OTA in feedback, with the outputs
+held at vcm. The table below gives its figures at the five crossings at
+85 C.
 
 ====================  ============  ===============  =================  ==============
 Corner                OTA gain, dB  step_error_pct   short-step gain    thd_db (model)
 ====================  ============  ===============  =================  ==============
-ss_1v62_85C           42.18         0.4278           1.0003             -58.28
-ff_1v62_85C           24.97         2.1264           0.99743            -222.97
-ff_1v98_85C_rchigh    67.30         0.0808           1.0001             -120.61
-sf_1v98_85C           66.22         0.0662           0.99997            -90.86
-fs_1v98_85C           64.19         0.0574           1.0009             -79.86
+ss_1v62_85C           66.38         0.0475           1.0015             -88.80
+ff_1v62_85C           64.63         0.0561           0.99938            -78.94
+ff_1v98_85C_rchigh    68.46         0.0945           1.0001             -114.40
+sf_1v98_85C           68.32         0.0631           1.0001             -121.40
+fs_1v98_85C           68.25         0.0862           1.0012             -114.66
 ====================  ============  ===============  =================  ==============
 
-The OTA's gain meets 60 dB at the three hot crossings at 1.98 V. At the two
-at 1.62 V the fit gives 42.2 and 25.0 dB, and at ff_1v62_85C it returns a
-swing of 9.6 V, which no 1.62 V circuit has, so the fit and not only the
-OTA is off there. Its loop gain of 48.0 dB there puts the OTA's own gain
-near 55 dB, where the n-cascode sets it (doc/failures/ota-gain-hot.md). The
-model misses the specification's 1 % agreement at ff_1v62_85C (2.13 %),
-while the channel's own gain from the core's short step is 0.9974. These
-two crossings stay open in signoff/pending. The OTA's gain was not fitted
-at the five cold crossings, whose loop gain is 59.0 dB or more.
+The OTA's gain meets its 60 dB budget and the model meets the
+specification's 1 % agreement at all five. The sinks at W 42, L 3 and a
+shorter RBiasN gave the gain (doc/failures/ota-gain-hot.md), and a
+common-mode source that holds the staircase at vcm gave the fit
+(doc/failures/model-ota-sweep-cutoff.md). The p1 loop gain is lowest at
+ff_1v62_85C (56.8 dB), where the pair and the sinks load the folding node.
+The OTA's gain was not fitted at the five cold crossings, whose loop gain
+is 60.0 dB or more.
 
 3.3 Switches and clock generator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -143,30 +133,27 @@ switch_r gives the worst bottom-plate switch R times C over 0.45 to 1.15 V
 the early copies' lead (0.5 ns min). Gated copies, hold levels and
 stopped phases were correct at every crossing.
 
-====================  =============  ==============  =========
-Corner                switch_rc_ns   nonoverlap_ns   early_ns
-====================  =============  ==============  =========
-ss_1v98_m40C          0.248          1.295           0.632
-ss_1v62_85C           0.428          2.153           1.034
-ff_1v62_85C           0.212          2.407           1.180
-ff_1v98_m40C          0.095          1.486           0.729
-ss_1v62_m40C_rclow    0.770          1.916           1.011
-ff_1v98_85C_rchigh    0.117          1.667           0.796
-sf_1v62_m40C          0.533          3.392           1.912
-fs_1v62_m40C          0.330          2.722           1.280
-sf_1v98_85C           0.132          1.992           1.001
-fs_1v98_85C           0.160          1.866           0.832
-====================  =============  ==============  =========
+==================  ============  =============  ========  ===
+Corner              switch_rc_ns  nonoverlap_ns  early_ns  ok
+==================  ============  =============  ========  ===
+ss_1v98_m40C        0.251         1.295          0.632     111
+ss_1v62_85C         0.434         2.153          1.034     111
+ff_1v62_85C         0.215         2.407          1.180     111
+ff_1v98_m40C        0.096         1.486          0.729     111
+ss_1v62_m40C_rclow  0.781         1.916          1.011     111
+ff_1v98_85C_rchigh  0.118         1.667          0.796     111
+sf_1v62_m40C        0.541         3.392          1.912     111
+fs_1v62_m40C        0.334         2.722          1.280     111
+sf_1v98_85C         0.134         1.992          1.001     111
+fs_1v98_85C         0.162         1.866          0.832     111
+==================  ============  =============  ========  ===
 
-switch_rc_ns is from revision 474f30a. The clkgen columns are from
-revision aae5a16 (`signoff sim signoff/crossings.toml clkgen --corner <the
-ten crossings>,tt,ss_1v62_m40C,ff_1v98_85C -j 2`, schematic), which also
-gave 2.273, 1.916 and 1.667 ns of gap at tt, ss_1v62_m40C and ff_1v98_85C.
-On revision 474f30a the gap was 0.979 ns at ss_1v98_m40C, where the
-slow-process drivers pulled the other family down after the start gate had
-already seen its p1_late or p2_late fall. The start gates now take the
-driven phases p1 and p2, so the drivers sit inside the non-overlap loop
-(doc/failures/digital-clkgen-cold-gap.md).
+The column ok holds the bench's gated_ok, hold_ok and stopped_ok flags.
+The gap is least at ss_1v98_m40C (1.295 ns). On revision 474f30a it was
+0.979 ns there, where the slow-process drivers pulled the other family
+down after the start gate had already seen its p1_late or p2_late fall.
+The start gates now take the driven phases p1 and p2, so the drivers sit
+inside the non-overlap loop (doc/failures/digital-clkgen-cold-gap.md).
 
 3.4 Sequencer and wake
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -178,28 +165,40 @@ every crossing. wake runs the whole channel, and its figures are the worst
 of its three enable timings: ready_ns is the wake_time figure (1000 ns max)
 and cm_error_mv the wake_common_mode figure (10 mV max).
 
-====================  =================  =========  ===============  ============  ============
-Corner                sequencer_tr, ns   ready_ns   bias_ready, ns   cm_error_mv   cm_final_mv
-====================  =================  =========  ===============  ============  ============
-ss_1v98_m40C          470.7              650.1      192.7            5.19          -2.26
-ss_1v62_85C           471.0              701.4      235.5            5.16          -16.83
-ff_1v62_85C           470.7              650.1      155.2            6.92          -37.97
-ff_1v98_m40C          470.5              601.0      124.2            7.91          -1.29
-ss_1v62_m40C_rclow    471.1              601.4      132.5            7.94          -31.73
-ff_1v98_85C_rchigh    470.5              701.1      235.7            4.64          3.29
-sf_1v62_m40C          471.0              601.3      146.9            6.32          -10.70
-fs_1v62_m40C          470.8              650.3      192.5            3.64          -8.00
-sf_1v98_85C           470.6              650.1      162.3            4.81          0.61
-fs_1v98_85C           470.6              701.1      204.0            3.07          -0.19
-====================  =================  =========  ===============  ============  ============
+==================  ================  ========  ==============  ===========  ===========  ==========
+Corner              sequencer_tr, ns  ready_ns  bias_ready, ns  cm_error_mv  cm_final_mv  periods ok
+==================  ================  ========  ==============  ===========  ===========  ==========
+ss_1v98_m40C        470.7             650.1     192.7           6.58         -12.28       3 1
+ss_1v62_85C         471.0             701.4     235.5           6.29         -21.74       3 1
+ff_1v62_85C         470.7             650.1     155.3           8.24         -36.47       3 1
+ff_1v98_m40C        470.5             601.0     124.2           8.78         -9.58        3 1
+ss_1v62_m40C_rclow  471.1             601.3     132.5           8.63         -33.95       3 1
+ff_1v98_85C_rchigh  470.5             701.0     235.7           6.52         -7.22        3 1
+sf_1v62_m40C        471.0             601.3     146.8           7.32         -14.68       3 1
+fs_1v62_m40C        470.8             650.3     192.5           5.90         -18.77       3 1
+sf_1v98_85C         470.6             650.1     162.3           8.58         -8.58        3 1
+fs_1v98_85C         470.6             701.1     204.0           5.22         -13.53       3 1
+==================  ================  ========  ==============  ===========  ===========  ==========
 
+The column periods ok holds sequencer_tr's reset_periods and powerdown_ok.
 The wake time and the output common mode at ready hold at every crossing,
-at most 701.4 ns and 7.94 mV (ss_1v62_m40C_rclow). Before the sinks' gate
-node was shielded they missed 10 mV at every crossing (11.4 to 20.5 mV on
-revision b42aae5, section 4).
+at most 701.4 ns and 8.78 mV (ff_1v98_m40C). Against the run of revision
+53d59f0 the error at ready rose by up to 3.8 mV (sf_1v98_85C, 4.81 to
+8.58 mV) and the settled common mode fell by up to 10 mV. The revisions
+between hold the OTA's larger sinks and their replicas, the clock
+generator's new gap loop and the longer fingers, which were not run apart,
+so the share of each is not known.
 
 4 Earlier runs
 --------------
+
+The runs before this one, on revisions 474f30a (bias_start, switch_r,
+clkgen, sequencer_tr), 1de5ae4 (ota_loop, cmfb_loop), 53d59f0 (wake) and
+054ba5b (model), left three crossings open. The gap was 0.979 ns at
+ss_1v98_m40C. At ss_1v62_85C and ff_1v62_85C the p1 loop gain was 55.8 and
+48.0 dB, the model bench fitted 42.2 and 25.0 dB to the OTA, with a swing
+of 9.6 V at ff_1v62_85C, and the model missed 1 % agreement there
+(2.13 %). Every other figure held.
 
 The run of `make crossings` on revision b42aae5, before the sinks' gate
 node of the OTA was shielded and before the input pair's n-well was tied
