@@ -129,56 +129,54 @@ revision 5b5515d), so the deck keeps 0.25 ns and the default trtol.
 3 Measured run
 --------------
 
-`.ci/run` was run on a clean clone of revision 53d59f0, with ../shared
+`.ci/run` was run on a clean clone of revision 23379c5, with ../shared
 beside it (read-only), an empty HOME and the machine to itself, on 8
 cores. It ended with exit 0, SIGNOFF PASS for both configurations and
 `make unit` at 99 and 20 passed. The table below gives the times that CI
-printed.
+printed, with CPU as user plus system time.
 
 ==========================  ===========  ==========
 Part                        Wall, min    CPU, min
 ==========================  ===========  ==========
-signoff/lavets.toml         39.6         219.7
-signoff/lavets_core.toml    11.6         23.6
-make test, in all           39.8         243.5
+signoff/lavets.toml         28.1         162.8
+signoff/lavets_core.toml    20.3         41.9
+make test, in all           28.3         204.8
 ==========================  ===========  ==========
 
-signoff/lavets.toml spent 28.3 minutes on its rows and then 11.3 minutes
-on its three planted faults, which run after the rows. The table below
+The two configurations run side by side. signoff/lavets.toml spent 25.8
+minutes on its rows and 2.4 minutes on its two planted faults, and
+signoff/lavets_core.toml 11.4 minutes on its three step runs and 8.9
+minutes on its two faults, the Ci-unit fault among them. The table below
 splits the time by bench. It sums the wall time of each run, from the
-times of its run folder, while up to sixteen runs shared the 8 cores for
-the first 12 minutes, so the CPU time of a bench is about 0.85 times its
-figure.
+times of its run folder, while up to sixteen runs shared the 8 cores, so
+the CPU time of a bench is about 0.8 times its figure.
 
 ============================  =====  ===============
 Bench                         Runs   Wall in runs,
                                      min
 ============================  =====  ===============
-offset                        30     52.7
-channel                       3      38.3
-wake                          3      32.9
-step_slow, core               3      32.8
-step_fast                     3      31.1
-step_slow                     3      28.3
-step_slow, Ci-unit fault      3      17.2
-model                         3      about 11
-power                         2      10.8
-bias_start                    3      9.1
-bias_start, start-up fault    3      7.9
-ota_loop, cmfb_loop, noise    7      4.5
-sequencer_flow                1      1.5
+channel                       3      37
+wake                          3      37
+offset                        30     32
+step_slow, core               3      32
+step_fast                     3      30
+step_slow                     3      30
+step_slow, Ci-unit fault      3      25
+power                         2      9
+bias_start                    3      8
+model                         3      7
+bias_start, start-up fault    3      6
+ota_loop, cmfb_loop, noise    7      1
 ============================  =====  ===============
 
-The run is over both of its targets: 243.5 CPU minutes against 200, and
-39.8 minutes of wall time on 8 cores against 30. On a 2-core machine it
-would take about 122 minutes, over CI's limit of 120. No row, sample or
+The run is within its wall-time target (28.3 minutes against 30) and over
+its CPU target by 4.8 minutes (204.8 against 200). On a 2-core machine it
+would take about 103 minutes, inside CI's limit of 120. No row, sample or
 corner was dropped.
 
-A second clean-clone run, of revision b99fcdd (the same circuits, benches
-and configurations, with documents, plots and tools/results_table.tcl
-changed), printed the same figures for every row and took 38.3 minutes of
-wall time and 235.7 CPU minutes for make test (38.1 and 211.9 for
-signoff/lavets.toml, 11.5 and 23.6 for signoff/lavets_core.toml).
+Earlier runs of revisions 53d59f0 and b99fcdd, before the attempts of
+section 4 numbered 4 and 5, took 39.8 and 38.3 minutes of wall time and
+243.5 and 235.7 CPU minutes.
 
 4 Attempts
 ----------
@@ -202,13 +200,21 @@ No  Change                                      Result
                                                 10.63 mV to -0.74, -1.01, -0.66 and -0.51 mV
                                                 with 0.5 ns (`signoff sim` of scratch decks,
                                                 seed 11, tt)
+4   Fingers as long as rule LU.3 allows (207    204.8 CPU and 28.3 wall minutes on 23379c5,
+    to 137 extracted transistors), offset deck  with the OTA's larger sinks, the model
+    from a 300 ns release over six periods,     bench's new common-mode source and the
+    Ci-unit fault in the core's configuration   wider top-plate spacing in the same run
+5   trtol of 1 in the offset deck with a 1 ns   rejected: more iterations than 0.25 ns and
+    or 0.5 ns largest step                      the default trtol (section 2)
 ==  ==========================================  ===============================================
 
-What is left is set by accuracy. The offset row needs 0.25 ns and 30
-samples, and the decks that hold the sequencer need 0.25 ns. The step
-decks are at 1 ns already. The rows' own benches at three corners, the
-core's configuration and the planted faults then come to about 240 CPU
-minutes. The Ci-unit fault could move to the core's configuration, which
-ends 28 minutes before the channel's, to shorten the wall time by about
-7 minutes, but that would not bring the CPU time within 200 minutes, and
-it has not been run.
+What is left is set by accuracy. The decks that hold the sequencer need
+0.25 ns, the offset row needs 0.25 ns and its 30 samples, and the step
+decks are at 1 ns already over the 128 periods that the rows name. A cut
+of the wake deck from 3.0 to 2.5 us would save about 5 CPU minutes: the
+raw files of this run, read up to 2.5 us by the wake bench's own fitter,
+gave the worst cm_error_mv of 5.87, 5.89 and 7.37 mV at the three corners
+against 5.74, 5.91 and 7.37 mV, but at 2.2 us one case at tt failed the
+fitter's 1 mV settle check, so the margin is thin, and the change was not
+made. The clock generator's hd cells take about a third of every
+transistor run, and the architecture fixes them.

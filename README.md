@@ -44,7 +44,7 @@ The channel's ports are listed below.
 ## Results
 
 The table below gives every locked row at each corner, as printed by
-`.ci/run` on a clean clone of revision 53d59f0, where both configurations
+`.ci/run` on a clean clone of revision 23379c5, where both configurations
 ended in SIGNOFF PASS. It is printed from the run's values.csv files by
 tools/results_table.tcl. Rows of signoff/lavets.toml simulate the sampler,
 OTA and CMFB from their extracted layouts (capacitance only) and the bias,
@@ -56,23 +56,23 @@ sequencer rows judge the RTL in Icarus and the routed hd cells.
 
 | Row | Figure | tt | ss_1v62_m40C | ff_1v98_85C | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | channel.tracking_error_pct | 0.2245 |  |  | 3.5 % max | leaves extracted | met |
-| function | channel.tracking_error_pct | 0.2245 | 0.2745 | 0.2695 | 3.5 % max | leaves extracted | met |
-| dc_gain_fast | step_fast.dc_gain | 1.0003 | 0.9971 | 1.0005 | 0.98 to 1.02 | leaves extracted | met |
-| dc_gain_slow | step_slow.dc_gain | 0.9993 | 0.9969 | 0.9984 | 0.98 to 1.02 | leaves extracted | met |
+| function_tt | channel.tracking_error_pct | 0.0848 |  |  | 3.5 % max | leaves extracted | met |
+| function | channel.tracking_error_pct | 0.0848 | 0.1451 | 0.0905 | 3.5 % max | leaves extracted | met |
+| dc_gain_fast | step_fast.dc_gain | 1.0006 | 0.9976 | 1.0015 | 0.98 to 1.02 | leaves extracted | met |
+| dc_gain_slow | step_slow.dc_gain | 0.9992 | 0.997 | 0.9992 | 0.98 to 1.02 | leaves extracted | met |
 | coefficient_fast | step_fast.coefficient | 0.2501 | 0.2501 | 0.2499 | 0.2375 to 0.2625 | leaves extracted | met |
-| coefficient_slow | step_slow.coefficient | 0.06249 | 0.06242 | 0.06251 | 0.059375 to 0.065625 | leaves extracted | met |
-| wake_time | wake.ready_ns | 650.2 | 701.4 | 601.0 | 1000 ns max | leaves extracted | met |
-| wake_common_mode | wake.cm_error_mv | 3.3124 | 4.8438 | 4.2469 | 10 mV max | leaves extracted | met |
-| noise | noise.output_uv | 209.1 |  |  | 500 uV max | leaves extracted | met |
-| offset | offset.output_mv | -10.70 to 8.6333 |  |  | -15 to 15 mV | leaves extracted | met |
-| active_power | power.active_uw | 440.1 |  |  | 900 uW max | leaves extracted | met |
-| powerdown_current | power.powerdown_ua |  |  | 0.1561 | 5 uA max | leaves extracted | met |
-| ota_stability | ota_loop.phase_margin_deg | 84.44 | 83.14 | 84.16 | 60 deg min | leaves extracted | met |
-| cmfb_stability | cmfb_loop.phase_margin_deg | 81.10 | 65.91 | 84.81 | 45 deg min | leaves extracted | met |
-| bias_startup | bias_start.settle_ns | 173.1 | 205.3 | 176.5 | 500 ns max | leaves extracted | met |
-| model_agreement | model.step_error_pct | 0.0734 | 0.1998 | 0.0919 | 1 % max | model against leaves extracted | met |
-| thd | model.thd_db | -86.81 | -84.49 | -73.23 | -46 dB max | model | met (stretch) |
+| coefficient_slow | step_slow.coefficient | 0.0625 | 0.06247 | 0.0625 | 0.059375 to 0.065625 | leaves extracted | met |
+| wake_time | wake.ready_ns | 650.1 | 701.3 | 601.0 | 1000 ns max | leaves extracted | met |
+| wake_common_mode | wake.cm_error_mv | 5.7387 | 5.9102 | 7.3665 | 10 mV max | leaves extracted | met |
+| noise | noise.output_uv | 227.7 |  |  | 500 uV max | leaves extracted | met |
+| offset | offset.output_mv | -8.9750 to 7.1432 |  |  | -15 to 15 mV | leaves extracted | met |
+| active_power | power.active_uw | 430.4 |  |  | 900 uW max | leaves extracted | met |
+| powerdown_current | power.powerdown_ua |  |  | 0.1581 | 5 uA max | leaves extracted | met |
+| ota_stability | ota_loop.phase_margin_deg | 83.68 | 82.39 | 83.53 | 60 deg min | leaves extracted | met |
+| cmfb_stability | cmfb_loop.phase_margin_deg | 82.27 | 66.84 | 85.58 | 45 deg min | leaves extracted | met |
+| bias_startup | bias_start.settle_ns | 173.1 | 205.3 | 176.6 | 500 ns max | leaves extracted | met |
+| model_agreement | model.step_error_pct | 0.0748 | 0.2252 | 0.1036 | 1 % max | model against leaves extracted | met |
+| thd | model.thd_db | -119.9 | -126.6 | -100.6 | -46 dB max | model | met (stretch) |
 | sequencer_bench | sequencer_bench.failures | 0 |  |  | 0 max | RTL in the model, Icarus | met |
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 |  |  | 0 max | RTL and gates, Icarus | met |
 | sequencer_setup_slow | sequencer_flow.setup_slack_slow_ns | 75.95 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
@@ -80,18 +80,19 @@ sequencer rows judge the RTL in Icarus and the routed hd cells.
 | sequencer_hold_slow | sequencer_flow.hold_slack_slow_ns | 0.8933 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
 | sequencer_hold_fast | sequencer_flow.hold_slack_fast_ns | 0.0992 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
 | sequencer_violations | sequencer_flow.violations | 0 |  |  | 0 max | routed hd cells, OpenROAD | met |
-| coefficient_slow | step_slow.coefficient | 0.0625 | 0.06243 | 0.06251 | 0.059375 to 0.065625 | core extracted | met |
+| coefficient_slow | step_slow.coefficient | 0.06253 | 0.06243 | 0.0625 | 0.059375 to 0.065625 | core extracted | met |
 
 In the same run the drawn core passed DRC with zero errors and LVS with a
-match, its area was 50802 um2, and all four planted faults were caught:
-the missing via by LVS, the stuck start-up branch by bias_startup, the
-early ready by sequencer_bench and the Ci unit left out of each half by
-coefficient_slow. The OTA's DC gain that the model bench fitted was 66.18,
-66.49 and 63.41 dB at tt, ss_1v62_m40C and ff_1v98_85C. The run took 39.8
-minutes of wall time and 243.5 CPU minutes on 8 cores, over the 30 and 200
-minutes that CI is held to (doc/ci_budget.rst and signoff/pending). The
-last `.ci/run`, on revision b99fcdd, printed the same figures, ended in
-SIGNOFF PASS for both configurations and took 38.3 and 235.7 minutes.
+match, its area was 58588 um2, and all four planted faults were caught:
+the missing via by LVS and the Ci unit left out of each half by
+coefficient_slow in signoff/lavets_core.toml, the stuck start-up branch by
+bias_startup and the early ready by sequencer_bench in signoff/lavets.toml.
+The OTA's DC gain that the model bench fitted was 68.44, 67.64 and
+67.73 dB at tt, ss_1v62_m40C and ff_1v98_85C. `make test` took 28.3
+minutes of wall time on 8 cores, within the 30 that CI is held to, and
+204.8 CPU minutes (203.5 user, 1.3 system), over the 200 minutes
+(doc/ci_budget.rst and signoff/pending). signoff/lavets.toml took 28.1
+minutes and 162.8 CPU minutes, signoff/lavets_core.toml 20.3 and 41.9.
 
 The channel bench wakes the channel from power-down with the input at
 -0.5 V differential and its common mode at vdd/2 - 0.1 V. It then steps the
