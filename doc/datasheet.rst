@@ -79,7 +79,7 @@ Load, each output                  0.5             pF
 ----------------------------
 
 The table below gives the figures of `.ci/run` on a clean clone of
-revision 53d59f0, where `signoff run` of both configurations ended in
+revision 23379c5, where `signoff run` of both configurations ended in
 SIGNOFF PASS. Min and max are taken over tt, ss_1v62_m40C and ff_1v98_85C
 and Typ is tt. Where a row is judged at one corner only, that corner's
 figure stands alone. In the Source column, extracted means the sampler,
@@ -91,28 +91,28 @@ specification's and are listed in README.md.
 =================================  ========  ========  ========  ======  ===============
 Parameter                          Min       Typ       Max       Unit    Source
 =================================  ========  ========  ========  ======  ===============
-DC gain, a = 1/4                   0.99708   1.00025   1.00048           extracted
-DC gain, a = 1/16                  0.99685   0.99932   0.99932           extracted
-Coefficient, a = 1/4               0.24992   0.25011   0.25011           extracted
-Coefficient, a = 1/16              0.062417  0.062491  0.062505          extracted
-Coefficient, a = 1/16              0.062427  0.062499  0.062513          core extracted
-Tracking error, full scale         0.2245    0.2245    0.2745    %       extracted
-Enable to ready                    601.0     650.2     701.4     ns      extracted
-Output common mode at ready        3.31      3.31      4.84      mV      extracted
-Enable to bias_ready               142.2     173.9     208.8     ns      extracted
+DC gain, a = 1/4                   0.99760   1.00056   1.00151           extracted
+DC gain, a = 1/16                  0.99700   0.99923   0.99923           extracted
+Coefficient, a = 1/4               0.24985   0.25008   0.25008           extracted
+Coefficient, a = 1/16              0.062466  0.062502  0.062502          extracted
+Coefficient, a = 1/16              0.062429  0.062532  0.062532          core extracted
+Tracking error, full scale         0.0848    0.0848    0.1451    %       extracted
+Enable to ready                    601.0     650.1     701.3     ns      extracted
+Output common mode at ready        5.74      5.74      7.37      mV      extracted
+Enable to bias_ready               142.2     173.9     208.9     ns      extracted
 Bias start-up, to 5 % of final     173.1     173.1     205.3     ns      extracted
-Output noise at a = 1/16 (est.)              209.1               uV rms  extracted
-Output offset, mean                          -1.03               mV      extracted
-Output offset, sigma                         3.22                mV      extracted
-Output offset, mean -/+ 3 sigma    -10.70              8.63      mV      extracted
-Active power                                 440.1     693.1     uW      extracted
-Power-down current                           0.128     0.156     uA      extracted
-OTA phase margin                   83.1      84.4      84.4      deg     extracted
-CMFB phase margin                  65.9      81.1      84.8      deg     extracted
-OTA DC gain                        63.41     66.18     66.49     dB      extracted
-OTA loop gain, p1, 10 kHz          55.9      59.7      60.7      dB      extracted
-Model against transistors, step    0.0734    0.0734    0.1998    %       model
-THD, 1 Vpp, a = 1/4                -86.81    -86.81    -73.23    dB      model
+Output noise at a = 1/16 (est.)              227.7               uV rms  extracted
+Output offset, mean                          -0.92               mV      extracted
+Output offset, sigma                         2.69                mV      extracted
+Output offset, mean -/+ 3 sigma    -8.97               7.14      mV      extracted
+Active power                                 430.4     679.0     uW      extracted
+Power-down current                           0.130     0.158     uA      extracted
+OTA phase margin                   82.4      83.7      83.7      deg     extracted
+CMFB phase margin                  66.8      82.3      85.6      deg     extracted
+OTA DC gain                        67.64     68.44     68.44     dB      extracted
+OTA loop gain, p1, 10 kHz          60.2      61.6      61.6      dB      extracted
+Model against transistors, step    0.0748    0.0748    0.2252    %       model
+THD, 1 Vpp, a = 1/4                -126.56   -119.88   -100.57   dB      model
 =================================  ========  ========  ========  ======  ===============
 
 The output noise is an estimate from .noise of the frozen channel plus
@@ -153,9 +153,9 @@ less vcm.
 Corner            ready, ns       bias_ready, ns  cm error, mV    cm_final,
                   (worst case)                    (worst case)    mV
 ================  ==============  ==============  ==============  ===========
-tt                650.2           173.9           3.31            -3.29
-ss_1v62_m40C      701.4           208.8           4.84            -9.11
-ff_1v98_85C       601.0           142.2           4.25            0.36
+tt                650.1           173.9           5.74            -12.40
+ss_1v62_m40C      701.3           208.9           5.91            -16.96
+ff_1v98_85C       601.0           142.2           7.37            -11.36
 ================  ==============  ==============  ==============  ===========
 
 Ready follows enable by the bias start-up, two periods of the synchronizer
@@ -177,10 +177,10 @@ section 4.
 ===============================  ==========  =================================
 Term                             uV rms      Basis
 ===============================  ==========  =================================
-OTA noise in hold                183.7       .noise, 10 kHz to 1 GHz
+OTA noise in hold                204.3       .noise, 10 kHz to 1 GHz
 Sampled kT/C                     97.9        4kT/Cs times a/(2 - a), Cs 55.8 fF
-OTA noise frozen on Ci at p2e    19.5        summing-node .noise in p2
-Total (root sum of squares)      209.1       against 500 uV
+OTA noise frozen on Ci at p2e    22.1        summing-node .noise in p2
+Total (root sum of squares)      227.7       against 500 uV
 ===============================  ==========  =================================
 
 
@@ -200,7 +200,7 @@ phase, input and bottom plate. doc/layout.rst gives the array's map, the
 extracted load of each summing node and top plate, and the coupling into
 them from switched nets (below 1.2 fF from any phase or bottom plate).
 
-The core measures 139.5 um by 364.2 um. Its area is 50802 um2, as
+The core measures 142.7 um by 410.6 um. Its area is 58588 um2, as
 lavets_core.area_um2 printed by the run of section 4, in which DRC found
 no error and LVS matched. The plot above is made by `make plot` from the
 GDS that `make layout` writes.
@@ -228,15 +228,15 @@ section 4.
 =====================  ==========  ============  ===========  =======================
 Figure                 tt          ss_1v62_m40C  ff_1v98_85C  Source
 =====================  ==========  ============  ===========  =======================
-step_error_pct         0.0734      0.1998        0.0919       model against extracted
-thd_db                 -86.81      -84.49        -73.23       model
+step_error_pct         0.0748      0.2252        0.1036       model against extracted
+thd_db                 -119.88     -126.56       -100.57      model
 a_fast                 0.24986     0.24988       0.24984      extracted capacitances
-a_slow                 0.062346    0.062366      0.062321     extracted capacitances
-gain_db                66.18       66.49         63.41        extracted OTA
-swing_positive_v       0.6388      0.6011        0.4779       extracted OTA
-sharpness              5           5             3            extracted OTA
-offset_mv              0.1916      0.1948        0.2980       extracted core step
-settle_error_ppm       137.23      656.38        14.99        extracted core step
+a_slow                 0.062345    0.062365      0.062321     extracted capacitances
+gain_db                68.44       67.64         67.73        extracted OTA
+swing_positive_v       0.9118      1.0151        0.7778       extracted OTA
+sharpness              8           8             6            extracted OTA
+offset_mv              -0.7568     -0.5377       -0.8595      extracted core step
+settle_error_ppm       131.31      767.38        6.67         extracted core step
 =====================  ==========  ============  ===========  =======================
 
 The plot below shows a 1 V step at both speeds on transistors (leaves
@@ -252,20 +252,17 @@ averager. doc/plots.rst names the runs that made it.
 The items below are open in signoff/pending. None is a locked row at the
 locked corners, and both configurations end in SIGNOFF PASS.
 
-- CI budget: 235.7 CPU minutes and 38.3 minutes on 8 cores against 200
-  and 30, in the last run (doc/ci_budget.rst). The offset row's accuracy and the
-  sequencer's decks set most of the rest.
-- Offset sigma: 3.22 mV against the 2.2 mV budget. The offset row holds at
-  -10.70 to 8.63 mV (doc/mismatch.rst).
-- The OTA input common-mode sweep of `make review` does not yet show the
-  pair's margin at ss_1v62_m40C (doc/design_review.rst).
+- CI budget: 204.8 CPU minutes against 200 in the last run, with 28.3
+  minutes of wall time on 8 cores against 30 (doc/ci_budget.rst). The
+  decks that hold the sequencer and the offset row need a 0.25 ns step,
+  and the clock generator's hd cells take about a third of every run.
+- Offset sigma: 2.69 mV against the 2.2 mV budget. The offset row holds at
+  -8.97 to 7.14 mV (doc/mismatch.rst).
 - A Ci unit left out of one half alone moves coefficient_slow by about
   3 %, inside its 5 % window, so no row catches that slip. The planted
   fault leaves a unit out of each half (doc/model.rst).
-- At the crossed corner ss_1v98_m40C the non-overlap gap is 0.979 ns
-  against the 1 ns set for the fast corner. At ss_1v62_85C and ff_1v62_85C
-  the OTA's gain falls under its 60 dB budget (p1 loop gain 55.8 and
-  48.0 dB), and at ff_1v62_85C the model's fit of the OTA fails and the
-  model misses 1 % agreement (2.13 %). The wake, both loops' margins, the
-  switches and the sequencer hold at all ten crossings
-  (doc/crossings.rst).
+
+The ten crossed corners hold every figure that doc/crossings.rst records,
+with the OTA's fitted gain at 64.6 dB or more and the model within 0.1 %
+of the transistors at the five crossings at 85 C, and a non-overlap gap of
+1.295 ns or more.

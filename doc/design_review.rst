@@ -126,13 +126,13 @@ R4    S         A coupling capacitance from a switched net   The drawn core runs
                 extra Cs, and 1 fF moves a = 1/16 by about   side, between vss tracks, away from phases,   coupling table in doc/layout.rst
                 2 %.                                         inputs and bottom plates. The coupling is
                                                              read from the extracted core.
-R5    S         CI took about 32 minutes and 270 CPU         Clock generator drivers sized to their loads  CI prints each configuration's wall and CPU
-                minutes on 8 cores, over CI's limit on a     (about 20 % less time a period), the offset   time and the CPU time of make test;
-                2-core machine once the extracted core and   bench fitted over 16 periods after reset      doc/ci_budget.rst. Not met: 243.5 CPU
-                faults are added.                            from a 400 ns release, the step decks at a    minutes and 39.8 minutes on 8 cores on
-                                                             1 ns largest step, both configurations run    53d59f0 with the model bench, the Ci-unit
-                                                             side by side.                                 fault and the flow added, listed in
-                                                                                                           signoff/pending (ci_budget)
+R5    S         CI took about 32 minutes and 270 CPU         Clock generator drivers sized to their        CI prints each configuration's wall and CPU
+                minutes on 8 cores, over CI's limit on a     loads, step decks at a 1 ns largest step,     time and the CPU time of make test;
+                2-core machine once the extracted core and   fingers as long as rule LU.3 allows (137      doc/ci_budget.rst. Wall time met, 28.3
+                faults are added.                            extracted transistors against 207), offset    minutes on 23379c5. CPU not met, 204.8
+                                                             fitted over six periods from a 300 ns         minutes against 200, listed in
+                                                             release, the Ci-unit fault beside the         signoff/pending (ci_budget)
+                                                             channel's rows in the core's configuration.
 R6    M         The CMFB switches' common-mode charge set    Equal-width minimum transmission gates, two   wake prints cm_final_mv at three corners
                 the output common mode's final value, about  refresh units a side, and the refresh
                 17 mV at ff.                                 capacitors join the sense capacitors in p1,
@@ -164,6 +164,7 @@ R12   M         ota_loop, cmfb_loop and noise repeated one   One frozen-core fix
 R13   M         The offset row's sigma of about 2.5 mV was   The sinks, the largest share, went to L = 2   offset row on CI's draw; a second fixed-seed
                 above the 2.2 mV budget, and a 30-sample     and the input pair to twice its width (1.80   draw of 30 by make mismatch
                 sigma moves by about 13 % between draws.     mV sigma estimated against 2.77 mV).          (doc/mismatch.rst). Not met yet: CI's draw
-                                                                                                           on the extracted leaves gave 2.50 mV,
-                                                                                                           listed in signoff/pending (offset_sigma)
+                                                                                                           on 23379c5 gave 2.69 mV after two more
+                                                                                                           changes, listed in signoff/pending
+                                                                                                           (offset_sigma)
 ====  ========  ===========================================  ============================================  ============================================

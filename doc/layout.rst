@@ -160,28 +160,31 @@ lavets_ota` and tools/coupling.tcl).
 5 Sign-off
 ----------
 
-The table below lists the checks of signoff/lavets_core.toml that were run,
-each with its command.
+`.ci/run` runs `signoff run signoff/lavets_core.toml` whole. On a clean
+clone of revision 23379c5 it printed the results below, with the layout of
+revision ee4a2b7.
 
-==================  ==========================================================  ===============
-Check               Command                                                     Result
-==================  ==========================================================  ===============
-drc, lvs, pex       `signoff run signoff/lavets_core.toml --only drc,lvs,pex`   pass
-coefficient_slow    `signoff sim signoff/lavets_core.toml step_slow --corner    0.062487 at tt
-                    tt`, extracted core
-faults              `signoff run signoff/lavets_core.toml --only faults`        caught by lvs
-==================  ==========================================================  ===============
+==================  ==============================================  ==============================
+Check               Scope                                           Result
+==================  ==============================================  ==============================
+drc                 Magic's full rules and the kit's KLayout deck   zero errors
+lvs                 whole core against its schematic                match
+pex                 capacitance only                                written
+coefficient_slow    step_slow on the whole extracted core           0.062532, 0.062429, 0.062501
+                                                                    at tt, ss_1v62_m40C,
+                                                                    ff_1v98_85C
+faults              layout_via, ci_unit_missing                     caught by lvs and by
+                                                                    coefficient_slow
+==================  ==============================================  ==============================
 
-DRC is the kit's KLayout deck and Magic's full rules, antennas not run.
-The step run at tt also printed dc_gain 0.99943 and a fit rms of
-0.0074 mV, and took about 14 minutes of wall time with three other
-simulations on the machine. coefficient_slow at ss_1v62_m40C and
-ff_1v98_85C on the extracted core was not run here and is left to
-`signoff run` of the configuration.
+Antenna and density rules are not run. The configuration took 20.3
+minutes of wall time and 41.9 CPU minutes beside the channel's.
 
-The planted fault (tests/faults/layout_via.patch) leaves out the via1 that
+The planted fault tests/faults/layout_via.patch leaves out the via1 that
 ties the enable inverter's VPWR rail to vdd, and LVS reports the extra
-well net.
+well net. tests/faults/ci_unit_missing.patch leaves one Ci unit out of
+each half in schematic and layout alike, so LVS matches and
+coefficient_slow must catch it (doc/model.rst).
 
 The three leaves are also extracted on their own by `signoff extract
 signoff/lavets.toml lavets_sampler lavets_ota lavets_cmfb`, and each

@@ -176,10 +176,10 @@ With the gain at one the count gives 1.8 mV.
 2.4 Later changes
 .................
 
-Three later changes moved the offset. The draws below are all CI's draw
+Four later changes moved the offset. The draws below are all CI's draw
 of the row (`signoff sim signoff/lavets.toml offset --corner tt --samples
 30`, no seed given, leaves extracted), in mV. A change of the extracted
-device list changes the draw, so only the last two lines are paired
+device list changes the draw, so only the last three lines are paired
 draws of the same devices.
 
 ========  ==============================================  =====  =====  ===============
@@ -188,10 +188,12 @@ Revision  Change                                          Mean   Sigma  3-sigma 
 53d59f0   as in section 2.2                               -1.03  3.22   -10.70 to 8.63
 5b5515d   longer fingers, deck ended 8 periods after      -2.03  3.40   -12.23 to 8.17
           reset (doc/ci_budget.rst)
-bdfe880   sinks W 42, L 3 with their replicas              -1.42  3.00   -10.42 to 7.58
+bdfe880   sinks W 42, L 3 with their replicas             -1.42  3.00   -10.42 to 7.58
           (doc/failures/ota-gain-hot.md)
 ee4a2b7   Cs0 top plates one track from their shields     -0.97  2.68   -9.01 to 7.06
           (doc/layout.rst)
+23379c5   deck from a 300 ns release over six periods,    -0.92  2.69   -8.97 to 7.14
+          `.ci/run` (doc/ci_budget.rst)
 ========  ==============================================  =====  =====  ===============
 
 The sinks' share falls with their larger area, by the count of section

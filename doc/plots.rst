@@ -90,14 +90,14 @@ doc/plots/model_tt.svh is missing, or when any run or sampled file is
 missing. Each plot's title names the revision that made it. The revision
 ends in -modified when the working tree differed from it.
 
-The committed plots were made on revision 96f4e4c, after the OTA's input
-pair had its n-well tied to vdd. doc/plots/model_tt.svh was made by
-`make model-tt` on revision 5c58825 (the same circuits), whose model bench
-printed a model_agreement figure of 0.0734 % at tt, and `make plots` then
-ran on the commit that holds it. Neither command was timed. The earlier
-runs of the same targets, on revisions 2b45ef3 (make model-tt, 368 s of
-CPU) and a7e6add (make plots, 849 s of CPU, on a shared machine), drew the
-plots before the pair's change.
+The committed plots were made on revision fd64660, with the OTA's sinks
+at W 42, L 3, the clock generator's gap loop on the driven phases and the
+longer fingers. doc/plots/model_tt.svh was made by `make model-tt` on
+revision a6272f8 (the same circuits), whose model bench printed a
+step error of 0.0748 % at tt, and `make plots` then ran on the commit
+that holds it. Neither command was timed. The earlier runs of the same
+targets, on revisions 5c58825 and 96f4e4c, drew the plots before these
+changes.
 
 The model bench in `make model-tt` runs its OTA curve and its 64-period
 step at a largest step of 1 ns and its short step at 0.25 ns. Its
