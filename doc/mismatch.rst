@@ -17,10 +17,10 @@ The locked wake rows have no samples, so signoff/mismatch.toml includes
 signoff/lavets.toml and adds two unlocked rows with ten samples at
 ss_1v62_m40C on wake.ready_ns (1000 ns max) and wake.cm_error_mv (10 mV
 max). The draw below is the first command of `make mismatch`, run on
-revision 054ba5b (the circuits and decks of 53d59f0, wake deck at a 0.25 ns
-largest step) on five cores:
+revision 5471667 (the circuits and decks of 23379c5, wake deck at a 0.25 ns
+largest step) on eight cores:
 
-    signoff sim signoff/mismatch.toml wake --corner ss_1v62_m40C --samples 10 --seed 7 -j 5 --out build/signoff/mismatch.wake
+    signoff sim signoff/mismatch.toml wake --corner ss_1v62_m40C --samples 10 --seed 7 -j 8 --out build/signoff/mismatch.wake
 
 Each sample is the worst of the bench's three enable timings, and
 cm_final_mv is the settled output common mode less vcm. The table below gives
@@ -29,24 +29,27 @@ every sample, and the first line is the run without mismatch.
 ==============  =========  ==============  ============  ============
 Sample          ready_ns   bias_ready_ns   cm_error_mv   cm_final_mv
 ==============  =========  ==============  ============  ============
-none (nominal)  701.4      208.8           4.84          -9.11
-70001           701.4      207.1           5.62          -13.66
-70002           650.4      195.6           4.61          -1.59
-70003           699.3      199.5           4.03          -5.72
-70004           701.4      209.0           5.17          -10.72
-70005           701.3      215.3           3.63          3.76
-70006           701.4      222.4           3.67          -4.11
-70007           701.4      206.9           5.69          -15.55
-70008           701.4      207.9           6.19          -20.51
-70009           701.3      212.9           6.95          -26.79
-70010           701.4      206.6           5.75          -16.06
+none (nominal)  701.3      208.9           5.91          -16.96
+70001           701.4      207.1           6.48          -21.02
+70002           650.4      195.6           5.18          -11.27
+70003           699.3      199.5           5.71          -21.30
+70004           701.4      209.0           6.25          -17.67
+70005           701.3      215.2           5.49          -9.30
+70006           701.3      222.5           5.55          -13.92
+70007           701.4      206.9           7.99          -25.54
+70008           701.3      207.9           5.86          -19.32
+70009           701.3      212.8           6.33          -20.32
+70010           701.4      206.6           6.39          -19.86
 ==============  =========  ==============  ============  ============
 
-Every sample met both rows. The settled common mode moved over 30.5 mV
+Every sample met both rows. The settled common mode moved over 16.2 mV
 between samples, as the sinks' balance point moved against vbref, while the
-error after ready stayed between 3.63 and 6.95 mV. An earlier draw on the
-same seed, with the schematics and before the input pair's n-well was tied
-to vdd, gave errors of 0.22 to 2.82 mV and settled values over 13.6 mV.
+error after ready stayed between 5.18 and 7.99 mV. The same draw on
+revision 054ba5b, before the OTA's larger sinks, the clock generator's new
+gap loop and the longer fingers, gave errors of 3.63 to 6.95 mV and
+settled values over 30.5 mV. An earlier draw on the same seed, with the
+schematics and before the input pair's n-well was tied to vdd, gave errors
+of 0.22 to 2.82 mV and settled values over 13.6 mV.
 
 2 Output offset
 ---------------
@@ -89,17 +92,19 @@ charge is a one-off step that decays before the settle fit's final value.
 
 The offset row (offset.output_mv, 3 sigma of 30 samples within 15 mV) was run
 on a second fixed seed, the second command of `make mismatch`, on revision
-054ba5b with the leaves extracted, on three cores:
+5471667 with the leaves extracted, on eight cores:
 
-    signoff sim signoff/lavets.toml offset --corner tt --samples 30 --seed 7 -j 3 --out build/signoff/mismatch.offset
+    signoff sim signoff/lavets.toml offset --corner tt --samples 30 --seed 7 -j 8 --out build/signoff/mismatch.offset
 
 CI's draw (`signoff run`, no seed given) is that of the clean-clone run of
-`.ci/run` on revision 53d59f0, on the same netlists. The table gives both
-draws and the earlier ones, in mV.
+`.ci/run` on revision 23379c5, on the same netlists and deck. The table
+gives both draws and the earlier ones, in mV.
 
 ================================  ========  =====  =====  ===============  ===============
 Draw                              Samples   Mean   Sigma  3-sigma range    Lowest, highest
 ================================  ========  =====  =====  ===============  ===============
+CI's draw, 23379c5, extracted     30        -0.92  2.69   -8.97 to 7.14    -6.85, 5.32
+seed 7, 5471667, extracted        30        -0.47  2.97   -9.39 to 8.46    -7.31, 5.92
 CI's draw, 53d59f0, extracted     30        -1.03  3.22   -10.70 to 8.63   -7.02, 6.92
 seed 7, 054ba5b, extracted        30        -0.57  2.76   -8.85 to 7.71    -6.06, 3.72
 CI's draw, abb3731, extracted     30        -0.53  3.03   -9.63 to 8.57
@@ -108,7 +113,7 @@ seed 7, schematics, before        28         0.36  2.02   -5.7 to 6.4      -4.7,
 ================================  ========  =====  =====  ===============  ===============
 
 The row holds on both draws of the present circuit, with the 3-sigma range
-at 71 % and 59 % of the 15 mV limit. Both sigmas are above the 2.2 mV
+at 60 % and 63 % of the 15 mV limit. Both sigmas are above the 2.2 mV
 budget, and the offset sigma stays open in signoff/pending. Section 2.3
 gives where it comes from. The earlier seed-7 draw had 28 of its 30
 samples when its run was stopped, and its figures are from those 28.
