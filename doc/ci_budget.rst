@@ -129,7 +129,7 @@ revision 5b5515d), so the deck keeps 0.25 ns and the default trtol.
 3 Measured run
 --------------
 
-`.ci/run` was run on a clean clone of revision 23379c5, with ../shared
+`.ci/run` was first run on a clean clone of revision 23379c5, with ../shared
 beside it (read-only), an empty HOME and the machine to itself, on 8
 cores. It ended with exit 0, SIGNOFF PASS for both configurations and
 `make unit` at 99 and 20 passed. The table below gives the times that CI
@@ -173,6 +173,16 @@ The run is within its wall-time target (28.3 minutes against 30) and over
 its CPU target by 4.8 minutes (204.8 against 200). On a 2-core machine it
 would take about 103 minutes, inside CI's limit of 120. No row, sample or
 corner was dropped.
+
+A second clean-clone run, of revision e36d09a (the circuits, decks and
+configurations of 23379c5, with documents, plots and signoff/pending
+changed), printed the same values.csv files for both configurations and
+ended in SIGNOFF PASS for both. It took 22.0 minutes of wall time and
+154.1 CPU minutes for make test (21.8 and 122.4 for signoff/lavets.toml,
+15.2 and 31.4 for signoff/lavets_core.toml), within both targets. The two
+runs did the same work, so the 25 % between their CPU times is the
+machine's, as section 1 found for single decks. The budget is met on the
+later run and was missed by 2.4 % on the earlier one.
 
 Earlier runs of revisions 53d59f0 and b99fcdd, before the attempts of
 section 4 numbered 4 and 5, took 39.8 and 38.3 minutes of wall time and

@@ -249,13 +249,12 @@ averager. doc/plots.rst names the runs that made it.
 9 Open items
 ------------
 
-The items below are open in signoff/pending. None is a locked row at the
+The items below are open in signoff/pending. The CI budget (200 CPU and
+30 wall minutes) was met by the last `.ci/run` (154.1 and 22.0 minutes on
+revision e36d09a) and missed by an earlier run of the same circuits
+(204.8 and 28.3 minutes, doc/ci_budget.rst). None is a locked row at the
 locked corners, and both configurations end in SIGNOFF PASS.
 
-- CI budget: 204.8 CPU minutes against 200 in the last run, with 28.3
-  minutes of wall time on 8 cores against 30 (doc/ci_budget.rst). The
-  decks that hold the sequencer and the offset row need a 0.25 ns step,
-  and the clock generator's hd cells take about a third of every run.
 - Offset sigma: 2.69 mV against the 2.2 mV budget. The offset row holds at
   -8.97 to 7.14 mV (doc/mismatch.rst).
 - A Ci unit left out of one half alone moves coefficient_slow by about

@@ -128,10 +128,10 @@ R4    S         A coupling capacitance from a switched net   The drawn core runs
                                                              read from the extracted core.
 R5    S         CI took about 32 minutes and 270 CPU         Clock generator drivers sized to their        CI prints each configuration's wall and CPU
                 minutes on 8 cores, over CI's limit on a     loads, step decks at a 1 ns largest step,     time and the CPU time of make test;
-                2-core machine once the extracted core and   fingers as long as rule LU.3 allows (137      doc/ci_budget.rst. Wall time met, 28.3
-                faults are added.                            extracted transistors against 207), offset    minutes on 23379c5. CPU not met, 204.8
-                                                             fitted over six periods from a 300 ns         minutes against 200, listed in
-                                                             release, the Ci-unit fault beside the         signoff/pending (ci_budget)
+                2-core machine once the extracted core and   fingers as long as rule LU.3 allows (137      doc/ci_budget.rst. Met on e36d09a, 22.0
+                faults are added.                            extracted transistors against 207), offset    and 154.1 minutes; 204.8 CPU minutes on
+                                                             fitted over six periods from a 300 ns         23379c5, the same work
+                                                             release, the Ci-unit fault beside the
                                                              channel's rows in the core's configuration.
 R6    M         The CMFB switches' common-mode charge set    Equal-width minimum transmission gates, two   wake prints cm_final_mv at three corners
                 the output common mode's final value, about  refresh units a side, and the refresh

@@ -89,10 +89,11 @@ coefficient_slow in signoff/lavets_core.toml, the stuck start-up branch by
 bias_startup and the early ready by sequencer_bench in signoff/lavets.toml.
 The OTA's DC gain that the model bench fitted was 68.44, 67.64 and
 67.73 dB at tt, ss_1v62_m40C and ff_1v98_85C. `make test` took 28.3
-minutes of wall time on 8 cores, within the 30 that CI is held to, and
-204.8 CPU minutes (203.5 user, 1.3 system), over the 200 minutes
-(doc/ci_budget.rst and signoff/pending). signoff/lavets.toml took 28.1
-minutes and 162.8 CPU minutes, signoff/lavets_core.toml 20.3 and 41.9.
+minutes of wall time on 8 cores and 204.8 CPU minutes, over the 200 that
+CI is held to. The last `.ci/run`, on revision e36d09a (documents and
+pending rows changed since), printed the same values.csv files, ended in
+SIGNOFF PASS for both configurations and took 22.0 minutes and 154.1 CPU
+minutes, within both targets (doc/ci_budget.rst).
 
 The channel bench wakes the channel from power-down with the input at
 -0.5 V differential and its common mode at vdd/2 - 0.1 V. It then steps the
