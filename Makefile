@@ -181,19 +181,19 @@ sequencer_flow:
 MISMATCH_SEED := 7
 
 mismatch: build
-	signoff sim signoff/mismatch.toml wake --corner ss_1v62_m40C --samples 10 \
+	signoff sim sweeps/mismatch.toml wake --corner ss_1v62_m40C --samples 10 \
 	    --seed $(MISMATCH_SEED) -j 3 --out build/signoff/mismatch.wake
 	signoff sim $(CONFIG) offset --corner tt --samples 30 \
 	    --seed $(MISMATCH_SEED) -j 3 --out build/signoff/mismatch.offset
 
 # Crossed corners, outside CI: each block's shortest bench and the wake
-# bench once at every crossing of signoff/crossings.toml, three runs at a
+# bench once at every crossing of sweeps/crossings.toml, three runs at a
 # time. Logs and reports go to build/crossings.
 CROSSED  := ss_1v98_m40C,ss_1v62_85C,ff_1v62_85C,ff_1v98_m40C,ss_1v62_m40C_rclow,ff_1v98_85C_rchigh,sf_1v62_m40C,fs_1v62_m40C,sf_1v98_85C,fs_1v98_85C
 CROSSING_BENCHES := bias_start ota_loop cmfb_loop switch_r clkgen sequencer_tr wake
 
 crossings: build
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSED) -j 3 --out build/crossings
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSED) -j 3 --out build/crossings
 
 # Wake time against the enable phase, outside CI: the enable edge moves
 # over one clock period in ten steps at the slow and the fast corner, four

@@ -11,8 +11,9 @@ unchanged.
 1 Corners
 ---------
 
-signoff/crossings.toml includes signoff/lavets.toml and adds the ten
-corners listed below. Typical passives are the kit's nominal resistors and
+sweeps/crossings.toml includes signoff/lavets.toml and adds the ten
+corners listed below. It stood in signoff/ when the runs of this
+document were made, and the commands below name it there. Typical passives are the kit's nominal resistors and
 capacitors.
 
 ====================  =======  ======  ==========  =========

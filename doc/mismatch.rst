@@ -13,7 +13,8 @@ signoff/lavets.toml does, and the earlier draws named below the schematics.
 1 Wake common mode
 ------------------
 
-The locked wake rows have no samples, so signoff/mismatch.toml includes
+The locked wake rows have no samples, so sweeps/mismatch.toml (in signoff/
+when the runs below were made) includes
 signoff/lavets.toml and adds two unlocked rows with ten samples at
 ss_1v62_m40C on wake.ready_ns (1000 ns max) and wake.cm_error_mv (10 mV
 max). The draw below is the first command of `make mismatch`, run on

@@ -165,14 +165,15 @@ The make targets below serve design work and the records in doc/.
 | make model-tt | doc/plots/model_tt.svh, the model's parameters from the model bench at tt |
 | make symbols | the leaf symbols in xschem/ from their schematics |
 | make review | the block benches that no row names (input common-mode range, switch resistance, phase gaps, sequencer on transistors) |
-| make mismatch | ten wake samples at ss_1v62_m40C and a second offset draw, through signoff/mismatch.toml |
-| make crossings | the block benches and the wake bench at the ten crossed corners of signoff/crossings.toml |
+| make mismatch | ten wake samples at ss_1v62_m40C and a second offset draw, through sweeps/mismatch.toml |
+| make crossings | the block benches and the wake bench at the ten crossed corners of sweeps/crossings.toml |
 | make wake-sweep | the wake bench at ten enable phases over one clock period, at ss_1v62_m40C and ff_1v98_85C |
 | make sequencer | the sequencer's reset test, testbench and OpenROAD flow, as their command benches run them |
 | make lint-model | the channel model compiled in Icarus and linted in Verilator |
 
-signoff/mismatch.toml and signoff/crossings.toml include signoff/lavets.toml
-and serve `signoff sim` alone, outside CI. The first adds unlocked mismatch
+sweeps/mismatch.toml and sweeps/crossings.toml include signoff/lavets.toml
+and serve `signoff sim` alone, outside CI. They are kept out of signoff/,
+which holds only the configurations that CI signs off. The first adds unlocked mismatch
 rows for the wake bench, the second adds the crossed corners.
 
 ## Symbols
@@ -203,5 +204,6 @@ The folders are laid out below.
 | benches | ngspice decks |
 | tools | Tcl: raw-file reader, step fitter, wake-time extractor, tracking error, coupling report, sequencer synthesis, model parameters |
 | tests | tests of the tools and the symbols; cases/ holds the inputs that they use, faults/ the planted faults |
-| signoff | lavets.toml, lavets_core.toml, the locked limits, crossings.toml, mismatch.toml, pending |
+| signoff | lavets.toml, lavets_core.toml, the locked limits, pending |
+| sweeps | crossings.toml, mismatch.toml: configurations for `signoff sim` outside CI |
 | doc | design review, layout notes and PNG, datasheet plots (plots/ holds their scripts), design failure notes, CI budget, mismatch runs, crossed corners |
