@@ -2,7 +2,8 @@
 * core_fixture.spice   core, clocks and bias with bench drives and load
 * ------------------------------------------------------------------------
 * The deck that includes this sets speed_level, step, input_cm, release
-* and step_time.
+* and step_time. A deck whose speed changes with the step sets speed_final
+* after the include, because the last .param of a name wins.
 
 .include $ROOT/spice/lavets_core.spice
 
@@ -10,11 +11,13 @@
 Vdd     vdd     0  {vdd}
 Vbench  vbench  0  {vdd}
 
+.param speed_final = {speed_level}
+
 * clock, run, reset and speed through kit buffers
 Vclk    clk_src    0  pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
 Vrun    run_src    0  pwl(0 0 10n 0 10.5n {vdd})
 Vreset  reset_src  0  pwl(0 {vdd} {release} {vdd} {release+0.5n} 0)
-Vspeed  speed_src  0  {speed_level}
+Vspeed  speed_src  0  pwl(0 {speed_level} {step_time} {speed_level} {step_time+0.5n} {speed_final})
 Venable enable_src 0  pwl(0 0 5n 0 5.5n {vdd})
 Xclkbuf clk_src    0 0 vbench vbench clk      sky130_fd_sc_hd__buf_4
 Xrunbuf run_src    0 0 vbench vbench run      sky130_fd_sc_hd__buf_2

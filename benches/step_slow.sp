@@ -3,20 +3,25 @@ lavets 128-period step at the 1/16 speed
 * step_slow.sp   1 V step of core, clocks and bias, 1/16 speed
 * ------------------------------------------------------------------------
 
-.param speed_level = 0
+.param speed_level = 1
 .param step        = 1.0
 .param input_cm    = {vdd/2}
-.param release     = 700n
-.param step_time   = 1275n
+.param release     = 400n
+.param step_time   = 1475n
 
 .include $ROOT/benches/core_fixture.spice
+
+* The level before the step settles at 1/4 over ten periods, and the speed
+* falls to 1/16 with the input, so that the retiming on the fall of p2
+* gives every period after the step the slow speed.
+.param speed_final = 0
 
 .save v(vout_p) v(vout_n) v(src_p) v(src_n) v(clk)
 
 .control
 set num_threads=1
 * time step: 1 ns at most (doc/ci_budget.rst)
-tran 0.1n 14.2u 0 1n
+tran 0.1n 14.4u 0 1n
 let vod = v(vout_p) - v(vout_n)
 let vid = v(src_p) - v(src_n)
 write step.raw vod vid v(clk)

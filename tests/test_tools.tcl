@@ -241,12 +241,17 @@ test fit-3.2 {fit from a raw file catches a halved coefficient and an inverted s
 
 # Full-scale step from reset: the output is held at 0 until release_period,
 # settles toward gain * low, and the input steps to high at 1.25 us.
-proc full_scale_waveform {a gain low high release_period {periods 60}} {
+# A given a_before is the coefficient of the periods before the step.
+proc full_scale_waveform {a gain low high release_period {periods 60} {a_before ""}} {
+    if {$a_before eq ""} {
+        set a_before $a
+    }
     set times {}; set clk {}; set vod {}; set vid {}
     set y 0.0
     for {set period 0} {$period < $periods} {incr period} {
         set start [expr {$period * 100e-9}]
         set x [expr {$start + 30e-9 >= 1.25e-6 ? $high : $low}]
+        set coefficient [expr {$start + 30e-9 >= 1.25e-6 ? $a : $a_before}]
         foreach offset {0 1e-9 49e-9 50e-9 51e-9 99e-9} level {0 1.8 1.8 0 0 0} {
             set time [expr {$start + $offset}]
             lappend times $time
@@ -255,7 +260,7 @@ proc full_scale_waveform {a gain low high release_period {periods 60}} {
             lappend vod $y
         }
         if {$period >= $release_period} {
-            set y [expr {$y + $a * ($gain * $x - $y)}]
+            set y [expr {$y + $coefficient * ($gain * $x - $y)}]
         }
     }
     return [list $times $clk $vod $vid]
@@ -294,6 +299,51 @@ test fit-3.7 {a step before the release fails} -body {
 test fit-3.8 {too few samples before the step fail} -body {
     step_fit::step {0.0 0.1} [averager 0.25 1.0 0.0 0.4 32] 0.0 0.4
 } -returnCodes error -match glob -result {*fewer than three*}
+
+# speed changed with the step
+test fit-4.1 {a step from a level settled at 1/4 to 1/16 gives gain and 1/16} -body {
+    lassign [full_scale_waveform 0.0625 0.99 -0.5 0.5 2 140 0.25] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.25e-6 1.25e-6 speed_step]
+    list [expr {abs([dict get $result coefficient] - 0.0625) < 1e-4}] \
+         [expr {abs([dict get $result coefficient_before] - 0.25) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain] - 0.99) < 1e-4}] \
+         [expr {abs([dict get $result level] + 0.495) < 1e-4}]
+} -result {1 1 1 1}
+
+test fit-4.2 {a doubled coefficient after the speed step is reported as such} -body {
+    lassign [full_scale_waveform 0.125 1.0 -0.5 0.5 2 140 0.25] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.25e-6 1.25e-6 speed_step]
+    list [expr {abs([dict get $result coefficient] - 0.125) < 1e-4}] \
+         [expr {[dict get $result coefficient] > 0.065625}]
+} -result {1 1}
+
+test fit-4.3 {an inverted output through a speed step gives a negative gain} -body {
+    lassign [full_scale_waveform 0.0625 -1.0 -0.5 0.5 2 140 0.25] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set result [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.25e-6 1.25e-6 speed_step]
+    expr {abs([dict get $result dc_gain] + 1.0) < 1e-4}
+} -result 1
+
+test fit-4.4 {one shared coefficient misreads a speed step} -body {
+    lassign [full_scale_waveform 0.0625 1.0 -0.5 0.5 2 140 0.25] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    set shared [step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.25e-6 1.25e-6]
+    expr {[dict get $shared rms] > 1e-3}
+} -result 1
+
+test fit-4.5 {too few samples before a speed step fail} -body {
+    step_fit::speed_step {-0.3 -0.4 -0.45} [averager 0.0625 1.0 -0.5 0.5 32] -0.5 0.5
+} -returnCodes error -match glob -result {*fewer than four*}
+
+test fit-4.6 {an unknown fit fails} -body {
+    step_fit::step_from_raw [file join $scratch step.raw] vod vid clk 0.25e-6 1.25e-6 shared
+} -returnCodes error -match glob -result {*neither*}
+
+test fit-4.7 {a speed step fit from a missing raw file fails} -body {
+    step_fit::step_from_raw [file join $scratch none.raw] vod vid clk 0.25e-6 1.25e-6 speed_step
+} -returnCodes error -match glob -result {*missing*}
 
 test fit-3.3 {fit from a missing raw file fails} -body {
     step_fit::step_from_raw [file join $scratch none.raw] vod vid clk 0.1e-6 1.25e-6

@@ -134,6 +134,31 @@ proc step_fit::step {before after input_before input_after} {
     return $result
 }
 
+# Gain and coefficient of a step that also changes the speed: the stretch
+# before the step runs at another coefficient, so each stretch is fitted
+# alone, and the coefficient is the one after the step. The stretch before
+# must have settled enough for its own fit to give the level.
+proc step_fit::speed_step {before after input_before input_after} {
+    set swing [expr {$input_after - $input_before}]
+    if {abs($swing) < 1e-6} {
+        error "the input does not step"
+    }
+    if {[llength $before] < 4} {
+        error "fewer than four output samples lie before the step"
+    }
+    set first  [fit_stretches [list $before]]
+    set second [fit_stretches [list $after]]
+    set level [lindex [dict get $first finals] 0]
+    set final [lindex [dict get $second finals] 0]
+    set count_first  [llength $before]
+    set count_second [llength $after]
+    set squares [expr {$count_first * pow([dict get $first rms], 2) + $count_second * pow([dict get $second rms], 2)}]
+    return [dict create coefficient [dict get $second coefficient] \
+        coefficient_before [dict get $first coefficient] \
+        level $level final $final dc_gain [expr {($final - $level) / $swing}] \
+        rms [expr {sqrt($squares / ($count_first + $count_second))}]]
+}
+
 # End-of-sample-phase instants of a raw file's clock.
 proc step_fit::sample_instants {raw clock} {
     set clock_values [rawfile::column $raw $clock]
@@ -148,7 +173,11 @@ proc step_fit::sample_instants {raw clock} {
 # Step fit of a transient raw file. The output and input are differential
 # vectors written by the deck, the clock marks the end of each sample
 # phase, reset is released at start_time and the input steps at step_time.
-proc step_fit::step_from_raw {path output input clock start_time step_time} {
+# With fit speed_step the speed changes with the input (step_fit::speed_step).
+proc step_fit::step_from_raw {path output input clock start_time step_time {fit step}} {
+    if {$fit ni {step speed_step}} {
+        error "fit '$fit' is neither step nor speed_step"
+    }
     foreach time [list $start_time $step_time] {
         if {![string is double -strict $time]} {
             error "time '$time' is not a number"
@@ -178,7 +207,7 @@ proc step_fit::step_from_raw {path output input clock start_time step_time} {
     if {[llength $input_before] < 3 || [llength $input_after] < 4} {
         error "the step at $step_time leaves too few periods on one side"
     }
-    return [step $before $after [lindex $input_before end] [lindex $input_after end]]
+    return [$fit $before $after [lindex $input_before end] [lindex $input_after end]]
 }
 
 # Final value of an output that settles from reset, fitted to the samples
@@ -207,23 +236,32 @@ proc step_fit::settle_from_raw {path output clock start_time coefficient} {
 
 # command line
 #   tclsh step_fit.tcl step RAW OUTPUT INPUT CLOCK START_TIME STEP_TIME
+#   tclsh step_fit.tcl speed_step RAW OUTPUT INPUT CLOCK START_TIME STEP_TIME
 #   tclsh step_fit.tcl settle RAW OUTPUT CLOCK START_TIME COEFFICIENT
 if {[info exists argv0] && [file tail $argv0] eq "step_fit.tcl"} {
     set mode [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {!(($mode eq "step" && [llength $arguments] == 6) || ($mode eq "settle" && [llength $arguments] == 5))} {
-        puts stderr "usage: tclsh step_fit.tcl step RAW OUTPUT INPUT CLOCK START_TIME STEP_TIME"
+    if {!(($mode in {step speed_step} && [llength $arguments] == 6) || ($mode eq "settle" && [llength $arguments] == 5))} {
+        puts stderr "usage: tclsh step_fit.tcl step|speed_step RAW OUTPUT INPUT CLOCK START_TIME STEP_TIME"
         puts stderr "       tclsh step_fit.tcl settle RAW OUTPUT CLOCK START_TIME COEFFICIENT"
         exit 2
     }
-    if {[catch {step_fit::${mode}_from_raw {*}$arguments} result]} {
+    if {$mode eq "settle"} {
+        set failed [catch {step_fit::settle_from_raw {*}$arguments} result]
+    } else {
+        set failed [catch {step_fit::step_from_raw {*}$arguments $mode} result]
+    }
+    if {$failed} {
         puts stderr "step_fit: $result"
         exit 1
     }
-    if {$mode eq "step"} {
+    if {$mode ne "settle"} {
         puts [format "dc_gain = %.6f" [dict get $result dc_gain]]
         puts [format "coefficient = %.6f" [dict get $result coefficient]]
         puts [format "level_mv = %.4f" [expr {1000.0 * [dict get $result level]}]]
+    }
+    if {$mode eq "speed_step"} {
+        puts [format "coefficient_before = %.6f" [dict get $result coefficient_before]]
     }
     set name [expr {$mode eq "step" ? "final_mv" : "output_mv"}]
     puts [format "%s = %.4f" $name [expr {1000.0 * [dict get $result final]}]]
