@@ -15,12 +15,12 @@ CORNER   ?= tt
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists symbols rtl layout plot plots model-tt unit lint-model sim bench review mismatch crossings wake-sweep \
+.PHONY: all build netlists symbols rtl route layout plot plots model-tt unit lint-model sim bench review mismatch crossings wake-sweep \
         signoff test clean sequencer sequencer_reset sequencer_bench sequencer_flow
 
 all: build
 
-build: netlists rtl layout
+build: netlists rtl layout route
 
 # ---------------------------------------------------------------- netlists
 # Each xschem run gets its own undo store and a .xschem folder under HOME,
@@ -123,6 +123,16 @@ rtl: build/rtl/lavets_sequencer.spice
 build/rtl/lavets_sequencer.spice: rtl/lavets_sequencer.sv tools/synth_sequencer.tcl
 	tclsh tools/synth_sequencer.tcl
 
+# The routed sequencer, from the stock OpenROAD flow in build/flow on two
+# threads, in about two minutes. The reset test simulates its netlist and
+# sequencer_flow times it, so the flow runs once a build.
+ROUTE_SOURCES := rtl/lavets_sequencer.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/route_sequencer.tcl
+
+route: build/flow/lavets_sequencer.v
+
+build/flow/lavets_sequencer.v: $(ROUTE_SOURCES)
+	tclsh flow/route_sequencer.tcl
+
 # ---------------------------------------------------------------- tests
 
 unit: netlists
@@ -159,18 +169,17 @@ review: build
 	signoff sim $(CONFIG) sequencer_tr --corner ss_1v62_m40C
 
 # ---------------------------------------------------------------- sequencer
-# The logic's three checks, also run by signoff as command benches. The
-# flow works in build/flow and takes about two minutes on two threads.
+# The logic's three checks, also run by signoff as command benches.
 
 sequencer: sequencer_reset sequencer_bench sequencer_flow
 
-sequencer_reset: rtl
+sequencer_reset: rtl route
 	tclsh benches/sequencer_reset.tcl
 
 sequencer_bench:
 	tclsh benches/sequencer_bench.tcl
 
-sequencer_flow:
+sequencer_flow: route
 	tclsh flow/sequencer_flow.tcl
 
 # ---------------------------------------------------------------- mismatch

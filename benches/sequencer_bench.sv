@@ -122,6 +122,41 @@ module sequencer_bench;
         check_outputs(clear ? "clear asserted" : "clear released");
     end
 
+    // Enable alone must clear the sequencer. The check lands before the
+    // model's bias_ready falls, which lags enable by up to 50 ns.
+    int gap_checks = 0;
+
+    always @(negedge enable) begin
+        #0.01;
+        if (dut.bias_ready === 1'b1) begin
+            gap_checks++;
+            compare("ready with bias_ready still high", dut.sequencer.ready, 1'b0, "enable fell");
+            compare("run with bias_ready still high", dut.sequencer.run, 1'b0, "enable fell");
+            compare("reset with bias_ready still high", dut.sequencer.reset, 1'b1, "enable fell");
+        end
+    end
+
+    // No gated clock edge once enable has been low longer than the gate's
+    // own delay, which a unit-delay cell model puts at 1 ns.
+    localparam realtime GATE_SETTLE = 2.0;
+
+    int      idle_edges   = 0;
+    int      gated_edges  = 0;
+    realtime enable_fall  = 0.0;
+
+    always @(negedge enable) enable_fall = $realtime;
+
+    always @(posedge clk) begin
+        if (enable === 1'b0 && $realtime - enable_fall > GATE_SETTLE) idle_edges++;
+    end
+
+    always @(posedge dut.sequencer.gated_clk) begin
+        if (enable === 1'b0 && $realtime - enable_fall > GATE_SETTLE) begin
+            gated_edges++;
+            fail("gated clock rose while enable was low");
+        end
+    end
+
     // run and ready rise only on a rising clk edge
     always @(posedge dut.sequencer.run) begin
         checks++;
@@ -228,6 +263,9 @@ module sequencer_bench;
 
         $display("wakes = %0d", wake_count);
         $display("skipped = %0d", skipped);
+        $display("gap_checks = %0d", gap_checks);
+        $display("idle_edges = %0d", idle_edges);
+        $display("gated_edges = %0d", gated_edges);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("end of test");

@@ -35,21 +35,26 @@ module sequencer_reset;
         );
     end
 
-    // sample between clock edges
+    // Sample a quarter phase from the clk edges and never on one, where a
+    // gate netlist's outputs are still moving.
     logic [OUTPUTS-1:0] outputs;
 
     assign outputs = {run, reset, ready};
 
-    always #(PERIOD / 4) begin
-        if (sampling) begin
-            samples++;
-            for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) begin
-                if ($isunknown(outputs[bit_index])) begin
-                    unknown_outputs++;
-                    $display("%0t ns: output %0d unknown (run, reset, ready = %b %b %b)",
-                             $realtime, bit_index, run, reset, ready);
+    initial begin
+        #(PERIOD / 8);
+        forever begin
+            if (sampling) begin
+                samples++;
+                for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) begin
+                    if ($isunknown(outputs[bit_index])) begin
+                        unknown_outputs++;
+                        $display("%0t ns: output %0d unknown (run, reset, ready = %b %b %b)",
+                                 $realtime, bit_index, run, reset, ready);
+                    end
                 end
             end
+            #(PERIOD / 4);
         end
     end
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# sequencer_flow.tcl   stock OpenROAD flow of the sequencer, routed
+# sequencer_flow.tcl   routed sequencer slack and violations
 # ------------------------------------------------------------------------
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
@@ -22,15 +22,13 @@ proc read_text {path} {
 }
 
 # tools and kit
-foreach name {FLOW_HOME PDK_ROOT} {
+foreach name {PDK_ROOT} {
     if {![info exists env($name)] || ![file isdirectory $env($name)]} {
         fail "$name is not set to a folder"
     }
 }
-foreach tool {make openroad yosys klayout} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool not found"
-    }
+if {[auto_execok openroad] eq ""} {
+    fail "openroad not found"
 }
 set lib_folder [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set corners [dict create \
@@ -38,33 +36,41 @@ set corners [dict create \
     fast [file join $lib_folder sky130_fd_sc_hd__ff_n40C_1v95.lib]]
 set env(TMPDIR) /tmp
 
-# Every run starts from synthesis.
-foreach stage {logs objects reports results} {
-    file delete -force [file join $work $stage sky130hd $design]
-}
-file mkdir $work
+# The routed block comes from make route (flow/route_sequencer.tcl), which
+# writes the netlist last. It must be newer than every source of the flow.
 set results [file join $work results sky130hd $design base]
 set reports [file join $work reports sky130hd $design base]
 set logs    [file join $work logs sky130hd $design base]
-
-# flow: routed, finished and checked by the flow's own KLayout deck
-set flow_log [file join $work flow.log]
-set start [clock seconds]
-set command [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
-    WORK_HOME=$work NUM_CORES=2 finish drc]
-if {[catch {exec {*}$command > $flow_log 2>@1} message]} {
-    fail "the flow stopped, see $flow_log"
+set netlist [file join $work $design.v]
+if {![file exists $netlist]} {
+    fail "build/flow/$design.v is missing (make route)"
 }
-puts [format "flow_seconds = %d" [expr {[clock seconds] - $start}]]
+foreach source {rtl/lavets_sequencer.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl
+                flow/route_sequencer.tcl} {
+    if {[file mtime $netlist] < [file mtime [file join $root $source]]} {
+        fail "build/flow/$design.v is older than $source (make route)"
+    }
+}
+foreach path [list [file join $results 6_final.odb] [file join $results 6_final.spef]] {
+    if {![file exists $path] || [file mtime $path] > [file mtime $netlist]} {
+        fail "$path is missing or newer than the routed netlist (make route)"
+    }
+}
 
-# timing, one corner a session
+# timing, one corner a session, logged in the run's own folder
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set log_folder $env(SIGNOFF_DIR)
+} else {
+    set log_folder [file join $root build flow_timing]
+}
+file mkdir $log_folder
 dict for {corner lib} $corners {
     set env(LAVETS_CORNER) $corner
     set env(LAVETS_LIB)    $lib
     set env(LAVETS_ODB)    [file join $results 6_final.odb]
     set env(LAVETS_SPEF)   [file join $results 6_final.spef]
     set env(LAVETS_SDC)    [file join $root flow constraint.sdc]
-    set report_log [file join $work timing_$corner.log]
+    set report_log [file join $log_folder timing_$corner.log]
     if {[catch {exec openroad -no_init -exit -threads 1 [file join $root flow report.tcl] \
             > $report_log 2>@1} message]} {
         fail "timing at $corner failed, see $report_log"

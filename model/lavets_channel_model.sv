@@ -38,17 +38,39 @@ module lavets_channel_model #(
     real         next_output;
     real         output_held;
 
-    // bias: low at once with enable, high a start-up time after it rises.
-    // A start-up cut short by enable low never raises bias_ready, because
-    // its wait ends less than the start-up time after the last enable edge.
+    // bias: high a start-up time after enable rises, low 0 to 50 ns after
+    // enable falls. The fall lags by a fixed-seed xorshift draw, the same on
+    // every run, so that a sequencer cleared by bias_ready alone would keep
+    // ready high after enable has fallen. A start-up cut short by enable low
+    // never raises bias_ready, because its wait ends less than the start-up
+    // time after the last enable edge.
+    localparam int unsigned BIAS_SEED         = 32'd20251;
+    localparam int unsigned BIAS_FALL_STEPS   = 1000;
+    localparam real         BIAS_FALL_STEP_NS = 0.05;
+
+    int unsigned bias_draw;
+    int unsigned bias_fall_steps;
+
     always @(enable) begin
         enable_edge = $realtime;
-        bias_ready  = 1'b0;
         if (enable === 1'b1) begin
+            if (bias_ready !== 1'b1) bias_ready = 1'b0;
             fork
                 #(BIAS_READY_NS) begin
                     if (enable === 1'b1 && $realtime - enable_edge > BIAS_READY_NS - 1e-3)
                         bias_ready = 1'b1;
+                end
+            join_none
+        end else begin
+            if (bias_draw == 0) bias_draw = BIAS_SEED;
+            bias_draw ^= bias_draw << 13;
+            bias_draw ^= bias_draw >> 17;
+            bias_draw ^= bias_draw << 5;
+            bias_fall_steps = bias_draw % (BIAS_FALL_STEPS + 1);
+            fork
+                begin
+                    repeat (bias_fall_steps) #(BIAS_FALL_STEP_NS);
+                    bias_ready = 1'b0;
                 end
             join_none
         end
