@@ -147,7 +147,7 @@ ends in SIGNOFF OPEN. The same file lists the project's own open items
 (budgets, crossed corners, cases that no row catches) under keys without a
 colon, which the verdict does not read.
 
-Run the tests (netlists, layout and sequencer built from source, the tool
+Run the tests (netlists, layout and the synthesized and routed sequencer built from source, the tool
 and symbol tests, the model's lint, then `signoff run` of
 signoff/lavets.toml and signoff/lavets_core.toml side by side):
 
@@ -160,6 +160,7 @@ The make targets below serve design work and the records in doc/.
 | make sim | the whole channel at the typical corner |
 | make bench BENCH=step_fast CORNER=tt | one bench at one corner |
 | make layout | the core's layout into build/layout |
+| make route | the sequencer through the stock OpenROAD flow into build/flow (part of the build) |
 | make plot | doc/lavets_core.png from the layout |
 | make plots | doc/step_response.png and doc/wake_up.png from transistor runs at tt and the model (doc/plots.rst) |
 | make model-tt | doc/plots/model_tt.svh, the model's parameters from the model bench at tt |
@@ -168,7 +169,7 @@ The make targets below serve design work and the records in doc/.
 | make mismatch | ten wake samples at ss_1v62_m40C and a second offset draw, through sweeps/mismatch.toml |
 | make crossings | the block benches and the wake bench at the ten crossed corners of sweeps/crossings.toml |
 | make wake-sweep | the wake bench at ten enable phases over one clock period, at ss_1v62_m40C and ff_1v98_85C |
-| make sequencer | the sequencer's reset test, testbench and OpenROAD flow, as their command benches run them |
+| make sequencer | the sequencer's reset test, testbench and the timing of its routed block, as their command benches run them |
 | make lint-model | the channel model compiled in Icarus and linted in Verilator |
 
 sweeps/mismatch.toml and sweeps/crossings.toml include signoff/lavets.toml
