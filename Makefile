@@ -15,7 +15,7 @@ CORNER   ?= tt
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists symbols rtl layout plot plots model-tt unit lint-model sim bench review mismatch crossings wake-sweep \
+.PHONY: all build netlists symbols rtl layout plot plots model-tt thd unit lint-model sim bench review mismatch crossings wake-sweep \
         signoff test clean sequencer sequencer_reset sequencer_bench sequencer_flow
 
 all: build
@@ -128,6 +128,14 @@ build/rtl/lavets_sequencer.spice: rtl/lavets_sequencer.sv tools/synth_sequencer.
 unit: netlists
 	tclsh tests/test_tools.tcl
 	tclsh tests/test_symbols.tcl
+
+# ---------------------------------------------------------------- THD
+# A full-scale sine on transistors at tt, whose THD doc/model.rst sets
+# beside the model's. It runs for about a quarter of an hour and is not
+# part of CI.
+
+thd: build
+	signoff sim $(CONFIG) thd --corner tt --out build/thd
 
 # ---------------------------------------------------------------- model
 # The channel model and the sequencer compile in Icarus with the kit's own

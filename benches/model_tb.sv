@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------
-// model_tb.sv   channel model through the model bench's step and sine
+// model_tb.sv   channel model through the model bench's steps and sine
 // ------------------------------------------------------------------------
 
 `include "model_parameters.svh"
@@ -16,23 +16,23 @@ module model_tb;
     localparam real FIRST_READ   = 1150.0;
     localparam int  SINE_SKIP    = 128;
     localparam int  SINE_SAMPLES = 1024;
-    localparam int  SINE_CYCLES  = 7;
+    localparam int  SINE_CYCLES  = 8;
 
     real  vdd;
     real  input_cm;
     logic clk;
     logic enable;
     real  step_p, step_n, sine_p, sine_n;
-    real  step_out_p, step_out_n, sine_out_p, sine_out_n;
-    logic step_ready, sine_ready;
-    int   step_file, sine_file;
+    real  step_out_p, step_out_n, slow_out_p, slow_out_n, sine_out_p, sine_out_n;
+    logic step_ready, slow_ready, sine_ready;
+    int   step_file, slow_file, sine_file;
     int   failures;
 
     // Bias ready at 250 ns puts the release of reset on the rising clk edge
     // at 700 ns, as in the transistor step.
     lavets_channel_model #(
-        .GAIN(MODEL_GAIN), .SWING_POSITIVE(MODEL_SWING_POSITIVE),
-        .SWING_NEGATIVE(MODEL_SWING_NEGATIVE), .SHARPNESS(MODEL_SHARPNESS),
+        .TABLE_POINTS(MODEL_TABLE_POINTS), .TABLE_CHARGE(MODEL_TABLE_CHARGE),
+        .TABLE_OUTPUT(MODEL_TABLE_OUTPUT), .TRANSFER_GAIN(MODEL_TRANSFER_GAIN),
         .A_FAST(MODEL_A_FAST), .A_SLOW(MODEL_A_SLOW), .OFFSET(MODEL_OFFSET),
         .SETTLE_ERROR(MODEL_SETTLE_ERROR), .BIAS_READY_NS(245.0)
     ) step_model (
@@ -41,8 +41,18 @@ module model_tb;
     );
 
     lavets_channel_model #(
-        .GAIN(MODEL_GAIN), .SWING_POSITIVE(MODEL_SWING_POSITIVE),
-        .SWING_NEGATIVE(MODEL_SWING_NEGATIVE), .SHARPNESS(MODEL_SHARPNESS),
+        .TABLE_POINTS(MODEL_TABLE_POINTS), .TABLE_CHARGE(MODEL_TABLE_CHARGE),
+        .TABLE_OUTPUT(MODEL_TABLE_OUTPUT), .TRANSFER_GAIN(MODEL_TRANSFER_GAIN),
+        .A_FAST(MODEL_A_FAST), .A_SLOW(MODEL_A_SLOW), .OFFSET(MODEL_OFFSET),
+        .SETTLE_ERROR(MODEL_SETTLE_ERROR), .BIAS_READY_NS(245.0)
+    ) slow_model (
+        .vdd, .vss(0.0), .clk, .enable, .speed(1'b0), .vin_p(step_p), .vin_n(step_n),
+        .vout_p(slow_out_p), .vout_n(slow_out_n), .ready(slow_ready)
+    );
+
+    lavets_channel_model #(
+        .TABLE_POINTS(MODEL_TABLE_POINTS), .TABLE_CHARGE(MODEL_TABLE_CHARGE),
+        .TABLE_OUTPUT(MODEL_TABLE_OUTPUT), .TRANSFER_GAIN(MODEL_TRANSFER_GAIN),
         .A_FAST(MODEL_A_FAST), .A_SLOW(MODEL_A_SLOW), .OFFSET(MODEL_OFFSET),
         .SETTLE_ERROR(MODEL_SETTLE_ERROR), .BIAS_READY_NS(245.0)
     ) sine_model (
@@ -89,15 +99,18 @@ module model_tb;
 
         // step samples at the end of each sample phase
         step_file = $fopen("model_step.txt", "w");
+        slow_file = $fopen("model_step_slow.txt", "w");
         sine_file = $fopen("model_sine.txt", "w");
         #(FIRST_READ - $realtime);
         for (int index = 0; index < STEP_SAMPLES; index++) begin
-            if (step_ready !== 1'b1) failures++;
+            if (step_ready !== 1'b1 || slow_ready !== 1'b1) failures++;
             $fdisplay(step_file, "%.9e", step_out_p - step_out_n);
+            $fdisplay(slow_file, "%.9e", slow_out_p - slow_out_n);
             $fdisplay(sine_file, "%.9e", sine_out_p - sine_out_n);
             #(PERIOD_NS);
         end
         $fclose(step_file);
+        $fclose(slow_file);
 
         // rest of the sine, after the skipped periods
         for (int index = STEP_SAMPLES; index < SINE_SKIP + SINE_SAMPLES; index++) begin

@@ -4,10 +4,10 @@
 
 module lavets_channel_model #(
     parameter int  RESET_PERIODS  = 3,
-    parameter real GAIN           = 1000.0,
-    parameter real SWING_POSITIVE = 1.2,
-    parameter real SWING_NEGATIVE = 1.2,
-    parameter real SHARPNESS      = 2.0,
+    parameter int  TABLE_POINTS   = 2,
+    parameter logic [32*TABLE_POINTS-1:0] TABLE_CHARGE = {-32'sd1000000000, 32'sd1000000000},
+    parameter logic [32*TABLE_POINTS-1:0] TABLE_OUTPUT = {-32'sd1000000000, 32'sd1000000000},
+    parameter real TRANSFER_GAIN  = 1.0,
     parameter real A_FAST         = 0.25,
     parameter real A_SLOW         = 0.0625,
     parameter real OFFSET         = 0.0,
@@ -58,30 +58,28 @@ module lavets_channel_model #(
         .clk, .enable, .bias_ready, .run, .reset, .ready
     );
 
-    // OTA output for a charge state u on Ci: the output y with y + e(y) = u,
-    // where e(y) = (y / A) (1 + |y/V|^p) is the input that the OTA's DC
-    // curve needs for y. Near mid-scale y = u / (1 + 1/A).
-    function automatic real ota_input(input real level);
-        real swing;
-        real ratio;
-        swing = (level >= 0.0) ? SWING_POSITIVE : SWING_NEGATIVE;
-        ratio = ((level >= 0.0) ? level : -level) / swing;
-        return level / GAIN * (1.0 + ratio ** SHARPNESS);
+    // table point, in volts from signed nanovolts, first point first
+    function automatic real table_value(input logic [32*TABLE_POINTS-1:0] column, input int index);
+        return 1e-9 * $signed(column[32*(TABLE_POINTS-1-index) +: 32]);
     endfunction
 
-    // e(y) has the sign of y, so |y| < |u|
+    // OTA output for a charge state u on Ci, through the measured DC
+    // transfer: linear between the table's points and along its end
+    // segments beyond them
     function automatic real transfer(input real state);
-        real low;
-        real high;
-        real middle;
-        high = (state >= 0.0) ? state : -state;
-        low  = -high;
-        for (int round = 0; round < 60; round++) begin
-            middle = 0.5 * (low + high);
-            if (middle + ota_input(middle) > state) high = middle;
-            else                                    low  = middle;
-        end
-        return 0.5 * (low + high);
+        int  index;
+        real u0;
+        real u1;
+        real y0;
+        real y1;
+        index = 1;
+        while (index < TABLE_POINTS - 1 && state > table_value(TABLE_CHARGE, index))
+            index++;
+        u0 = table_value(TABLE_CHARGE, index - 1);
+        u1 = table_value(TABLE_CHARGE, index);
+        y0 = table_value(TABLE_OUTPUT, index - 1);
+        y1 = table_value(TABLE_OUTPUT, index);
+        return TRANSFER_GAIN * (y0 + (y1 - y0) * (state - u0) / (u1 - u0));
     endfunction
 
     // speed of the period, taken at its rising clk edge
@@ -90,10 +88,9 @@ module lavets_channel_model #(
         output_held <= next_output;
     end
 
-    // charge transfer in p2, from the input sampled at the end of p1:
-    //   y[n] = (1 - a) y[n-1] + a x[n] / (1 + 1/A)
-    // the state is the charge on Ci, so that finite gain and swing act on
-    // the output alone and not on what Ci keeps
+    // charge transfer in p2, from the input sampled at the end of p1.
+    // The state is the charge on Ci, so that the OTA's transfer acts on
+    // the output alone and not on what Ci keeps.
     always @(negedge clk) begin
         real a;
         real target;

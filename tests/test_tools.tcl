@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach tool {rawfile waveform step_fit wake_time tracking coupling model_params results_table} {
+foreach tool {rawfile waveform step_fit wake_time tracking coupling model_params thd results_table} {
     source [file join $root tools $tool.tcl]
 }
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lavets-unit-[pid]]
@@ -36,6 +36,15 @@ proc write_raw {path names columns} {
         }
         puts $channel ""
     }
+    close $channel
+    return $path
+}
+
+# Scratch file of the given text.
+proc write_scratch {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
     close $channel
     return $path
 }
@@ -817,21 +826,185 @@ proc sine_samples {count cycles levels} {
 }
 
 test model-6.1 {THD of one third harmonic at -40 dB} -body {
-    format "%.2f" [model_params::thd_db [sine_samples 1024 7 {3 -40}] 7]
+    format "%.2f" [model_params::thd_db [sine_samples 1024 7 {3 -40}] 7 1024]
 } -result -40.00
 
 test model-6.2 {THD sums second and third harmonics in either order of size} -body {
-    list [format "%.2f" [model_params::thd_db [sine_samples 1024 7 {2 -50 3 -60}] 7]] \
-        [format "%.2f" [model_params::thd_db [sine_samples 1024 7 {2 -60 3 -50}] 7]]
+    list [format "%.2f" [model_params::thd_db [sine_samples 1024 7 {2 -50 3 -60}] 7 1024]] \
+        [format "%.2f" [model_params::thd_db [sine_samples 1024 7 {2 -60 3 -50}] 7 1024]]
 } -result {-49.59 -49.59}
 
 test model-6.3 {a flat record fails} -body {
-    model_params::thd_db [lrepeat 1024 0.2] 7
+    model_params::thd_db [lrepeat 1024 0.2] 7 1024
 } -returnCodes error -match glob -result {*no fundamental*}
 
 test model-6.4 {a wrong cycle count finds no fundamental} -body {
-    model_params::thd_db [sine_samples 1024 7 {3 -40}] 5
+    model_params::thd_db [sine_samples 1024 7 {3 -40}] 5 1024
 } -returnCodes error -match glob -result {*no fundamental*}
+
+test model-6.5 {a record one sample short fails} -body {
+    model_params::thd_db [lrange [sine_samples 1024 7 {3 -40}] 1 end] 7 1024
+} -returnCodes error -match glob -result {*holds 1023 samples, not 1024}
+
+test model-6.6 {fundamental and ninth harmonic amplitudes} -body {
+    lmap amplitude [model_params::harmonics [sine_samples 1024 7 {9 -20}] 7] {format %.4f $amplitude}
+} -result {0.5000 0.0000 0.0000 0.0000 0.0000 0.0000 0.0000 0.0000 0.0500}
+
+test model-6.7 {THD floor of 1 uV rms against a 0.5 V fundamental} -body {
+    format "%.2f" [model_params::thd_floor_db 1e-6 [sine_samples 1024 7 {}] 7]
+} -result [format "%.2f" [expr {20 * log10(sqrt(2.0) * 1e-6 / 0.5)}]]
+
+test model-6.8 {a THD floor of zero scatter fails} -body {
+    model_params::thd_floor_db 0.0 [sine_samples 1024 7 {}] 7
+} -returnCodes error -match glob -result {*not a positive number}
+
+# Staircase points {e y} of an odd OTA curve e = y / gain + cubic y^3, with
+# an input offset and both readings at zero.
+proc table_points {gain cubic {offset 0.0} {noise {}}} {
+    set points {}
+    set index 0
+    foreach y {0.0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.0
+            -0.05 -0.1 -0.15 -0.2 -0.25 -0.3 -0.35 -0.4 -0.45 -0.5 -0.55 -0.6 -0.65 -0.7} {
+        set e [expr {$offset + $y / $gain + $cubic * $y ** 3}]
+        if {[llength $noise] > 0} {
+            set e [expr {$e + [lindex $noise [expr {$index % [llength $noise]}]]}]
+        }
+        lappend points [list $e $y]
+        incr index
+    }
+    return $points
+}
+
+test model-7.1 {table in rising charge, offset taken off, the zero readings joined} -body {
+    set table [model_params::transfer_table [table_points 1000.0 0.0 2e-3]]
+    list [llength $table] [format %.6f [lindex $table 0 0]] [format %.6f [lindex $table 0 1]] \
+        [format %.9f [lindex $table 14 0]] [format %.6f [lindex $table end 0]]
+} -result {29 -0.700700 -0.700000 0.000000000 0.700700}
+
+test model-7.2 {table output interpolates and extends its end segments} -body {
+    set table {{-1.0 -0.5} {0.0 0.0} {1.0 0.25}}
+    list [model_params::table_output $table 0.5] [model_params::table_output $table -0.5] \
+        [model_params::table_output $table 2.0] [model_params::table_output $table -2.0]
+} -result {0.125 -0.25 0.5 -1.0}
+
+test model-7.3 {an OTA whose output rises with its input folds the table back} -body {
+    model_params::transfer_table [lmap point [table_points 1000.0 0.0] {
+        list [expr {-2.0 * [lindex $point 1]}] [lindex $point 1]
+    }]
+} -returnCodes error -match glob -result {*folds back*}
+
+test model-7.4 {a sweep on one side of zero fails} -body {
+    model_params::transfer_table {{0.0 0.0} {1e-4 0.1} {2e-4 0.2} {3e-4 0.3}}
+} -returnCodes error -match glob -result {*both sides*}
+
+test model-7.5 {a garbled sweep point fails} -body {
+    model_params::transfer_table [lreplace [table_points 1000.0 0.0] 3 3 {abc 0.15}]
+} -returnCodes error -match glob -result {*not two numbers*}
+
+test model-7.6 {scatter of alternating 1 uV errors on a smooth curve} -body {
+    set rms [dict get [model_params::table_scatter [table_points 1000.0 1e-4 0.0 {1e-6 -1e-6}] 0.6 7] rms]
+    expr {$rms > 0.8e-6 && $rms < 1.3e-6}
+} -result 1
+
+test model-7.7 {a smooth cubic curve leaves no scatter, 2 uV errors twice that of 1 uV} -body {
+    set clean [dict get [model_params::table_scatter [table_points 1000.0 1e-4] 0.6 7] rms]
+    set one [dict get [model_params::table_scatter [table_points 1000.0 1e-4 0.0 {1e-6 -1e-6}] 0.6 7] rms]
+    set two [dict get [model_params::table_scatter [table_points 1000.0 1e-4 0.0 {2e-6 -2e-6}] 0.6 7] rms]
+    list [expr {$clean < 1e-12}] [format %.3f [expr {$two / $one}]]
+} -result {1 2.000}
+
+test model-7.8 {too few points within the range fail} -body {
+    model_params::table_scatter [table_points 1000.0 0.0] 0.2 7
+} -returnCodes error -match glob -result {*too few*}
+
+test model-7.9 {transfer gain takes the table's own gain out of the short step's} -body {
+    set table [model_params::transfer_table [table_points 1000.0 0.0]]
+    list [format %.6f [model_params::transfer_gain $table 0.995 0.5]] \
+        [format %.6f [model_params::transfer_gain $table 1.001 0.5]]
+} -result [list [format %.6f [expr {0.995 * 1.001}]] [format %.6f [expr {1.001 * 1.001}]]]
+
+test model-7.10 {a short-step gain far from unity fails} -body {
+    model_params::transfer_gain {{-1.0 -1.0} {1.0 1.0}} 0.5 0.5
+} -returnCodes error -match glob -result {*outside 0.9 to 1.1}
+
+test model-7.11 {table columns as signed nanovolts, first point first} -body {
+    model_params::table_vector {-0.7007 0.0 1.5e-9 0.25}
+} -result "\{-32'sd700700000, 32'sd0, 32'sd2, 32'sd250000000\}"
+
+test model-7.12 {a table value beyond 2 V fails} -body {
+    model_params::table_vector {0.0 2.5}
+} -returnCodes error -match glob -result {*does not fit*}
+
+# Raw files and decks for the stop-time check.
+proc write_deck_file {name tran} {
+    return [write_scratch $name "test deck\n.control\nset num_threads=1\n$tran\n.endc\n.end\n"]
+}
+
+test model-8.1 {stop time from a control tran line and from .tran} -body {
+    list [model_params::deck_stop [write_deck_file stop_control.sp "tran 0.1n 7.46u 0 1n"]] \
+        [model_params::deck_stop [write_deck_file stop_dot.sp ".tran 1n 2e-6"]]
+} -result {7.46e-6 2e-6}
+
+test model-8.2 {a raw file that reaches its deck's stop passes} -body {
+    set raw [write_raw [file join $scratch stop_full.raw] {time vod} {{0 1e-6 2e-6} {0 0.1 0.2}}]
+    model_params::check_complete $raw [write_deck_file stop_full.sp "tran 0.1n 2u 0 1n"]
+} -result 2e-6
+
+test model-8.3 {a raw file that ends before its deck's stop fails} -body {
+    set raw [write_raw [file join $scratch stop_short.raw] {time vod} {{0 1e-6 1.9e-6} {0 0.1 0.2}}]
+    model_params::check_complete $raw [write_deck_file stop_short.sp "tran 0.1n 2u 0 1n"]
+} -returnCodes error -match glob -result {*ends at 1.9e-06 s, before*}
+
+test model-8.4 {a deck with no tran line fails} -body {
+    model_params::deck_stop [write_deck_file stop_none.sp "op"]
+} -returnCodes error -match glob -result {*0 tran lines*}
+
+test model-8.5 {a missing deck fails} -body {
+    model_params::deck_stop [file join $scratch absent.sp]
+} -returnCodes error -match glob -result {*missing*}
+
+# Channel transient at 1/4 driven by a sine of one cycle in periods, whose
+# output passes a cubic of the given size.
+proc sine_channel {periods cubic {stop_periods ""}} {
+    set times {}; set clk {}; set vod {}
+    set pi [expr {acos(-1)}]
+    set y 0.0
+    set total [expr {$stop_periods eq "" ? $periods + 10 : $stop_periods}]
+    for {set period 0} {$period < $total} {incr period} {
+        set start [expr {$period * 100e-9}]
+        set x [expr {0.5 * sin(2 * $pi * $period / double($periods))}]
+        set out [expr {$x + $cubic * $x ** 3}]
+        foreach offset {0 49.5e-9 50.5e-9 99e-9} level {1.8 1.8 0.0 0.0} {
+            lappend times [expr {$start + $offset}]
+            lappend clk $level
+            lappend vod $out
+        }
+    }
+    return [list $times $clk $vod]
+}
+
+test thd-1.1 {THD of a cubic read from a raw file} -body {
+    lassign [sine_channel 64 -0.04] times clk vod
+    set raw [write_raw [file join $scratch thd.raw] {time clk vod} [list $times $clk $vod]]
+    set deck [write_deck_file thd.sp "tran 0.1n [expr {[lindex $times end]}] 0 1n"]
+    set result [thd::from_raw $raw $deck 0 64 1]
+    list [format %.2f [dict get $result thd_db]] [format %.2f [dict get $result h3]] \
+        [format %.5f [dict get $result fundamental]]
+} -result [list [format %.2f [expr {20 * log10(0.04 * 0.125 / 4 / (0.5 - 0.04 * 0.125 * 3 / 4))}]] \
+    [format %.2f [expr {20 * log10(0.04 * 0.125 / 4 / (0.5 - 0.04 * 0.125 * 3 / 4))}]] \
+    [format %.5f [expr {0.5 - 0.04 * 0.125 * 3 / 4}]]]
+
+test thd-1.2 {a sine raw file short of its deck's stop fails} -body {
+    lassign [sine_channel 64 -0.04] times clk vod
+    set raw [write_raw [file join $scratch thd_short.raw] {time clk vod} [list $times $clk $vod]]
+    thd::from_raw $raw [write_deck_file thd_short.sp "tran 0.1n 10u 0 1n"] 0 64 1
+} -returnCodes error -match glob -result {*before its deck's stop*}
+
+test thd-1.3 {a record that holds too few periods fails} -body {
+    lassign [sine_channel 64 -0.04 60] times clk vod
+    set raw [write_raw [file join $scratch thd_few.raw] {time clk vod} [list $times $clk $vod]]
+    thd::from_raw $raw [write_deck_file thd_few.sp "tran 0.1n [lindex $times end] 0 1n"] 0 64 1
+} -returnCodes error -match glob -result {*holds 60 samples, not 64}
 
 # ------------------------------------------------------------------------
 # summary
@@ -840,14 +1013,6 @@ test model-6.4 {a wrong cycle count finds no fundamental} -body {
 # ------------------------------------------------------------------------
 # results table
 # ------------------------------------------------------------------------
-
-proc write_scratch {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
 
 set table_limits [write_scratch limits.toml "kind = \"models\"\n\n\[\[corner\]\]\nname = \"tt\"\n\n\[\[spec\]\]\nname = \"gain\"\nfigure = \"step.dc_gain\"\nmin = 0.98\nmax = 1.02\n\n\[\[spec\]\]\nname = \"error\"\nfigure = \"model.step_error_pct\"\nmax = 1\nunit = \"%\"\n"]
 

@@ -340,6 +340,219 @@ proc model_params::side_error {points side gain offset swing sharpness} {
     return $error
 }
 
+# ---------------------------------------------------------------- transfer table
+# Table of the OTA's DC transfer for the model, from the sweep points {e y}
+# of the staircase. The input at zero output is taken off every e, since
+# the model carries the offset from the short step. Each point becomes
+# {u y}, u = y + e being the charge state that holds output y. Points less
+# than merge volts apart in y are averaged, which joins the two readings at
+# zero. Returns the points in rising u.
+proc model_params::transfer_table {points {merge 5e-3}} {
+    if {[llength $points] < 4} {
+        error "a transfer table needs 4 or more sweep points, got [llength $points]"
+    }
+    foreach point $points {
+        lassign $point e y
+        if {[llength $point] != 2 || ![string is double -strict $e] || ![string is double -strict $y]
+                || $e != $e || $y != $y} {
+            error "sweep point '$point' is not two numbers"
+        }
+    }
+
+    # groups of nearby outputs
+    set groups {}
+    foreach point [lsort -real -index 1 $points] {
+        lassign $point e y
+        if {[llength $groups] > 0 && $y - [lindex $groups end end 1] < $merge} {
+            lset groups end [concat [lindex $groups end] [list $point]]
+        } else {
+            lappend groups [list $point]
+        }
+    }
+    set merged {}
+    foreach group $groups {
+        set e_sum 0.0; set y_sum 0.0
+        foreach point $group {
+            set e_sum [expr {$e_sum + [lindex $point 0]}]
+            set y_sum [expr {$y_sum + [lindex $point 1]}]
+        }
+        lappend merged [list [expr {$e_sum / [llength $group]}] [expr {$y_sum / [llength $group]}]]
+    }
+    if {[lindex $merged 0 1] >= 0 || [lindex $merged end 1] <= 0} {
+        error "the sweep does not reach both sides of zero output"
+    }
+
+    # input at zero output
+    set zero ""
+    foreach low [lrange $merged 0 end-1] high [lrange $merged 1 end] {
+        lassign $low e0 y0
+        lassign $high e1 y1
+        if {$y0 <= 0 && $y1 >= 0} {
+            set zero [expr {$e0 + ($e1 - $e0) * (0 - $y0) / ($y1 - $y0)}]
+            break
+        }
+    }
+
+    set table {}
+    foreach point $merged {
+        lassign $point e y
+        set u [expr {$y + $e - $zero}]
+        if {[llength $table] > 0 && $u <= [lindex $table end 0]} {
+            error "the OTA's transfer folds back at [format %.4f $y] V output"
+        }
+        lappend table [list $u $y]
+    }
+    return $table
+}
+
+# Output of the table for charge state u, by linear interpolation and by
+# the end segments beyond its ends.
+proc model_params::table_output {table u} {
+    if {[llength $table] < 2} {
+        error "a transfer table needs two points"
+    }
+    set index 1
+    while {$index < [llength $table] - 1 && $u > [lindex $table $index 0]} {
+        incr index
+    }
+    lassign [lindex $table [expr {$index - 1}]] u0 y0
+    lassign [lindex $table $index] u1 y1
+    return [expr {$y0 + ($y1 - $y0) * ($u - $u0) / ($u1 - $u0)}]
+}
+
+# Scatter of the sweep points whose output lies within range of zero: the
+# rms residual of a least-squares polynomial e(y) of the given degree, on
+# the degrees of freedom that the fit leaves.
+proc model_params::table_scatter {points range {degree 5}} {
+    set used {}
+    foreach point $points {
+        lassign $point e y
+        if {![string is double -strict $e] || ![string is double -strict $y] || $e != $e || $y != $y} {
+            error "sweep point '$point' is not two numbers"
+        }
+        if {abs($y) <= $range} {lappend used [list $e [expr {$y / $range}]]}
+    }
+    set terms [expr {$degree + 1}]
+    if {[llength $used] < $terms + 4} {
+        error "[llength $used] sweep points within $range V are too few for a degree $degree fit"
+    }
+
+    # normal equations
+    for {set row 0} {$row < $terms} {incr row} {
+        for {set column 0} {$column <= $terms} {incr column} {set matrix($row,$column) 0.0}
+    }
+    foreach point $used {
+        lassign $point e x
+        for {set row 0} {$row < $terms} {incr row} {
+            for {set column 0} {$column < $terms} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) + pow($x, $row + $column)}]
+            }
+            set matrix($row,$terms) [expr {$matrix($row,$terms) + $e * pow($x, $row)}]
+        }
+    }
+
+    # elimination with partial pivoting
+    for {set pivot 0} {$pivot < $terms} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $terms} {incr row} {
+            if {abs($matrix($row,$pivot)) > abs($matrix($best,$pivot))} {set best $row}
+        }
+        if {abs($matrix($best,$pivot)) < 1e-12} {
+            error "the sweep points within $range V do not fix a degree $degree fit"
+        }
+        for {set column 0} {$column <= $terms} {incr column} {
+            set swap $matrix($pivot,$column)
+            set matrix($pivot,$column) $matrix($best,$column)
+            set matrix($best,$column) $swap
+        }
+        for {set row 0} {$row < $terms} {incr row} {
+            if {$row == $pivot} continue
+            set factor [expr {$matrix($row,$pivot) / $matrix($pivot,$pivot)}]
+            for {set column $pivot} {$column <= $terms} {incr column} {
+                set matrix($row,$column) [expr {$matrix($row,$column) - $factor * $matrix($pivot,$column)}]
+            }
+        }
+    }
+
+    set squares 0.0
+    foreach point $used {
+        lassign $point e x
+        set fitted 0.0
+        for {set row 0} {$row < $terms} {incr row} {
+            set fitted [expr {$fitted + $matrix($row,$terms) / $matrix($row,$row) * pow($x, $row)}]
+        }
+        set squares [expr {$squares + ($e - $fitted) ** 2}]
+    }
+    return [dict create rms [expr {sqrt($squares / ([llength $used] - $terms))}] points [llength $used]]
+}
+
+# Gain left over once the table's own gain is taken out of the gain that
+# the short step measured, over the step's input levels.
+proc model_params::transfer_gain {table dc_gain step} {
+    if {![string is double -strict $dc_gain] || $dc_gain < 0.9 || $dc_gain > 1.1} {
+        error "short-step gain '$dc_gain' lies outside 0.9 to 1.1"
+    }
+    set table_gain [expr {([table_output $table [expr {$step / 2.0}]]
+        - [table_output $table [expr {-$step / 2.0}]]) / $step}]
+    if {$table_gain <= 0.5} {
+        error "the transfer table's gain over [expr {$step}] V is [format %.4g $table_gain]"
+    }
+    return [expr {$dc_gain / $table_gain}]
+}
+
+# Table column as a SystemVerilog concatenation of 32-bit signed
+# nanovolts, first point first, five to a line.
+proc model_params::table_vector {values} {
+    set words {}
+    foreach value $values {
+        if {![string is double -strict $value] || abs($value) >= 2.0} {
+            error "table value '$value' does not fit 32-bit nanovolts"
+        }
+        set nanovolts [expr {round($value * 1e9)}]
+        lappend words [format "%s32'sd%d" [expr {$nanovolts < 0 ? "-" : ""}] [expr {abs($nanovolts)}]]
+    }
+    set lines {}
+    for {set first 0} {$first < [llength $words]} {incr first 5} {
+        lappend lines [join [lrange $words $first [expr {$first + 4}]] ", "]
+    }
+    return "\{[join $lines ",\n     "]\}"
+}
+
+# ---------------------------------------------------------------- run checks
+# Stop time of a deck's transient, from its tran or .tran line.
+proc model_params::deck_stop {path} {
+    if {![file isfile $path]} {
+        error "deck $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set stops {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $fields 0] in {tran .tran}} {
+            if {[llength $fields] < 3} {
+                error "deck $path: tran line '$line' has no stop time"
+            }
+            lappend stops [number [lindex $fields 2]]
+        }
+    }
+    if {[llength $stops] != 1} {
+        error "deck $path has [llength $stops] tran lines, not one"
+    }
+    return [lindex $stops 0]
+}
+
+# A raw file must reach the stop time of its deck's transient.
+proc model_params::check_complete {raw_path deck_path} {
+    set stop [deck_stop $deck_path]
+    set last [lindex [rawfile::scale [rawfile::read $raw_path]] end]
+    if {$last eq "" || $last < $stop * (1.0 - 1e-6)} {
+        error "raw file $raw_path ends at [format %.6g $last] s, before its deck's stop at [format %.6g $stop] s"
+    }
+    return $last
+}
+
 # ---------------------------------------------------------------- staircase
 # Levels of the OTA staircase: 0 up to top, back to 0 and down to -top.
 proc model_params::staircase_levels {top step} {
@@ -457,10 +670,9 @@ proc model_params::step_error {first second step} {
     return [expr {100.0 * $worst / abs($step)}]
 }
 
-# Total harmonic distortion, in dB, of samples holding a whole number of
-# sine periods: harmonics 2 to 9 against the fundamental, by single-bin
-# DFTs with the mean removed.
-proc model_params::thd_db {samples cycles {harmonics 9}} {
+# Amplitudes of the fundamental and its harmonics, by single-bin DFTs of
+# samples holding a whole number of sine periods, the mean removed.
+proc model_params::harmonics {samples cycles {harmonics 9}} {
     set count [llength $samples]
     if {![string is integer -strict $cycles] || $cycles < 1} {
         error "a THD needs a whole number of sine periods, got '$cycles'"
@@ -476,7 +688,7 @@ proc model_params::thd_db {samples cycles {harmonics 9}} {
         set mean [expr {$mean + $value / $count}]
     }
     set pi [expr {acos(-1)}]
-    set powers {}
+    set amplitudes {}
     for {set harmonic 1} {$harmonic <= $harmonics} {incr harmonic} {
         set re 0.0; set im 0.0
         set index 0
@@ -486,16 +698,36 @@ proc model_params::thd_db {samples cycles {harmonics 9}} {
             set im [expr {$im + ($value - $mean) * sin($phase)}]
             incr index
         }
-        lappend powers [expr {$re * $re + $im * $im}]
+        lappend amplitudes [expr {2.0 * sqrt($re * $re + $im * $im) / $count}]
     }
-    set fundamental [lindex $powers 0]
-    if {2.0 * sqrt($fundamental) / $count < 1e-9} {
+    if {[lindex $amplitudes 0] < 1e-9} {
         error "the samples hold no fundamental"
     }
+    return $amplitudes
+}
+
+# Total harmonic distortion, in dB, of a record of exactly length samples:
+# harmonics 2 to 9 against the fundamental.
+proc model_params::thd_db {samples cycles length {harmonics 9}} {
+    if {[llength $samples] != $length} {
+        error "the THD record holds [llength $samples] samples, not $length"
+    }
+    set amplitudes [harmonics $samples $cycles $harmonics]
     set rest 0.0
-    foreach power [lrange $powers 1 end] {set rest [expr {$rest + $power}]}
+    foreach amplitude [lrange $amplitudes 1 end] {set rest [expr {$rest + $amplitude ** 2}]}
     if {$rest <= 0} {
         return -300.0
     }
-    return [expr {10.0 * log10($rest / $fundamental)}]
+    return [expr {10.0 * log10($rest / [lindex $amplitudes 0] ** 2)}]
+}
+
+# Lowest THD that a transfer table with rms error scatter can show, in dB
+# against the fundamental of samples: an error of scatter rms along the
+# sine puts at most that rms into its harmonics.
+proc model_params::thd_floor_db {scatter samples cycles} {
+    if {![string is double -strict $scatter] || $scatter <= 0} {
+        error "scatter '$scatter' is not a positive number"
+    }
+    set fundamental [lindex [harmonics $samples $cycles] 0]
+    return [expr {20.0 * log10(sqrt(2.0) * $scatter / $fundamental)}]
 }
