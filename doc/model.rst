@@ -4,16 +4,18 @@ Lavets channel model
 model/lavets_channel_model.sv is a real-number SystemVerilog model of the
 whole channel for the chip's simulations. Once a period it transfers the
 sampled input into the charge held on Ci and drives the output from that
-charge through the OTA's DC transfer curve::
+charge through the OTA's measured DC transfer::
 
     u[n] = (1 - a) u[n-1] + a (x[n] + offset),   then u[n] -= settle (u[n] - u[n-1])
-    y[n] = the output for which y + e(y) = u[n],   e(y) = (y / A) (1 + |y / V|^p)
+    y[n] = g T(u[n])
 
-Near mid-scale e(y) = y / A, so y[n] = (1 - a) y[n-1] + a x[n] / (1 + 1/A),
-the averager's own equation. The charge u, not the output, is what Ci keeps
-from period to period, so finite gain and swing act on the output alone, as
-they do in the circuit. The wake-up sequence runs through the real
-sequencer RTL.
+T is a table of the OTA's output against the charge state, read from a
+staircase of the OTA at the corner and interpolated linearly. Near
+mid-scale T(u) = u / (1 + 1/A), and g carries the rest of the gain loss
+that the transistors show in a short step. The charge u, not the output,
+is what Ci keeps from period to period, so the OTA's gain and swing act on
+the output alone, as they do in the circuit. The wake-up sequence runs
+through the real sequencer RTL.
 
 1 Interface
 -----------
@@ -25,15 +27,21 @@ pins. The parameters are listed below, and section 2 gives their sources.
 Parameter           Default     Meaning
 ==================  ==========  =====================================================
 RESET_PERIODS       3           passed to the sequencer
-GAIN                1000        OTA DC gain A
-SWING_POSITIVE      1.2 V       V for y above zero, where the OTA's secant gain halves
-SWING_NEGATIVE      1.2 V       V for y below zero
-SHARPNESS           2           p, how sharply the gain falls off
+TABLE_POINTS        2           points of the transfer table
+TABLE_CHARGE        -1 V, 1 V   charge state u of each point, rising
+TABLE_OUTPUT        -1 V, 1 V   differential output T(u) of each point
+TRANSFER_GAIN       1           g, gain applied after the table
 A_FAST, A_SLOW      1/4, 1/16   coefficient a at speed 1 and 0
 OFFSET              0 V         output offset, differential
 SETTLE_ERROR        0           share of each p2 transfer left unsettled
 BIAS_READY_NS       200 ns      bias start-up time from enable
 ==================  ==========  =====================================================
+
+TABLE_CHARGE and TABLE_OUTPUT are packed vectors of TABLE_POINTS signed
+32-bit words in nanovolts, the first point in the most significant word.
+Icarus 13 takes neither real arrays nor $realtobits as parameters, so the
+table is passed this way. The defaults make an ideal OTA. Beyond the table's
+ends the model follows its end segments.
 
 Inside the module, bias_ready is low at once when enable falls and rises
 BIAS_READY_NS after enable rises, unless enable has fallen meanwhile. The
@@ -63,35 +71,52 @@ simulation has been run.
 -------
 
 The `model` bench (benches/model.tcl, a command bench of
-signoff/lavets.toml) runs once per corner. It writes three transistor decks
+signoff/lavets.toml) runs once per corner. It writes four transistor decks
 around the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in which the
 sampler, OTA and CMFB are extracted (capacitance only) and the bias and
-clock generator are schematics. The OTA curve deck and the short step run
-one after the other beside the long step, so two ngspice runs at most share
+clock generator are schematics. The step at 1/4 runs beside the other
+three, which run one after the other, so two ngspice runs at most share
 the machine. The short step keeps a largest time step of 0.25 ns, and the
-OTA curve and the 64-period step take 1 ns, as the step benches do
-(doc/ci_budget.rst).
+OTA curve and both 64-period steps take 1 ns, as the step benches do
+(doc/ci_budget.rst). The decks are listed below.
 
-=====================  =====================================================  ===========
-Deck                   What it gives                                          Length
-=====================  =====================================================  ===========
-model_ota              A, V and p from a staircase of the OTA and bias in     4.5 us
-                       feedback, and the unit capacitance at 1 MHz
-model_block            offset and settling error, from a 0.5 V step of the    13.6 periods
-                       core with clock generator and bias
-                       (benches/core_fixture.spice)
-model_step             the compared 1 V step of the same fixture              74.6 periods
-=====================  =====================================================  ===========
+=================  ======================================================  ============
+Deck               What it gives                                           Length
+=================  ======================================================  ============
+model_ota          the transfer table from a staircase of the OTA and      4.5 us
+                   bias in feedback, and the unit capacitance at 1 MHz
+model_block        offset, settling error and transfer gain, from a        13.6 periods
+                   0.5 V step of the core with clock generator and bias
+                   (benches/core_fixture.spice)
+model_step         the compared 1 V step at 1/4                            74.6 periods
+model_step_slow    the compared 1 V step at 1/16                           74.6 periods
+=================  ======================================================  ============
+
+ngspice can leave a transient early, for example on a time step too small,
+and still exit with status 0. The bench therefore reads the stop time from
+each deck's tran line and fails if the deck's raw file ends before it. It
+also fails on an error line in any log.
+
+2.1 Transfer table
+~~~~~~~~~~~~~~~~~~
 
 The OTA is swept as a staircase in a transient rather than by .dc,
 because a .dc sweep needed gmin or source stepping at every point under the
 flow's HSPICE compatibility and fell back to a transient operating point at
 every point at ss_1v62_m40C (doc/failures/model-ota-sweep-cutoff.md). The
 forcing voltage climbs in 50 mV levels of 100 ns to 1 V and then falls to
--1 V, and the output and the OTA's input are read 1 ns before the end of
-each level. The gain and offset are fitted to the five points nearest zero
-output, and V and p to the points whose secant gain is at least a twentieth
-of A, by least squares on the OTA's input.
+-1 V, and the output y and the OTA's input e are read 1 ns before the end
+of each level. Each reading gives a point u = y + e of the table. The input
+at zero output is taken off every e first, because the offset that the
+model carries comes from the short step. The two readings at zero output
+are averaged, which leaves 41 points. The bench fails if u does not rise
+with y.
+
+The DC gain A that the bench prints is fitted to the five points nearest
+zero output and is not used by the model.
+
+2.2 Coefficients
+~~~~~~~~~~~~~~~~
 
 The coefficient comes from the extracted sampler in $SIGNOFF_NETLIST. Each
 MIM unit is given the capacitance that the kit's model has at the corner,
@@ -103,32 +128,69 @@ ratio. The switched units count at the fast speed only. Each half averages
 with its own a, and the differential output with their mean, so a is the
 mean of the halves' Cs / (Cs + Ci).
 
+2.3 Short step
+~~~~~~~~~~~~~~
+
 The short step starts from reset released at 400 ns and steps from -0.25 V
 to +0.25 V differential at 775 ns, after four updates, at the 1/4 speed.
 The step fitter (tools/step_fit.tcl) fits both stretches with a shared
-coefficient, and the offset is the mean of the two fitted final values. The
-settling error is read in the p2 phase that first carries the new input.
-Three readings 3, 8 and 13 ns before the rising clk edge give the
+coefficient. The offset is the mean of the two fitted final values, and
+the fitted DC gain is printed as short_dc_gain. The transfer gain g is
+short_dc_gain divided by the table's own gain between -0.25 V and +0.25 V,
+so that the model's DC gain over that step equals the transistors'. It is
+taken from this run and not from the steps that the model is compared
+with. The settling error is read in the p2 phase that first carries the new
+input. Three readings 3, 8 and 13 ns before the rising clk edge give the
 exponential's final value, and the error is the share of the p2 move left
 at the last reading.
 
-The compared step uses the same fixture at the 1/4 speed, with reset
-released at 700 ns, three updates at -0.5 V and the step to +0.5 V at
-975 ns. The model takes the same step in Icarus through benches/model_tb.sv,
-which starts the bias at 5 ns and checks that its sequencer releases reset
-on the same 700 ns edge. Both are read once a period from 1150 ns, the
-transistors 1 ns before each falling clk edge, over 64 periods.
-step_error_pct is the largest difference over those 64 samples in percent
-of the 1 V step. The 1/4 speed is used because its larger per-period moves
-exercise the OTA's slewing and the curve, and the slow coefficient is
-checked by coefficient_slow. The periods before the step are the fixture's
-reset time and three updates, the fewest that leave a 1 V swing at the
-output.
+2.4 Step comparison
+~~~~~~~~~~~~~~~~~~~
 
-thd_db is taken on the model alone, from a second instance in the same
-testbench, with a 1 V peak-to-peak differential sine of 7 cycles in 1024
-periods (68.4 kHz) at the 1/4 speed. The first 128 periods are skipped,
-and harmonics 2 to 9 are summed against the fundamental.
+The compared steps use the same fixture at each speed, with reset released
+at 700 ns, three updates at -0.5 V and the step to +0.5 V at 975 ns. At
+1/16 the three updates take the output only 0.09 V toward -0.5 V. The model
+takes both steps in Icarus through benches/model_tb.sv, which starts the
+bias at 5 ns and checks that its sequencer releases reset on the same
+700 ns edge. Both are read once a period from 1150 ns, the transistors 1 ns
+before each falling clk edge, over 64 periods. step_error_fast_pct and
+step_error_slow_pct are the largest differences over those 64 samples at
+1/4 and at 1/16, in percent of the 1 V step, and step_error_pct is the
+larger of the two.
+
+The row now sees A_SLOW. A model with A_SLOW raised by 10 % (0.068580)
+gave a step_error_slow_pct of 1.8538 against the transistors at tt, where
+the bench's own parameters gave 0.0529. With g set to 1 the same
+comparison gave 0.0751 at 1/4 and 0.0353 at 1/16, against 0.0508 and
+0.0529 with the bench's g of 1.000781. Both were Icarus runs of
+benches/model_tb.sv on an edited copy of the model_parameters.svh of a tt
+run of the bench on revision 68378ba, compared with that run's transistor
+raw files by the bench's own procedures.
+
+2.5 THD
+~~~~~~~
+
+thd_model_db is taken on the model alone, from a third instance in the same
+testbench, with a 1 V peak-to-peak differential sine of 8 cycles in 1024
+periods (78.125 kHz) at the 1/4 speed. The first 128 periods are skipped,
+harmonics 2 to 9 are summed against the fundamental by single-bin DFTs, and
+the bench fails if the record does not hold exactly 1024 samples.
+
+The model's sine passes through the table, so its THD is only as good as
+the table's points. Their scatter is the rms residual of a least-squares
+polynomial of degree 7 fitted to the points within 0.6 V of zero output,
+which the sine covers, on the degrees of freedom that the fit leaves (18
+at tt). An
+error of that rms along the sine puts at most that rms into the harmonics,
+so the lowest THD that the table can show is thd_floor_db = 20 log10(sqrt(2)
+scatter / fundamental). thd_db is the larger of thd_model_db and
+thd_floor_db.
+
+thd_db is the distortion of the OTA's static transfer as the averager
+sees it, and nothing more. The model holds no switch, sampling or charge
+injection nonlinearity and no slewing, and the transistors' THD in section
+4 is 29 dB higher at tt. thd_db must therefore not be quoted as the
+channel's THD.
 
 3 Results
 ---------
@@ -136,80 +198,122 @@ and harmonics 2 to 9 are summed against the fundamental.
 The table below gives every figure that the bench printed at each
 corner, from one run of
 
-    signoff sim signoff/lavets.toml model --corner CORNER --out build/scratch/model_CORNER
+    signoff sim signoff/lavets.toml model --corner tt,ss_1v62_m40C,ff_1v98_85C -j 1 --out build/run-model
 
-for tt, ss_1v62_m40C and ff_1v98_85C on revision 8637bc9 (ss_1v62_m40C on
-the same files before short_dc_gain and short_a_fast were printed). The
-source column says where each figure comes from: extracted means a run of
-the transistor decks with the sampler, OTA and CMFB extracted and the bias
-and clock generator as schematics, and model means the Icarus run. The
-step error compares the two.
+on revision 68378ba. The source column says where each figure comes
+from: extracted means a run of the transistor decks with the sampler, OTA
+and CMFB extracted and the bias and clock generator as schematics, and
+model means the Icarus run. The step errors compare the two.
 
-==================  ==========  ============  ===========  =====================================
-Figure              tt          ss_1v62_m40C  ff_1v98_85C  Source
-==================  ==========  ============  ===========  =====================================
-step_error_pct      0.0611      0.2047        0.0420       model against extracted, 1 % max
-thd_db              -86.96      -84.60        -65.87       model, -46 dB max (stretch)
-a_fast              0.24986     0.24988       0.24984      extracted capacitances
-a_slow              0.062346    0.062366      0.062321     extracted capacitances
-a_slow_p, a_slow_n  0.062288,   0.062316,     0.062255,    extracted capacitances
-                    0.062403    0.062416      0.062388
-cs_fast_ff          278.02      319.53        240.21       extracted capacitances
-cs_slow_ff          55.51       63.82         47.95        extracted capacitances
-ci_ff               834.90      959.43        721.49       extracted capacitances
-gain                1947.7      2061.5        535.8        extracted OTA staircase
-gain_db             65.79       66.28         54.58        extracted OTA staircase
-swing_positive_v    0.6466      0.6056        0.4932       extracted OTA staircase
-swing_negative_v    0.6465      0.6054        0.4931       extracted OTA staircase
-sharpness           5           5             2.5          extracted OTA staircase
-curve_rms_uv        45.79       85.74         227.81       fit residual on the OTA's input
-offset_mv           0.1879      0.2114        0.3219       extracted short step
-settle_error_ppm    358.92      1179.7        246.87       extracted short step
-short_dc_gain       1.0003      0.9957        0.9976       extracted short step, a check
-short_a_fast        0.25003     0.24992       0.24989      extracted short step, a check
-final_transistor_v  0.50006     0.49842       0.49805      extracted, 64th period
-final_model_v       0.49986     0.49988       0.49844      model, 64th period
-==================  ==========  ============  ===========  =====================================
+=======================  ==========  ============  ===========  ================================
+Figure                   tt          ss_1v62_m40C  ff_1v98_85C  Source
+=======================  ==========  ============  ===========  ================================
+step_error_pct           0.0529      0.2540        0.0772       model against extracted, 1 % max
+step_error_fast_pct      0.0508      0.2540        0.0772       model against extracted, 1/4
+step_error_slow_pct      0.0529      0.1434        0.0495       model against extracted, 1/16
+thd_db                   -103.64     -106.84       -96.83       model, -46 dB max (stretch)
+thd_model_db             -103.64     -106.84       -96.83       model through the table
+thd_floor_db             -147.43     -119.92       -136.07      floor of the table's scatter
+a_fast                   0.249858    0.249876      0.249835     extracted capacitances
+a_slow                   0.062345    0.062365      0.062321     extracted capacitances
+a_slow_p                 0.062289    0.062316      0.062255     extracted capacitances
+a_slow_n                 0.062402    0.062415      0.062387     extracted capacitances
+cs_fast_ff               278.01      319.52        240.21       extracted capacitances
+cs_slow_ff               55.51       63.82         47.95        extracted capacitances
+ci_ff                    834.90      959.43        721.49       extracted capacitances
+gain                     2642.6      2410.3        2435.3       extracted OTA staircase
+gain_db                  68.44       67.64         67.73        extracted OTA staircase
+table_points             41          41            41           extracted OTA staircase
+table_scatter_nv         14.82       350.61        54.83        extracted OTA staircase
+transfer_gain            1.000781    0.996859      1.000554     short step and table
+offset_mv                -0.7568     -0.5377       -0.8595      extracted short step
+settle_error_ppm         131.31      767.38        6.67         extracted short step
+short_dc_gain            1.00040     0.99645       1.00013      extracted short step
+short_a_fast             0.25008     0.25009       0.25014      extracted short step, a check
+final_transistor_v       0.49957     0.49823       0.49996      extracted, 64th period at 1/4
+final_model_v            0.49943     0.49768       0.49918      model, 64th period at 1/4
+final_transistor_slow_v  0.48936     0.48851       0.48914      extracted, 64th period at 1/16
+final_model_slow_v       0.48988     0.48815       0.48963      model, 64th period at 1/16
+=======================  ==========  ============  ===========  ================================
 
-These runs were made with every transient at 0.25 ns. With the OTA curve
-and the 64-period step at 1 ns (revision 37ad064 with that change, tt, the
-same command), step_error_pct was 0.0734, gain 2036 (66.18 dB),
-settle_error_ppm 137.23 and offset_mv 0.1916, with a_fast and a_slow
-unchanged, in 328 s of CPU for the whole bench. The OTA pair's n-well was
-tied to vdd between the two runs, which moves the gain.
+Every figure meets its row at every corner. The largest difference, at
+ss_1v62_m40C and 1/4, is 2.54 mV at the first sample after the step, with
+the model above the transistors. It decays with the averager to -0.54 mV
+by the 64th period, so it comes from the periods just after the release
+of reset and the step, which the model's linear settling does not follow.
+At 1/16 the largest difference at that corner is 1.43 mV, also at the first
+sample.
 
-The ss_1v62_m40C run printed no short_dc_gain or short_a_fast. The values
-above were fitted afterwards from its model_block.raw with the same
-tools/step_fit.tcl call as the bench's.
+The transfer gain moves the model's final value toward the transistors'.
+At ss_1v62_m40C the model ends 0.55 mV below them at 1/4, and with g = 1 it
+would end at 0.49925 V, 1.02 mV above them, because g scales the output
+and leaves the charge alone. g comes from the short step at 1/4 and serves
+both speeds. At tt the transistors lose slightly more gain at 1/16, so the
+model ends 0.52 mV above them there, against 0.14 mV below at 1/4.
 
-The largest errors sit at the end of the step. At ss_1v62_m40C the short
-step's gain is 0.9957 while the OTA's gain of 2061 accounts for 0.9995 of
-it, and the model's final value is 1.5 mV above the transistors'. The rest
-of that gain error is not in the model's parameters. It is inside the
-specification's limit by a factor of five.
+The table's scatter is 15 to 351 nV, far below the 46 to 228 uV residual
+of the fitted curve that the model used before
+(doc/failures/model-thd-fit-extrapolation.md). The floor therefore lies 13
+to 44 dB under the THD through the table, and thd_db is thd_model_db at
+every corner. Section 4 gives the transistors' THD at tt.
 
-The CPU time of one bench run, as /usr/bin/time reported for the whole
-`signoff sim` command (extraction of the three leaves included), is given
-below. The runs shared the 8-core machine with up to seven other runs, so
-these are upper bounds.
+The corners ran one after the other, each with two ngspice runs, beside a
+`make thd` run and other simulations on the 8-core machine. From the times
+of the files in the run folders, a corner took 10.0 to 11.2 minutes of wall
+time. At ss_1v62_m40C the OTA staircase took 13 s, the short step 2.6
+minutes, the step at 1/16 after it 8.4 minutes and the step at 1/4 beside
+them 8.5 minutes, so the bench now takes about 20 CPU minutes a corner.
+None of this was measured on an idle machine.
 
-==============  ==========  ==========
-Corner          CPU, s      Wall, s
-==============  ==========  ==========
-tt              375         311
-ss_1v62_m40C    511         407
-ff_1v98_85C     496         407
-==============  ==========  ==========
+4 Distortion on transistors
+---------------------------
 
-From the times of the files in the run folders, the 74.6-period step took
-304 s of wall time at tt and 400 s at ff_1v98_85C, the short step 47 and
-77 s, and the OTA staircase 19 and 16 s. A lone run of the step deck at
-tt, by hand and without the flow's .spiceinit, took 328 s of CPU, or 4.4 s
-a period. The step alone is over the 5 minutes of CPU aimed at for the
-whole bench, and the bench is over it by a quarter at tt and by two thirds
-at the other corners.
+`make thd` runs benches/thd.sp through `signoff sim signoff/lavets.toml thd
+--corner tt`. It is the core fixture of the step benches, with a 1 V
+peak-to-peak differential sine of 78.125 kHz through the 1 kohm source
+resistors in place of the step, at the 1/4 speed. The sine is the model
+bench's, but the record is one cycle of 128 periods instead of eight in
+1024, because the deck took about 22 minutes of wall time for 184 periods
+on the shared machine and the full record would take over two hours. One cycle in 128 samples is coherent
+with the 10 MHz clock and holds harmonic 9 well below the Nyquist bin. The
+128 periods are read from 5.5 us, 48 periods after the release of reset
+(0.75^48 = 1e-6), 1 ns before each falling clk edge, and tools/thd.tcl takes
+harmonics 2 to 9 with the model bench's DFT procedure. The tool fails if
+the raw file ends before the deck's stop time or the record is short.
 
-4 Missing Ci unit
+The table below sets the transistors' run beside the model's at tt, each
+harmonic in dB against its own fundamental. The transistor column is
+`make thd` on revision 68378ba (sampler, OTA and CMFB extracted, bias,
+clock generator and the kit's buffers as schematics), as tools/thd.tcl
+printed it. The model column is the model_sine.txt of `make model-tt` on
+the same revision, whose thd_db the bench printed, with the harmonics
+taken from it afterwards by the same procedure (model_params::harmonics).
+
+==============  ==========  ===========
+Figure          Model       Transistors
+==============  ==========  ===========
+thd_db          -103.64     -74.71
+fundamental_v   0.49310     0.49317
+h2_db           -143.81     -78.67
+h3_db           -103.66     -79.45
+h4_db           -167.71     -92.02
+h5_db           -127.68     -84.03
+h6_db           -168.43     -89.88
+h7_db           -151.07     -90.13
+h8_db           -173.58     -96.97
+h9_db           -162.01     -86.70
+==============  ==========  ===========
+
+The transistors' second and third harmonics dominate. The model has no
+second harmonic to speak of, because its table at tt is odd to within a
+few nanovolts. The transistors' second harmonic therefore comes from
+something that the model does not hold, such as the sampling switches. Harmonics 10 to 63 of the
+same transistor record lie between -89 and -129 dB, so harmonics 2 and 3
+stand at least 10 dB clear of whatever numerical noise the run holds. Both
+figures meet the stretch row's -46 dB. `make thd` was run twice on the
+same files and printed the same figures. No other corner was run.
+
+5 Missing Ci unit
 -----------------
 
 tests/faults/ci_unit_missing.patch leaves one Ci unit out of each half,
@@ -237,7 +341,9 @@ from each half.
 
 The fault was run once outside CI, on a copy of the tracked files of
 revision 8637bc9 with the patch applied and `make build` run in it. The table below compares the
-bench's figures at tt with those of the clean run of section 3. Each run is
+bench's figures at tt with those of a clean run of the same revision, made
+before the model took its transfer table and compared one speed only. Each
+run is
 
     signoff sim signoff/lavets.toml model --corner tt --out build/scratch/model_tt
 

@@ -92,13 +92,20 @@ ends in -modified when the working tree differed from it.
 
 The committed plots were made on revision fd64660, with the OTA's sinks
 at W 42, L 3, the clock generator's gap loop on the driven phases and the
-longer fingers. doc/plots/model_tt.svh was made by `make model-tt` on
-revision a6272f8 (the same circuits), whose model bench printed a
-step error of 0.0748 % at tt, and `make plots` then ran on the commit
-that holds it. Neither command was timed. The earlier runs of the same
-targets, on revisions 5c58825 and 96f4e4c, drew the plots before these
-changes.
+longer fingers. Their model curves come from a doc/plots/model_tt.svh
+made by `make model-tt` on revision a6272f8 (the same circuits), whose
+model bench printed a step error of 0.0748 % at tt, and `make plots` then
+ran on the commit that holds it. Neither command was timed. The earlier
+runs of the same targets, on revisions 5c58825 and 96f4e4c, drew the plots
+before these changes.
 
-The model bench in `make model-tt` runs its OTA curve and its 64-period
-step at a largest step of 1 ns and its short step at 0.25 ns. Its
-parameters change only with the leaves, so it is kept out of `make plots`.
+doc/plots/model_tt.svh now holds the transfer table and transfer gain of
+the model (doc/model.rst), made by `make model-tt` on revision 68378ba,
+whose model bench printed a step error of 0.0529 % at tt. The step
+testbench runs in Icarus with it, but the committed plots have not been
+redrawn from it.
+
+The model bench in `make model-tt` runs its OTA curve and its two
+64-period steps at a largest step of 1 ns and its short step at 0.25 ns.
+Its parameters change only with the leaves, so it is kept out of `make
+plots`.
