@@ -175,13 +175,14 @@ sequencer_flow:
 
 # ---------------------------------------------------------------- mismatch
 # Fixed-seed draws recorded in doc/mismatch.rst: ten samples of the wake
-# bench at the slow corner, and the offset bench on a second seed of 30
-# samples beside CI's draw. Each takes tens of minutes, three cores at most.
+# bench at the slow and ten at the fast corner, and the offset bench on a
+# second seed of 30 samples beside CI's draw. Each takes tens of minutes,
+# three cores at most.
 
 MISMATCH_SEED := 7
 
 mismatch: build
-	signoff sim sweeps/mismatch.toml wake --corner ss_1v62_m40C --samples 10 \
+	signoff sim sweeps/mismatch.toml wake --corner ss_1v62_m40C,ff_1v98_85C --samples 10 \
 	    --seed $(MISMATCH_SEED) -j 3 --out build/signoff/mismatch.wake
 	signoff sim $(CONFIG) offset --corner tt --samples 30 \
 	    --seed $(MISMATCH_SEED) -j 3 --out build/signoff/mismatch.offset

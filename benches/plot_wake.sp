@@ -8,7 +8,7 @@ lavets wake-up for the datasheet plot
 .param enable_rise   = 299n
 .param first_level   = 0
 .param speed_change  = 10u
-.param input_cm      = {vdd/2}
+.param input_cm      = {vdd/2 + 0.1}
 .param step_one      = 0
 .param step_one_time = 10u
 .param step_two      = 0

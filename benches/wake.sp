@@ -9,7 +9,8 @@ lavets wake-up from power-down
 .param first_on      = 0
 .param first_level   = {first_on*vdd}
 .param speed_change  = 10u
-.param input_cm      = {vdd/2}
+.param input_edge    = 1
+.param input_cm      = {vdd/2 + 0.1*input_edge}
 .param step_one      = 0
 .param step_one_time = 10u
 .param step_two      = 0
@@ -26,7 +27,7 @@ set num_threads=1
 * The runs end 3 us after the start, at least 1.5 us after ready.
 * wake_time.tcl fails a run whose last samples still move by over 1 mV.
 
-* enable 1 ns before a rising clk edge
+* enable 1 ns before a rising clk edge, input common mode at vdd/2 + 0.1 V
 * time step: 0.25 ns at most. With 1 ns one wake at ff_1v98_m40C raised
 * ready with bias_ready (doc/failures/wake-step-upset.md).
 tran 0.1n 3.0u 0 0.25n
@@ -36,8 +37,9 @@ let bias_ready = v(xdut.bias_ready)
 let vcm = v(xdut.vcm)
 write wake_before.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm vcm
 
-* enable 1 ns after a rising clk edge
+* enable 1 ns after a rising clk edge, input common mode at vdd/2 - 0.1 V
 alterparam enable_rise = 301n
+alterparam input_edge = -1
 reset
 tran 0.1n 3.0u 0 0.25n
 let vout_cm = (v(vout_p) + v(vout_n)) / 2
@@ -46,8 +48,11 @@ let bias_ready = v(xdut.bias_ready)
 let vcm = v(xdut.vcm)
 write wake_after.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm vcm
 
-* 50 ns enable-low pulse after the bias has started
+* 50 ns enable-low pulse after the bias has started, at vdd/2 + 0.1 V
+* The upper edge is the worse one: with the leaves extracted the error was
+* 16.4 against 4.5 mV at ss_1v62_m40C and 13.6 against 0.8 mV at ff_1v98_85C.
 alterparam first_on = 1
+alterparam input_edge = 1
 alterparam enable_fall = 500n
 alterparam enable_rise = 550n
 reset

@@ -9,7 +9,7 @@ lavets wake-up at one enable phase
 .param first_on      = 0
 .param first_level   = {first_on*vdd}
 .param speed_change  = 10u
-.param input_cm      = {vdd/2}
+.param input_cm      = {vdd/2 + 0.1}
 .param step_one      = 0
 .param step_one_time = 10u
 .param step_two      = 0

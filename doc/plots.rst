@@ -62,8 +62,10 @@ the revision it was made at.
 
 The whole channel (benches/channel_harness.spice and channel_fixture.spice,
 as the wake bench uses them) wakes from power-down with enable rising 1 ns
-before a rising clk edge and the input at zero differential on a vdd/2
-common mode (benches/plot_wake.sp). The upper panel gives enable,
+before a rising clk edge and the input at zero differential on a
+vdd/2 + 0.1 V common mode (benches/plot_wake.sp). The committed plot and the
+figures below were made at vdd/2, before the deck moved to the upper edge of
+the input range, and make plots remakes them. The upper panel gives enable,
 bias_ready and ready. The middle panel gives the output common mode and
 vcm, and the lower one their difference, as a trace and at the ADC's
 sample instants. The run ends 0.8 us after ready. In the committed plot

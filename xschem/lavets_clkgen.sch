@@ -11,7 +11,10 @@ T {Each family starts only after the other family's main phase (p1, p2) has fall
 Taking the start gates from the driven phases and not from p1_late, p2_late puts the output
 drivers inside the loop, so a slow driver at ss, 1.98 V, -40 C widens the gap instead of eating it.
 Speed is retimed on the fall of p2_late, when both phases are low, so each period
-runs wholly at one speed and no gated pulse is cut short.} -40 -300 0 0 0.3 0.3 {}
+runs wholly at one speed and no gated pulse is cut short.
+The p2 family is held off while reset is asserted, because Cs would otherwise carry its sampled
+common mode into vcm through the reset outputs every period. Speed is then retimed on each rising
+clk edge instead, so the first period after reset already runs at the speed pin's setting.} -40 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=clk}
@@ -73,11 +76,13 @@ C {lab_pin.sym} 660 840 0 0 {name=l117 sig_type=std_logic lab=p1_start}
 C {lab_pin.sym} 740 840 0 1 {name=l118 sig_type=std_logic lab=p1_gap}
 T {second gap cell, about 0.2 ns more gap at ss, 1.98 V, -40 C} 800 830 0 0 0.25 0.25 {}
 T {phase 2 chain} 1140 -80 0 0 0.4 0.4 {}
-C {sky130_stdcells/nor3_1.sym} 1200 0 0 0 {name=xp2_start VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1140 -40 0 0 {name=l21 sig_type=std_logic lab=clk_run}
-C {lab_pin.sym} 1140 0 0 0 {name=l22 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1140 40 0 0 {name=l23 sig_type=std_logic lab=run_b}
+C {sky130_stdcells/nor4_1.sym} 1200 0 0 0 {name=xp2_start VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1140 -60 0 0 {name=l21 sig_type=std_logic lab=clk_run}
+C {lab_pin.sym} 1140 -20 0 0 {name=l22 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1140 20 0 0 {name=l23 sig_type=std_logic lab=run_b}
+C {lab_pin.sym} 1140 60 0 0 {name=l121 sig_type=std_logic lab=reset_pre}
 C {lab_pin.sym} 1260 0 0 1 {name=l24 sig_type=std_logic lab=p2_start}
+T {p2 family off in reset} 1300 -10 0 0 0.25 0.25 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1200 140 0 0 {name=xp2_delay VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1160 140 0 0 {name=l25 sig_type=std_logic lab=p2_gap}
 C {lab_pin.sym} 1240 140 0 1 {name=l26 sig_type=std_logic lab=p2_early}
@@ -102,7 +107,7 @@ C {lab_pin.sym} 1240 840 0 1 {name=l120 sig_type=std_logic lab=p2_gap}
 T {second gap cell, about 0.2 ns more gap at ss, 1.98 V, -40 C} 1300 830 0 0 0.25 0.25 {}
 T {speed retiming} 1640 -80 0 0 0.4 0.4 {}
 C {sky130_stdcells/dfrtn_1.sym} 1700 0 0 0 {name=xspeed_flop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1610 -20 0 0 {name=l35 sig_type=std_logic lab=p2_late}
+C {lab_pin.sym} 1610 -20 0 0 {name=l35 sig_type=std_logic lab=retime}
 C {lab_pin.sym} 1610 0 0 0 {name=l36 sig_type=std_logic lab=speed}
 C {lab_pin.sym} 1610 20 0 0 {name=l37 sig_type=std_logic lab=run}
 C {lab_pin.sym} 1790 -20 0 1 {name=l38 sig_type=std_logic lab=speed_q_pre}
@@ -118,6 +123,12 @@ C {sky130_stdcells/buf_1.sym} 1700 420 0 0 {name=xhold_b VGND=vss VNB=vss VPB=vd
 C {lab_pin.sym} 1660 420 0 0 {name=l43 sig_type=std_logic lab=speed_q_pre}
 C {lab_pin.sym} 1740 420 0 1 {name=l44 sig_type=std_logic lab=hold_b}
 T {100 fF} 1800 410 0 0 0.25 0.25 {}
+C {sky130_stdcells/a21o_1.sym} 1700 560 0 0 {name=xretime VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1620 520 0 0 {name=l122 sig_type=std_logic lab=clk_run_b}
+C {lab_pin.sym} 1620 560 0 0 {name=l123 sig_type=std_logic lab=reset_pre}
+C {lab_pin.sym} 1620 600 0 0 {name=l124 sig_type=std_logic lab=p2_late}
+C {lab_pin.sym} 1780 560 0 1 {name=l125 sig_type=std_logic lab=retime}
+T {falls with clk in reset} 1820 550 0 0 0.25 0.25 {}
 T {phase 1 drivers} 2140 -80 0 0 0.4 0.4 {}
 C {sky130_stdcells/buf_4.sym} 2200 0 0 0 {name=xp1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2160 0 0 0 {name=l45 sig_type=std_logic lab=p1_late}

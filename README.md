@@ -111,7 +111,9 @@ and its settled value at the same instant, taken as the mean of the last
 four samples of a run that ends at least 1.5 us after ready. A run whose
 last four samples spread by more than 1 mV fails. The wake bench also
 prints the settled output common mode less vcm (cm_final_mv) and the
-enable-to-bias_ready time.
+enable-to-bias_ready time. Its cases sit at the edges of the input common-mode
+range: enable 1 ns before a rising clk edge and the 50 ns enable-low pulse
+at vdd/2 + 0.1 V, enable 1 ns after the edge at vdd/2 - 0.1 V.
 
 The step benches step the input from -0.5 to +0.5 V differential, 5.75
 periods after reset is released. The stretch before the step has not
