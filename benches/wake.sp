@@ -49,8 +49,9 @@ let vcm = v(xdut.vcm)
 write wake_after.raw v(enable) v(ready) bias_ready v(clk) vout_cm sum_cm vcm
 
 * 50 ns enable-low pulse after the bias has started, at vdd/2 + 0.1 V
-* The upper edge is the worse one: with the leaves extracted the error was
-* 16.4 against 4.5 mV at ss_1v62_m40C and 13.6 against 0.8 mV at ff_1v98_85C.
+* The upper edge is the worse one for this case: 4.90 / 3.31 / 4.21 mV there
+* against 3.90 / 2.63 / 4.82 mV at vdd/2 - 0.1 V (tt / ss_1v62_m40C /
+* ff_1v98_85C, leaves extracted, doc/failures/wake-reset-common-mode.md).
 alterparam first_on = 1
 alterparam input_edge = 1
 alterparam enable_fall = 500n

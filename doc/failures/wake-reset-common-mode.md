@@ -63,3 +63,49 @@ on the right between vss lines. The coupling from reset_b fell to 1.23 fF and fr
 1.42 fF (`signoff extract signoff/lavets.toml lavets_ota`), and DRC and LVS of the core passed.
 `signoff sim signoff/lavets.toml wake` on the extracted leaves then gave cm_error_mv 3.01 / 4.95 /
 4.71 (tt / ss_1v62_m40C / ff_1v98_85C).
+
+The row failed again once the input common mode left vdd/2 (design review R14, leaves extracted):
+`signoff sim signoff/lavets.toml wake --corner ss_1v62_m40C --at input_cm=0.91` printed 16.44 mV
+and 4.47 mV at input_cm=0.71, and ff_1v98_85C printed 13.63 mV at input_cm=1.09 and 0.76 mV at
+input_cm=0.89. The clocks ran while reset was asserted, and each p2 connected Cs, charged to the
+input common mode, to the outputs that the reset switches tie to vcm. In the ss enable-pulse case
+vcm rose from 0.803 to 0.811 V during reset.
+
+Attempt 5, kept: the phase 2 start gate is a nor4 that also takes reset, so p2, p2e and every copy
+of them stay off while reset is asserted. The speed flip-flop then sees no fall of p2_late, and
+the first period after reset would run at the slow speed whatever the pin. Its clock is now an
+a21o of p2_late with clk_run_b gated by reset, so in reset it retimes speed on each rising clk
+edge, before p1 starts. The sequencer releases reset on a rising clk edge, while p2_start is
+already held low by clk_run, so the first period after reset is a whole p1 followed by a whole p2.
+A scratch deck with the enable-before case alone at vdd/2 + 0.1 V (through a scratch configuration
+that includes signoff/lavets.toml, not committed, with the clock generator of revision e440358,
+leaves extracted) gave cm_error_mv 4.44 / 3.05 / 4.24 and cm_final_mv -14.0 / -16.9 / -12.0
+(tt / ss_1v62_m40C / ff_1v98_85C). In the full run below, vcm stayed between 0.804 and 0.807 V
+over the last three reset periods of the ss enable-pulse case, where it had risen to 0.811 V.
+The wake bench now runs its enable-before and enable-pulse cases at vdd/2 + 0.1 V and its
+enable-after case at vdd/2 - 0.1 V. `signoff sim signoff/lavets.toml wake --corner
+tt,ss_1v62_m40C,ff_1v98_85C -j 3` on revision e440358 (leaves extracted) gave cm_error_mv of
+4.44 / 3.69 / 4.90 at tt, 3.05 / 2.29 / 3.31 at ss_1v62_m40C and 4.24 / 4.82 / 4.21 at
+ff_1v98_85C (before / after / pulse), with cm_final_mv between -12.0 and -16.9. The pulse case
+alone at vdd/2 - 0.1 V (scratch deck, same revision) gave 3.90 / 2.63 / 4.82, so the pulse case
+stays at the upper edge, where the largest figure over the corners lies. The row is met, with
+4.90 mV at tt as its largest figure.
+
+Attempt 6, not kept: the CMFB's NMOS switches were drawn at 0.42/0.35, the size of their PMOS
+halves, in the schematic and in the layout script's table, and DRC and LVS of the core passed. In
+the same scratch deck the sampled output common mode 1.75 us into the run moved by 0.05, 0.23 and
+0.19 mV (tt / ss_1v62_m40C / ff_1v98_85C). A scratch deck of one transmission gate into 50 fF
+from 20 kohm, switched by ideal complementary edges, left between -0.14 and 0.17 fC with the
+committed sizes at vcm and vbref over the three corners, and between -0.39 and -0.05 fC with
+equal sizes, so the
+committed switches are the better balanced and were kept. The settled common mode comes from
+elsewhere. In the scratch runs of attempt 5 the sinks balance with cmfb at -7.6 / -10.4 / -6.3 mV
+from vbref, and the refresh top plates carry about 58 fF to vss (their shield tracks, from
+tools/coupling.tcl on the extracted CMFB of those runs) against about
+108 fF of refresh capacitance a side. The refresh top charge taken at vbref in p2 and returned
+at cmfb in p1 then differs by that parasitic times (vbref - cmfb), which adds 0.54 times the
+balance error to the sense voltage over the first periods after reset. vcm is also about 1.5 mV
+higher at the end of p1, where the output is sampled, than at the end of p2, where the refresh
+takes it. In the tt run the two parts make 4.2 and 1.5 mV of the 6.0 mV sense error, and the
+sense error's rise after reset is most of cm_error_mv. Less shield capacitance on the refresh top
+plates, or a vbref that tracks the sinks' balance point, would remove it.
