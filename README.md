@@ -115,11 +115,14 @@ enable-to-bias_ready time. Its cases sit at the edges of the input common-mode
 range: enable 1 ns before a rising clk edge and the 50 ns enable-low pulse
 at vdd/2 + 0.1 V, enable 1 ns after the edge at vdd/2 - 0.1 V.
 
-The step benches step the input from -0.5 to +0.5 V differential, 5.75
-periods after reset is released. The stretch before the step has not
-settled, so the fitter fits both stretches with one shared coefficient, and
-the DC gain is the difference of their fitted final values over the input
-step.
+The step benches step the input from -0.5 to +0.5 V differential and the
+DC gain is the difference of the fitted final values of the stretches
+before and after the step over the input step. step_fast steps 5.75 periods
+after reset is released, before the first stretch has settled, so the
+fitter fits both stretches with one shared coefficient. step_slow settles
+its first stretch at 1/4 for ten periods from a 400 ns release and changes
+to 1/16 with the input step, so each stretch is fitted with its own
+coefficient and the coefficient is that of the 128 periods after the step.
 
 bias_start loads the bias with the core as it sits during start-up (clock
 generator stopped, reset asserted, OTA running) and times the supply-ramp
