@@ -168,3 +168,85 @@ R13   M         The offset row's sigma of about 2.5 mV was   The sinks, the larg
                                                                                                            changes, listed in signoff/pending
                                                                                                            (offset_sigma)
 ====  ========  ===========================================  ============================================  ============================================
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was reviewed again, together with the plan of the
+four-speed bank (architecture section 9). The table below gives every
+finding with the change made and the run that shows it. R21 to R23 concern
+the drawn core and come with its redrawn layout, and R27 to R30 concern the
+four-speed bank. Neither is built yet, and each is listed in
+signoff/pending. The figures of the runs are in the README and in the
+documents named.
+
+====  ========  ===========================================  ============================================  ============================================
+No.   Severity  Failing case                                 Fix                                           Covered by
+====  ========  ===========================================  ============================================  ============================================
+R14   S         wake_common_mode missed its 10 mV at the     p2, p2e and every copy of them are held off   wake at three corners, cm_error_mv and
+                edges of the input common-mode range, 16.44  while reset is asserted (a nor4 start gate).  cm_final_mv for each case; the failure note
+                mV at ss_1v62_m40C with the inputs at 0.91   The speed flip-flop is clocked in reset by    on the wake reset common mode, attempt 5
+                V and 13.63 mV at ff_1v98_85C at 1.09 V,     the rise of clk, so the first period after
+                leaves extracted. The clocks ran in reset,   reset runs at the pin's speed. The wake
+                and each p2 carried Cs (vin_cm - vcm) into   bench runs its enable-before and pulse cases
+                the vcm tap.                                 at vdd/2 + 0.1 V and its enable-after case
+                                                             at vdd/2 - 0.1 V.
+R15   S         The model's THD was the extrapolation of a   The model's transfer is the OTA's measured    model at three corners; make thd, recorded
+                fitted curve whose residual resolved about   staircase as a table. thd_db is the worse of  in doc/model.rst
+                -81 dB.                                      the table's own THD and the floor that the
+                                                             staircase's scatter sets. make thd runs the
+                                                             same sine on transistors at tt.
+R16   S         step_error_pct compared the 1/4 speed        The figure is the larger difference over a    model at three corners (step_error_fast_pct,
+                alone, and the model left out the            64-period step at 1/4 and at 1/16. The model  step_error_slow_pct)
+                transistors' gain loss (0.9957 against       scales its transfer by the short step's gain
+                0.9995 at ss).                               over the table's own gain.
+R17   M         The CMFB's switches were taken to leave the  NMOS switches drawn at the PMOS size moved    wake prints cm_final_mv at three corners;
+                settled output common mode 11 to 36 mV       the common mode by under 0.25 mV and left     make mismatch adds ten wake samples at
+                under vcm.                                   more charge in a one-gate test, so the sizes  ff_1v98_85C; signoff/pending (cm_final)
+                                                             were kept. The settled level is set by the
+                                                             refresh top plates' shield capacitance times
+                                                             the sinks' balance error. Not met yet:
+                                                             cm_final_mv is -12 to -17 mV.
+R18   M         A sequencer cleared by bias_ready alone, or  The model's bias_ready falls a fixed-seed 0   sequencer_bench; faults sequencer_bias_clear
+                with its clock gate tied open, passed the    to 50 ns after enable. The bench checks run   and sequencer_open_gate
+                sequencer bench.                             and ready low just after enable falls and
+                                                             counts gated clock edges while enable is
+                                                             low. Both slips are planted faults.
+R19   M         The routed netlist was never simulated, and  make route builds the routed block once a     sequencer_reset
+                the reset test sampled on clock edges.       build. The reset test runs the RTL, the gate
+                                                             netlist and the routed netlist, sampling
+                                                             12.5 ns from the edges.
+R20   M         The output hold check was void, run was      Output delays with -max and -min. run         sequencer_flow; doc/sequencer.rst
+                timed against 80 ns where the clock gate     carries the 50 ns low phase in its maximum
+                leaves 50 ns, and the fast hold slack is     output delay. The documents call the fast
+                the repair margin.                           hold slack the repair margin.
+R21   S         The Cs0 top plates carry 31 fF, which        Local routing of the Cs0 top plates, under    signoff/pending (offset_sigma, R21)
+                raises the OTA offset's gain to the output.  10 fF, with the redrawn core. Not built yet.
+R22   M         Matching stops at the input pair, and the    Common-centroid sources and sinks, pair       signoff/pending (R22)
+                halves are not mirror images.                dummies and a mirrored half, with the
+                                                             redrawn core. Not built yet.
+R23   M         Guard rings tied at one corner, no p+ ring   Strapped rings, a p+ ring and a shield or     signoff/pending (R23)
+                around the pair's well, no metal5 shield or  keep-out, with the redrawn core. Not built
+                keep-out.                                    yet.
+R24   M         dc_gain_slow took the level before the step  step_slow settles its level at 1/4 for ten    step_slow at three corners
+                from five samples at 28 % settled.           periods from a 400 ns release and falls to    (coefficient_before printed); unit tests
+                                                             1/16 with the input. Each stretch is fitted   fit-4.1 to fit-4.7
+                                                             with its own coefficient.
+R25   M         signoff/ held two configurations that CI     They moved to sweeps/.                        signoff/ holds lavets.toml and
+                did not run whole.                                                                         lavets_core.toml alone
+R26   M         A truncated raw file or a THD record of the  Each raw file's last time is checked against  model; documents
+                wrong length passed the model bench, and     its deck's stop time and the THD record's
+                several documents were stale.                length is checked. The documents are
+                                                             refreshed from runs.
+R27   S         Role lines of the four-speed bank would      Role flip-flops on the fall of p2e. The       signoff/pending (R27)
+                settle after p1 and p1e have closed.         four-speed bank is not built yet.
+R28   M         The new rows of the four-speed bank would    128-period steps kept, 1/2 and 1/8 rows at    signoff/pending (R28)
+                add 25 to 38 CPU minutes.                    tt in CI if the budget needs it. Not built
+                                                             yet.
+R29   M         At 1/16 charge circulating through closed    A role-switch noise term and .noise to 10     signoff/pending (R29)
+                role switches adds about 100 uV beyond the   GHz. Not built yet.
+                noise bench's upper limit.
+R30   M         A drawn block's extracted netlist would be   Such decks include the extracted netlist.     signoff/pending (R30)
+                missing where another configuration runs it  Not built yet.
+                as a schematic.
+====  ========  ===========================================  ============================================  ============================================
