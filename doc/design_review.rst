@@ -173,7 +173,7 @@ Review of the signed-off channel
 --------------------------------
 
 The signed-off channel was reviewed again, together with the plan of the
-four-speed bank (architecture section 9). The table below gives every
+four-speed bank. The table below gives every
 finding with the change made and the run that shows it. R21 to R23 concern
 the drawn core and come with its redrawn layout, and R27 to R30 concern the
 four-speed bank. Neither is built yet, and each is listed in
