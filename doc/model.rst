@@ -43,8 +43,11 @@ Icarus 13 takes neither real arrays nor $realtobits as parameters, so the
 table is passed this way. The defaults make an ideal OTA. Beyond the table's
 ends the model follows its end segments.
 
-Inside the module, bias_ready is low at once when enable falls and rises
-BIAS_READY_NS after enable rises, unless enable has fallen meanwhile. The
+Inside the module, bias_ready rises BIAS_READY_NS after enable rises,
+unless enable has fallen meanwhile, and falls 0 to 50 ns after enable
+falls. The delay of each fall is drawn from a fixed-seed xorshift (seed
+20251, 0.05 ns steps), so a run repeats exactly and the sequencer sees
+enable fall ahead of bias_ready, as it does on the chip. The
 instance `sequencer` of rtl/lavets_sequencer.sv makes run, reset and ready
 from clk, enable and bias_ready. A testbench can reach both and force
 bias_ready.
