@@ -44,56 +44,61 @@ The channel's ports are listed below.
 ## Results
 
 The table below gives every locked row at each corner, as printed by
-`.ci/run` on a clean clone of revision 23379c5, where both configurations
+`.ci/run` on a clean clone of revision b747d0d, where both configurations
 ended in SIGNOFF PASS. It is printed from the run's values.csv files by
 tools/results_table.tcl. Rows of signoff/lavets.toml simulate the sampler,
 OTA and CMFB from their extracted layouts (capacitance only) and the bias,
 clock generator and sequencer as schematics. The row of
 signoff/lavets_core.toml simulates the whole core extracted. The offset row
 is the mean plus and minus three sigma of 30 mismatch samples at tt. The
-model rows compare the real-number model with the transistors, and the
-sequencer rows judge the RTL in Icarus and the routed hd cells.
+model rows compare the real-number model with the transistors at both
+speeds, and the sequencer rows judge the RTL in Icarus, the gate and routed
+netlists in Icarus and the routed hd cells in OpenROAD.
 
 | Row | Figure | tt | ss_1v62_m40C | ff_1v98_85C | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | channel.tracking_error_pct | 0.0848 |  |  | 3.5 % max | leaves extracted | met |
-| function | channel.tracking_error_pct | 0.0848 | 0.1451 | 0.0905 | 3.5 % max | leaves extracted | met |
-| dc_gain_fast | step_fast.dc_gain | 1.0006 | 0.9976 | 1.0015 | 0.98 to 1.02 | leaves extracted | met |
-| dc_gain_slow | step_slow.dc_gain | 0.9992 | 0.997 | 0.9992 | 0.98 to 1.02 | leaves extracted | met |
-| coefficient_fast | step_fast.coefficient | 0.2501 | 0.2501 | 0.2499 | 0.2375 to 0.2625 | leaves extracted | met |
-| coefficient_slow | step_slow.coefficient | 0.0625 | 0.06247 | 0.0625 | 0.059375 to 0.065625 | leaves extracted | met |
+| function_tt | channel.tracking_error_pct | 0.0901 |  |  | 3.5 % max | leaves extracted | met |
+| function | channel.tracking_error_pct | 0.0901 | 0.1087 | 0.0885 | 3.5 % max | leaves extracted | met |
+| dc_gain_fast | step_fast.dc_gain | 0.9997 | 0.9974 | 1.0013 | 0.98 to 1.02 | leaves extracted | met |
+| dc_gain_slow | step_slow.dc_gain | 0.9993 | 0.9974 | 1.0002 | 0.98 to 1.02 | leaves extracted | met |
+| coefficient_fast | step_fast.coefficient | 0.2504 | 0.2501 | 0.2499 | 0.2375 to 0.2625 | leaves extracted | met |
+| coefficient_slow | step_slow.coefficient | 0.06249 | 0.06245 | 0.06247 | 0.059375 to 0.065625 | leaves extracted | met |
 | wake_time | wake.ready_ns | 650.1 | 701.3 | 601.0 | 1000 ns max | leaves extracted | met |
-| wake_common_mode | wake.cm_error_mv | 5.7387 | 5.9102 | 7.3665 | 10 mV max | leaves extracted | met |
+| wake_common_mode | wake.cm_error_mv | 4.9048 | 3.3083 | 4.8239 | 10 mV max | leaves extracted | met |
 | noise | noise.output_uv | 227.7 |  |  | 500 uV max | leaves extracted | met |
-| offset | offset.output_mv | -8.9750 to 7.1432 |  |  | -15 to 15 mV | leaves extracted | met |
-| active_power | power.active_uw | 430.4 |  |  | 900 uW max | leaves extracted | met |
-| powerdown_current | power.powerdown_ua |  |  | 0.1581 | 5 uA max | leaves extracted | met |
+| offset | offset.output_mv | -7.7076 to 7.5371 |  |  | -15 to 15 mV | leaves extracted | met |
+| active_power | power.active_uw | 430.6 |  |  | 900 uW max | leaves extracted | met |
+| powerdown_current | power.powerdown_ua |  |  | 0.1579 | 5 uA max | leaves extracted | met |
 | ota_stability | ota_loop.phase_margin_deg | 83.68 | 82.39 | 83.53 | 60 deg min | leaves extracted | met |
 | cmfb_stability | cmfb_loop.phase_margin_deg | 82.27 | 66.84 | 85.58 | 45 deg min | leaves extracted | met |
 | bias_startup | bias_start.settle_ns | 173.1 | 205.3 | 176.6 | 500 ns max | leaves extracted | met |
-| model_agreement | model.step_error_pct | 0.0748 | 0.2252 | 0.1036 | 1 % max | model against leaves extracted | met |
-| thd | model.thd_db | -119.9 | -126.6 | -100.6 | -46 dB max | model | met (stretch) |
+| model_agreement | model.step_error_pct | 0.0705 | 0.1626 | 0.065 | 1 % max | model against leaves extracted | met |
+| thd | model.thd_db | -103.6 | -106.8 | -96.83 | -46 dB max | model | met (stretch) |
 | sequencer_bench | sequencer_bench.failures | 0 |  |  | 0 max | RTL in the model, Icarus | met |
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 |  |  | 0 max | RTL and gates, Icarus | met |
-| sequencer_setup_slow | sequencer_flow.setup_slack_slow_ns | 75.95 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
-| sequencer_setup_fast | sequencer_flow.setup_slack_fast_ns | 78.53 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
-| sequencer_hold_slow | sequencer_flow.hold_slack_slow_ns | 0.8933 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
-| sequencer_hold_fast | sequencer_flow.hold_slack_fast_ns | 0.0992 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_setup_slow | sequencer_flow.setup_slack_slow_ns | 27.21 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_setup_fast | sequencer_flow.setup_slack_fast_ns | 28.96 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_hold_slow | sequencer_flow.hold_slack_slow_ns | 0.9065 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_hold_fast | sequencer_flow.hold_slack_fast_ns | 0.113 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
 | sequencer_violations | sequencer_flow.violations | 0 |  |  | 0 max | routed hd cells, OpenROAD | met |
-| coefficient_slow | step_slow.coefficient | 0.06253 | 0.06243 | 0.0625 | 0.059375 to 0.065625 | core extracted | met |
+| coefficient_slow | step_slow.coefficient | 0.06249 | 0.06245 | 0.06248 | 0.059375 to 0.065625 | core extracted | met |
 
 In the same run the drawn core passed DRC with zero errors and LVS with a
-match, its area was 58588 um2, and all four planted faults were caught:
-the missing via by LVS and the Ci unit left out of each half by
+match, its area was 58588 um2, and all six planted faults were caught: the
+missing via by LVS and the Ci unit left out of each half by
 coefficient_slow in signoff/lavets_core.toml, the stuck start-up branch by
-bias_startup and the early ready by sequencer_bench in signoff/lavets.toml.
-The OTA's DC gain that the model bench fitted was 68.44, 67.64 and
-67.73 dB at tt, ss_1v62_m40C and ff_1v98_85C. `make test` took 28.3
-minutes of wall time on 8 cores and 204.8 CPU minutes, over the 200 that
-CI is held to. The last `.ci/run`, on revision e36d09a (documents and
-pending rows changed since), printed the same values.csv files, ended in
-SIGNOFF PASS for both configurations and took 22.0 minutes and 154.1 CPU
-minutes, within both targets (doc/ci_budget.rst).
+bias_startup, and the early ready, the clear from bias_ready alone and the
+clock gate tied open by sequencer_bench in signoff/lavets.toml. The wake
+bench's worst common-mode error was 4.90 mV (tt, 50 ns enable pulse at
+vdd/2 + 0.1 V), and the settled output common mode lay 12.0 to 16.9 mV
+under vcm. The model's worst step error was 0.1626 % (ss_1v62_m40C, at
+1/16). `make test` took 71.0 minutes of wall time on 8 cores and 460.7
+CPU minutes, over the 30 and 200 that CI is held to, and the budget is
+listed in signoff/pending. The machine was idle apart from the run. Alone
+on it afterwards, the step_fast deck took 10.7 CPU minutes on revision
+44e5e77, the last one whose CI met the budget, and 11.3 on b747d0d, so the
+changes since cost about 5 % in that deck, and the machine ran far slower
+than for the earlier runs (doc/ci_budget.rst).
 
 The channel bench wakes the channel from power-down with the input at
 -0.5 V differential and its common mode at vdd/2 - 0.1 V. It then steps the
@@ -134,11 +139,16 @@ sampled kT/C and the OTA noise frozen on Ci, and the bench says so in its
 output. Cs and Ci are measured at 1 MHz on two copies of the sampler frozen
 in p1 and p2 at the deck's speed.
 
-Runs outside CI are recorded in doc/: ten wake samples at ss_1v62_m40C and
+Runs outside CI are recorded in doc/: wake samples at ss_1v62_m40C and ff_1v98_85C and
 a second offset draw (doc/mismatch.rst), the ten crossed corners
 (doc/crossings.rst), the wake time against the enable phase
-(doc/wake_sweep.rst) and the CI budget (doc/ci_budget.rst). The datasheet
-is doc/datasheet.rst.
+(doc/wake_sweep.rst), the transistors' THD (doc/model.rst) and the CI
+budget (doc/ci_budget.rst). The datasheet is doc/datasheet.rst.
+
+The thd row is the model's. It covers the OTA's measured DC transfer and
+nothing else, and `make thd` gave -74.71 dB on transistors at tt (revision
+68378ba, leaves extracted) against the model's -103.64 dB, with a second
+harmonic that the model does not hold. Both meet the stretch row's -46 dB.
 
 ## Use
 
@@ -169,9 +179,10 @@ The make targets below serve design work and the records in doc/.
 | make plot | doc/lavets_core.png from the layout |
 | make plots | doc/step_response.png and doc/wake_up.png from transistor runs at tt and the model (doc/plots.rst) |
 | make model-tt | doc/plots/model_tt.svh, the model's parameters from the model bench at tt |
+| make thd | the model's 1 V peak-to-peak sine at 1/4 on transistors at tt, one coherent cycle of 128 periods (doc/model.rst) |
 | make symbols | the leaf symbols in xschem/ from their schematics |
 | make review | the block benches that no row names (input common-mode range, switch resistance, phase gaps, sequencer on transistors) |
-| make mismatch | ten wake samples at ss_1v62_m40C and a second offset draw, through sweeps/mismatch.toml |
+| make mismatch | ten wake samples each at ss_1v62_m40C and ff_1v98_85C and a second offset draw, through sweeps/mismatch.toml |
 | make crossings | the block benches and the wake bench at the ten crossed corners of sweeps/crossings.toml |
 | make wake-sweep | the wake bench at ten enable phases over one clock period, at ss_1v62_m40C and ff_1v98_85C |
 | make sequencer | the sequencer's reset test, testbench and the timing of its routed block, as their command benches run them |
