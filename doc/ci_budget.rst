@@ -228,3 +228,61 @@ against 5.74, 5.91 and 7.37 mV, but at 2.2 us one case at tt failed the
 fitter's 1 mV settle check, so the margin is thin, and the change was not
 made. The clock generator's hd cells take about a third of every
 transistor run, and the architecture fixes them.
+
+5 Run of revision b747d0d
+-------------------------
+
+`.ci/run` was run on a clean clone of revision b747d0d, with ../shared
+beside it (read-only), an empty HOME and no other work on the 8-core
+machine. It ended with exit 0, SIGNOFF PASS for both configurations and
+`make unit` at 130 and 20 passed. The table below gives the times that CI
+printed, with CPU as user plus system time.
+
+==========================  ===========  ==========
+Part                        Wall, min    CPU, min
+==========================  ===========  ==========
+signoff/lavets.toml         68.4         366.6
+signoff/lavets_core.toml    44.1         91.1
+make test, in all           71.0         460.7
+==========================  ===========  ==========
+
+Both targets were missed, and the budget is listed in signoff/pending.
+The table below splits the time by bench as section 3 does, from the times
+of the run folders, beside the figures of the run of 23379c5.
+
+=============================  =====  ===============  ===============
+Bench                          Runs   Wall in runs,    On 23379c5,
+                                      min              min
+=============================  =====  ===============  ===============
+wake                           3      78.6             37
+offset                         30     76.8             32
+channel                        3      74.2             37
+step_slow                      3      65.0             30
+step_slow, core                3      64.1             32
+step_fast                      3      63.8             30
+step_slow, Ci-unit fault       3      63.1             25
+model                          3      34.1             7
+power                          2      22.9             9
+bias_start                     3      19.0             8
+bias_start, start-up fault     3      13.4             6
+ota_loop, cmfb_loop, noise     7      6.1              1
+=============================  =====  ===============  ===============
+
+Every bench took 2.0 to 2.5 times as long as before, the unchanged decks
+(offset, power, bias_start) included, and the model bench, which now runs a
+second 64-period step, about 4.9 times. To tell the machine from the
+design, the step_fast deck was then run alone on the idle machine with
+`signoff sim signoff/lavets.toml step_fast --corner tt`, on revision
+44e5e77 (the last whose CI met the budget) and on b747d0d, side by side.
+It took 10.7 and 11.3 CPU minutes. The changes since 44e5e77 (phase 2 held
+off in reset and the speed flip-flop's new clock) therefore cost about
+5 % in a transient deck, and the rest of the rise is the machine's. Scaled
+by the 2.2 that the unchanged benches show, the run would have taken about
+210 CPU minutes on the machine of the earlier runs, still over the 200,
+mostly through the model bench's second step (about 8 CPU minutes at that
+speed) and the 5 % of the clock generator.
+
+The routed sequencer is now built once by `make route` within `make
+build`, 141 s of wall time on two threads ahead of the sign-off, where
+the flow used to run inside sequencer_flow. Its CPU time is the same as
+before.
