@@ -79,7 +79,7 @@ Load, each output                  0.5             pF
 ----------------------------
 
 The table below gives the figures of `.ci/run` on a clean clone of
-revision 23379c5, where `signoff run` of both configurations ended in
+revision b747d0d, where `signoff run` of both configurations ended in
 SIGNOFF PASS. Min and max are taken over tt, ss_1v62_m40C and ff_1v98_85C
 and Typ is tt. Where a row is judged at one corner only, that corner's
 figure stands alone. In the Source column, extracted means the sampler,
@@ -91,28 +91,28 @@ specification's and are listed in README.md.
 =================================  ========  ========  ========  ======  ===============
 Parameter                          Min       Typ       Max       Unit    Source
 =================================  ========  ========  ========  ======  ===============
-DC gain, a = 1/4                   0.99760   1.00056   1.00151           extracted
-DC gain, a = 1/16                  0.99700   0.99923   0.99923           extracted
-Coefficient, a = 1/4               0.24985   0.25008   0.25008           extracted
-Coefficient, a = 1/16              0.062466  0.062502  0.062502          extracted
-Coefficient, a = 1/16              0.062429  0.062532  0.062532          core extracted
-Tracking error, full scale         0.0848    0.0848    0.1451    %       extracted
+DC gain, a = 1/4                   0.99744   0.99967   1.00131           extracted
+DC gain, a = 1/16                  0.99736   0.99926   1.00020           extracted
+Coefficient, a = 1/4               0.24988   0.25043   0.25043           extracted
+Coefficient, a = 1/16              0.062451  0.062494  0.062494          extracted
+Coefficient, a = 1/16              0.062453  0.062494  0.062494          core extracted
+Tracking error, full scale         0.0885    0.0901    0.1087    %       extracted
 Enable to ready                    601.0     650.1     701.3     ns      extracted
-Output common mode at ready        5.74      5.74      7.37      mV      extracted
+Output common mode at ready        3.31      4.90      4.90      mV      extracted
 Enable to bias_ready               142.2     173.9     208.9     ns      extracted
 Bias start-up, to 5 % of final     173.1     173.1     205.3     ns      extracted
 Output noise at a = 1/16 (est.)              227.7               uV rms  extracted
-Output offset, mean                          -0.92               mV      extracted
-Output offset, sigma                         2.69                mV      extracted
-Output offset, mean -/+ 3 sigma    -8.97               7.14      mV      extracted
-Active power                                 430.4     679.0     uW      extracted
+Output offset, mean                          -0.09               mV      extracted
+Output offset, sigma                         2.54                mV      extracted
+Output offset, mean -/+ 3 sigma    -7.71               7.54      mV      extracted
+Active power                                 430.6     679.2     uW      extracted
 Power-down current                           0.130     0.158     uA      extracted
 OTA phase margin                   82.4      83.7      83.7      deg     extracted
 CMFB phase margin                  66.8      82.3      85.6      deg     extracted
 OTA DC gain                        67.64     68.44     68.44     dB      extracted
 OTA loop gain, p1, 10 kHz          60.2      61.6      61.6      dB      extracted
-Model against transistors, step    0.0748    0.0748    0.2252    %       model
-THD, 1 Vpp, a = 1/4                -126.56   -119.88   -100.57   dB      model
+Model against transistors, step    0.0650    0.0705    0.1626    %       model
+THD, 1 Vpp, a = 1/4                -106.84   -103.64   -96.83    dB      model
 =================================  ========  ========  ========  ======  ===============
 
 The output noise is an estimate from .noise of the frozen channel plus
@@ -121,10 +121,18 @@ samples at tt. Active power at ff_1v98_85C and power-down current at tt are
 printed by the power bench beside the rows' own corners. The OTA's DC gain
 is the one that the model bench fits to the OTA's staircase in feedback,
 and the loop gain is that gain times the p1 feedback factor (ota_loop,
-Tian's method). The sequencer's routed slack in the same run was 75.95 ns
-(setup) and 0.893 ns (hold) at the slow corner and 78.53 ns and 0.099 ns at
-the fast corner, with no routing or DRC violation, and its testbench and
-reset test reported no failure and no unknown output (doc/sequencer.rst).
+Tian's method). The model's step error is the larger of its differences
+from the transistors over a 64-period step at 1/4 and at 1/16. Its THD
+covers the OTA's measured DC transfer alone, and the transistors gave
+-74.71 dB at tt in `make thd` (section 8). The sequencer's routed slack in
+the same run was 27.21 ns (setup) and 0.907 ns (hold) at the slow corner
+and 28.96 ns and 0.113 ns at the fast corner, with no routing or DRC
+violation. The setup figures hold run to the 50 ns high phase of clk, in
+which the clock generator's gate takes it. The fast hold slack is the
+0.1 ns to which the flow's hold repair pads every path, a repair margin
+and not a margin of the design. The testbench and the reset test, on the
+RTL, the gate netlist and the routed netlist, reported no failure and no
+unknown output (doc/sequencer.rst).
 
 5 Wake-up
 ---------
@@ -143,20 +151,29 @@ wake at tt.
    :width: 100 %
 
 The table below gives the wake bench's three cases at each corner in the
-same run. The cases are enable 1 ns before and 1 ns after a rising clk
-edge, and a 50 ns enable-low pulse after the bias has started. The common
-mode is taken at the ADC's sample instants after ready against its settled
-value at the same instant, and cm_final is the settled output common mode
-less vcm.
+same run. The cases are enable 1 ns before a rising clk edge with the
+input common mode at vdd/2 + 0.1 V, enable 1 ns after the edge at
+vdd/2 - 0.1 V, and a 50 ns enable-low pulse after the bias has started at
+vdd/2 + 0.1 V, so that both edges of the input range are covered. The
+common mode is taken at the ADC's sample instants after ready against its
+settled value at the same instant, and cm_final is the settled output
+common mode less vcm, for the case farthest from vcm.
 
 ================  ==============  ==============  ==============  ===========
 Corner            ready, ns       bias_ready, ns  cm error, mV    cm_final,
                   (worst case)                    (worst case)    mV
 ================  ==============  ==============  ==============  ===========
-tt                650.1           173.9           5.74            -12.40
-ss_1v62_m40C      701.3           208.9           5.91            -16.96
-ff_1v98_85C       601.0           142.2           7.37            -11.36
+tt                650.1           173.9           4.90            -14.34
+ss_1v62_m40C      701.3           208.9           3.31            -16.87
+ff_1v98_85C       601.0           142.2           4.82            -12.69
 ================  ==============  ==============  ==============  ===========
+
+The clock generator holds p2 and every copy of it off while reset is
+asserted, so Cs samples the input in each p1 of the reset hold but never
+carries its common mode into vcm. The settled output common mode lies 12
+to 17 mV under vcm. It is set by the CMFB's refresh top plates, whose
+shield capacitance turns the sinks' balance error into a common-mode
+offset, and it is open in signoff/pending until the core is redrawn.
 
 Ready follows enable by the bias start-up, two periods of the synchronizer
 and three periods of reset, so the wake time moves by one period with the
@@ -211,33 +228,45 @@ GDS that `make layout` writes.
 model/lavets_channel_model.sv is a real-number SystemVerilog model with the
 channel's pins (real values on vdd, vss, vin and vout). Once a period it
 moves the sampled input into the charge held on Ci and drives the output
-from that charge through the OTA's DC transfer curve, with the OTA's gain,
-swing, offset and the p2 settling error as parameters. The wake-up runs
-through the sequencer's RTL inside the model. A chip simulation instances
-it in place of lavets_channel, compiles it with rtl/lavets_sequencer.sv and
-the kit's functional models of sky130_fd_sc_hd (Icarus, -g2012,
--DFUNCTIONAL), and sets the parameters of the corner that it simulates from
-the model bench's printout. doc/model.rst gives the equations and how each
-parameter is taken.
+from that charge through the OTA's measured DC transfer, a table of 41
+points read from a staircase of the OTA at the corner, scaled by the gain
+that the transistors show in a short step. The coefficients come from the
+extracted capacitances, and offset and p2 settling error from the short
+step. The wake-up runs through the sequencer's RTL inside the model. A
+chip simulation instances it in place of lavets_channel, compiles it with
+rtl/lavets_sequencer.sv and the kit's functional models of
+sky130_fd_sc_hd (Icarus, -g2012, -DFUNCTIONAL), and sets the parameters of
+the corner that it simulates from the model bench's model_parameters.svh.
+doc/model.rst gives the equations and how each parameter is taken.
 
 The model bench takes the parameters from block runs at the corner and
 then runs the model and the transistors through one 64-period step of 1 V
-at the 1/4 speed. The table below gives its figures from the run named in
+at each speed. The table below gives its figures from the run named in
 section 4.
 
 =====================  ==========  ============  ===========  =======================
 Figure                 tt          ss_1v62_m40C  ff_1v98_85C  Source
 =====================  ==========  ============  ===========  =======================
-step_error_pct         0.0748      0.2252        0.1036       model against extracted
-thd_db                 -119.88     -126.56       -100.57      model
-a_fast                 0.24986     0.24988       0.24984      extracted capacitances
+step_error_pct         0.0705      0.1626        0.0650       model against extracted
+step_error_fast_pct    0.0705      0.1595        0.0650       model against extracted
+step_error_slow_pct    0.0366      0.1626        0.0378       model against extracted
+thd_db                 -103.64     -106.84       -96.83       model
+thd_floor_db           -147.42     -119.95       -136.07      extracted OTA table
+a_fast                 0.249858    0.249876      0.249835     extracted capacitances
 a_slow                 0.062345    0.062365      0.062321     extracted capacitances
 gain_db                68.44       67.64         67.73        extracted OTA
-swing_positive_v       0.9118      1.0151        0.7778       extracted OTA
-sharpness              8           8             6            extracted OTA
-offset_mv              -0.7568     -0.5377       -0.8595      extracted core step
-settle_error_ppm       131.31      767.38        6.67         extracted core step
+transfer_gain          0.999978    1.001046      1.000603     extracted core step
+offset_mv              -0.7131     -0.5843       -0.8815      extracted core step
+settle_error_ppm       146.18      787.79        5.62         extracted core step
 =====================  ==========  ============  ===========  =======================
+
+thd_db is the worse of the THD of the model's 1 V peak-to-peak sine at 1/4
+through the table and the floor that the table's own scatter allows. It
+holds no switch, sampling or charge-injection nonlinearity. The same sine
+on transistors at tt (`make thd`, one coherent cycle of 128 periods,
+revision 68378ba, leaves extracted) gave -74.71 dB, with the second
+harmonic at -78.67 dB, so only the transistor figure stands for the
+channel. Both meet the stretch row's -46 dB.
 
 The plot below shows a 1 V step at both speeds on transistors (leaves
 extracted) and on the model with its tt parameters, with the ideal
@@ -249,19 +278,24 @@ averager. doc/plots.rst names the runs that made it.
 9 Open items
 ------------
 
-The items below are open in signoff/pending. The CI budget (200 CPU and
-30 wall minutes) was met by the last `.ci/run` (154.1 and 22.0 minutes on
-revision e36d09a) and missed by an earlier run of the same circuits
-(204.8 and 28.3 minutes, doc/ci_budget.rst). None is a locked row at the
+The items below are open in signoff/pending. None is a locked row at the
 locked corners, and both configurations end in SIGNOFF PASS.
 
-- Offset sigma: 2.69 mV against the 2.2 mV budget. The offset row holds at
-  -8.97 to 7.14 mV (doc/mismatch.rst).
+- CI budget: the run of section 4 took 71.0 minutes of wall time and
+  460.7 CPU minutes against 30 and 200, on a machine that ran an unchanged
+  deck at about half its earlier speed (doc/ci_budget.rst).
+- Offset sigma: 2.54 mV against the 2.2 mV budget. The offset row holds at
+  -7.71 to 7.54 mV (doc/mismatch.rst).
+- Settled output common mode: 12 to 17 mV under vcm (section 5).
 - A Ci unit left out of one half alone moves coefficient_slow by about
   3 %, inside its 5 % window, so no row catches that slip. The planted
   fault leaves a unit out of each half (doc/model.rst).
+- The layout findings of the design review (Cs0 top-plate load, matching
+  of the OTA's sources and sinks, guard rings and shielding) come with the
+  redrawn core (doc/design_review.rst).
 
-The ten crossed corners hold every figure that doc/crossings.rst records,
-with the OTA's fitted gain at 64.6 dB or more and the model within 0.1 %
-of the transistors at the five crossings at 85 C, and a non-overlap gap of
+The ten crossed corners were last run before phase 2 was held off in
+reset. doc/crossings.rst records them on revision ee4a2b7, with the OTA's
+fitted gain at 64.6 dB or more and the model within 0.1 % of the
+transistors at the five crossings at 85 C, and a non-overlap gap of
 1.295 ns or more.
