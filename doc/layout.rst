@@ -39,8 +39,9 @@ KLayout) from the GDS that `make layout` writes.
 ------
 
 The table below gives the bounding boxes of the cells in the GDS written by
-`make layout` on revision ee4a2b7. The core's area is the figure lavets_core.area_um2 that
-`signoff run signoff/lavets_core.toml --only drc,lvs,pex` printed.
+`make layout` on revision ee4a2b7, whose layout script is unchanged at
+b747d0d. The core's area is the figure lavets_core.area_um2 that the
+`.ci/run` of b747d0d printed (58588.3 um2).
 
 ==============  ==========  ===========  ==========
 Cell            Width, um   Height, um   Area, um2
@@ -57,10 +58,11 @@ line for each net of the core.
 Magic extracts one transistor for every finger, and each transistor run of
 the channel spends most of its time in the device equations. The fingers
 are therefore long, up to the 15 um that rule LU.3 allows between a
-diffusion and its tap, and the three leaves extract to 137 transistors
-(207 with the shorter fingers of revision cc85c80). A 2.5 us step deck at
-tt took 56.9 s of analysis time against 70.0 s on revision 5b5515d
-(doc/failures/layout-pair-long-fingers.md).
+diffusion and its tap, and the core extracts to 137 transistors
+(`signoff extract signoff/lavets_core.toml lavets_core` on b747d0d, 207
+with the shorter fingers of revision cc85c80). When the fingers were
+lengthened, a 2.5 us step deck at tt took 56.9 s of analysis time against
+70.0 s on revision 5b5515d (doc/failures/layout-pair-long-fingers.md).
 
 3 Capacitor array
 -----------------
@@ -112,7 +114,8 @@ The table below gives the extracted capacitance of each summing node and
 Cs top plate (the whole net, wiring and devices' diffusion included, not
 the MIM units themselves) and its coupling from switched nets, in fF. The
 netlist is the one that `signoff extract signoff/lavets_core.toml` wrote
-on revision ee4a2b7
+on revision ee4a2b7, and the same extraction on b747d0d gave the same
+figures
 (build/extracted/lavets_core.spice, capacitance only), and the figures are
 those printed by `tclsh tools/coupling.tcl build/extracted/lavets_core.spice
 sum_p sum_n xsampler_top_p xsampler_top_n xsampler_top_group_p
@@ -153,15 +156,18 @@ top_group_n (6.5 fF), joins two nets that are held at vxcm in slow mode.
 The sinks' gate node of the OTA (cmg) is kept with these nets too. Beside
 the reset_b spine it took 7.3 fF from reset_b against 2.1 fF from reset,
 which stepped the output common mode by about 18 mV when reset was released
-(doc/failures/wake-reset-common-mode.md). Between vss lines it takes 1.23 fF
-from reset_b and 1.42 fF from reset (`signoff extract signoff/lavets.toml
-lavets_ota` and tools/coupling.tcl).
+(doc/failures/wake-reset-common-mode.md). Between vss lines it took 1.23 fF
+from reset_b and 1.42 fF from reset when it was moved there. With the wider
+sinks of revision bdfe880 it takes 1.95 fF from reset_b and 2.68 fF from
+reset, of 74.9 fF in all (`signoff extract signoff/lavets.toml lavets_ota`
+and tools/coupling.tcl on b747d0d), and the wake bench's common-mode error
+stays under 5 mV at the three corners.
 
 5 Sign-off
 ----------
 
 `.ci/run` runs `signoff run signoff/lavets_core.toml` whole. On a clean
-clone of revision 23379c5 it printed the results below, with the layout of
+clone of revision b747d0d it printed the results below, with the layout of
 revision ee4a2b7.
 
 ==================  ==============================================  ==============================
@@ -170,15 +176,16 @@ Check               Scope                                           Result
 drc                 Magic's full rules and the kit's KLayout deck   zero errors
 lvs                 whole core against its schematic                match
 pex                 capacitance only                                written
-coefficient_slow    step_slow on the whole extracted core           0.062532, 0.062429, 0.062501
+coefficient_slow    step_slow on the whole extracted core           0.062494, 0.062453, 0.062478
                                                                     at tt, ss_1v62_m40C,
                                                                     ff_1v98_85C
 faults              layout_via, ci_unit_missing                     caught by lvs and by
                                                                     coefficient_slow
 ==================  ==============================================  ==============================
 
-Antenna and density rules are not run. The configuration took 20.3
-minutes of wall time and 41.9 CPU minutes beside the channel's.
+Antenna and density rules are not run. The configuration took 44.1
+minutes of wall time and 91.1 CPU minutes beside the channel's
+(doc/ci_budget.rst section 5).
 
 The planted fault tests/faults/layout_via.patch leaves out the via1 that
 ties the enable inverter's VPWR rail to vdd, and LVS reports the extra
@@ -196,4 +203,5 @@ first revision), `signoff sim signoff/lavets.toml ota_loop --corner tt`
 with the extracted leaves printed phase_margin_deg_p1 84.48 (83.4 on the
 schematic), and `signoff sim signoff/lavets.toml step_fast --corner tt`
 printed coefficient 0.25031 and dc_gain 0.99911 (0.2500 and 0.9990 on the
-schematic). No row of the channel was rerun on the present leaves.
+schematic). Every row of the channel now runs on the present leaves, and
+the README gives their figures from the run of b747d0d.
