@@ -251,10 +251,10 @@ The `.ci/run` of revision b747d0d, whose clock generator holds phase 2 off
 in reset, printed step_error_pct 0.0705, 0.1626 and 0.0650 at tt,
 ss_1v62_m40C and ff_1v98_85C (0.0705, 0.1595 and 0.0650 at 1/4, 0.0366,
 0.1626 and 0.0378 at 1/16). Its short step at ss_1v62_m40C gave a DC gain
-of 1.00063 against 0.99645 above, because the first periods after reset
-now start from a Cs that has not shared charge with the reset outputs,
-and the transfer gain followed it (0.999978, 1.001046 and 1.000603). The
-table and the staircase figures were unchanged.
+of 1.00063 against 0.99645 above, and the transfer gain followed it
+(0.999978, 1.001046 and 1.000603). The shift came with the clock
+generator's change, and how was not analysed. The table and the staircase
+figures were unchanged.
 
 The transfer gain moves the model's final value toward the transistors'.
 At ss_1v62_m40C the model ends 0.55 mV below them at 1/4, and with g = 1 it
