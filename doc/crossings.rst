@@ -8,6 +8,12 @@ its own worst case. Each block's shortest bench and the wake bench run once
 at each crossing. Nothing here is signed off, and the locked corners are
 unchanged.
 
+The runs below were made on revision ee4a2b7. Since then the clock
+generator holds phase 2 off in reset and the wake bench runs its cases at
+the edges of the input common-mode range (revision b747d0d), and `make
+crossings` has not been rerun on that circuit, so the wake and clock
+generator figures below are those of the earlier one.
+
 1 Corners
 ---------
 
