@@ -114,18 +114,24 @@ proc step_fit::linear_part {samples a} {
     return [list $final $start $error]
 }
 
+# Input step, once the step and the samples before it are checked.
+proc step_fit::input_swing {before input_before input_after least words} {
+    set swing [expr {$input_after - $input_before}]
+    if {abs($swing) < 1e-6} {
+        error "the input does not step"
+    }
+    if {[llength $before] < $least} {
+        error "fewer than $words output samples lie before the step"
+    }
+    return $swing
+}
+
 # Gain and coefficient of a step: the output samples of the stretch before
 # the step (from the release of reset) and after it, and the input level of
 # each. The stretch before need not have settled, because its final value is
 # fitted too, with the coefficient shared with the stretch after.
 proc step_fit::step {before after input_before input_after} {
-    set swing [expr {$input_after - $input_before}]
-    if {abs($swing) < 1e-6} {
-        error "the input does not step"
-    }
-    if {[llength $before] < 3} {
-        error "fewer than three output samples lie before the step"
-    }
+    set swing [input_swing $before $input_before $input_after 3 three]
     set result [fit_stretches [list $before $after]]
     lassign [dict get $result finals] level final
     dict set result level $level
@@ -139,13 +145,7 @@ proc step_fit::step {before after input_before input_after} {
 # alone, and the coefficient is the one after the step. The stretch before
 # must have settled enough for its own fit to give the level.
 proc step_fit::speed_step {before after input_before input_after} {
-    set swing [expr {$input_after - $input_before}]
-    if {abs($swing) < 1e-6} {
-        error "the input does not step"
-    }
-    if {[llength $before] < 4} {
-        error "fewer than four output samples lie before the step"
-    }
+    set swing [input_swing $before $input_before $input_after 4 four]
     set first  [fit_stretches [list $before]]
     set second [fit_stretches [list $after]]
     set level [lindex [dict get $first finals] 0]
