@@ -52,6 +52,38 @@ settled values over 30.5 mV. An earlier draw on the same seed, with the
 schematics and before the input pair's n-well was tied to vdd, gave errors
 of 0.22 to 2.82 mV and settled values over 13.6 mV.
 
+1.1 Fast corner
+...............
+
+`make mismatch` now also draws ten wake samples at ff_1v98_85C, where the
+walk of the output common mode after reset was largest, and
+sweeps/mismatch.toml holds its two rows at both corners. The ten samples at
+ss_1v62_m40C above were drawn before the clock generator held phase 2 off
+in reset and before the wake cases moved to the edges of the input range,
+and have not been drawn again since.
+
+Two samples at the fast corner were drawn on revision e440358 (phase 2 held
+off in reset, cases at the edges of the input range, leaves extracted):
+
+    signoff sim sweeps/mismatch.toml wake --corner ff_1v98_85C --samples 2 --seed 7 -j 2
+
+The table below gives them beside the run without mismatch, which repeated
+the nominal figures of the wake row.
+
+==============  =========  ============  ============
+Sample          ready_ns   cm_error_mv   cm_final_mv
+==============  =========  ============  ============
+none (nominal)  601.0      4.82          -12.69
+70001           601.0      3.17          -6.5
+70002           601.0      2.50          -8.0
+==============  =========  ============  ============
+
+The whole draw of ten at ff_1v98_85C (the same command with --samples 10
+-j 10, on revision dd813eb) was run beside other simulations, fourteen runs
+on 8 cores. Every run was stopped by signoff's 30-minute limit in its third
+case and gave no figure (doc/failures/long-runs-time-out.md). The wake
+bench now has 60 minutes a run, and the draw has not been repeated.
+
 2 Output offset
 ---------------
 
