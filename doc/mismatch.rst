@@ -74,8 +74,8 @@ the nominal figures of the wake row.
 Sample          ready_ns   cm_error_mv   cm_final_mv
 ==============  =========  ============  ============
 none (nominal)  601.0      4.82          -12.69
-70001           601.0      3.17          -6.5
-70002           601.0      2.50          -8.0
+70001           601.0      3.17          -6.48
+70002           601.1      2.50          -8.00
 ==============  =========  ============  ============
 
 The whole draw of ten at ff_1v98_85C (the same command with --samples 10
