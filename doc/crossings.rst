@@ -11,8 +11,9 @@ unchanged.
 The runs below were made on revision ee4a2b7. Since then the clock
 generator holds phase 2 off in reset and the wake bench runs its cases at
 the edges of the input common-mode range (revision b747d0d), and `make
-crossings` has not been rerun on that circuit, so the wake and clock
-generator figures below are those of the earlier one.
+crossings` has not been rerun whole on that circuit. Section 3.5 gives the
+wake and clock generator runs made on it, and the rest is of the earlier
+circuit.
 
 1 Corners
 ---------
@@ -195,6 +196,59 @@ at most 701.4 ns and 8.78 mV (ff_1v98_m40C). Against the run of revision
 between hold the OTA's larger sinks and their replicas, the clock
 generator's new gap loop and the longer fingers, which were not run apart,
 so the share of each is not known.
+
+3.5 Wake after the clock generator change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake bench was run again at the ten crossings on revision bfe1135,
+whose clock generator holds phase 2 off in reset and whose wake cases sit
+at the edges of the input common-mode range (enable before the edge and
+the enable pulse at vdd/2 + 0.1 V, enable after it at vdd/2 - 0.1 V),
+sampler, OTA and CMFB extracted:
+
+    signoff sim sweeps/crossings.toml wake --corner <the ten crossings> -j 10 --out build/crossings
+
+The table below gives each crossing, with cm_error_mv for each case
+(before, after, pulse) and the worst of them.
+
+==================  ========  ==============  ===========  ==================  ===========
+Corner              ready_ns  bias_ready, ns  cm_error_mv  before/after/pulse  cm_final_mv
+==================  ========  ==============  ===========  ==================  ===========
+ss_1v98_m40C        650.1     192.7           3.88         3.03 / 2.17 / 3.88  -11.47
+ss_1v62_85C         701.4     235.5           4.11         3.96 / 3.74 / 4.11  -22.07
+ff_1v62_85C         650.1     155.3           6.34         6.31 / 6.34 / 6.28  -36.43
+ff_1v98_m40C        601.0     124.2           4.74         4.54 / 4.74 / 4.56  -10.61
+ss_1v62_m40C_rclow  601.3     132.5           5.53         5.50 / 5.19 / 5.53  -33.88
+ff_1v98_85C_rchigh  701.0     235.7           3.03         2.21 / 3.03 / 2.31  -8.31
+sf_1v62_m40C        601.3     146.9           5.23         5.23 / 3.67 / 5.12  -17.13
+fs_1v62_m40C        650.2     192.5           4.59         3.85 / 3.31 / 4.59  -18.56
+sf_1v98_85C         650.0     162.3           3.53         2.69 / 3.53 / 3.00  -7.13
+fs_1v98_85C         701.1     204.0           2.79         2.79 / 2.68 / 2.79  -13.33
+==================  ========  ==============  ===========  ==================  ===========
+
+The wake_common_mode limit of 10 mV holds at every crossing, at most
+6.34 mV, against 8.78 mV in section 3.4, and wake_time at most 701.4 ns.
+The error stays over 5 mV at ff_1v62_85C, ss_1v62_m40C_rclow and
+sf_1v62_m40C, all at 1.62 V. The first two have the settled common mode
+farthest under vcm (36.4 and 33.9 mV), which is the open item
+wake_cm_final of signoff/pending.
+
+The clock generator bench was run at the same crossings one at a time
+(`signoff sim sweeps/crossings.toml clkgen --corner <the ten crossings> -j
+1 --out build/crossings_clkgen`, same revision) beside the wake runs. Five
+crossings finished before the run was stopped. Each gave gated_ok,
+hold_ok and stopped_ok of 1, with the non-overlap gap and early lead
+below. The other five were not run on this clock generator.
+
+==================  ==============  ========
+Corner              nonoverlap_ns   early_ns
+==================  ==============  ========
+ss_1v98_m40C        1.292           0.632
+ss_1v62_85C         2.151           1.032
+ff_1v62_85C         2.408           1.180
+ff_1v98_m40C        1.486           0.733
+ss_1v62_m40C_rclow  1.919           1.012
+==================  ==============  ========
 
 4 Earlier runs
 --------------
