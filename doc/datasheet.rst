@@ -294,8 +294,10 @@ locked corners, and both configurations end in SIGNOFF PASS.
   of the OTA's sources and sinks, guard rings and shielding) come with the
   redrawn core (doc/design_review.rst).
 
-The ten crossed corners were last run before phase 2 was held off in
-reset. doc/crossings.rst records them on revision ee4a2b7, with the OTA's
+After phase 2 was held off in reset, the wake bench met both wake rows at
+the ten crossed corners, with the output common mode at ready within
+6.34 mV, and the clock generator kept a non-overlap gap of 1.29 ns or more
+at the five crossings run (doc/crossings.rst section 3.5). The other block
+benches were last run at the crossings on revision ee4a2b7, with the OTA's
 fitted gain at 64.6 dB or more and the model within 0.1 % of the
-transistors at the five crossings at 85 C, and a non-overlap gap of
-1.295 ns or more.
+transistors at the five crossings at 85 C.
