@@ -126,7 +126,8 @@ build/rtl/lavets_sequencer.spice: rtl/lavets_sequencer.sv tools/synth_sequencer.
 # The routed sequencer, from the stock OpenROAD flow in build/flow on two
 # threads, in about two minutes. The reset test simulates its netlist and
 # sequencer_flow times it, so the flow runs once a build.
-ROUTE_SOURCES := rtl/lavets_sequencer.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/route_sequencer.tcl
+ROUTE_SOURCES := $(shell echo 'source flow/route_sources.tcl; puts [join $$route_sources]' | tclsh)
+$(if $(filter rtl/lavets_sequencer.sv,$(ROUTE_SOURCES)),,$(error flow/route_sources.tcl gave no sources))
 
 route: build/flow/lavets_sequencer.v
 

@@ -1,17 +1,14 @@
 * ------------------------------------------------------------------------
 * core_fixture.spice   core, clocks and bias with bench drives and load
 * ------------------------------------------------------------------------
-* The deck that includes this sets speed_level, step, input_cm, release
-* and step_time. A deck whose speed changes with the step sets speed_final
-* after the include, because the last .param of a name wins.
+* The deck that includes this sets speed_level, speed_final (the speed
+* from step_time on), step, input_cm, release and step_time.
 
 .include $ROOT/spice/lavets_core.spice
 
 * supplies
 Vdd     vdd     0  {vdd}
 Vbench  vbench  0  {vdd}
-
-.param speed_final = {speed_level}
 
 * clock, run, reset and speed through kit buffers
 Vclk    clk_src    0  pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)

@@ -7,6 +7,7 @@
 * well within the 400 ns of reset.
 
 .param speed_level = {vdd}
+.param speed_final = {speed_level}
 .param step        = 0.5
 .param input_cm    = {vdd/2}
 .param release     = 400n

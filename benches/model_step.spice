@@ -6,6 +6,7 @@
 * reset, so it need not have settled.
 
 .param speed_level = {vdd}
+.param speed_final = {speed_level}
 .param step        = 1.0
 .param input_cm    = {vdd/2}
 .param release     = 700n

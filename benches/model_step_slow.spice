@@ -5,6 +5,7 @@
 * before the step take the output only 0.09 V toward -0.5 V.
 
 .param speed_level = 0
+.param speed_final = {speed_level}
 .param step        = 1.0
 .param input_cm    = {vdd/2}
 .param release     = 700n

@@ -4,6 +4,7 @@ lavets step response for the datasheet plot, 1/4 speed
 * ------------------------------------------------------------------------
 
 .param speed_level = {vdd}
+.param speed_final = {speed_level}
 .param step        = 1.0
 .param input_cm    = {vdd/2}
 .param release     = 700n

@@ -24,8 +24,8 @@ proc require_fresh {built sources target} {
     }
 }
 require_fresh $gate_file [list $rtl_file tools/synth_sequencer.tcl] "make rtl"
-require_fresh $routed_file [list $rtl_file flow/config.mk flow/constraint.sdc flow/post_cts.tcl \
-    flow/route_sequencer.tcl] "make route"
+source [file join $root flow route_sources.tcl]
+require_fresh $routed_file $route_sources "make route"
 
 set total 0
 foreach {view source} [list rtl $rtl_file gates $gate_file routed $routed_file] {

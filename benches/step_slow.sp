@@ -3,18 +3,17 @@ lavets 128-period step at the 1/16 speed
 * step_slow.sp   1 V step of core, clocks and bias, 1/16 speed
 * ------------------------------------------------------------------------
 
-.param speed_level = 1
+* The level before the step settles at 1/4 over ten periods, and the speed
+* falls to 1/16 with the input, so that the retiming on the fall of p2
+* gives every period after the step the slow speed.
+.param speed_level = {vdd}
+.param speed_final = 0
 .param step        = 1.0
 .param input_cm    = {vdd/2}
 .param release     = 400n
 .param step_time   = 1475n
 
 .include $ROOT/benches/core_fixture.spice
-
-* The level before the step settles at 1/4 over ten periods, and the speed
-* falls to 1/16 with the input, so that the retiming on the fall of p2
-* gives every period after the step the slow speed.
-.param speed_final = 0
 
 .save v(vout_p) v(vout_n) v(src_p) v(src_n) v(clk)
 

@@ -45,8 +45,8 @@ set netlist [file join $work $design.v]
 if {![file exists $netlist]} {
     fail "build/flow/$design.v is missing (make route)"
 }
-foreach source {rtl/lavets_sequencer.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl
-                flow/route_sequencer.tcl} {
+source [file join $root flow route_sources.tcl]
+foreach source $route_sources {
     if {[file mtime $netlist] < [file mtime [file join $root $source]]} {
         fail "build/flow/$design.v is older than $source (make route)"
     }
