@@ -13,10 +13,10 @@ lavets_bias start-up from enable and from a supply ramp
 .subckt bias_load vdd enable iref_p iref_n vcm vxcm vbref in_cm
 Viref_p  iref_load_p  iref_p  0
 Viref_n  iref_n  iref_load_n  0
-Xclock   vdd 0 0 0 vdd vdd reset reset_b
-+        p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b  lavets_clkgen
+Xclock   vdd 0 0 0 vdd 0 vdd reset reset_b
++        p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b  lavets_clkgen
 Xcore    vdd 0 vin_p vin_n vout_p vout_n vcm vxcm vbref iref_load_p iref_load_n enable
-+        reset reset_b p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b
++        reset reset_b p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b
 +        lavets_core
 Rsrc_p   in_cm   vin_p   1k
 Rsrc_n   in_cm   vin_n   1k

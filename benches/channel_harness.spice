@@ -26,8 +26,11 @@ Xspdbuf speed_src  0 0 vbench vbench speed   sky130_fd_sc_hd__buf_2
 Rsrc_p  src_p  vin_p  1k
 Rsrc_n  src_n  vin_n  1k
 
+* double_speed tied low: these decks run the two speeds of the specification
+Vdouble double_speed 0 0
+
 * device under test
-Xdut    vdd 0 clk enable speed vin_p vin_n vout_p vout_n ready  lavets_channel
+Xdut    vdd 0 clk enable speed double_speed vin_p vin_n vout_p vout_n ready  lavets_channel
 
 * ADC load
 Cadc_p  vout_p  0  0.5p

@@ -5,6 +5,8 @@ lavets output offset at the 1/16 speed
 
 .param speed_level = 0
 .param speed_final = {speed_level}
+.param double_level = 0
+.param double_final = {double_level}
 .param step        = 0
 .param input_cm    = {vdd/2}
 .param release     = 300n

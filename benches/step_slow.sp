@@ -8,6 +8,8 @@ lavets 128-period step at the 1/16 speed
 * gives every period after the step the slow speed.
 .param speed_level = {vdd}
 .param speed_final = 0
+.param double_level = 0
+.param double_final = {double_level}
 .param step        = 1.0
 .param input_cm    = {vdd/2}
 .param release     = 400n

@@ -28,6 +28,7 @@ Xclkbuf clk_src    0 0 vbench vbench clk      sky130_fd_sc_hd__buf_4
 Xrunbuf run_src    0 0 vbench vbench run      sky130_fd_sc_hd__buf_2
 Xrstbuf reset_src  0 0 vbench vbench reset_in sky130_fd_sc_hd__buf_2
 Xspdbuf speed_src  0 0 vbench vbench speed    sky130_fd_sc_hd__buf_2
+Vdouble double_speed 0 0
 Xenbuf  enable_src 0 0 vbench vbench enable   sky130_fd_sc_hd__buf_2
 
 * input: 1 kohm a side, 0.5 V differential amplitude
@@ -38,10 +39,10 @@ Rsrc_n  src_n  vin_n  1k
 
 * device under test
 Xbias   vdd 0 enable iref_p iref_n vcm vxcm vbref bias_ready  lavets_bias
-Xclock  vdd 0 clk run speed reset_in reset reset_b
-+       p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b  lavets_clkgen
+Xclock  vdd 0 clk run speed double_speed reset_in reset reset_b
++       p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b  lavets_clkgen
 Xcore   vdd 0 vin_p vin_n vout_p vout_n vcm vxcm vbref iref_p iref_n enable
-+       reset reset_b p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b
++       reset reset_b p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b
 +       lavets_core
 
 * ADC load

@@ -3,11 +3,11 @@
 * ------------------------------------------------------------------------
 
 .subckt lavets_core vdd vss vin_p vin_n out_p out_n vcm vxcm vbref iref_p iref_n enable
-+ reset reset_b p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b
++ reset reset_b p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b
 
 * sampling network and integrating capacitors
 Xsampler vdd vss vin_p vin_n sum_p sum_n out_p out_n vcm vxcm reset reset_b
-+        p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b lavets_sampler
++        p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b lavets_sampler
 
 * amplifier
 Xota     vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable reset reset_b lavets_ota
