@@ -14,13 +14,14 @@ Vclk    clk_source 0 PULSE(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 Xclkbuf clk_source vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * power-down, enable in a clk-low half, bias_ready 150 ns later, power-down again
-Venable enable     0 PWL(0 0 330n 0 330.5n {vdd} 1180n {vdd} 1180.5n 0)
-Vbias   bias_ready 0 PWL(0 0 480n 0 480.5n {vdd} 1180.5n {vdd} 1181n 0)
-Vspeed  speed      0 {vdd}
+Venable enable       0 PWL(0 0 330n 0 330.5n {vdd} 1180n {vdd} 1180.5n 0)
+Vbias   bias_ready   0 PWL(0 0 480n 0 480.5n {vdd} 1180.5n {vdd} 1181n 0)
+Vspeed  speed        0 {vdd}
+Vdouble double_speed 0 {vdd}
 
 Xseq vdd vss clk enable bias_ready run reset ready lavets_sequencer
-Xcg  vdd vss clk run speed reset reset_switch reset_switch_b p1 p1_b p1e p2 p2_b p2e
-+    p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b lavets_clkgen
+Xcg  vdd vss clk run speed double_speed reset reset_switch reset_switch_b p1 p1_b p1e p2 p2_b p2e
++    role1 role1_b role2 role2_b role4 role4_b lavets_clkgen
 
 * switch gate loads
 Cp1    p1    0 150f
@@ -29,22 +30,20 @@ Cp2    p2    0 150f
 Cp2b   p2_b  0 150f
 Cp1e   p1e   0 100f
 Cp2e   p2e   0 100f
-Cp1g   p1g   0 100f
-Cp1gb  p1g_b 0 100f
-Cp1eg  p1eg  0 100f
-Cp2g   p2g   0 100f
-Cp2gb  p2g_b 0 100f
-Cp2eg  p2eg  0 100f
+Crole1  role1   0 40f
+Crole1b role1_b 0 40f
+Crole2  role2   0 75f
+Crole2b role2_b 0 75f
+Crole4  role4   0 150f
+Crole4b role4_b 0 150f
 Creset reset_switch   0 150f
 Cresb  reset_switch_b 0 150f
-Chold  hold    0 100f
-Choldb hold_b  0 100f
 Cready ready   0 20f
 
 .control
 set num_threads=1
 save v(vdd) v(clk) v(enable) v(bias_ready) v(run) v(reset) v(ready) v(xseq.gated_clk)
-+    v(p1) v(p1e) v(p2) v(p2e) v(p1g) v(p2g) v(xcg.clk_run)
++    v(p1) v(p1e) v(p2) v(p2e) v(role1) v(role2) v(role4) v(xcg.clk_run)
 * time step: 50 ps at most
 tran 50p 1400n
 
@@ -100,7 +99,7 @@ if t_run eq -1 | t_disable eq -1
 end
 let t_start = t_run - 1e-9
 let t_stop = t_disable + 10e-9
-foreach line p1 p1e p2 p2e p1g p2g xcg.clk_run ready run
+foreach line p1 p1e p2 p2e role1 role2 role4 xcg.clk_run ready run
   let peak = -1
   meas tran peak max v($line) from=1n to=$&t_start
   let peak_after = -1
