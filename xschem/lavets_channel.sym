@@ -24,12 +24,15 @@ T {enable} -125 -44 0 0 0.2 0.2 {}
 B 5 -152.5 -22.5 -147.5 -17.5 {name=speed dir=in}
 L 4 -150 -20 -130 -20 {}
 T {speed} -125 -24 0 0 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=vin_p dir=in}
+B 5 -152.5 -2.5 -147.5 2.5 {name=double_speed dir=in}
 L 4 -150 0 -130 0 {}
-T {vin_p} -125 -4 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=vin_n dir=in}
+T {double_speed} -125 -4 0 0 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=vin_p dir=in}
 L 4 -150 20 -130 20 {}
-T {vin_n} -125 16 0 0 0.2 0.2 {}
+T {vin_p} -125 16 0 0 0.2 0.2 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=vin_n dir=in}
+L 4 -150 40 -130 40 {}
+T {vin_n} -125 36 0 0 0.2 0.2 {}
 B 5 147.5 -2.5 152.5 2.5 {name=vout_p dir=out}
 L 4 130 0 150 0 {}
 T {vout_p} 125 -4 0 1 0.2 0.2 {}
