@@ -697,12 +697,12 @@ test model-1.1 {fast coefficient from units, wires and the cross-half wire} -bod
     set result [model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f fast]
     format "%.2f %.2f %.6f %.6f" [expr {[dict get $result cs] * 1e15}] [expr {[dict get $result ci] * 1e15}] \
         [dict get $result a_p] [dict get $result a_n]
-} -result [format "121.00 169.00 %.6f %.6f" [expr {121.0 / 289.0}] [expr {121.0 / 291.0}]]
+} -result [format "162.50 329.00 %.6f %.6f" [expr {164.0 / 492.0}] [expr {161.0 / 491.0}]]
 
-test model-1.2 {slow coefficient leaves the held group out and takes the mean of the halves} -body {
+test model-1.2 {slow coefficient puts every group in Ci and takes the mean of the halves} -body {
     set result [model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f slow]
-    format "%.6f" [dict get $result a]
-} -result [format "%.6f" [expr {(41.0 / 209.0 + 41.0 / 211.0) / 2}]]
+    format "%.2f %.6f" [expr {[dict get $result ci] * 1e15}] [dict get $result a]
+} -result [format "450.50 %.6f" [expr {(41.0 / 492.0 + 41.0 / 491.0) / 2}]]
 
 test model-1.3 {a unit left out of Ci moves the slow coefficient by its share} -body {
     set capacitors [model_params::sampler_capacitors $sampler]
@@ -710,11 +710,25 @@ test model-1.3 {a unit left out of Ci moves the slow coefficient by its share} -
     set index [lsearch -exact $units [list sum_p out_p 2.0 2.0 1]]
     dict set capacitors units [lreplace $units $index $index]
     format "%.6f" [dict get [model_params::coefficient $capacitors $units_40f slow] a]
-} -result [format "%.6f" [expr {(41.0 / 169.0 + 41.0 / 211.0) / 2}]]
+} -result [format "%.6f" [expr {(41.0 / 452.0 + 41.0 / 491.0) / 2}]]
 
-test model-1.4 {the other subcircuit's units are not read} -body {
+test model-1.4 {the other subcircuit's units and the transistors are not read} -body {
     llength [dict get [model_params::sampler_capacitors $sampler] units]
-} -result 13
+} -result 19
+
+test model-1.9 {eighth coefficient moves G1 alone to Cs} -body {
+    set result [model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f eighth]
+    format "%.6f %.6f" [dict get $result a_p] [dict get $result a_n]
+} -result [format "%.6f %.6f" [expr {84.0 / 492.0}] [expr {81.0 / 491.0}]]
+
+test model-1.10 {half coefficient leaves the fixed units alone in Ci} -body {
+    set result [model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f half]
+    format "%.2f %.6f %.6f" [expr {[dict get $result ci] * 1e15}] [dict get $result a_p] [dict get $result a_n]
+} -result [format "169.00 %.6f %.6f" [expr {324.0 / 492.0}] [expr {321.0 / 491.0}]]
+
+test model-1.11 {an unknown speed fails} -body {
+    model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f quarter
+} -returnCodes error -match glob -result {*slow, eighth, fast or half*}
 
 test model-1.5 {a unit size with no measured capacitance fails} -body {
     model_params::coefficient [model_params::sampler_capacitors $sampler] [dict create {5.0 5.0} 50e-15] fast

@@ -113,23 +113,34 @@ proc model_params::unit_sizes {capacitors} {
 
 # ---------------------------------------------------------------- coefficient
 # Cs and Ci of one speed for each half. The summing side of the transfer
-# is the summing node and the Cs top plates that join it in p2, the far
-# side is the output and the Cs bottom plates. A capacitor from the summing
+# is the summing node and every top plate, since a group in either role
+# joins the summing node in p2. The far side is the output and the bottom
+# plates of the groups in the Ci role for Ci, and the Cs0 bottom plate and
+# those of the groups in the Cs role for Cs. A capacitor from the summing
 # side of one half to the far side of the other half counts against that
-# half's ratio. Units in the slow speed's held group are left out, since
-# they sit between fixed potentials. Each half averages with its own
-# coefficient and the differential output is the mean of the two, so a is
-# the mean of the halves'. Returns cs and ci (means of the halves), a,
-# a_p and a_n.
+# half's ratio. Each half averages with its own coefficient and the
+# differential output is the mean of the two, so a is the mean of the
+# halves'. Returns cs and ci (means of the halves), a, a_p and a_n.
+#
+#   speed    a       groups in the Cs role
+#   slow     1/16    none
+#   eighth   1/8     G1
+#   fast     1/4     G1, G2
+#   half     1/2     G1, G2, G4
 proc model_params::coefficient {capacitors unit_farads speed} {
-    set summing {sum top}
+    set sampling [dict create slow {} eighth {g1} fast {g1 g2} half {g1 g2 g4}]
+    if {![dict exists $sampling $speed]} {
+        error "speed must be slow, eighth, fast or half"
+    }
+    set summing {sum top top_g1 top_g2 top_g4}
     set far_ci  {out}
     set far_cs  {bottom}
-    if {$speed eq "fast"} {
-        lappend summing top_group
-        lappend far_cs bottom_group
-    } elseif {$speed ne "slow"} {
-        error "speed must be fast or slow"
+    foreach group {g1 g2 g4} {
+        if {$group in [dict get $sampling $speed]} {
+            lappend far_cs bottom_$group
+        } else {
+            lappend far_ci bottom_$group
+        }
     }
 
     set pairs {}
