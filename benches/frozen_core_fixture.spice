@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------
 * frozen_core_fixture.spice   core frozen in p1 or p2, bleeds, probes
 * ------------------------------------------------------------------------
-* The deck that includes this sets fast (1 for the 1/4 units) and input_ac
-* (AC magnitude of vin_p), and runs frozen_core_fixture.control once for
-* each state 0, 1 and 2 of its own loop.
+* The deck that includes this sets speed and double_speed (0 or 1 each, the
+* code of the pins of the same names) and input_ac (AC magnitude of vin_p),
+* and runs frozen_core_fixture.control once for each state 0, 1 and 2 of
+* its own loop.
 
 .param s1=1 s2=0 vtp=0 vtn=0 itp=0 itn=0
 .param hold_sum_p={0.2*vdd} hold_sum_n={0.2*vdd} hold_cmfb=0.78 hold_ocm={vdd/2} hold_odm=0
@@ -25,14 +26,14 @@ Vp1e    p1e     0  DC {vdd*s1}          PULSE({vdd} 0 47n  0.5n 0.5n 52n   100n)
 Vp2     p2      0  DC {vdd*s2}          PULSE(0 {vdd} 50n  0.5n 0.5n 47.5n 100n)
 Vp2b    p2_b    0  DC {vdd*s1}          PULSE({vdd} 0 50n  0.5n 0.5n 47.5n 100n)
 Vp2e    p2e     0  DC {vdd*s2}          PULSE(0 {vdd} 50n  0.5n 0.5n 46.5n 100n)
-Vp1g    p1g     0  DC {vdd*s1*fast}     PULSE({vdd*fast} 0 48n  0.5n 0.5n 51n   100n)
-Vp1gb   p1g_b   0  DC {vdd*(1-s1*fast)} PULSE({vdd*(1-fast)} {vdd} 48n  0.5n 0.5n 51n   100n)
-Vp1eg   p1eg    0  DC {vdd*s1*fast}     PULSE({vdd*fast} 0 47n  0.5n 0.5n 52n   100n)
-Vp2g    p2g     0  DC {vdd*s2*fast}     PULSE(0 {vdd*fast} 50n  0.5n 0.5n 47.5n 100n)
-Vp2gb   p2g_b   0  DC {vdd*(1-s2*fast)} PULSE({vdd} {vdd*(1-fast)} 50n  0.5n 0.5n 47.5n 100n)
-Vp2eg   p2eg    0  DC {vdd*s2*fast}     PULSE(0 {vdd*fast} 50n  0.5n 0.5n 46.5n 100n)
-Vhold   hold    0  {vdd*(1-fast)}
-Vholdb  hold_b  0  {vdd*fast}
+
+* static role lines of the code: roleK high puts group GK in the Cs role
+Vrole1  role1   0  {vdd*min(1, speed + double_speed)}
+Vrole1b role1_b 0  {vdd*(1 - min(1, speed + double_speed))}
+Vrole2  role2   0  {vdd*speed}
+Vrole2b role2_b 0  {vdd*(1 - speed)}
+Vrole4  role4   0  {vdd*speed*double_speed}
+Vrole4b role4_b 0  {vdd*(1 - speed*double_speed)}
 
 * Reset stays low. With the bias's high-impedance vcm divider, a reset that ties the outputs
 * to vcm drags vcm by hundreds of mV at ss, -40 C and it takes microseconds to come back, so
@@ -48,7 +49,7 @@ Rinn    src_n   vin_n  1k
 
 * core from its leaves, broken at the OTA outputs for the Tian probes
 Xsampler vdd 0 vin_p vin_n sum_p sum_n out_p out_n vcm vxcm reset reset_b
-+        p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b lavets_sampler
++        p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b lavets_sampler
 Xota     vdd 0 sum_p sum_n ota_p ota_n cmfb iref_p iref_n enable reset reset_b lavets_ota
 Xcmfb    vdd 0 out_p out_n cmfb vcm vbref reset reset_b p1 p1_b p2 p2_b lavets_cmfb
 Vtp      out_p  ota_p  DC 0 AC {vtp}

@@ -3,7 +3,7 @@ lavets output noise at the 1/16 speed
 * noise.sp   output noise estimate of the frozen core
 * ------------------------------------------------------------------------
 
-.param fast=0 input_ac=1 probe_ac=0
+.param speed=0 double_speed=0 input_ac=1 probe_ac=0
 
 .include $ROOT/benches/frozen_core_fixture.spice
 
@@ -11,9 +11,9 @@ lavets output noise at the 1/16 speed
 * and Ci from the netlist as it is simulated: seen from out_p, the summing
 * node carries Ci in p1 and Ci plus Cs in p2.
 Xcap1   vdd 0 vcm vcm cap1_sum_p cap1_sum_n cap1_out_p cap1_out_n vcm vxcm 0 vdd
-+       vdd 0 vdd 0 vdd 0 hold_b hold hold_b 0 vdd 0 hold hold_b lavets_sampler
++       vdd 0 vdd 0 vdd 0 role1 role1_b role2 role2_b role4 role4_b lavets_sampler
 Xcap2   vdd 0 vcm vcm cap2_sum_p cap2_sum_n cap2_out_p cap2_out_n vcm vxcm 0 vdd
-+       0 vdd 0 vdd 0 vdd 0 vdd 0 hold_b hold hold_b hold hold_b lavets_sampler
++       0 vdd 0 vdd 0 vdd role1 role1_b role2 role2_b role4 role4_b lavets_sampler
 Vcap1s  cap1_sum_p 0 {0.2*vdd}
 Vcap1t  cap1_sum_n 0 {0.2*vdd}
 Vcap1o  cap1_out_p 0 DC {vdd/2} AC {probe_ac}

@@ -3,7 +3,7 @@ lavets differential loop gain
 * ota_loop.sp   differential loop gain of the frozen core
 * ------------------------------------------------------------------------
 
-.param fast=1 input_ac=0
+.param speed=1 double_speed=0 input_ac=0
 
 .include $ROOT/benches/frozen_core_fixture.spice
 

@@ -17,8 +17,14 @@ Vp2b    p2_b    0       {vdd*phase1}
 Vp2e    p2e     0       {vdd*(1-phase1)}
 Vrst    reset   0       0
 Vrstb   reset_b 0       {vdd}
-Vhold   hold    0       0
-Vholdb  hold_b  0       {vdd}
+
+* every group in the Cs role
+Vrole1  role1   0       {vdd}
+Vrole1b role1_b 0       0
+Vrole2  role2   0       {vdd}
+Vrole2b role2_b 0       0
+Vrole4  role4   0       {vdd}
+Vrole4b role4_b 0       0
 
 * signal at the switch under test, held summing nodes
 Vinp    vin_p   0       DC {vsig} AC {acin}
@@ -28,9 +34,9 @@ Voutn   out_n   0       DC {vsig}
 Vsump   sum_p   0       {0.2*vdd}
 Vsumn   sum_n   0       {0.2*vdd}
 
-* gated copies follow the ungated ones (fast speed)
+* device under test
 Xs      vdd 0 vin_p vin_n sum_p sum_n out_p out_n vcm vxcm reset reset_b
-+       p1 p1_b p1e p2 p2_b p2e p1 p1_b p1e p2 p2_b p2e hold hold_b lavets_sampler
++       p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b lavets_sampler
 
 .control
 set num_threads=1
@@ -51,15 +57,31 @@ foreach state 1 0
     ac lin 1 1meg 1meg
     if $state = 1
       let tau = imag(v(vin_p)/v(xs.bottom_p))/(2*pi*1e6)*1e9
-      let tau_group = imag(v(vin_p)/v(xs.bottom_group_p))/(2*pi*1e6)*1e9
+      let tau_g1 = imag(v(vin_p)/v(xs.bottom_g1_p))/(2*pi*1e6)*1e9
+      let tau_g2 = imag(v(vin_p)/v(xs.bottom_g2_p))/(2*pi*1e6)*1e9
+      let tau_g4 = imag(v(vin_p)/v(xs.bottom_g4_p))/(2*pi*1e6)*1e9
     else
       let tau = imag(v(out_p)/v(xs.bottom_p))/(2*pi*1e6)*1e9
-      let tau_group = imag(v(out_p)/v(xs.bottom_group_p))/(2*pi*1e6)*1e9
+      let tau_g1 = imag(v(out_p)/v(xs.bottom_g1_p))/(2*pi*1e6)*1e9
+      let tau_g2 = imag(v(out_p)/v(xs.bottom_g2_p))/(2*pi*1e6)*1e9
+      let tau_g4 = imag(v(out_p)/v(xs.bottom_g4_p))/(2*pi*1e6)*1e9
     end
     set acplot = $curplot
     setplot const
     let tau = {$acplot}.tau
-    let tau_group = {$acplot}.tau_group
+    let tau_g1 = {$acplot}.tau_g1
+    let tau_g2 = {$acplot}.tau_g2
+    let tau_g4 = {$acplot}.tau_g4
+    let tau_group = tau_g1
+    if tau_g2 > tau_group
+      let tau_group = tau_g2
+    end
+    if tau_g4 > tau_group
+      let tau_group = tau_g4
+    end
+    if tau_g1 <= 0 or tau_g2 <= 0 or tau_g4 <= 0
+      let tau_group = 0
+    end
     if tau <= 0 or tau_group <= 0
       echo "switch_r: no pole found at $&vs V"
       quit 1
