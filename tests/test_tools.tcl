@@ -358,6 +358,93 @@ test fit-3.3 {fit from a missing raw file fails} -body {
     step_fit::step_from_raw [file join $scratch none.raw] vod vid clk 0.1e-6 1.25e-6
 } -returnCodes error -match glob -result {*missing*}
 
+# Steps at two speeds: released in period 2 with the input at low, the input
+# steps to high in period 12 and back to low in period 40, and the role line
+# falls change periods after that, from which the periods run at a_second.
+# A kick added to the output at the change stands for a charge error there.
+proc modes_waveform {a_first a_second gain_first gain_second change {kick 0.0} {periods 110}} {
+    set times {}; set clk {}; set vod {}; set vid {}; set role {}
+    set y 0.0
+    for {set period 0} {$period < $periods} {incr period} {
+        set x [expr {$period >= 12 && $period < 40 ? 0.5 : -0.5}]
+        set second [expr {$period >= 40 + $change}]
+        foreach offset {0 1e-9 49e-9 50e-9 51e-9 99e-9} level {0 1.8 1.8 0 0 0} {
+            lappend times [expr {$period * 100e-9 + $offset}]
+            lappend clk $level
+            lappend vid $x
+            lappend vod $y
+            lappend role [expr {$second ? 0.0 : 1.8}]
+        }
+        if {$period >= 2} {
+            if {$second} {
+                set y [expr {$y + $a_second * ($gain_second * $x - $y)}]
+            } else {
+                set y [expr {$y + $a_first * ($gain_first * $x - $y)}]
+            }
+            if {$period == 40 + $change} {
+                set y [expr {$y + $kick}]
+            }
+        }
+    }
+    write_raw [file join $::scratch modes.raw] {time clk vod vid role4} [list $times $clk $vod $vid $role]
+    return [file join $::scratch modes.raw]
+}
+
+test fit-5.1 {steps at 1/2 and then 1/8 give both gains and coefficients} -body {
+    set result [step_fit::mode_steps_from_raw [modes_waveform 0.5 0.125 0.99 0.98 2] vod vid clk role4 0.25e-6 2]
+    list [expr {abs([dict get $result coefficient_first] - 0.5) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain_first] - 0.99) < 1e-4}] \
+         [expr {abs([dict get $result coefficient_second] - 0.125) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain_second] - (0.98 * 0.5 + 0.99 * 0.5)) < 1e-4}] \
+         [expr {[dict get $result mode_step] < 1e-5}] [dict get $result change_periods]
+} -result {1 1 1 1 1 2}
+
+test fit-5.2 {a charge error at the change shows as the mode step and leaves the coefficients} -body {
+    set result [step_fit::mode_steps_from_raw [modes_waveform 0.5 0.125 1.0 1.0 2 0.03] vod vid clk role4 0.25e-6 2]
+    list [expr {abs([dict get $result mode_step] - 0.03) < 1e-3}] \
+         [expr {abs([dict get $result coefficient_second] - 0.125) < 1e-4}] \
+         [expr {abs([dict get $result coefficient_first] - 0.5) < 1e-4}]
+} -result {1 1 1}
+
+test fit-5.3 {coefficients off by a tenth are reported as such} -body {
+    set result [step_fit::mode_steps_from_raw [modes_waveform 0.45 0.1375 1.0 1.0 2] vod vid clk role4 0.25e-6 2]
+    list [expr {abs([dict get $result coefficient_first] - 0.45) < 1e-4}] \
+         [expr {abs([dict get $result coefficient_second] - 0.1375) < 1e-4}]
+} -result {1 1}
+
+test fit-5.4 {a speed change at another period than stated fails} -body {
+    step_fit::mode_steps_from_raw [modes_waveform 0.5 0.125 1.0 1.0 3] vod vid clk role4 0.25e-6 2
+} -returnCodes error -match glob -result {*3 periods after the step back, 2 expected*}
+
+test fit-5.5 {a role line that does not change fails} -body {
+    step_fit::mode_steps [averager 0.5 1.0 0.0 0.4 64] [lrepeat 64 0.0] [lrepeat 64 1.8] 2
+} -returnCodes error -match glob -result {*input steps 0 times*}
+
+test fit-5.6 {an input that steps once fails} -body {
+    set inputs [concat [lrepeat 10 -0.5] [lrepeat 54 0.5]]
+    set roles  [concat [lrepeat 20 1.8] [lrepeat 44 0.0]]
+    step_fit::mode_steps [averager 0.5 1.0 0.0 0.4 64] $inputs $roles 2
+} -returnCodes error -match glob -result {*input steps 1 times*}
+
+test fit-5.7 {a role line that never changes fails} -body {
+    set inputs [concat [lrepeat 10 -0.5] [lrepeat 20 0.5] [lrepeat 34 -0.5]]
+    step_fit::mode_steps [averager 0.5 1.0 0.0 0.4 64] $inputs [lrepeat 64 1.8] 2
+} -returnCodes error -match glob -result {*role line changes 0 times*}
+
+test fit-5.8 {too few periods after the change fail} -body {
+    step_fit::mode_steps_from_raw [modes_waveform 0.5 0.125 1.0 1.0 2 0.0 46] vod vid clk role4 0.25e-6 2
+} -returnCodes error -match glob -result {*fewer than four periods*}
+
+test fit-5.9 {a mode fit from a missing raw file fails} -body {
+    step_fit::mode_steps_from_raw [file join $scratch none.raw] vod vid clk role4 0.25e-6 2
+} -returnCodes error -match glob -result {*missing*}
+
+test fit-5.10 {a raw file without the role line fails} -body {
+    lassign [channel_waveform 0.25 1.0 0.4] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    step_fit::mode_steps_from_raw [file join $scratch step.raw] vod vid clk role4 0.1e-6 2
+} -returnCodes error -match glob -result {*no vector role4*}
+
 # ------------------------------------------------------------------------
 # wake-time extractor
 # ------------------------------------------------------------------------

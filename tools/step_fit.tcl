@@ -159,6 +159,129 @@ proc step_fit::speed_step {before after input_before input_after} {
         rms [expr {sqrt($squares / ($count_first + $count_second))}]]
 }
 
+# Samples after start_time of a raw file: instants, output, input and,
+# when a role line is named, that line's level at each instant.
+proc step_fit::samples_from_raw {path output input clock start_time {role ""}} {
+    set raw [rawfile::read $path]
+    set times [rawfile::scale $raw]
+    set instants {}
+    foreach instant [sample_instants $raw $clock] {
+        if {$instant >= $start_time} {
+            lappend instants $instant
+        }
+    }
+    set result [dict create instants $instants \
+        outputs [waveform::sample $times [rawfile::column $raw $output] $instants] \
+        inputs  [waveform::sample $times [rawfile::column $raw $input] $instants]]
+    if {$role ne ""} {
+        dict set result roles [waveform::sample $times [rawfile::column $raw $role] $instants]
+    }
+    return $result
+}
+
+# Indices at which a sampled level changes by more than half its range.
+proc step_fit::changes {levels} {
+    set low  [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    set indices {}
+    if {$high - $low <= 0.0} {
+        return $indices
+    }
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        set previous [lindex $levels [expr {$index - 1}]]
+        if {abs([lindex $levels $index] - $previous) > ($high - $low) / 2.0} {
+            lappend indices $index
+        }
+    }
+    return $indices
+}
+
+# Steps at two speeds with a speed change in mid-settling. The input steps
+# up at the first speed (stretch A before, B after) and later steps back,
+# and the role line changes change_periods periods after that, so that
+# the periods from the change on (stretch C) run at the second speed. A
+# sample holds the result of the period before it, and a period runs at
+# the role line's level at its own sample instant. C starts with the
+# result of the first period at the second speed, so that a charge error
+# in that period leaves C's fit alone.
+#
+# A and B give the first speed's gain and coefficient (step_fit::step). C
+# is fitted alone for the second coefficient, and its final value against
+# B's gives the second gain. The ideal averager at the fitted coefficient
+# and level of each speed is started from the first sample after the step
+# back, and mode_step is its largest distance from the samples up to
+# window periods after the change, where a charge error at the change
+# shows and decays.
+proc step_fit::mode_steps {outputs inputs roles change_periods {window 8}} {
+    set count [llength $outputs]
+    if {[llength $inputs] != $count || [llength $roles] != $count} {
+        error "outputs, inputs and role levels differ in length"
+    }
+    if {![string is integer -strict $change_periods] || $change_periods < 1} {
+        error "change_periods '$change_periods' is not a positive whole number"
+    }
+    set steps [changes $inputs]
+    if {[llength $steps] != 2} {
+        error "the input steps [llength $steps] times, twice expected"
+    }
+    lassign $steps up back
+    set role_changes [changes $roles]
+    if {[llength $role_changes] != 1} {
+        error "the role line changes [llength $role_changes] times, once expected"
+    }
+    set change [lindex $role_changes 0]
+    if {$change - $back != $change_periods} {
+        error "the speed changes [expr {$change - $back}] periods after the step back, $change_periods expected"
+    }
+    if {$count - $change < 5 || $change + $window >= $count} {
+        error "fewer than four periods, or fewer than the window of $window, follow the speed change"
+    }
+
+    # first speed: step up from the level settled since the release
+    set first [step [lrange $outputs 0 [expr {$up - 1}]] [lrange $outputs $up [expr {$back - 1}]] \
+        [lindex $inputs [expr {$up - 1}]] [lindex $inputs $up]]
+
+    # second speed: the rest after the change
+    set after [lrange $outputs [expr {$change + 1}] end]
+    set second [fit_stretches [list $after]]
+    set final [lindex [dict get $second finals] 0]
+    set swing [expr {[lindex $inputs $change] - [lindex $inputs [expr {$back - 1}]]}]
+    set dc_gain [expr {($final - [dict get $first final]) / $swing}]
+
+    # ideal averager through the change
+    set ideal [lindex $outputs $back]
+    set worst 0.0
+    for {set index $back} {$index < $change + $window} {incr index} {
+        if {$index < $change} {
+            set a [dict get $first coefficient]
+            set target [dict get $first level]
+        } else {
+            set a [dict get $second coefficient]
+            set target $final
+        }
+        set ideal [expr {$ideal + $a * ($target - $ideal)}]
+        set worst [expr {max($worst, abs([lindex $outputs [expr {$index + 1}]] - $ideal))}]
+    }
+
+    set squares [expr {([llength $after] * pow([dict get $second rms], 2)
+        + ($back) * pow([dict get $first rms], 2))}]
+    return [dict create \
+        dc_gain_first [dict get $first dc_gain] coefficient_first [dict get $first coefficient] \
+        dc_gain_second $dc_gain coefficient_second [dict get $second coefficient] \
+        level [dict get $first level] high [dict get $first final] final $final \
+        mode_step $worst change_periods [expr {$change - $back}] \
+        rms [expr {sqrt($squares / ($back + [llength $after]))}]]
+}
+
+proc step_fit::mode_steps_from_raw {path output input clock role start_time change_periods} {
+    if {![string is double -strict $start_time]} {
+        error "time '$start_time' is not a number"
+    }
+    set samples [samples_from_raw $path $output $input $clock $start_time $role]
+    return [mode_steps [dict get $samples outputs] [dict get $samples inputs] \
+        [dict get $samples roles] $change_periods]
+}
+
 # End-of-sample-phase instants of a raw file's clock.
 proc step_fit::sample_instants {raw clock} {
     set clock_values [rawfile::column $raw $clock]
@@ -238,13 +361,34 @@ proc step_fit::settle_from_raw {path output clock start_time coefficient} {
 #   tclsh step_fit.tcl step RAW OUTPUT INPUT CLOCK START_TIME STEP_TIME
 #   tclsh step_fit.tcl speed_step RAW OUTPUT INPUT CLOCK START_TIME STEP_TIME
 #   tclsh step_fit.tcl settle RAW OUTPUT CLOCK START_TIME COEFFICIENT
+#   tclsh step_fit.tcl modes RAW OUTPUT INPUT CLOCK ROLE START_TIME CHANGE_PERIODS FIRST SECOND
 if {[info exists argv0] && [file tail $argv0] eq "step_fit.tcl"} {
     set mode [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    if {!(($mode in {step speed_step} && [llength $arguments] == 6) || ($mode eq "settle" && [llength $arguments] == 5))} {
+    if {!(($mode in {step speed_step} && [llength $arguments] == 6) || ($mode eq "settle" && [llength $arguments] == 5)
+          || ($mode eq "modes" && [llength $arguments] == 9))} {
         puts stderr "usage: tclsh step_fit.tcl step|speed_step RAW OUTPUT INPUT CLOCK START_TIME STEP_TIME"
         puts stderr "       tclsh step_fit.tcl settle RAW OUTPUT CLOCK START_TIME COEFFICIENT"
+        puts stderr "       tclsh step_fit.tcl modes RAW OUTPUT INPUT CLOCK ROLE START_TIME CHANGE_PERIODS FIRST SECOND"
         exit 2
+    }
+    if {$mode eq "modes"} {
+        lassign [lrange $arguments end-1 end] first second
+        if {[catch {step_fit::mode_steps_from_raw {*}[lrange $arguments 0 end-2]} result]} {
+            puts stderr "step_fit: $result"
+            exit 1
+        }
+        puts [format "dc_gain_%s = %.6f" $first [dict get $result dc_gain_first]]
+        puts [format "coefficient_%s = %.6f" $first [dict get $result coefficient_first]]
+        puts [format "dc_gain_%s = %.6f" $second [dict get $result dc_gain_second]]
+        puts [format "coefficient_%s = %.6f" $second [dict get $result coefficient_second]]
+        puts [format "mode_step_mv = %.4f" [expr {1000.0 * [dict get $result mode_step]}]]
+        puts [format "change_periods = %d" [dict get $result change_periods]]
+        puts [format "level_mv = %.4f" [expr {1000.0 * [dict get $result level]}]]
+        puts [format "high_mv = %.4f" [expr {1000.0 * [dict get $result high]}]]
+        puts [format "final_mv = %.4f" [expr {1000.0 * [dict get $result final]}]]
+        puts [format "fit_rms_mv = %.4f" [expr {1000.0 * [dict get $result rms]}]]
+        exit 0
     }
     if {$mode eq "settle"} {
         set failed [catch {step_fit::settle_from_raw {*}$arguments} result]
