@@ -35,20 +35,59 @@ set num_threads=1
 foreach state 0 1 2
   .include $ROOT/benches/frozen_core_fixture.control
 
-  * differential noise, 10 kHz to 1 GHz: output in hold (p1), summing node in p2
+  * differential noise, 10 kHz to 10 GHz: output in hold (p1), summing node in p2
+  * The band reaches 10 GHz because the role switches' pole lies near 1 GHz.
   if $state > 0
     if $state = 1
-      noise v(out_p, out_n) Vinp dec 20 10k 1g
+      noise v(out_p, out_n) Vinp dec 20 10k 10g 1
     else
-      noise v(sum_p, sum_n) Vinp dec 20 10k 1g
+      noise v(sum_p, sum_n) Vinp dec 20 10k 10g 1
     end
     set totalplot = $curplot
+
+    * role switches' own share, from the per-device totals of the same run
+    let role_sq = 0
+    let role_count = 0
+    foreach group 1 2 4
+      foreach half p n
+        foreach device topsrole topxrole
+          let part = -1
+          let part = "onoise_total.m.xsampler.xm{$device}g{$group}{$half}.msky130_fd_pr__nfet_01v8"
+          if part >= 0
+            let role_sq = role_sq + part^2
+            let role_count = role_count + 1
+          end
+        end
+        foreach device inrole outrole
+          let part = -1
+          let part = "onoise_total.m.xsampler.xm{$device}g{$group}{$half}n.msky130_fd_pr__nfet_01v8_lvt"
+          if part >= 0
+            let role_sq = role_sq + part^2
+            let role_count = role_count + 1
+          end
+          let part = -1
+          let part = "onoise_total.m.xsampler.xm{$device}g{$group}{$half}p.msky130_fd_pr__pfet_01v8_lvt"
+          if part >= 0
+            let role_sq = role_sq + part^2
+            let role_count = role_count + 1
+          end
+        end
+      end
+    end
     setplot const
+    let role_count = {$totalplot}.role_count
+    if role_count <> 36
+      echo "noise: per-device totals of the 36 role switches not found"
+      echo "output_uv = 99999"
+      quit 1
+    end
     if $state = 1
       let hold_v = {$totalplot}.onoise_total
+      let role_hold_v = sqrt({$totalplot}.role_sq)
       let temp_k = {$frozen_op}.v(temp_c) + 273.15
     else
       let sum_v = {$totalplot}.onoise_total
+      let role_sum_v = sqrt({$totalplot}.role_sq)
     end
   end
 end
@@ -94,20 +133,28 @@ if poly_noise_ratio < 0.9
 end
 
 * terms
-let ota_hold_uv = hold_v*1e6
+* The role switches' share is taken out of the hold and summing-node totals
+* and given as its own term, so the sum of squares is unchanged.
+let ota_hold_uv = 1e6*sqrt(hold_v^2 - role_hold_v^2)
 let sampled_uv = 1e6*sqrt(4*1.380649e-23*temp_k/cs_f*a/(2 - a))
 * Cs carries away a share a of the summing-node noise left when p2e opens, and the averager sums that over periods as 1/sqrt(2a - a^2).
-let frozen_uv = 1e6*sum_v*a/sqrt(2*a - a^2)
+let frozen_uv = 1e6*sqrt(sum_v^2 - role_sum_v^2)*a/sqrt(2*a - a^2)
+let role_switch_uv = 1e6*sqrt(role_hold_v^2 + (role_sum_v*a)^2/(2*a - a^2))
 let sum_uv = sum_v*1e6
+let role_hold_uv = role_hold_v*1e6
+let role_sum_uv = role_sum_v*1e6
 
 * total, an estimate: the terms are added as if uncorrelated
-let output_uv = sqrt(ota_hold_uv^2 + sampled_uv^2 + frozen_uv^2)
+let output_uv = sqrt(ota_hold_uv^2 + sampled_uv^2 + frozen_uv^2 + role_switch_uv^2)
 let temp_c = temp_k - 273.15
 echo "temp_c = $&temp_c"
 echo "sum_noise_uv = $&sum_uv"
 echo "ota_hold_uv = $&ota_hold_uv"
 echo "sampled_uv = $&sampled_uv"
 echo "frozen_uv = $&frozen_uv"
+echo "role_hold_uv = $&role_hold_uv"
+echo "role_sum_uv = $&role_sum_uv"
+echo "role_switch_uv = $&role_switch_uv"
 echo "estimate = 1"
 
 * frozen operating point within 5 mV of the transient's end of p1
