@@ -358,6 +358,93 @@ test fit-3.3 {fit from a missing raw file fails} -body {
     step_fit::step_from_raw [file join $scratch none.raw] vod vid clk 0.1e-6 1.25e-6
 } -returnCodes error -match glob -result {*missing*}
 
+# Steps at two speeds: released in period 2 with the input at low, the input
+# steps to high in period 12 and back to low in period 40, and the role line
+# falls change periods after that, from which the periods run at a_second.
+# A kick added to the output at the change stands for a charge error there.
+proc modes_waveform {a_first a_second gain_first gain_second change {kick 0.0} {periods 110}} {
+    set times {}; set clk {}; set vod {}; set vid {}; set role {}
+    set y 0.0
+    for {set period 0} {$period < $periods} {incr period} {
+        set x [expr {$period >= 12 && $period < 40 ? 0.5 : -0.5}]
+        set second [expr {$period >= 40 + $change}]
+        foreach offset {0 1e-9 49e-9 50e-9 51e-9 99e-9} level {0 1.8 1.8 0 0 0} {
+            lappend times [expr {$period * 100e-9 + $offset}]
+            lappend clk $level
+            lappend vid $x
+            lappend vod $y
+            lappend role [expr {$second ? 0.0 : 1.8}]
+        }
+        if {$period >= 2} {
+            if {$second} {
+                set y [expr {$y + $a_second * ($gain_second * $x - $y)}]
+            } else {
+                set y [expr {$y + $a_first * ($gain_first * $x - $y)}]
+            }
+            if {$period == 40 + $change} {
+                set y [expr {$y + $kick}]
+            }
+        }
+    }
+    write_raw [file join $::scratch modes.raw] {time clk vod vid role4} [list $times $clk $vod $vid $role]
+    return [file join $::scratch modes.raw]
+}
+
+test fit-5.1 {steps at 1/2 and then 1/8 give both gains and coefficients} -body {
+    set result [step_fit::mode_steps_from_raw [modes_waveform 0.5 0.125 0.99 0.98 2] vod vid clk role4 0.25e-6 2]
+    list [expr {abs([dict get $result coefficient_first] - 0.5) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain_first] - 0.99) < 1e-4}] \
+         [expr {abs([dict get $result coefficient_second] - 0.125) < 1e-4}] \
+         [expr {abs([dict get $result dc_gain_second] - (0.98 * 0.5 + 0.99 * 0.5)) < 1e-4}] \
+         [expr {[dict get $result mode_step] < 1e-5}] [dict get $result change_periods]
+} -result {1 1 1 1 1 2}
+
+test fit-5.2 {a charge error at the change shows as the mode step and leaves the coefficients} -body {
+    set result [step_fit::mode_steps_from_raw [modes_waveform 0.5 0.125 1.0 1.0 2 0.03] vod vid clk role4 0.25e-6 2]
+    list [expr {abs([dict get $result mode_step] - 0.03) < 1e-3}] \
+         [expr {abs([dict get $result coefficient_second] - 0.125) < 1e-4}] \
+         [expr {abs([dict get $result coefficient_first] - 0.5) < 1e-4}]
+} -result {1 1 1}
+
+test fit-5.3 {coefficients off by a tenth are reported as such} -body {
+    set result [step_fit::mode_steps_from_raw [modes_waveform 0.45 0.1375 1.0 1.0 2] vod vid clk role4 0.25e-6 2]
+    list [expr {abs([dict get $result coefficient_first] - 0.45) < 1e-4}] \
+         [expr {abs([dict get $result coefficient_second] - 0.1375) < 1e-4}]
+} -result {1 1}
+
+test fit-5.4 {a speed change at another period than stated fails} -body {
+    step_fit::mode_steps_from_raw [modes_waveform 0.5 0.125 1.0 1.0 3] vod vid clk role4 0.25e-6 2
+} -returnCodes error -match glob -result {*3 periods after the step back, 2 expected*}
+
+test fit-5.5 {a role line that does not change fails} -body {
+    step_fit::mode_steps [averager 0.5 1.0 0.0 0.4 64] [lrepeat 64 0.0] [lrepeat 64 1.8] 2
+} -returnCodes error -match glob -result {*input steps 0 times*}
+
+test fit-5.6 {an input that steps once fails} -body {
+    set inputs [concat [lrepeat 10 -0.5] [lrepeat 54 0.5]]
+    set roles  [concat [lrepeat 20 1.8] [lrepeat 44 0.0]]
+    step_fit::mode_steps [averager 0.5 1.0 0.0 0.4 64] $inputs $roles 2
+} -returnCodes error -match glob -result {*input steps 1 times*}
+
+test fit-5.7 {a role line that never changes fails} -body {
+    set inputs [concat [lrepeat 10 -0.5] [lrepeat 20 0.5] [lrepeat 34 -0.5]]
+    step_fit::mode_steps [averager 0.5 1.0 0.0 0.4 64] $inputs [lrepeat 64 1.8] 2
+} -returnCodes error -match glob -result {*role line changes 0 times*}
+
+test fit-5.8 {too few periods after the change fail} -body {
+    step_fit::mode_steps_from_raw [modes_waveform 0.5 0.125 1.0 1.0 2 0.0 46] vod vid clk role4 0.25e-6 2
+} -returnCodes error -match glob -result {*fewer than four periods*}
+
+test fit-5.9 {a mode fit from a missing raw file fails} -body {
+    step_fit::mode_steps_from_raw [file join $scratch none.raw] vod vid clk role4 0.25e-6 2
+} -returnCodes error -match glob -result {*missing*}
+
+test fit-5.10 {a raw file without the role line fails} -body {
+    lassign [channel_waveform 0.25 1.0 0.4] times clk vod vid
+    write_raw [file join $scratch step.raw] {time clk vod vid} [list $times $clk $vod $vid]
+    step_fit::mode_steps_from_raw [file join $scratch step.raw] vod vid clk role4 0.1e-6 2
+} -returnCodes error -match glob -result {*no vector role4*}
+
 # ------------------------------------------------------------------------
 # wake-time extractor
 # ------------------------------------------------------------------------
@@ -697,12 +784,12 @@ test model-1.1 {fast coefficient from units, wires and the cross-half wire} -bod
     set result [model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f fast]
     format "%.2f %.2f %.6f %.6f" [expr {[dict get $result cs] * 1e15}] [expr {[dict get $result ci] * 1e15}] \
         [dict get $result a_p] [dict get $result a_n]
-} -result [format "121.00 169.00 %.6f %.6f" [expr {121.0 / 289.0}] [expr {121.0 / 291.0}]]
+} -result [format "162.50 329.00 %.6f %.6f" [expr {164.0 / 492.0}] [expr {161.0 / 491.0}]]
 
-test model-1.2 {slow coefficient leaves the held group out and takes the mean of the halves} -body {
+test model-1.2 {slow coefficient puts every group in Ci and takes the mean of the halves} -body {
     set result [model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f slow]
-    format "%.6f" [dict get $result a]
-} -result [format "%.6f" [expr {(41.0 / 209.0 + 41.0 / 211.0) / 2}]]
+    format "%.2f %.6f" [expr {[dict get $result ci] * 1e15}] [dict get $result a]
+} -result [format "450.50 %.6f" [expr {(41.0 / 492.0 + 41.0 / 491.0) / 2}]]
 
 test model-1.3 {a unit left out of Ci moves the slow coefficient by its share} -body {
     set capacitors [model_params::sampler_capacitors $sampler]
@@ -710,11 +797,25 @@ test model-1.3 {a unit left out of Ci moves the slow coefficient by its share} -
     set index [lsearch -exact $units [list sum_p out_p 2.0 2.0 1]]
     dict set capacitors units [lreplace $units $index $index]
     format "%.6f" [dict get [model_params::coefficient $capacitors $units_40f slow] a]
-} -result [format "%.6f" [expr {(41.0 / 169.0 + 41.0 / 211.0) / 2}]]
+} -result [format "%.6f" [expr {(41.0 / 452.0 + 41.0 / 491.0) / 2}]]
 
-test model-1.4 {the other subcircuit's units are not read} -body {
+test model-1.4 {the other subcircuit's units and the transistors are not read} -body {
     llength [dict get [model_params::sampler_capacitors $sampler] units]
-} -result 13
+} -result 19
+
+test model-1.9 {eighth coefficient moves G1 alone to Cs} -body {
+    set result [model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f eighth]
+    format "%.6f %.6f" [dict get $result a_p] [dict get $result a_n]
+} -result [format "%.6f %.6f" [expr {84.0 / 492.0}] [expr {81.0 / 491.0}]]
+
+test model-1.10 {half coefficient leaves the fixed units alone in Ci} -body {
+    set result [model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f half]
+    format "%.2f %.6f %.6f" [expr {[dict get $result ci] * 1e15}] [dict get $result a_p] [dict get $result a_n]
+} -result [format "169.00 %.6f %.6f" [expr {324.0 / 492.0}] [expr {321.0 / 491.0}]]
+
+test model-1.11 {an unknown speed fails} -body {
+    model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f quarter
+} -returnCodes error -match glob -result {*slow, eighth, fast or half*}
 
 test model-1.5 {a unit size with no measured capacitance fails} -body {
     model_params::coefficient [model_params::sampler_capacitors $sampler] [dict create {5.0 5.0} 50e-15] fast
