@@ -8,6 +8,8 @@
 
 .param speed_level = {vdd}
 .param speed_final = {speed_level}
+.param double_level = 0
+.param double_final = {double_level}
 .param step        = 0.5
 .param input_cm    = {vdd/2}
 .param release     = 400n
