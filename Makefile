@@ -15,7 +15,7 @@ CORNER   ?= tt
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE     := lavets_sampler lavets_ota lavets_cmfb
 
-.PHONY: all build netlists symbols rtl route layout plot plots model-tt thd unit lint-model sim bench review mismatch crossings wake-sweep \
+.PHONY: all build netlists symbols rtl route layout plot plots model-tt thd unit lint-model sim bench review mismatch crossings wake-sweep modes \
         signoff test clean sequencer sequencer_reset sequencer_bench sequencer_flow
 
 all: build
@@ -190,6 +190,13 @@ sequencer_bench:
 
 sequencer_flow: route
 	tclsh flow/sequencer_flow.tcl
+
+# ---------------------------------------------------------------- speeds 1/2 and 1/8
+# The step_modes rows run at tt in CI, and at the three corners here, two
+# runs at a time, outside CI.
+
+modes: build
+	signoff sim $(CONFIG) step_modes --corner tt,ss_1v62_m40C,ff_1v98_85C -j 2 --out build/modes
 
 # ---------------------------------------------------------------- mismatch
 # Fixed-seed draws recorded in doc/mismatch.rst: ten samples of the wake

@@ -7,6 +7,12 @@
 
 .include $ROOT/spice/lavets_core.spice
 
+* Both pins change at speed_time and the input steps back to its first
+* level at return_time. A deck that moves either sets it after its .include
+* of this file, because ngspice takes the last definition of a parameter.
+.param speed_time  = {step_time}
+.param return_time = 1
+
 * supplies
 Vdd     vdd     0  {vdd}
 Vbench  vbench  0  {vdd}
@@ -15,8 +21,8 @@ Vbench  vbench  0  {vdd}
 Vclk    clk_src    0  pulse(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
 Vrun    run_src    0  pwl(0 0 10n 0 10.5n {vdd})
 Vreset  reset_src  0  pwl(0 {vdd} {release} {vdd} {release+0.5n} 0)
-Vspeed  speed_src  0  pwl(0 {speed_level} {step_time} {speed_level} {step_time+0.5n} {speed_final})
-Vdouble double_src 0  pwl(0 {double_level} {step_time} {double_level} {step_time+0.5n} {double_final})
+Vspeed  speed_src  0  pwl(0 {speed_level} {speed_time} {speed_level} {speed_time+0.5n} {speed_final})
+Vdouble double_src 0  pwl(0 {double_level} {speed_time} {double_level} {speed_time+0.5n} {double_final})
 Venable enable_src 0  pwl(0 0 5n 0 5.5n {vdd})
 Xclkbuf clk_src    0 0 vbench vbench clk      sky130_fd_sc_hd__buf_4
 Xrunbuf run_src    0 0 vbench vbench run      sky130_fd_sc_hd__buf_2
@@ -25,9 +31,11 @@ Xspdbuf speed_src  0 0 vbench vbench speed    sky130_fd_sc_hd__buf_2
 Xdblbuf double_src 0 0 vbench vbench double_speed sky130_fd_sc_hd__buf_2
 Xenbuf  enable_src 0 0 vbench vbench enable   sky130_fd_sc_hd__buf_2
 
-* input: 1 kohm a side, 0.5 ns edges, a differential step from -step/2 to +step/2
-Vsrc_p  src_p  0  pwl(0 {input_cm-step/4} {step_time} {input_cm-step/4} {step_time+0.5n} {input_cm+step/4})
-Vsrc_n  src_n  0  pwl(0 {input_cm+step/4} {step_time} {input_cm+step/4} {step_time+0.5n} {input_cm-step/4})
+* input: 1 kohm a side, 0.5 ns edges, a differential step from -step/2 to +step/2 and back
+Vsrc_p  src_p  0  pwl(0 {input_cm-step/4} {step_time} {input_cm-step/4} {step_time+0.5n} {input_cm+step/4}
++                     {return_time} {input_cm+step/4} {return_time+0.5n} {input_cm-step/4})
+Vsrc_n  src_n  0  pwl(0 {input_cm+step/4} {step_time} {input_cm+step/4} {step_time+0.5n} {input_cm-step/4}
++                     {return_time} {input_cm-step/4} {return_time+0.5n} {input_cm+step/4})
 Rsrc_p  src_p  vin_p  1k
 Rsrc_n  src_n  vin_n  1k
 
