@@ -3,9 +3,8 @@ lavets 128-period step at the 1/16 speed
 * step_slow.sp   1 V step of core, clocks and bias, 1/16 speed
 * ------------------------------------------------------------------------
 
-* The level before the step settles at 1/4 over ten periods, and the speed
-* falls to 1/16 with the input, so that the retiming on the fall of p2
-* gives every period after the step the slow speed.
+* The level before the step settles at 1/4 over ten periods, and every
+* period from the first that samples the step runs at 1/16.
 .param speed_level = {vdd}
 .param speed_final = 0
 .param double_level = 0
@@ -16,6 +15,11 @@ lavets 128-period step at the 1/16 speed
 .param step_time   = 1475n
 
 .include $ROOT/benches/core_fixture.spice
+
+* The speed pin reaches the role lines through two flip-flops on the fall
+* of clk and one on the fall of p2e, three periods in all, so it falls two
+* periods ahead of the input and period 15 is the first at 1/16.
+.param speed_time  = 1275n
 
 .save v(vout_p) v(vout_n) v(src_p) v(src_n) v(clk)
 

@@ -660,15 +660,16 @@ test track-2.4 {a channel at 1/16 passes only when the speed pin asks for 1/16} 
 
 # Channel at a speed set per period: -0.5 V in, ready at 0.2 us, a step to
 # +0.5 V at 1.25 us and one speed change at change_time while the output
-# still settles. Each period runs at the pin's level at its own rising clk
-# edge, shifted by lag periods (1: one period late, -1: one period early).
+# still settles. Each period runs at the pin's level at the end of the
+# sample phase two periods earlier, as the clock generator's synchronizer
+# gives it, shifted by lag periods (1: one period late, -1: one early).
 proc speed_change_waveform {first change_time lag} {
     set times {}; set clk {}; set vod {}; set vid {}; set speed {}; set ready {}
     set y 0.0
     for {set period 0} {$period < 40} {incr period} {
         set start [expr {$period * 100e-9}]
         set x [expr {$start + 30e-9 >= 1.25e-6 ? 0.5 : -0.5}]
-        set edge [expr {($period - $lag) * 100e-9}]
+        set edge [expr {($period - 2 - $lag) * 100e-9 + 50e-9}]
         set fast [expr {$edge < $change_time ? $first : !$first}]
         foreach offset {0 1e-9 20e-9 21e-9 49e-9 50e-9 51e-9 75e-9 76e-9 99e-9} \
                 level  {0 1.8  1.8   1.8   1.8   0     0     0     0     0} {
@@ -691,7 +692,7 @@ proc speed_change_waveform {first change_time lag} {
     return [dict get [tracking::from_raw $path] tracking_error_pct]
 }
 
-test track-3.1 {a speed change in p1 during settling takes effect from the next period} -body {
+test track-3.1 {a speed change in p1 during settling takes effect through the synchronizer} -body {
     expr {[speed_change_waveform 1 1.42e-6 0] < 0.01}
 } -result 1
 
@@ -699,11 +700,11 @@ test track-3.2 {a channel that takes the new speed one period late is flagged} -
     expr {[speed_change_waveform 1 1.42e-6 1] > 3.5}
 } -result 1
 
-test track-3.3 {a channel that takes the new speed in the period where the pin moved is flagged} -body {
+test track-3.3 {a channel that takes the new speed one period early is flagged} -body {
     expr {[speed_change_waveform 1 1.42e-6 -1] > 3.5}
 } -result 1
 
-test track-3.4 {a change from 1/16 to 1/4 in p2 during settling takes effect from the next period} -body {
+test track-3.4 {a change from 1/16 to 1/4 in p2 during settling takes effect through the synchronizer} -body {
     list [expr {[speed_change_waveform 0 1.475e-6 0] < 0.01}] \
          [expr {[speed_change_waveform 0 1.475e-6 1] > 1.0}]
 } -result {1 1}

@@ -15,7 +15,7 @@ namespace eval tracking {
 # Largest error, in % of full scale, of the sampled output against
 # y[k+1] = y[k] + a[k] * (x[k] - y[k]), started from the first sample
 # after ready. Each sample holds the result of the period before, and a
-# period runs at a = 1/4 when the speed pin was high as it began, else 1/16.
+# period runs at a = 1/4 when its speed flag is set, else 1/16.
 proc tracking::error_pct {outputs inputs fast} {
     variable full_scale
     set count [llength $outputs]
@@ -66,12 +66,14 @@ proc tracking::from_raw {path} {
     }
     set outputs [waveform::sample $times $column(vod) $instants]
     set inputs  [waveform::sample $times $column(vid) $instants]
-    # The clock generator retimes speed at the end of each p2, so a period
-    # takes the speed pin's level at its rising clk edge, 50 ns before the
-    # end of its sample phase. The ideal follows the pin, not the channel.
+    # The clock generator takes the speed pin through two flip-flops on the
+    # fall of clk and sets the role lines on the fall of p2e, so a period
+    # runs at the pin's level as it was at the end of the sample phase two
+    # periods earlier, 200 ns before its own sample instant. The ideal
+    # follows the pin, not the channel.
     set fast {}
     foreach instant $instants {
-        lappend fast [expr {[waveform::value_at $times $column(speed) [expr {$instant - 50e-9}]] > $level}]
+        lappend fast [expr {[waveform::value_at $times $column(speed) [expr {$instant - 200e-9}]] > $level}]
     }
     lassign [error_pct $outputs $inputs $fast] percent index count
     return [dict create tracking_error_pct $percent worst_period $index periods $count \
