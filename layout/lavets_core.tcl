@@ -13,37 +13,45 @@ undo disable
 # Coordinates are in um. Devices sit in rows inside one guard ring a row.
 # Every terminal is carried by a metal2 stub to a metal3 track in the
 # channel above or below its row, and each track runs sideways to the
-# metal2 spine of its net. The summing nodes, top plates, the CMFB node
-# and the sinks' gate node (cmg) have their spines on the right, between
-# vss spines, and every other net on the left, so no switched track ever
-# crosses them. Each of their tracks also runs between two vss tracks.
-# cmg must stay there: 7 fF from the reset_b track into it stepped the
-# output common mode by about 18 mV when reset was released.
+# metal2 spine of its net. The summing nodes and the OTA's and CMFB's
+# quiet nodes have their spines on the right, between vss spines, and
+# every other net on the left, so no switched track ever crosses them.
+# A spine slot on the left is shared by nets that never meet in one leaf.
+# Top plates, their switches' nodes and the series nodes of the top-plate
+# switches are local to one channel under the capacitor array and have no
+# spine at all.
 
 set pitch    0.8
 set spinegap 1.5
 set devgap   1.6
-set ringgap  0.6
-set xright   84.0
+set ringgap  1.0
+set xright   98.0
 
 set leftspines {
-    vdd vss vin_p vin_n out_p out_n vcm vxcm vbref iref_p iref_n enable
-    reset reset_b p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg
-    hold hold_b bottom_p bottom_n bottom_group_p bottom_group_n
-    refresh_bottom_p refresh_bottom_n tail bias_p bias_n ref_p ref_n
-    enable_b fold_p fold_n ota_top_p ota_top_n branch_p branch_n vss
+    vdd vss out_p out_n vcm reset reset_b p1 p1_b p2 p2_b
+    {vin_p iref_p vbref} {vin_n iref_n refresh_bottom_p} {vxcm enable refresh_bottom_n}
+    {p1e tail} {p2e bias_p} {role1 bias_n} {role1_b ref_p} {role2 ref_n}
+    {role2_b enable_b} {role4 fold_p} {role4_b fold_n}
+    {bottom_p ota_top_p} {bottom_n ota_top_n} {bottom_g1_p branch_p} {bottom_g1_n branch_n}
+    bottom_g2_p bottom_g2_n bottom_g4_p bottom_g4_n
+    mid_in_g1_p mid_in_g1_n mid_in_g2_p mid_in_g2_n mid_in_g4_p mid_in_g4_n vss
 }
 set rightspines {
-    vss sum_p vss sum_n vss gap top_p gap vss gap top_n gap vss top_group_p top_group_n vss
-    cmfb vss cmg vss refresh_top_p refresh_top_n vss
+    vss sum_p vss sum_n vss cmfb vss {cmg refresh_top_p} refresh_top_n vss
 }
-set quiet {sum_p sum_n top_p top_n top_group_p top_group_n cmfb cmg
-           refresh_top_p refresh_top_n}
+set local {
+    top_p top_n top_g1_p top_g1_n top_g2_p top_g2_n top_g4_p top_g4_n
+    mid_top_g1_p mid_top_g1_n mid_top_g2_p mid_top_g2_n mid_top_g4_p mid_top_g4_n
+}
+set quiet [concat $local sum_p sum_n vxcm cmfb cmg refresh_top_p refresh_top_n]
 
-# The Cs0 top plates keep an empty track (gap) between them and their vss
-# shields. Their load to vss is switched from vxcm to the summing node
-# every period, so it adds to Cs in the OTA offset's path at the 1/16 speed.
+# Tracks of these nets keep an empty track on either side. The Cs0 top
+# plates' load is switched from vxcm to the summing node every period, so
+# it adds to Cs in the OTA offset's path at the 1/16 speed.
 set spaced {top_p top_n}
+
+# quiet tracks get vss tracks on either side unless this is cleared
+set shielding 1
 
 # ---------------------------------------------------------------- drawing
 
@@ -87,8 +95,8 @@ proc probe {layer x0 y0 x1 y1} {
     return [lmap v $b {expr {$v / 200.0}}]
 }
 
-proc place {cell x y} {
-    getcell $cell child 0 0 parent [u $x] [u $y]
+proc place {cell x y {orient ""}} {
+    getcell $cell {*}$orient child 0 0 parent [u $x] [u $y]
     select clear
 }
 
@@ -99,20 +107,24 @@ proc spinex {net side} {
     set xs {}
     if {$side eq "left"} {
         set n [llength $leftspines]
-        foreach i [lsearch -all $leftspines $net] {
-            lappend xs [expr {-$spinegap - ($n - $i) * $pitch}]
+        for {set i 0} {$i < $n} {incr i} {
+            if {$net in [lindex $leftspines $i]} {
+                lappend xs [expr {-$spinegap - ($n - $i) * $pitch}]
+            }
         }
     } else {
-        foreach i [lsearch -all $rightspines $net] {
-            lappend xs [expr {$xright + $spinegap + $i * $pitch}]
+        for {set i 0} {$i < [llength $rightspines]} {incr i} {
+            if {$net in [lindex $rightspines $i]} {
+                lappend xs [expr {$xright + $spinegap + $i * $pitch}]
+            }
         }
     }
     return $xs
 }
 
 proc side {net} {
-    global quiet
-    expr {$net in $quiet ? "right" : "left"}
+    global rightspines
+    expr {$net in [concat {*}$rightspines] && $net ne "vss" ? "right" : "left"}
 }
 
 # ---------------------------------------------------------------- tracks
@@ -137,20 +149,23 @@ proc track {net layer {sides ""}} {
 
 # tracks for a list of nets; quiet nets get a vss track on either side
 proc channel {nets layer} {
-    global quiet spaced tracks y pitch
+    global quiet spaced tracks y pitch shielding
     set ys [dict create]
     foreach net $nets {
         set last [expr {[lindex $tracks end 1] eq $layer ? [lindex $tracks end 0] : ""}]
-        if {$net in $quiet} {
+        set gap [expr {$net in $spaced}]
+        if {$net in $quiet && $shielding} {
             if {$last ne "vss"} {track vss $layer both}
-            if {$net in $spaced} {set y [expr {$y - $pitch}]}
+            if {$gap} {set y [expr {$y - $pitch}]}
             dict set ys $net [track $net $layer]
-            if {$net in $spaced} {set y [expr {$y - $pitch}]}
+            if {$gap} {set y [expr {$y - $pitch}]}
             track vss $layer both
         } elseif {$net eq "vss" && $last eq "vss"} {
             dict set ys $net [lindex $tracks end 2]
         } else {
+            if {$gap} {set y [expr {$y - $pitch}]}
             dict set ys $net [track $net $layer]
+            if {$gap} {set y [expr {$y - $pitch}]}
         }
     }
     return $ys
@@ -165,7 +180,7 @@ proc stub {x y0 y1 layer} {
 }
 
 proc finish {ports} {
-    global tracks reach xmax leaf spans xright
+    global tracks reach xmax leaf spans xright local
     if {$xmax > $xright} {error "$leaf reaches x = $xmax, past the right spines"}
     set spans($leaf) [dict create]
     foreach t $tracks {
@@ -173,14 +188,24 @@ proc finish {ports} {
         set xs [expr {[dict exists $reach $ty] ? [dict get $reach $ty] : {}}]
         if {$sides eq "both"} {lappend xs 0.0 $xmax}
         set taps {}
-        if {$sides ne "right"} {lappend taps {*}[spinex $net left]}
-        if {$sides ne "left"}  {lappend taps {*}[spinex $net right]}
-        if {$taps eq ""} {error "$leaf: net $net has no spine"}
+        if {$net ni $local} {
+            if {$sides ne "right"} {lappend taps {*}[spinex $net left]}
+            if {$sides ne "left"}  {lappend taps {*}[spinex $net right]}
+            if {$taps eq ""} {error "$leaf: net $net has no spine"}
+        } elseif {[llength $xs] < 2} {
+            error "$leaf: local net $net has [llength $xs] terminal"
+        }
         foreach x $taps {
             via m2 $layer $x $ty
             dict lappend spans($leaf) "$net $x" $ty
         }
         lappend xs {*}$taps
+
+        # via pads close together along a track leave a notch (met3.2)
+        set xs [lsort -real -unique $xs]
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            if {$xb - $xa < 0.9} {rect $layer $xa [expr {$ty - 0.25}] $xb [expr {$ty + 0.25}]}
+        }
         set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         rect $layer $lo [expr {$ty - 0.15}] $hi [expr {$ty + 0.15}]
@@ -229,11 +254,41 @@ proc fet {kind w l nf} {
     return $name
 }
 
+# ---------------------------------------------------------------- rings
+# A guard ring with metal1 over its whole length, tied to its net by a
+# metal2 stub at each lower corner, so that it never hangs on one tie.
+
+proc ring {left bottom right top params net} {
+    box values [u [expr {($left + $right) / 2}]] [u [expr {($top + $bottom) / 2}]] \
+               [u [expr {($left + $right) / 2}]] [u [expr {($top + $bottom) / 2}]]
+    # contacts on the sides stop short of the corners (mcon.2)
+    set height [expr {$top - $bottom - 0.17}]
+    set cover [expr {100.0 * ($height - 1.0) / $height}]
+    sky130::guard_ring [expr {$right - $left}] [expr {$top - $bottom}] \
+        [dict merge $sky130::ruleset $params [list viagb 100 viagt 100 viagl $cover viagr $cover]]
+    foreach x [list $left $right] {
+        rect m1 [expr {$x - 0.115}] [expr {$bottom - 0.115}] [expr {$x + 0.115}] [expr {$top + 0.115}]
+    }
+    foreach y [list $bottom $top] {
+        rect m1 [expr {$left - 0.115}] [expr {$y - 0.115}] [expr {$right + 0.115}] [expr {$y + 0.115}]
+    }
+    set ties {}
+    foreach x [list $left $right] {
+        via m1 m2 $x $bottom
+        lappend ties [list $x $bottom $net]
+    }
+    return $ties
+}
+
 # ---------------------------------------------------------------- rows
 # A row entry is {name kind w l nf drain gate source body ?drainside?},
 # w the total width as in the schematic. Gates and drains go up to the
 # channel above, sources and the ring down, and so does a drain on a quiet
 # net, so that quiet tracks never share a channel with gate tracks.
+# A flipped row takes its gates and ring down and every drain and source
+# up, for switches whose channel terminals are all quiet. Options: flip,
+# order (of the upper channel's tracks), start (x of the first device),
+# outer (net of a p+ ring around a p row's n-well).
 
 proc uniq {items} {
     set kept {}
@@ -241,8 +296,10 @@ proc uniq {items} {
     return $kept
 }
 
-proc row {devs} {
-    global y xmax devgap ringgap leaf geom quiet
+proc row {devs {opts {}}} {
+    global y xmax devgap ringgap leaf geom quiet rowup
+    set flip [expr {[dict exists $opts flip] && [dict get $opts flip]}]
+    set outer [expr {[dict exists $opts outer] ? [dict get $opts outer] : ""}]
     set cells [lmap dev $devs {fet {*}[lrange $dev 1 4]}]
     load $leaf
 
@@ -250,12 +307,23 @@ proc row {devs} {
     set down {}
     foreach dev $devs {
         lassign $dev name kind w l nf d g s b dside
+        if {$flip} {
+            lappend up $d $s
+            lappend down $g
+            continue
+        }
         lappend up $g
         if {$dside eq "down" || $d in $quiet} {lappend down $d} else {lappend up $d}
         lappend down $s
     }
+    set up [uniq $up]
+    if {[dict exists $opts order]} {
+        set first [lmap net [dict get $opts order] {expr {$net in $up ? $net : [continue]}}]
+        set up [uniq [concat $first $up]]
+    }
     set body [lindex $devs 0 8]
-    set upy [channel [uniq $up] m3]
+    set upy [channel $up m3]
+    set rowup $upy
 
     # height of the row
     set hi -1e9
@@ -263,13 +331,17 @@ proc row {devs} {
     foreach cell $cells {
         lassign [dict get $geom($cell) all] - by0 - by1
         set top [dict get $geom($cell) top]
+        set bottom [dict get $geom($cell) bottom]
         set hi [expr {max($hi, $by1, [lindex $top 3] + 0.25)}]
         set lo [expr {min($lo, $by0)}]
+        if {$flip} {set lo [expr {min($lo, [lindex $bottom 1] - 0.25)}]}
     }
-    set yc [expr {$y - 0.8 - $ringgap - $hi}]
+    set margin [expr {$outer eq "" ? 0.0 : 1.3}]
+    set yc [expr {$y - 0.8 - $ringgap - $margin - $hi}]
 
     # devices, gates and drains up
-    set x [expr {$ringgap + 0.4}]
+    set x [expr {[dict exists $opts start] ? [dict get $opts start] : $ringgap + 0.4 + $margin}]
+    set left [expr {$x - $ringgap - 0.1}]
     set pending {}
     foreach dev $devs cell $cells {
         lassign $dev name kind w l nf d g s b dside
@@ -295,9 +367,16 @@ proc row {devs} {
             rect m1 $xl [expr {$py0 + $yc}] [expr {$px1 + $ox}] [expr {$py1 + $yc}]
             rect m1 $xl [expr {$py0 + $yc}] [expr {$x0 - 0.33}] [expr {$ty1 + $yc}]
         }
-        set gy [expr {$ty1 + $yc + 0.05}]
-        via m1 m2 $x0 $gy
-        stub $x0 $gy [dict get $upy $g] m3
+        if {$flip} {
+            if {$px0 eq ""} {error "$name has no lower gate contact"}
+            set gy [expr {$py0 + $yc - 0.05}]
+            via m1 m2 $x0 $gy
+            lappend pending [list $x0 $gy $g]
+        } else {
+            set gy [expr {$ty1 + $yc + 0.05}]
+            via m1 m2 $x0 $gy
+            stub $x0 $gy [dict get $upy $g] m3
+        }
 
         # drain on odd strips, source on even ones; one finger takes both
         # in the middle, so that a strip of 0.42 um serves
@@ -323,33 +402,43 @@ proc row {devs} {
             lappend pending [list $dlast $yd $d]
         }
         rect m2 [expr {[lindex $dxs 0] - 0.13}] [expr {$yd - 0.13}] [expr {$dlast + 0.13}] [expr {$yd + 0.13}]
-        rect m2 [expr {$x0 - 0.13}] [expr {$ys - 0.13}] [expr {[lindex $sxs end] + 0.13}] [expr {$ys + 0.13}]
-        lappend pending [list $x0 $ys $s]
+        set sfirst $x0
+        if {$flip} {
+            # source up on metal2 left of the gate link, without metal1
+            set sfirst [expr {$x0 - 0.55}]
+            box1 m2 $sfirst $ys 0.13 0.18
+            stub $sfirst $ys [dict get $upy $s] m3
+        } else {
+            lappend pending [list $x0 $ys $s]
+        }
+        rect m2 [expr {$sfirst - 0.13}] [expr {$ys - 0.13}] [expr {[lindex $sxs end] + 0.13}] [expr {$ys + 0.13}]
         set x [expr {$ox + $bx1 + $devgap}]
     }
 
-    # guard ring, tied to the body net at its lower left corner
-    set left 0.3
+    # guard ring, metal1 over all of it, and an outer p+ ring if asked
     set right [expr {$x - $devgap + $ringgap}]
     set top [expr {$yc + $hi + $ringgap}]
     set bottom [expr {$yc + $lo - $ringgap}]
     set kind [lindex $devs 0 1]
+    if {$outer ne ""} {
+        lappend pending {*}[ring [expr {$left - $margin}] [expr {$bottom - $margin}] \
+            [expr {$right + $margin}] [expr {$top + $margin}] \
+            {plus_diff_type psd plus_contact_type psc sub_type psub} $outer]
+    }
     if {[string match p* $kind]} {
         set params {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
         rect nwell [expr {$left - 0.4}] [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
     } else {
         set params {plus_diff_type psd plus_contact_type psc sub_type psub}
     }
-    box values [u [expr {($left + $right) / 2}]] [u [expr {($top + $bottom) / 2}]] \
-               [u [expr {($left + $right) / 2}]] [u [expr {($top + $bottom) / 2}]]
-    sky130::guard_ring [expr {$right - $left}] [expr {$top - $bottom}] \
-        [dict merge $sky130::ruleset $params]
-    via li m2 $left $bottom
-    lappend pending [list $left $bottom $body]
-    set xmax [expr {max($xmax, $right + 0.6)}]
+    lappend pending {*}[ring $left $bottom $right $top $params $body]
+    if {$outer ne ""} {
+        rect nwell [expr {$left - 0.4}] [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
+    }
+    set xmax [expr {max($xmax, $right + $margin + 0.6)}]
 
     # sources, quiet drains and the ring down
-    set y [expr {$bottom - 0.4}]
+    set y [expr {$bottom - $margin - 0.4}]
     set downy [channel [uniq [lmap p $pending {lindex $p 2}]] m3]
     foreach p $pending {
         lassign $p px py net
@@ -357,12 +446,21 @@ proc row {devs} {
     }
 }
 
-# ---------------------------------------------------------------- capacitors
-# One 5 x 5 um cap_mim_m3_1 unit, placed as a cell. Top plates are strapped
-# up to metal4 tracks and bottom plates down to metal3 tracks, so a channel
-# holds the bottom tracks of the row above it, then the top tracks of the
-# row below it. A dummy's top plate is shorted to its own bottom plate and
-# both go to vss.
+# width of a row's devices side by side, from the first device's edge
+proc rowwidth {devs} {
+    global geom devgap
+    set width 0.0
+    foreach dev $devs {
+        lassign [dict get $geom([fet {*}[lrange $dev 1 4]]) all] bx0 - bx1 -
+        set width [expr {$width + $bx1 - $bx0 + $devgap}]
+    }
+    return $width
+}
+# ---------------------------------------------------------------- capacitor row
+# One 5 x 5 um cap_mim_m3_1 unit, placed as a cell. In a row of units (the
+# CMFB's) top plates are strapped up to metal4 tracks and bottom plates
+# down to metal3 tracks. A dummy's top plate is shorted to its own bottom
+# plate and both go to vss.
 
 proc capunit {} {
     global geom
@@ -381,7 +479,7 @@ proc capunit {} {
     return $name
 }
 
-proc array {map legend} {
+proc caprow {map legend} {
     global y xmax leaf geom reach
     set cell [capunit]
     load $leaf
@@ -516,84 +614,279 @@ proc inverter {a yname} {
     set xmax [expr {max($xmax, $ox + 3.0)}]
 }
 
+
+# ---------------------------------------------------------------- capacitor bank
+# The sampler's units stand in columns, mirrored column by column, so that
+# top plates face top plates across a wide gap and bottom-plate strips
+# face strips across a narrow one. Each top plate is strapped on metal4 to
+# a vertical line in the gap beside it, and every line runs down out of
+# the bank. Each bottom plate takes a via at one of nine slots along its
+# upper edge to a metal2 line under its column, one slot a net, and every
+# such line runs up out of the bank. No bottom-plate wire is ever beside
+# or under a top-plate wire. A line serves one run of units of one net in
+# a column, and the runs nearest a column start lowest, so that no strap
+# crosses another line.
+
+set rowpitch 6.8
+
+proc slotx {slot} {expr {-2.8 + 0.7 * $slot}}
+
+# The via and its metal3 tab sit inside the unit cell: Magic counts metal3
+# painted over a plate from the parent as unrelated to its MIM (capm.11).
+proc bankunit {slot dummy} {
+    global geom
+    set name [expr {$dummy ? "lavets_cap_dummy_s$slot" : "lavets_cap_unit_s$slot"}]
+    if {[info exists geom($name)]} {return $name}
+    load $name
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 5 l 5}]
+    set sx [slotx $slot]
+    rect m3 [expr {$sx - 0.19}] 2.7 [expr {$sx + 0.19}] 2.93
+    box1 via2 $sx 2.76 0.14 0.14
+    box1 m2 $sx 2.76 0.14 0.19
+
+    # dummy: plates shorted, via4 to the shield
+    if {$dummy} {
+        rect m4 1.3 -0.7 3.41 0.7
+        box1 via4 2.4 0.0 0.59 0.59
+        box1 m5 2.4 0.0 0.71 0.71
+    }
+    save $name
+    set geom($name) {}
+    return $name
+}
+
+proc bank {map legend} {
+    global y xmax leaf reach spaced rowpitch banklines bankbox
+    set grid [lmap line $map {split $line}]
+    set nrows [llength $grid]
+    set ncols [llength [lindex $grid 0]]
+    set unit(D) {vss vss}
+    dict for {key nets} $legend {set unit($key) $nets}
+
+    # bottom-plate slots, vss first, then each column's nets
+    set bottoms {}
+    for {set j 0} {$j < $ncols} {incr j} {
+        set slots($j) {vss}
+        for {set i 0} {$i < $nrows} {incr i} {
+            set net [lindex $unit([lindex $grid $i $j]) 1]
+            if {$net ni $slots($j)} {lappend slots($j) $net}
+            if {$net ni $bottoms} {lappend bottoms $net}
+        }
+    }
+
+    # top-plate runs of the inner columns
+    set runs {}
+    for {set j 1} {$j < $ncols - 1} {incr j} {
+        set last ""
+        for {set i 1} {$i < $nrows - 1} {incr i} {
+            set net [lindex $unit([lindex $grid $i $j]) 0]
+            if {$net eq $last} {
+                lset runs end 2 $i
+            } else {
+                lappend runs [list $j $i $i $net]
+            }
+            set last $net
+        }
+    }
+
+    # lines in each gap, and the gaps' widths
+    for {set j 0} {$j < $ncols - 1} {incr j} {
+        set gapwidth($j) 0.5
+        if {$j % 2} continue
+        set leftruns [lsort -integer -decreasing -index 1 [lsearch -all -inline -index 0 $runs $j]]
+        set rightruns [lsort -integer -increasing -index 1 [lsearch -all -inline -index 0 $runs [expr {$j + 1}]]]
+        set pos 0.2
+        set prev ""
+        foreach run [concat $leftruns $rightruns] {
+            set net [lindex $run 3]
+            if {$prev ne ""} {
+                set space [expr {$net in $spaced || $prev in $spaced ? 1.0 : 0.4}]
+                set pos [expr {$pos + 0.3 + $space}]
+            }
+            lappend lines($j) [list $pos {*}$run]
+            set prev $net
+        }
+        set gapwidth($j) [expr {max(1.2, $pos + 0.2)}]
+    }
+
+    # bottom tracks above the bank
+    for {set slot 0} {$slot < 9} {incr slot} {bankunit $slot 0}
+    bankunit 0 1
+    load $leaf
+    set boty [channel $bottoms m3]
+    set ytop [expr {$y - 2.2}]
+    set x [expr {1.0 + 3.43}]
+    for {set j 0} {$j < $ncols} {incr j} {
+        set ox($j) $x
+        if {$j < $ncols - 1} {set x [expr {$x + 6.86 + $gapwidth($j)}]}
+    }
+    for {set i 0} {$i < $nrows} {incr i} {
+        set yc($i) [expr {$ytop - 2.7 - $i * $rowpitch}]
+    }
+    set ybottom [expr {$yc([expr {$nrows - 1}]) - 2.7}]
+
+    # units and their bottom-plate lines
+    for {set j 0} {$j < $ncols} {incr j} {
+        set mirror [expr {$j % 2 == 0}]
+        set sign [expr {$mirror ? -1 : 1}]
+        set lowest [dict create]
+        for {set i 0} {$i < $nrows} {incr i} {
+            set key [lindex $grid $i $j]
+            set net [lindex $unit($key) 1]
+            set slot [lsearch $slots($j) $net]
+            place [bankunit $slot [expr {$key eq "D"}]] $ox($j) $yc($i) [expr {$mirror ? "h" : ""}]
+            dict set lowest $net $i
+        }
+        dict for {net i} $lowest {
+            set lx [expr {$ox($j) + $sign * [slotx [lsearch $slots($j) $net]]}]
+            set ty [dict get $boty $net]
+            rect m2 [expr {$lx - 0.14}] [expr {$yc($i) + 2.76}] [expr {$lx + 0.14}] $ty
+            via m2 m3 $lx $ty
+            dict lappend reach $ty $lx
+        }
+    }
+
+    # top-plate lines and the straps to them
+    set banklines {}
+    foreach j [array names lines] {
+        set edge [expr {$ox($j) + 3.43}]
+        foreach line $lines($j) {
+            lassign $line pos col row0 row1 net
+            set lx [expr {$edge + $pos}]
+            rect m4 [expr {$lx - 0.15}] [expr {$yc($row0) + 0.2}] [expr {$lx + 0.15}] $ybottom
+            set plate [expr {$col == $j ? $ox($col) + 2.935 : $ox($col) - 2.935}]
+            for {set i $row0} {$i <= $row1} {incr i} {
+                rect m4 $plate [expr {$yc($i) - 0.2}] $lx [expr {$yc($i) + 0.2}]
+            }
+            lappend banklines [list $lx $net]
+        }
+    }
+
+    set right [expr {$ox([expr {$ncols - 1}]) + 3.43}]
+    set bankbox [list 1.0 $ybottom $right [expr {$ytop + 0.3}]]
+    set xmax [expr {max($xmax, $right + 0.6)}]
+    set y $ybottom
+}
+
+# top-plate lines down to their tracks in the channel under the bank
+proc banktracks {} {
+    global banklines bankbox rowup reach
+    foreach line $banklines {
+        lassign $line lx net
+        set ty [dict get $rowup $net]
+        rect m4 [expr {$lx - 0.15}] [lindex $bankbox 1] [expr {$lx + 0.15}] $ty
+        via m3 m4 $lx $ty
+        dict lappend reach $ty $lx
+    }
+}
+
 # ---------------------------------------------------------------- sampler
-# Both halves' 15 Ci, Cs0 and the four switchable Cs units in one common
-# centroid, inside a ring of dummies. Ci's top plate is the summing node.
+# Each half holds Cs0 (S, s), the groups G1 (A, a), G2 (B, b) and G4
+# (C, c) and eight fixed Ci units (I, i), 32 units in all in a 4 x 8 bank
+# inside a ring of dummies. The groups are point-symmetric about the
+# centre in the order of their weight, Cs0 at the centre and the fixed Ci
+# outermost, and the p and n units of each group share one centroid.
 
 set sampler_legend {
-    I {sum_p out_p}  i {sum_n out_n}
-    S {top_p bottom_p}  s {top_n bottom_n}
-    G {top_group_p bottom_group_p}  g {top_group_n bottom_group_n}
+    I {sum_p out_p}          i {sum_n out_n}
+    S {top_p bottom_p}       s {top_n bottom_n}
+    A {top_g1_p bottom_g1_p} a {top_g1_n bottom_g1_n}
+    B {top_g2_p bottom_g2_p} b {top_g2_n bottom_g2_n}
+    C {top_g4_p bottom_g4_p} c {top_g4_n bottom_g4_n}
 }
 set sampler_map {
     "D D D D D D D D D D"
-    "D I i I i I i I i D"
-    "D i G I g G i g I D"
-    "D I i i S s I I i D"
-    "D I g i G g I G i D"
-    "D i I i I i I i I D"
+    "D I i I C c i I i D"
+    "D I C B S a b c i D"
+    "D i c b A s B C I D"
+    "D i I i c C I i I D"
     "D D D D D D D D D D"
 }
 
-# top-plate switches and summing-node reset
-set sampler_top {
-    {MTopXP  nfet_01v8 1 0.15 1 top_p       p1e   vxcm  vss}
-    {MTopSP  nfet_01v8 2 0.15 1 top_p       p2e   sum_p vss}
-    {MTopGXP nfet_01v8 4 0.15 1 top_group_p p1eg  vxcm  vss}
-    {MTopGSP nfet_01v8 8 0.15 2 top_group_p p2eg  sum_p vss}
-    {MHoldTP nfet_01v8 1 0.15 1 top_group_p hold  vxcm  vss}
-    {MRstSP  nfet_01v8 1 0.15 1 sum_p       reset vxcm  vss}
-    {MRstSN  nfet_01v8 1 0.15 1 sum_n       reset vxcm  vss}
-    {MHoldTN nfet_01v8 1 0.15 1 top_group_n hold  vxcm  vss}
-    {MTopGSN nfet_01v8 8 0.15 2 top_group_n p2eg  sum_n vss}
-    {MTopGXN nfet_01v8 4 0.15 1 top_group_n p1eg  vxcm  vss}
-    {MTopSN  nfet_01v8 2 0.15 1 top_n       p2e   sum_n vss}
-    {MTopXN  nfet_01v8 1 0.15 1 top_n       p1e   vxcm  vss}
+# One half's switches. A group of k units gets k times the unit's widths,
+# so every unit sees the same RC. The Cs-role paths put the phase switch
+# next to the signal and the role switch next to the plates.
+proc sampler_half {half} {
+    set s [string index $half 0]
+    set top {}
+    set nrow {}
+    set prow {}
+
+    # Cs0
+    lappend top  [list MTopX$s  nfet_01v8 1 0.15 1 top_$s p1e vxcm vss]
+    lappend top  [list MTopS$s  nfet_01v8 2 0.15 1 top_$s p2e sum_$s vss]
+    lappend nrow [list MIn${s}N  nfet_01v8_lvt 2 0.15 1 bottom_$s p1 vin_$s vss]
+    lappend nrow [list MOut${s}N nfet_01v8_lvt 2 0.15 1 bottom_$s p2 out_$s vss]
+    lappend prow [list MIn${s}P  pfet_01v8_lvt 4 0.35 1 bottom_$s p1_b vin_$s vdd]
+    lappend prow [list MOut${s}P pfet_01v8_lvt 4 0.35 1 bottom_$s p2_b out_$s vdd]
+
+    # switchable groups
+    foreach k {1 2 4} {
+        set g g${k}_$s
+        set wn [expr {2 * $k}]
+        set wp [expr {4 * $k}]
+        set nfp [expr {$wp > 15 ? 2 : 1}]
+        lappend top  [list MTopXG$k$s  nfet_01v8 $k   0.15 1 top_$g p1e mid_top_$g vss]
+        lappend top  [list MRoleXG$k$s nfet_01v8 $k   0.15 1 mid_top_$g role$k vxcm vss]
+        lappend top  [list MTopSG$k$s  nfet_01v8 $wn  0.15 1 top_$g p2e sum_$s vss]
+        lappend top  [list MRoleSG$k$s nfet_01v8 $wn  0.15 1 top_$g role${k}_b sum_$s vss]
+        lappend nrow [list MInG$k${s}N     nfet_01v8_lvt $wn 0.15 1 mid_in_$g p1 vin_$s vss]
+        lappend nrow [list MRoleInG$k${s}N nfet_01v8_lvt $wn 0.15 1 bottom_$g role$k mid_in_$g vss]
+        lappend nrow [list MOutG$k${s}N    nfet_01v8_lvt $wn 0.15 1 bottom_$g p2 out_$s vss]
+        lappend nrow [list MRoleOutG$k${s}N nfet_01v8_lvt $wn 0.15 1 bottom_$g role${k}_b out_$s vss]
+        lappend prow [list MInG$k${s}P     pfet_01v8_lvt $wp 0.35 $nfp mid_in_$g p1_b vin_$s vdd]
+        lappend prow [list MRoleInG$k${s}P pfet_01v8_lvt $wp 0.35 $nfp bottom_$g role${k}_b mid_in_$g vdd]
+        lappend prow [list MOutG$k${s}P    pfet_01v8_lvt $wp 0.35 $nfp bottom_$g p2_b out_$s vdd]
+        lappend prow [list MRoleOutG$k${s}P pfet_01v8_lvt $wp 0.35 $nfp bottom_$g role$k out_$s vdd]
+    }
+
+    # summing-node and output resets
+    lappend top  [list MRstS$s nfet_01v8 1 0.15 1 sum_$s reset vxcm vss]
+    lappend nrow [list MRstO${s}N nfet_01v8_lvt 2 0.15 1 out_$s reset vcm vss]
+    lappend prow [list MRstO${s}P pfet_01v8_lvt 4 0.35 1 out_$s reset_b vcm vdd]
+    return [list $top $nrow $prow]
 }
 
-# bottom-plate switches and output reset, n side
-set sampler_bottom_n {
-    {MInPN    nfet_01v8_lvt 2 0.15 1 bottom_p       p1    vin_p vss}
-    {MOutPN   nfet_01v8_lvt 2 0.15 1 bottom_p       p2    out_p vss}
-    {MInGPN   nfet_01v8_lvt 8 0.15 2 bottom_group_p p1g   vin_p vss}
-    {MOutGPN  nfet_01v8_lvt 8 0.15 2 bottom_group_p p2g   out_p vss}
-    {MHoldBPN nfet_01v8_lvt 1 0.15 1 bottom_group_p hold  vcm   vss}
-    {MRstOPN  nfet_01v8_lvt 2 0.15 1 out_p          reset vcm   vss}
-    {MRstONN  nfet_01v8_lvt 2 0.15 1 out_n          reset vcm   vss}
-    {MHoldBNN nfet_01v8_lvt 1 0.15 1 bottom_group_n hold  vcm   vss}
-    {MOutGNN  nfet_01v8_lvt 8 0.15 2 bottom_group_n p2g   out_n vss}
-    {MInGNN   nfet_01v8_lvt 8 0.15 2 bottom_group_n p1g   vin_n vss}
-    {MOutNN   nfet_01v8_lvt 2 0.15 1 bottom_n       p2    out_n vss}
-    {MInNN    nfet_01v8_lvt 2 0.15 1 bottom_n       p1    vin_n vss}
-}
+# the p half from the outside in, the n half from the centre out
+lassign [sampler_half p] top_p nrow_p prow_p
+lassign [sampler_half n] top_n nrow_n prow_n
+set sampler_top    [concat [lreverse $top_p] $top_n]
+set sampler_nrow   [concat [lreverse $nrow_p] $nrow_n]
+set sampler_prow   [concat [lreverse $prow_p] $prow_n]
 
-# bottom-plate switches and output reset, p side
-set sampler_bottom_p {
-    {MInPP    pfet_01v8_lvt  4 0.35 1 bottom_p       p1_b    vin_p vdd}
-    {MOutPP   pfet_01v8_lvt  4 0.35 1 bottom_p       p2_b    out_p vdd}
-    {MInGPP   pfet_01v8_lvt 16 0.35 2 bottom_group_p p1g_b   vin_p vdd}
-    {MOutGPP  pfet_01v8_lvt 16 0.35 2 bottom_group_p p2g_b   out_p vdd}
-    {MHoldBPP pfet_01v8_lvt  2 0.35 1 bottom_group_p hold_b  vcm   vdd}
-    {MRstOPP  pfet_01v8_lvt  4 0.35 1 out_p          reset_b vcm   vdd}
-    {MRstONP  pfet_01v8_lvt  4 0.35 1 out_n          reset_b vcm   vdd}
-    {MHoldBNP pfet_01v8_lvt  2 0.35 1 bottom_group_n hold_b  vcm   vdd}
-    {MOutGNP  pfet_01v8_lvt 16 0.35 2 bottom_group_n p2g_b   out_n vdd}
-    {MInGNP   pfet_01v8_lvt 16 0.35 2 bottom_group_n p1g_b   vin_n vdd}
-    {MOutNP   pfet_01v8_lvt  4 0.35 1 bottom_n       p2_b    out_n vdd}
-    {MInNP    pfet_01v8_lvt  4 0.35 1 bottom_n       p1_b    vin_n vdd}
+# channel under the bank: Cs0 top plates next to the bank, then the
+# groups' top plates, the summing nodes and the switches' own nodes
+set sampler_under {
+    top_p top_n top_g1_p top_g1_n top_g2_p top_g2_n top_g4_p top_g4_n
+    sum_p sum_n vxcm
 }
 
 set sampler_ports {vdd vss vin_p vin_n sum_p sum_n out_p out_n vcm vxcm reset reset_b
-    p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b}
+    p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b}
 
 begin lavets_sampler
-array $sampler_map $sampler_legend
-row $sampler_top
-row $sampler_bottom_n
-row $sampler_bottom_p
+row $sampler_prow
+row $sampler_nrow
+bank $sampler_map $sampler_legend
+
+# The top-plate switches sit under the bank with the Cs0 pair at its
+# centre, so the Cs0 top plates run straight down to them.
+set centre [expr {([lindex $bankbox 0] + [lindex $bankbox 2]) / 2}]
+set start [expr {$centre - [rowwidth [lreverse $top_p]] + $devgap / 2}]
+set shielding 0
+set y [expr {$y - 1.6}]
+row $sampler_top [list flip 1 order $sampler_under start $start]
+set shielding 1
+banktracks
+
+# metal5 shield over the bank and the channel under it, tied to vss
+# through every dummy
+lassign $bankbox bx0 by0 bx1 by1
+rect m5 $bx0 [expr {[tcl::mathfunc::min {*}[dict values $rowup]] - 0.6}] $bx1 $by1
+
 finish $sampler_ports
 set height(lavets_sampler) $y
-
 # ---------------------------------------------------------------- cmfb
 # Sense and refresh capacitors in one row between dummies, then the
 # refresh and preset switches.
@@ -638,7 +931,7 @@ set cmfb_p {
 set cmfb_ports {vdd vss out_p out_n cmfb vcm vbref reset reset_b p1 p1_b p2 p2_b}
 
 begin lavets_cmfb
-array $cmfb_map $cmfb_legend
+caprow $cmfb_map $cmfb_legend
 row $cmfb_n
 row $cmfb_p
 finish $cmfb_ports
@@ -646,9 +939,11 @@ set height(lavets_cmfb) $y
 
 # ---------------------------------------------------------------- ota
 # The input pair is split into four segments a side, interdigitated
-# ABBA ABBA in its own n-well ring tied to vdd. The folded cascode,
-# its bias branch, the reset cut and the enable gating follow in one row
-# a type.
+# ABBA ABBA in its own n-well ring tied to vdd, with a p+ ring on vss
+# around the well. The folded cascode's sources, bias branch and enable
+# gating stand in the row above it, which keeps the pair's well one row
+# away from the sampler's clocked switches, and the sinks, cascodes and
+# reset cut in the row below.
 
 set ota_pair {}
 foreach side {P N N P P N N P} {
@@ -698,8 +993,8 @@ set ota_r {
 set ota_ports {vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable reset reset_b}
 
 begin lavets_ota
-row $ota_pair
 row $ota_p
+row $ota_pair {outer vss}
 row $ota_n
 resrow $ota_r
 inverter enable enable_b
@@ -711,7 +1006,7 @@ set height(lavets_ota) $y
 # the core is one metal2 line through them, labelled in the top cell.
 
 set core_ports {vdd vss vin_p vin_n out_p out_n vcm vxcm vbref iref_p iref_n enable
-    reset reset_b p1 p1_b p1e p2 p2_b p2e p1g p1g_b p1eg p2g p2g_b p2eg hold hold_b}
+    reset reset_b p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b}
 set core_nets [concat $core_ports sum_p sum_n cmfb]
 
 # The core is written out as text: its leaves, one metal2 line a net and
