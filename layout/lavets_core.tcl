@@ -25,7 +25,7 @@ set pitch    0.8
 set spinegap 1.5
 set devgap   1.6
 set ringgap  1.0
-set xright   98.0
+set xright   101.5
 
 set leftspines {
     vdd vss out_p out_n vcm reset reset_b p1 p1_b p2 p2_b
@@ -61,6 +61,12 @@ proc rect {layer x0 y0 x1 y1} {
     box values [u [expr {min($x0, $x1)}]] [u [expr {min($y0, $y1)}]] \
                [u [expr {max($x0, $x1)}]] [u [expr {max($y0, $y1)}]]
     paint $layer
+}
+
+proc clear {layer x0 y0 x1 y1} {
+    box values [u [expr {min($x0, $x1)}]] [u [expr {min($y0, $y1)}]] \
+               [u [expr {max($x0, $x1)}]] [u [expr {max($y0, $y1)}]]
+    erase $layer
 }
 
 proc square {layer x y half} {
@@ -287,8 +293,10 @@ proc ring {left bottom right top params net} {
 # net, so that quiet tracks never share a channel with gate tracks.
 # A flipped row takes its gates and ring down and every drain and source
 # up, for switches whose channel terminals are all quiet. Options: flip,
-# order (of the upper channel's tracks), start (x of the first device),
-# outer (net of a p+ ring around a p row's n-well).
+# order (of the upper channel's tracks, * for the rest), start (x of the
+# first device), joins (nets of a flipped row joined between neighbours
+# above the ring, with no track) and outer (net of a p+ ring around a p
+# row's n-well).
 
 proc uniq {items} {
     set kept {}
@@ -316,34 +324,45 @@ proc row {devs {opts {}}} {
         if {$dside eq "down" || $d in $quiet} {lappend down $d} else {lappend up $d}
         lappend down $s
     }
-    set up [uniq $up]
+    set joins [expr {[dict exists $opts joins] ? [dict get $opts joins] : {}}]
+    set up [lmap net [uniq $up] {expr {$net in $joins ? [continue] : $net}}]
     if {[dict exists $opts order]} {
-        set first [lmap net [dict get $opts order] {expr {$net in $up ? $net : [continue]}}]
-        set up [uniq [concat $first $up]]
+        set order [dict get $opts order]
+        set rest [lmap net $up {expr {$net in $order ? [continue] : $net}}]
+        set at [lsearch -exact $order *]
+        set order [lreplace $order $at $at {*}$rest]
+        set up [lmap net $order {expr {$net in $up ? $net : [continue]}}]
     }
     set body [lindex $devs 0 8]
     set upy [channel $up m3]
     set rowup $upy
 
-    # height of the row
+    # height of the row; a flipped row's devices are aligned at the top,
+    # which keeps the stubs of its quiet nets short
+    set margin [expr {$outer eq "" ? 0.0 : 1.3}]
+    set rowtop [expr {$y - 0.8 - $ringgap - $margin}]
     set hi -1e9
-    set lo 1e9
     foreach cell $cells {
         lassign [dict get $geom($cell) all] - by0 - by1
-        set top [dict get $geom($cell) top]
-        set bottom [dict get $geom($cell) bottom]
-        set hi [expr {max($hi, $by1, [lindex $top 3] + 0.25)}]
-        set lo [expr {min($lo, $by0)}]
-        if {$flip} {set lo [expr {min($lo, [lindex $bottom 1] - 0.25)}]}
+        set hi [expr {max($hi, $by1, [lindex [dict get $geom($cell) top] 3] + 0.25)}]
     }
-    set margin [expr {$outer eq "" ? 0.0 : 1.3}]
-    set yc [expr {$y - 0.8 - $ringgap - $margin - $hi}]
+    set joiny [expr {$rowtop + $ringgap + 0.45}]
+    set ycs {}
+    set bottom 1e9
+    foreach cell $cells {
+        lassign [dict get $geom($cell) all] - by0 - by1
+        set up [expr {max($by1, [lindex [dict get $geom($cell) top] 3] + 0.25)}]
+        set yc [expr {$rowtop - ($flip ? $up : $hi)}]
+        set low [expr {$flip ? min($by0, [lindex [dict get $geom($cell) bottom] 1] - 0.25) : $by0}]
+        lappend ycs $yc
+        set bottom [expr {min($bottom, $yc + $low - $ringgap)}]
+    }
 
     # devices, gates and drains up
     set x [expr {[dict exists $opts start] ? [dict get $opts start] : $ringgap + 0.4 + $margin}]
     set left [expr {$x - $ringgap - 0.1}]
     set pending {}
-    foreach dev $devs cell $cells {
+    foreach dev $devs cell $cells yc $ycs {
         lassign $dev name kind w l nf d g s b dside
         set geo $geom($cell)
         lassign [dict get $geo all] bx0 - bx1 -
@@ -394,7 +413,10 @@ proc row {devs {opts {}}} {
         foreach sx $dxs {via m1 m2 $sx $yd}
         foreach sx $sxs {via m1 m2 $sx $ys}
         set dlast [lindex $dxs end]
-        if {$d in [dict keys $upy]} {
+        if {$d in $joins} {
+            rect m2 [expr {[lindex $dxs 0] - 0.1}] $yd [expr {[lindex $dxs 0] + 0.1}] $joiny
+            lappend joined($d) [lindex $dxs 0]
+        } elseif {$d in [dict keys $upy]} {
             stub [lindex $dxs 0] $yd [dict get $upy $d] m3
         } else {
             set dlast [expr {[lindex $xs end] + 0.55}]
@@ -407,7 +429,12 @@ proc row {devs {opts {}}} {
             # source up on metal2 left of the gate link, without metal1
             set sfirst [expr {$x0 - 0.55}]
             box1 m2 $sfirst $ys 0.13 0.18
-            stub $sfirst $ys [dict get $upy $s] m3
+            if {$s in $joins} {
+                rect m2 [expr {$sfirst - 0.1}] $ys [expr {$sfirst + 0.1}] $joiny
+                lappend joined($s) $sfirst
+            } else {
+                stub $sfirst $ys [dict get $upy $s] m3
+            }
         } else {
             lappend pending [list $x0 $ys $s]
         }
@@ -415,10 +442,16 @@ proc row {devs {opts {}}} {
         set x [expr {$ox + $bx1 + $devgap}]
     }
 
+    # nets joined on metal2 between neighbouring devices
+    foreach net [array names joined] {
+        set xs $joined($net)
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {$joiny - 0.13}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] [expr {$joiny + 0.13}]
+    }
+
     # guard ring, metal1 over all of it, and an outer p+ ring if asked
     set right [expr {$x - $devgap + $ringgap}]
-    set top [expr {$yc + $hi + $ringgap}]
-    set bottom [expr {$yc + $lo - $ringgap}]
+    set top [expr {$rowtop + $ringgap}]
     set kind [lindex $devs 0 1]
     if {$outer ne ""} {
         lappend pending {*}[ring [expr {$left - $margin}] [expr {$bottom - $margin}] \
@@ -657,7 +690,7 @@ proc bankunit {slot dummy} {
 }
 
 proc bank {map legend} {
-    global y xmax leaf reach spaced rowpitch banklines bankbox
+    global y xmax leaf reach spaced rowpitch banklines bankbox bankopen
     set grid [lmap line $map {split $line}]
     set nrows [llength $grid]
     set ncols [llength [lindex $grid 0]]
@@ -701,7 +734,7 @@ proc bank {map legend} {
         foreach run [concat $leftruns $rightruns] {
             set net [lindex $run 3]
             if {$prev ne ""} {
-                set space [expr {$net in $spaced || $prev in $spaced ? 1.0 : 0.4}]
+                set space [expr {$net in $spaced || $prev in $spaced ? 3.0 : 0.4}]
                 set pos [expr {$pos + 0.3 + $space}]
             }
             lappend lines($j) [list $pos {*}$run]
@@ -715,7 +748,7 @@ proc bank {map legend} {
     bankunit 0 1
     load $leaf
     set boty [channel $bottoms m3]
-    set ytop [expr {$y - 2.2}]
+    set ytop [expr {$y - 1.6}]
     set x [expr {1.0 + 3.43}]
     for {set j 0} {$j < $ncols} {incr j} {
         set ox($j) $x
@@ -747,8 +780,10 @@ proc bank {map legend} {
         }
     }
 
-    # top-plate lines and the straps to them
+    # top-plate lines and the straps to them; the shield leaves the Cs0
+    # units and lines open
     set banklines {}
+    set bankopen {}
     foreach j [array names lines] {
         set edge [expr {$ox($j) + 3.43}]
         foreach line $lines($j) {
@@ -760,6 +795,11 @@ proc bank {map legend} {
                 rect m4 $plate [expr {$yc($i) - 0.2}] $lx [expr {$yc($i) + 0.2}]
             }
             lappend banklines [list $lx $net]
+            if {$net in $spaced} {
+                set far [expr {$col == $j ? $ox($col) - 2.4 : $ox($col) + 2.4}]
+                lappend bankopen [list $far [expr {$yc($row0) - 3.1}] $lx [expr {$yc($row1) + 3.1}]]
+                lappend bankopen [list [expr {$lx - 1.0}] [expr {$yc($row1)}] [expr {$lx + 1.0}] $ybottom]
+            }
         }
     }
 
@@ -843,6 +883,12 @@ proc sampler_half {half} {
 
     # summing-node and output resets
     lappend top  [list MRstS$s nfet_01v8 1 0.15 1 sum_$s reset vxcm vss]
+
+    # The n half is placed in the opposite order, so its top-plate
+    # switches swap drain and source to mirror the p half's wiring.
+    if {$s eq "n"} {
+        set top [lmap dev $top {lreplace $dev 5 7 [lindex $dev 7] [lindex $dev 6] [lindex $dev 5]}]
+    }
     lappend nrow [list MRstO${s}N nfet_01v8_lvt 2 0.15 1 out_$s reset vcm vss]
     lappend prow [list MRstO${s}P pfet_01v8_lvt 4 0.35 1 out_$s reset_b vcm vdd]
     return [list $top $nrow $prow]
@@ -855,11 +901,10 @@ set sampler_top    [concat [lreverse $top_p] $top_n]
 set sampler_nrow   [concat [lreverse $nrow_p] $nrow_n]
 set sampler_prow   [concat [lreverse $prow_p] $prow_n]
 
-# channel under the bank: Cs0 top plates next to the bank, then the
-# groups' top plates, the summing nodes and the switches' own nodes
+# channel under the bank: the groups' top plates, the Cs0 top plates, and
+# the summing nodes and vxcm next to the switches
 set sampler_under {
-    top_p top_n top_g1_p top_g1_n top_g2_p top_g2_n top_g4_p top_g4_n
-    sum_p sum_n vxcm
+    top_g1_p top_g1_n top_g2_p top_g2_n top_g4_p top_g4_n top_p top_n * sum_p sum_n vxcm
 }
 
 set sampler_ports {vdd vss vin_p vin_n sum_p sum_n out_p out_n vcm vxcm reset reset_b
@@ -875,15 +920,25 @@ bank $sampler_map $sampler_legend
 set centre [expr {([lindex $bankbox 0] + [lindex $bankbox 2]) / 2}]
 set start [expr {$centre - [rowwidth [lreverse $top_p]] + $devgap / 2}]
 set shielding 0
-set y [expr {$y - 1.6}]
-row $sampler_top [list flip 1 order $sampler_under start $start]
+set spaced {}
+set y [expr {$y - 0.7}]
+row $sampler_top [list flip 1 order $sampler_under start $start \
+    joins {mid_top_g1_p mid_top_g1_n mid_top_g2_p mid_top_g2_n mid_top_g4_p mid_top_g4_n}]
 set shielding 1
+set spaced {top_p top_n}
 banktracks
 
-# metal5 shield over the bank and the channel under it, tied to vss
-# through every dummy
+# Metal5 shield over the bank and the channel under it, tied to vss
+# through every dummy. It leaves the Cs0 units and their lines open,
+# because over them it would add about 6 fF to the Cs0 top plates.
 lassign $bankbox bx0 by0 bx1 by1
-rect m5 $bx0 [expr {[tcl::mathfunc::min {*}[dict values $rowup]] - 0.6}] $bx1 $by1
+set shieldy [expr {[tcl::mathfunc::min {*}[dict values $rowup]] - 0.6}]
+rect m5 $bx0 $shieldy $bx1 $by1
+foreach area $bankopen {
+    lassign $area x0 y0 x1 y1
+    clear m5 [expr {min($x0, $x1) - 1.0}] [expr {max($y0, $y1)}] [expr {max($x0, $x1) + 1.0}] \
+        [expr {min($y0, $y1) > [lindex $bankbox 1] + 1 ? min($y0, $y1) : $shieldy}]
+}
 
 finish $sampler_ports
 set height(lavets_sampler) $y
