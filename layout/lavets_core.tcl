@@ -28,7 +28,7 @@ set ringgap  1.0
 set xright   101.5
 
 set leftspines {
-    vdd vss out_p out_n vcm reset reset_b p1 p1_b p2 p2_b
+    vdd vss out_p vss out_n vss vcm reset reset_b p1 p1_b p2 p2_b
     {vin_p iref_p vbref} {vin_n iref_n refresh_bottom_p} {vxcm enable refresh_bottom_n}
     {p1e tail} {p2e bias_p} {role1 bias_n} {role1_b ref_p} {role2 ref_n}
     {role2_b enable_b} {role4 fold_p} {role4_b fold_n}
@@ -50,7 +50,9 @@ set quiet [concat $local sum_p sum_n vxcm cmfb cmg refresh_top_p refresh_top_n]
 # it adds to Cs in the OTA offset's path at the 1/16 speed.
 set spaced {top_p top_n}
 
-# quiet tracks get vss tracks on either side unless this is cleared
+# tracks of these nets get vss tracks on either side, unless shielding is
+# cleared
+set shielded $quiet
 set shielding 1
 
 # ---------------------------------------------------------------- drawing
@@ -155,12 +157,12 @@ proc track {net layer {sides ""}} {
 
 # tracks for a list of nets; quiet nets get a vss track on either side
 proc channel {nets layer} {
-    global quiet spaced tracks y pitch shielding
+    global shielded spaced tracks y pitch shielding
     set ys [dict create]
     foreach net $nets {
         set last [expr {[lindex $tracks end 1] eq $layer ? [lindex $tracks end 0] : ""}]
         set gap [expr {$net in $spaced}]
-        if {$net in $quiet && $shielding} {
+        if {$net in $shielded && $shielding} {
             if {$last ne "vss"} {track vss $layer both}
             if {$gap} {set y [expr {$y - $pitch}]}
             dict set ys $net [track $net $layer]
@@ -576,7 +578,8 @@ proc bottomstraps {bottoms} {
 }
 
 # ---------------------------------------------------------------- resistors
-# Poly resistors stand upright, first terminal up and second down.
+# Poly resistors lie on their side in one row, first terminal right and
+# up, second left and down.
 
 proc res {l} {
     global geom
@@ -591,31 +594,30 @@ proc res {l} {
     return $name
 }
 
-# entries {name l upper lower}
+# entries {name l right left}
 proc resrow {entries} {
     global y xmax leaf geom devgap
     set cells [lmap e $entries {res [lindex $e 1]}]
     load $leaf
     set upy [channel [uniq [lmap e $entries {lindex $e 2}]] m3]
     set x 1.0
+    set yc [expr {$y - 1.4}]
     set pending {}
     foreach e $entries cell $cells {
         lassign $e name l a b
-        lassign [dict get $geom($cell) all] bx0 by0 bx1 by1
+        lassign [dict get $geom($cell) all] - by0 - by1
         lassign [dict get $geom($cell) top] - - - ty1
         lassign [dict get $geom($cell) bottom] - py0
-        set ox [expr {$x - $bx0}]
-        set yc [expr {$y - 1.0 - $by1}]
-        place $cell $ox $yc
-        via m1 m2 $ox [expr {$yc + $ty1 - 0.2}]
-        stub $ox [expr {$yc + $ty1 - 0.2}] [dict get $upy $a] m3
-        via m1 m2 $ox [expr {$yc + $py0 + 0.2}]
-        lappend pending [list $ox [expr {$yc + $py0 + 0.2}] $b]
-        set x [expr {$ox + $bx1 + $devgap}]
-        set bottom [expr {$yc + $by0}]
+        set ox [expr {$x - $by0}]
+        place $cell $ox $yc 90
+        via m1 m2 [expr {$ox + $ty1 - 0.2}] $yc
+        stub [expr {$ox + $ty1 - 0.2}] $yc [dict get $upy $a] m3
+        via m1 m2 [expr {$ox + $py0 + 0.2}] $yc
+        lappend pending [list [expr {$ox + $py0 + 0.2}] $yc $b]
+        set x [expr {$ox + $by1 + $devgap}]
     }
     set xmax [expr {max($xmax, $x)}]
-    set y [expr {$bottom - 0.4}]
+    set y [expr {$yc - 1.4}]
     set downy [channel [uniq [lmap p $pending {lindex $p 2}]] m3]
     foreach p $pending {
         lassign $p px py net
@@ -993,52 +995,67 @@ finish $cmfb_ports
 set height(lavets_cmfb) $y
 
 # ---------------------------------------------------------------- ota
-# The input pair is split into four segments a side, interdigitated
-# ABBA ABBA in its own n-well ring tied to vdd, with a p+ ring on vss
-# around the well. The folded cascode's sources, bias branch and enable
-# gating stand in the row above it, which keeps the pair's well one row
-# away from the sampler's clocked switches, and the sinks, cascodes and
-# reset cut in the row below.
+# Every row is drawn one half, the shared devices, then the other half in
+# mirror order, so that out_p and out_n meet the same neighbours. The input
+# pair is split into four segments a side, interdigitated ABBA ABBA between
+# two dummy segments in its own n-well ring on vdd, with a p+ ring on vss
+# around the well. The folded cascode's current sources stand in the row
+# above it, which keeps the pair's well a row away from the sampler's
+# clocked switches, and its sinks in the row below, each pair in two
+# ABBA blocks either side of the shared devices. Out_p and out_n have
+# vss tracks on either side in every channel of the OTA.
 
-set ota_pair {}
+set ota_pair [list {MDummyL pfet_01v8_lvt 20 0.8 1 vdd vdd vdd vdd down}]
 foreach side {P N N P P N N P} {
     set half [string tolower $side]
     lappend ota_pair [list MIn$side pfet_01v8_lvt 60 0.8 3 fold_$half sum_$half tail vdd down]
 }
+lappend ota_pair {MDummyR pfet_01v8_lvt 20 0.8 1 vdd vdd vdd vdd down}
 
-set ota_p {
+# common-centroid block of two devices, segments ABBA
+proc abba {a b} {list $a $b $b $a}
+
+set ota_p_half {
+    {MDiodeP pfet_01v8_lvt  2 0.35 1 cmg       reset_b branch_P  vdd}
+    {MCutP   pfet_01v8_lvt  8 0.35 1 out_P     reset   branch_P  vdd}
+    {MCasP   pfet_01v8     16 0.5  2 branch_P  iref_p  ota_top_P vdd}
+}
+set ota_p_shared {
     {MOffP    pfet_01v8      1 0.15 1 bias_p    enable  vdd       vdd}
     {MOffPC   pfet_01v8      1 0.15 1 iref_p    enable  vdd       vdd}
     {MRefP    pfet_01v8      8 1    1 ref_p     bias_p  vdd       vdd}
     {MRefPC   pfet_01v8      4 0.5  1 bias_p    iref_p  ref_p     vdd}
-    {MTail    pfet_01v8     48 1    2 tail      bias_p  vdd       vdd}
-    {MTopP    pfet_01v8     32 1    2 ota_top_p bias_p  vdd       vdd}
-    {MTopN    pfet_01v8     32 1    2 ota_top_n bias_p  vdd       vdd}
-    {MCasPP   pfet_01v8     16 0.5  2 branch_p  iref_p  ota_top_p vdd}
-    {MCasPN   pfet_01v8     16 0.5  2 branch_n  iref_p  ota_top_n vdd}
-    {MCutPP   pfet_01v8_lvt  8 0.35 1 out_p     reset   branch_p  vdd}
-    {MCutNP   pfet_01v8_lvt  8 0.35 1 out_n     reset   branch_n  vdd}
-    {MDiodePP pfet_01v8_lvt  2 0.35 1 cmg       reset_b branch_p  vdd}
-    {MDiodeNP pfet_01v8_lvt  2 0.35 1 cmg       reset_b branch_n  vdd}
+    {MTail    pfet_01v8     48 1    6 tail      bias_p  vdd       vdd}
     {MGateP   pfet_01v8_lvt  2 0.35 1 cmg       reset   cmfb      vdd}
 }
+set ota_sources [abba {MTopP pfet_01v8 8 1 1 ota_top_p bias_p vdd vdd} \
+                      {MTopN pfet_01v8 8 1 1 ota_top_n bias_p vdd vdd}]
 
-set ota_n {
-    {MSinkP   nfet_01v8     42 3    3 fold_p    cmg      vss      vss}
-    {MSinkN   nfet_01v8     42 3    3 fold_n    cmg      vss      vss}
-    {MCasNP   nfet_01v8     16 1    2 branch_p  iref_n   fold_p   vss}
-    {MCasNN   nfet_01v8     16 1    2 branch_n  iref_n   fold_n   vss}
+set ota_n_half {
+    {MDiodeN nfet_01v8_lvt  2 0.2  1 cmg       reset    branch_P vss}
+    {MCutN   nfet_01v8_lvt  4 0.15 1 out_P     reset_b  branch_P vss}
+    {MCasN   nfet_01v8     16 1    2 branch_P  iref_n   fold_P   vss}
+}
+set ota_n_shared {
     {MRefNC   nfet_01v8      4 1    1 bias_n    iref_n   ref_n    vss}
     {MRefN    nfet_01v8      6 3    1 ref_n     bias_n   vss      vss}
     {MOffN    nfet_01v8      1 0.15 1 bias_n    enable_b vss      vss}
     {MOffNC   nfet_01v8      1 0.15 1 iref_n    enable_b vss      vss}
     {MOffCm   nfet_01v8      1 0.15 1 cmg       enable_b vss      vss}
-    {MCutPN   nfet_01v8_lvt  4 0.15 1 out_p     reset_b  branch_p vss}
-    {MCutNN   nfet_01v8_lvt  4 0.15 1 out_n     reset_b  branch_n vss}
-    {MDiodePN nfet_01v8_lvt  2 0.2  1 cmg       reset    branch_p vss}
-    {MDiodeNN nfet_01v8_lvt  2 0.2  1 cmg       reset    branch_n vss}
     {MGateN   nfet_01v8_lvt  2 0.15 1 cmg       reset_b  cmfb     vss}
 }
+set ota_sinks [abba {MSinkP nfet_01v8 10.5 3 1 fold_p cmg vss vss} \
+                    {MSinkN nfet_01v8 10.5 3 1 fold_n cmg vss vss}]
+
+# one half's devices for side p or n, P in the nets standing for the side
+proc ota_side {devs side} {
+    lmap dev $devs {string map [list P $side] $dev}
+}
+
+set ota_p [concat [ota_side $ota_p_half p] $ota_sources $ota_p_shared \
+    $ota_sources [lreverse [ota_side $ota_p_half n]]]
+set ota_n [concat [ota_side $ota_n_half p] $ota_sinks $ota_n_shared \
+    $ota_sinks [lreverse [ota_side $ota_n_half n]]]
 
 set ota_r {
     {XRBiasP 33 iref_p bias_p}
@@ -1048,12 +1065,14 @@ set ota_r {
 set ota_ports {vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable reset reset_b}
 
 begin lavets_ota
+set shielded [concat $quiet out_p out_n]
 row $ota_p
 row $ota_pair {outer vss}
 row $ota_n
 resrow $ota_r
 inverter enable enable_b
 finish $ota_ports
+set shielded $quiet
 set height(lavets_ota) $y
 
 # ---------------------------------------------------------------- core

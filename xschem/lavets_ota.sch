@@ -568,3 +568,38 @@ C {devices/lab_pin.sym} 620 970 0 0 {name=l125 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l126 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l127 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l128 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=MDummyL
+L=0.8
+W=20
+nf=1
+mult=1
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
+nrd=0.0145 nrs=0.0145
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1020 970 0 0 {name=l129 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 980 1000 0 0 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 1030 0 0 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 1000 0 0 {name=l132 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1000 0 0 {name=MDummyR
+L=0.8
+W=20
+nf=1
+mult=1
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
+nrd=0.0145 nrs=0.0145
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 970 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l134 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 1030 0 0 {name=l135 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l136 sig_type=std_logic lab=vdd}
+T {dummy pair segments at the ends of the pair's row, every terminal on vdd} 940 1045 0 0 0.2 0.2 {}
