@@ -16,6 +16,9 @@ undo disable
 # metal2 spine of its net. The summing nodes and the OTA's and CMFB's
 # quiet nodes have their spines on the right, between vss spines, and
 # every other net on the left, so no switched track ever crosses them.
+# The outputs' spines stand nearest the devices, out_p on the left and
+# out_n on the right, and the p half of every row lies on the left, so
+# out_p and out_n are wired as mirror images.
 # A spine slot on the left is shared by nets that never meet in one leaf.
 # Top plates, their switches' nodes and the series nodes of the top-plate
 # switches are local to one channel under the capacitor array and have no
@@ -28,16 +31,16 @@ set ringgap  1.0
 set xright   101.5
 
 set leftspines {
-    vdd vss out_p vss out_n vss vcm reset reset_b p1 p1_b p2 p2_b
+    vdd vss vcm reset reset_b p1 p1_b p2 p2_b
     {vin_p iref_p vbref} {vin_n iref_n refresh_bottom_p} {vxcm enable refresh_bottom_n}
     {p1e tail} {p2e bias_p} {role1 bias_n} {role1_b ref_p} {role2 ref_n}
     {role2_b enable_b} {role4 fold_p} {role4_b fold_n}
     {bottom_p ota_top_p} {bottom_n ota_top_n} {bottom_g1_p branch_p} {bottom_g1_n branch_n}
     bottom_g2_p bottom_g2_n bottom_g4_p bottom_g4_n
-    mid_in_g1_p mid_in_g1_n mid_in_g2_p mid_in_g2_n mid_in_g4_p mid_in_g4_n vss
+    mid_in_g1_p mid_in_g1_n mid_in_g2_p mid_in_g2_n mid_in_g4_p mid_in_g4_n vss out_p
 }
 set rightspines {
-    vss sum_p vss sum_n vss cmfb vss {cmg refresh_top_p} refresh_top_n vss
+    out_n vss sum_p vss sum_n vss cmfb vss {cmg refresh_top_p} refresh_top_n vss
 }
 set local {
     top_p top_n top_g1_p top_g1_n top_g2_p top_g2_n top_g4_p top_g4_n
@@ -52,7 +55,7 @@ set spaced {top_p top_n}
 
 # tracks of these nets get vss tracks on either side, unless shielding is
 # cleared
-set shielded $quiet
+set shielded [concat $quiet out_p out_n]
 set shielding 1
 
 # ---------------------------------------------------------------- drawing
@@ -307,7 +310,7 @@ proc uniq {items} {
 }
 
 proc row {devs {opts {}}} {
-    global y xmax devgap ringgap leaf geom quiet rowup
+    global y xmax devgap ringgap leaf geom quiet rowup xright
     set flip [expr {[dict exists $opts flip] && [dict get $opts flip]}]
     set outer [expr {[dict exists $opts outer] ? [dict get $opts outer] : ""}]
     set cells [lmap dev $devs {fet {*}[lrange $dev 1 4]}]
@@ -327,7 +330,12 @@ proc row {devs {opts {}}} {
         lappend down $s
     }
     set joins [expr {[dict exists $opts joins] ? [dict get $opts joins] : {}}]
-    set up [lmap net [uniq $up] {expr {$net in $joins ? [continue] : $net}}]
+    set gates [uniq [lmap dev $devs {lindex $dev 6}]]
+    set up [lmap net [pairs [uniq $up]] {expr {$net in $joins ? [continue] : $net}}]
+    if {!$flip} {
+        set up [concat [lmap net $up {expr {$net in $gates ? $net : [continue]}}] \
+                       [lmap net $up {expr {$net in $gates ? [continue] : $net}}]]
+    }
     if {[dict exists $opts order]} {
         set order [dict get $opts order]
         set rest [lmap net $up {expr {$net in $order ? [continue] : $net}}]
@@ -361,7 +369,9 @@ proc row {devs {opts {}}} {
     }
 
     # devices, gates and drains up
-    set x [expr {[dict exists $opts start] ? [dict get $opts start] : $ringgap + 0.4 + $margin}]
+    # centred between the spine fields unless told
+    set x [expr {max($ringgap + 0.4 + $margin, ($xright - [rowwidth $devs] + $devgap) / 2)}]
+    if {[dict exists $opts start]} {set x [dict get $opts start]}
     set left [expr {$x - $ringgap - 0.1}]
     set pending {}
     foreach dev $devs cell $cells yc $ycs {
@@ -474,11 +484,24 @@ proc row {devs {opts {}}} {
 
     # sources, quiet drains and the ring down
     set y [expr {$bottom - $margin - 0.4}]
-    set downy [channel [uniq [lmap p $pending {lindex $p 2}]] m3]
+    set downy [channel [pairs [uniq [lmap p $pending {lindex $p 2}]]] m3]
     foreach p $pending {
         lassign $p px py net
         stub $px $py [dict get $downy $net] m3
     }
+}
+
+# Nets of a channel in order, each n net moved up beside its p net, so
+# that both halves' stubs reach their tracks over the same length.
+proc pairs {nets} {
+    set kept {}
+    foreach net $nets {
+        if {[string match *_n $net] && "[string range $net 0 end-1]p" in $nets} continue
+        lappend kept $net
+        set other [string range $net 0 end-1]n
+        if {[string match *_p $net] && $other in $nets} {lappend kept $other}
+    }
+    return $kept
 }
 
 # width of a row's devices side by side, from the first device's edge
@@ -515,7 +538,7 @@ proc capunit {} {
 }
 
 proc caprow {map legend} {
-    global y xmax leaf geom reach
+    global y xmax leaf geom reach xright
     set cell [capunit]
     load $leaf
     set geo $geom($cell)
@@ -537,8 +560,9 @@ proc caprow {map legend} {
         set topy [channel [uniq $tops] m4]
         set yc [expr {$y - 2.5 - $cy1}]
         set bottoms {}
+        set left [expr {($xright - [llength $units] * $step) / 2}]
         foreach unit $units i [lsearch -all $units *] {
-            set ox [expr {0.6 + $i * $step - $mx0}]
+            set ox [expr {$left + $i * $step - $mx0}]
             place $cell $ox $yc
             set x [expr {$ox + $capx}]
             if {$unit eq "D"} {
@@ -699,14 +723,23 @@ proc bank {map legend} {
     set unit(D) {vss vss}
     dict for {key nets} $legend {set unit($key) $nets}
 
-    # bottom-plate slots, vss first, then each column's nets
+    # bottom-plate slots, vss first, then the column's nets; the right
+    # half's columns take the slots of their mirror columns, p and n
+    # exchanged, so the p and n lines meet the same neighbours
     set bottoms {}
     for {set j 0} {$j < $ncols} {incr j} {
         set slots($j) {vss}
+        set mirror [expr {$ncols - 1 - $j}]
         for {set i 0} {$i < $nrows} {incr i} {
             set net [lindex $unit([lindex $grid $i $j]) 1]
-            if {$net ni $slots($j)} {lappend slots($j) $net}
             if {$net ni $bottoms} {lappend bottoms $net}
+            if {$j < $mirror && $net ni $slots($j)} {lappend slots($j) $net}
+        }
+        if {$j > $mirror} {
+            set slots($j) [lmap net $slots($mirror) {
+                regsub {_n$} [regsub {_p$} $net _N] _p
+            }]
+            set slots($j) [lmap net $slots($j) {regsub {_N$} $net _n}]
         }
     }
 
@@ -1002,8 +1035,7 @@ set height(lavets_cmfb) $y
 # around the well. The folded cascode's current sources stand in the row
 # above it, which keeps the pair's well a row away from the sampler's
 # clocked switches, and its sinks in the row below, each pair in two
-# ABBA blocks either side of the shared devices. Out_p and out_n have
-# vss tracks on either side in every channel of the OTA.
+# ABBA blocks either side of the shared devices.
 
 set ota_pair [list {MDummyL pfet_01v8_lvt 20 0.8 1 vdd vdd vdd vdd down}]
 foreach side {P N N P P N N P} {
@@ -1065,14 +1097,12 @@ set ota_r {
 set ota_ports {vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable reset reset_b}
 
 begin lavets_ota
-set shielded [concat $quiet out_p out_n]
 row $ota_p
 row $ota_pair {outer vss}
 row $ota_n
 resrow $ota_r
 inverter enable enable_b
 finish $ota_ports
-set shielded $quiet
 set height(lavets_ota) $y
 
 # ---------------------------------------------------------------- core
