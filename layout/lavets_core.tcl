@@ -25,6 +25,7 @@ undo disable
 # spine at all.
 
 set pitch    0.8
+set spinepitch 0.6
 set spinegap 1.5
 set devgap   1.6
 set ringgap  1.0
@@ -114,19 +115,19 @@ proc place {cell x y {orient ""}} {
 # ---------------------------------------------------------------- spines
 
 proc spinex {net side} {
-    global leftspines rightspines pitch spinegap xright
+    global leftspines rightspines spinepitch spinegap xright
     set xs {}
     if {$side eq "left"} {
         set n [llength $leftspines]
         for {set i 0} {$i < $n} {incr i} {
             if {$net in [lindex $leftspines $i]} {
-                lappend xs [expr {-$spinegap - ($n - $i) * $pitch}]
+                lappend xs [expr {-$spinegap - ($n - $i) * $spinepitch}]
             }
         }
     } else {
         for {set i 0} {$i < [llength $rightspines]} {incr i} {
             if {$net in [lindex $rightspines $i]} {
-                lappend xs [expr {$xright + $spinegap + $i * $pitch}]
+                lappend xs [expr {$xright + $spinegap + $i * $spinepitch}]
             }
         }
     }
@@ -749,9 +750,9 @@ proc bank {map legend} {
         set last ""
         for {set i 1} {$i < $nrows - 1} {incr i} {
             set net [lindex $unit([lindex $grid $i $j]) 0]
-            if {$net eq $last} {
+            if {$net ne "vss" && $net eq $last} {
                 lset runs end 2 $i
-            } else {
+            } elseif {$net ne "vss"} {
                 lappend runs [list $j $i $i $net]
             }
             set last $net
