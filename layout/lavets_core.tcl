@@ -29,6 +29,7 @@ set spinepitch 0.6
 set spinegap 1.5
 set devgap   1.6
 set ringgap  1.0
+set typegap  4.6
 set xright   101.5
 
 set leftspines {
@@ -311,7 +312,7 @@ proc uniq {items} {
 }
 
 proc row {devs {opts {}}} {
-    global y xmax devgap ringgap leaf geom quiet rowup xright
+    global y xmax devgap ringgap leaf geom quiet rowup xright typegap
     set flip [expr {[dict exists $opts flip] && [dict get $opts flip]}]
     set outer [expr {[dict exists $opts outer] ? [dict get $opts outer] : ""}]
     set cells [lmap dev $devs {fet {*}[lrange $dev 1 4]}]
@@ -344,7 +345,6 @@ proc row {devs {opts {}}} {
         set order [lreplace $order $at $at {*}$rest]
         set up [lmap net $order {expr {$net in $up ? $net : [continue]}}]
     }
-    set body [lindex $devs 0 8]
     set upy [channel $up m3]
     set rowup $upy
 
@@ -373,10 +373,20 @@ proc row {devs {opts {}}} {
     # centred between the spine fields unless told
     set x [expr {max($ringgap + 0.4 + $margin, ($xright - [rowwidth $devs] + $devgap) / 2)}]
     if {[dict exists $opts start]} {set x [dict get $opts start]}
-    set left [expr {$x - $ringgap - 0.1}]
+    set groups {}
     set pending {}
     foreach dev $devs cell $cells yc $ycs {
         lassign $dev name kind w l nf d g s b dside
+
+        # a change of type closes one ring and opens the next
+        set type [string index $kind 0]
+        if {$type ne [lindex $groups end 0]} {
+            if {$groups ne ""} {
+                lset groups end 2 [expr {$x - $devgap + $ringgap}]
+                set x [expr {$x - $devgap + $typegap}]
+            }
+            lappend groups [list $type [expr {$x - $ringgap - 0.1}] {} $b]
+        }
         set geo $geom($cell)
         lassign [dict get $geo all] bx0 - bx1 -
         set ox [expr {$x - $bx0}]
@@ -462,26 +472,28 @@ proc row {devs {opts {}}} {
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] [expr {$joiny + 0.13}]
     }
 
-    # guard ring, metal1 over all of it, and an outer p+ ring if asked
-    set right [expr {$x - $devgap + $ringgap}]
+    # guard rings, metal1 over all of each, and an outer p+ ring if asked
+    lset groups end 2 [expr {$x - $devgap + $ringgap}]
     set top [expr {$rowtop + $ringgap}]
-    set kind [lindex $devs 0 1]
-    if {$outer ne ""} {
-        lappend pending {*}[ring [expr {$left - $margin}] [expr {$bottom - $margin}] \
-            [expr {$right + $margin}] [expr {$top + $margin}] \
-            {plus_diff_type psd plus_contact_type psc sub_type psub} $outer]
+    foreach group $groups {
+        lassign $group type left right body
+        if {$outer ne ""} {
+            lappend pending {*}[ring [expr {$left - $margin}] [expr {$bottom - $margin}] \
+                [expr {$right + $margin}] [expr {$top + $margin}] \
+                {plus_diff_type psd plus_contact_type psc sub_type psub} $outer]
+        }
+        if {$type eq "p"} {
+            set params {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+            rect nwell [expr {$left - 0.4}] [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
+        } else {
+            set params {plus_diff_type psd plus_contact_type psc sub_type psub}
+        }
+        lappend pending {*}[ring $left $bottom $right $top $params $body]
+        if {$outer ne ""} {
+            rect nwell [expr {$left - 0.4}] [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
+        }
+        set xmax [expr {max($xmax, $right + $margin + 0.6)}]
     }
-    if {[string match p* $kind]} {
-        set params {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-        rect nwell [expr {$left - 0.4}] [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
-    } else {
-        set params {plus_diff_type psd plus_contact_type psc sub_type psub}
-    }
-    lappend pending {*}[ring $left $bottom $right $top $params $body]
-    if {$outer ne ""} {
-        rect nwell [expr {$left - 0.4}] [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
-    }
-    set xmax [expr {max($xmax, $right + $margin + 0.6)}]
 
     # sources, quiet drains and the ring down
     set y [expr {$bottom - $margin - 0.4}]
@@ -507,11 +519,16 @@ proc pairs {nets} {
 
 # width of a row's devices side by side, from the first device's edge
 proc rowwidth {devs} {
-    global geom devgap
+    global geom devgap typegap
     set width 0.0
+    set type [string index [lindex $devs 0 1] 0]
     foreach dev $devs {
         lassign [dict get $geom([fet {*}[lrange $dev 1 4]]) all] bx0 - bx1 -
         set width [expr {$width + $bx1 - $bx0 + $devgap}]
+        if {[string index [lindex $dev 1] 0] ne $type} {
+            set width [expr {$width + $typegap - $devgap}]
+            set type [string index [lindex $dev 1] 0]
+        }
     }
     return $width
 }
@@ -1023,8 +1040,7 @@ set cmfb_ports {vdd vss out_p out_n cmfb vcm vbref reset reset_b p1 p1_b p2 p2_b
 
 begin lavets_cmfb
 caprow $cmfb_map $cmfb_legend
-row $cmfb_n
-row $cmfb_p
+row [concat $cmfb_n $cmfb_p]
 finish $cmfb_ports
 set height(lavets_cmfb) $y
 
