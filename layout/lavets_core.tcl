@@ -294,12 +294,12 @@ proc ring {left bottom right top params net} {
 }
 
 # ---------------------------------------------------------------- rows
-# A row entry is {name kind w l nf drain gate source body ?drainside?},
-# w the total width as in the schematic. Gates and drains go up to the
-# channel above, sources and the ring down, and so does a drain on a quiet
-# net, so that quiet tracks never share a channel with gate tracks.
-# A flipped row takes its gates and ring down and every drain and source
-# up, for switches whose channel terminals are all quiet. Options: flip,
+# A row entry is {name kind w l nf drain gate source body}, w the total
+# width as in the schematic. Gates go up to the channel above, drains,
+# sources and the ring down, so that no gate track shares a channel with
+# a quiet track. A flipped row takes its gates and ring down and every
+# drain and source up, for switches whose channel terminals are all
+# quiet. A change of device type in a row starts a second ring. Options: flip,
 # order (of the upper channel's tracks, * for the rest), start (x of the
 # first device), joins (nets of a flipped row joined between neighbours
 # above the ring, with no track) and outer (net of a p+ ring around a p
@@ -321,15 +321,14 @@ proc row {devs {opts {}}} {
     set up {}
     set down {}
     foreach dev $devs {
-        lassign $dev name kind w l nf d g s b dside
+        lassign $dev name kind w l nf d g s b
         if {$flip} {
             lappend up $d $s
             lappend down $g
             continue
         }
         lappend up $g
-        if {$dside eq "down" || $d in $quiet} {lappend down $d} else {lappend up $d}
-        lappend down $s
+        lappend down $d $s
     }
     set joins [expr {[dict exists $opts joins] ? [dict get $opts joins] : {}}]
     set gates [uniq [lmap dev $devs {lindex $dev 6}]]
@@ -376,7 +375,7 @@ proc row {devs {opts {}}} {
     set groups {}
     set pending {}
     foreach dev $devs cell $cells yc $ycs {
-        lassign $dev name kind w l nf d g s b dside
+        lassign $dev name kind w l nf d g s b
 
         # a change of type closes one ring and opens the next
         set type [string index $kind 0]
@@ -439,7 +438,7 @@ proc row {devs {opts {}}} {
         if {$d in $joins} {
             rect m2 [expr {[lindex $dxs 0] - 0.1}] $yd [expr {[lindex $dxs 0] + 0.1}] $joiny
             lappend joined($d) [lindex $dxs 0]
-        } elseif {$d in [dict keys $upy]} {
+        } elseif {$flip} {
             stub [lindex $dxs 0] $yd [dict get $upy $d] m3
         } else {
             set dlast [expr {[lindex $xs end] + 0.55}]
@@ -1054,12 +1053,12 @@ set height(lavets_cmfb) $y
 # clocked switches, and its sinks in the row below, each pair in two
 # ABBA blocks either side of the shared devices.
 
-set ota_pair [list {MDummyL pfet_01v8_lvt 20 0.8 1 vdd vdd vdd vdd down}]
+set ota_pair [list {MDummyL pfet_01v8_lvt 20 0.8 1 vdd vdd vdd vdd}]
 foreach side {P N N P P N N P} {
     set half [string tolower $side]
-    lappend ota_pair [list MIn$side pfet_01v8_lvt 60 0.8 3 fold_$half sum_$half tail vdd down]
+    lappend ota_pair [list MIn$side pfet_01v8_lvt 60 0.8 3 fold_$half sum_$half tail vdd]
 }
-lappend ota_pair {MDummyR pfet_01v8_lvt 20 0.8 1 vdd vdd vdd vdd down}
+lappend ota_pair {MDummyR pfet_01v8_lvt 20 0.8 1 vdd vdd vdd vdd}
 
 # common-centroid block of two devices, segments ABBA
 proc abba {a b} {list $a $b $b $a}
