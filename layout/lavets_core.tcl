@@ -184,11 +184,18 @@ proc channel {nets layer} {
     return $ys
 }
 
-# metal2 from a terminal at (x, y0) up or down to a track at y1
-proc stub {x y0 y1 layer} {
+# metal2 from a terminal at (x, y0) up or down to a track at y1, or
+# metal4 where another row's metal2 stubs reach the same channel
+proc stub {x y0 y1 layer {wire m2}} {
     global reach
-    rect m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
-    via m2 $layer $x $y1
+    if {$wire eq "m4"} {
+        via m2 m4 $x $y0
+        rect m4 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+        via m3 m4 $x $y1
+    } else {
+        rect m2 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y1
+        via m2 $layer $x $y1
+    }
     dict lappend reach $y1 $x
 }
 
@@ -302,8 +309,10 @@ proc ring {left bottom right top params net} {
 # quiet. A change of device type in a row starts a second ring. Options: flip,
 # order (of the upper channel's tracks, * for the rest), start (x of the
 # first device), joins (nets of a flipped row joined between neighbours
-# above the ring, with no track) and outer (net of a p+ ring around a p
-# row's n-well).
+# above the ring, with no track), outer (net of a p+ ring around a p
+# row's n-well), extra (more nets for the lower channel, which the row
+# then reaches on metal4) and reuse (a flipped row's upper channel is the
+# row above's lower one).
 
 proc uniq {items} {
     set kept {}
@@ -312,7 +321,7 @@ proc uniq {items} {
 }
 
 proc row {devs {opts {}}} {
-    global y xmax devgap ringgap leaf geom quiet rowup xright typegap
+    global y xmax devgap ringgap leaf geom quiet rowup rowdown xright typegap
     set flip [expr {[dict exists $opts flip] && [dict get $opts flip]}]
     set outer [expr {[dict exists $opts outer] ? [dict get $opts outer] : ""}]
     set cells [lmap dev $devs {fet {*}[lrange $dev 1 4]}]
@@ -344,7 +353,14 @@ proc row {devs {opts {}}} {
         set order [lreplace $order $at $at {*}$rest]
         set up [lmap net $order {expr {$net in $up ? $net : [continue]}}]
     }
-    set upy [channel $up m3]
+    if {[dict exists $opts reuse]} {
+        set upy $rowdown
+        foreach net $up {
+            if {![dict exists $upy $net]} {error "$leaf: no track for $net in the channel above"}
+        }
+    } else {
+        set upy [channel $up m3]
+    }
     set rowup $upy
 
     # height of the row; a flipped row's devices are aligned at the top,
@@ -496,11 +512,19 @@ proc row {devs {opts {}}} {
 
     # sources, quiet drains and the ring down
     set y [expr {$bottom - $margin - 0.4}]
-    set downy [channel [pairs [uniq [lmap p $pending {lindex $p 2}]]] m3]
+    set extra [expr {[dict exists $opts extra] ? [dict get $opts extra] : {}}]
+    set downy [channel [pairs [uniq [concat [lmap p $pending {lindex $p 2}] $extra]]] m3]
+    set rowdown $downy
+    set wire [expr {$extra eq "" ? "m2" : "m4"}]
     foreach p $pending {
         lassign $p px py net
-        stub $px $py [dict get $downy $net] m3
+        stub $px $py [dict get $downy $net] m3 $wire
     }
+}
+
+# drain and source nets of a row, for the channel that it shares
+proc rownets {devs} {
+    uniq [concat {*}[lmap dev $devs {list [lindex $dev 5] [lindex $dev 7]}]]
 }
 
 # Nets of a channel in order, each n net moved up beside its p net, so
@@ -962,9 +986,11 @@ set sampler_under {
 set sampler_ports {vdd vss vin_p vin_n sum_p sum_n out_p out_n vcm vxcm reset reset_b
     p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b}
 
+# The n-channel bottom-plate switches are flipped, so that they share one
+# channel with the p-channel ones above them.
 begin lavets_sampler
-row $sampler_prow
-row $sampler_nrow
+row $sampler_prow [list extra [rownets $sampler_nrow]]
+row $sampler_nrow {flip 1 reuse 1}
 bank $sampler_map $sampler_legend
 
 # The top-plate switches sit under the bank with the Cs0 pair at its
