@@ -20,9 +20,8 @@ undo disable
 # out_n on the right, and the p half of every row lies on the left, so
 # out_p and out_n are wired as mirror images.
 # A spine slot on the left is shared by nets that never meet in one leaf.
-# Top plates, their switches' nodes and the series nodes of the top-plate
-# switches are local to one channel under the capacitor array and have no
-# spine at all.
+# Nets local to one channel have no spine at all: the top plates and the
+# series nodes of the sampler's switches, and a few of the OTA's own.
 
 set pitch    0.8
 set spinepitch 0.6
@@ -35,11 +34,10 @@ set xright   101.5
 set leftspines {
     vdd vss vcm reset reset_b p1 p1_b p2 p2_b
     {vin_p iref_p vbref} {vin_n iref_n refresh_bottom_p} {vxcm enable refresh_bottom_n}
-    {p1e tail} {p2e bias_p} {role1 bias_n} {role1_b ref_p} {role2 ref_n}
+    {p1e tail} {p2e bias_p} {role1 bias_n} role1_b role2
     {role2_b enable_b} {role4 fold_p} {role4_b fold_n}
-    {bottom_p ota_top_p} {bottom_n ota_top_n} {bottom_g1_p branch_p} {bottom_g1_n branch_n}
-    bottom_g2_p bottom_g2_n bottom_g4_p bottom_g4_n
-    mid_in_g1_p mid_in_g1_n mid_in_g2_p mid_in_g2_n mid_in_g4_p mid_in_g4_n vss out_p
+    bottom_p bottom_n {bottom_g1_p branch_p} {bottom_g1_n branch_n}
+    bottom_g2_p bottom_g2_n bottom_g4_p bottom_g4_n vss out_p
 }
 set rightspines {
     out_n vss sum_p vss sum_n vss cmfb vss {cmg refresh_top_p} refresh_top_n vss
@@ -49,6 +47,8 @@ set local {
     mid_top_g1_p mid_top_g1_n mid_top_g2_p mid_top_g2_n mid_top_g4_p mid_top_g4_n
 }
 set quiet [concat $local sum_p sum_n vxcm cmfb cmg refresh_top_p refresh_top_n]
+lappend local mid_in_g1_p mid_in_g1_n mid_in_g2_p mid_in_g2_n mid_in_g4_p mid_in_g4_n \
+    ota_top_p ota_top_n ref_p ref_n
 
 # Tracks of these nets keep an empty track on either side. The Cs0 top
 # plates' load is switched from vxcm to the summing node every period, so
