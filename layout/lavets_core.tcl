@@ -23,7 +23,7 @@ undo disable
 # Nets local to one channel have no spine at all: the top plates and the
 # series nodes of the sampler's switches, and a few of the OTA's own.
 
-set pitch    0.8
+set pitch    0.7
 set spinepitch 0.6
 set spinegap 1.5
 set devgap   1.6
@@ -84,15 +84,17 @@ proc box1 {layer x y halfx halfy} {
     rect $layer [expr {$x - $halfx}] [expr {$y - $halfy}] [expr {$x + $halfx}] [expr {$y + $halfy}]
 }
 
-# via stack centred on (x, y)
+# via stack centred on (x, y); metal3 passed through gets a pad of its
+# own minimum area (met3.6), metal3 ending on a track a narrow one
 proc via {from to x y} {
     set stack {li m1 m2 m3 m4}
+    if {$from in {li m1 m2} && $to eq "m4"} {square m3 $x $y 0.25}
     for {set i [lsearch $stack $from]} {$i < [lsearch $stack $to]} {incr i} {
         switch [lindex $stack $i] {
             li { square li $x $y 0.085; square mcon $x $y 0.085; square m1 $x $y 0.145 }
             m1 { box1 m1 $x $y 0.13 0.16; square via1 $x $y 0.13; box1 m2 $x $y 0.13 0.18 }
-            m2 { square m2 $x $y 0.19;  square via2 $x $y 0.14;  square m3 $x $y 0.25 }
-            m3 { square m3 $x $y 0.25;  square via3 $x $y 0.16;  square m4 $x $y 0.21 }
+            m2 { square m2 $x $y 0.19;  square via2 $x $y 0.14;  box1 m3 $x $y 0.19 0.165 }
+            m3 { box1 m3 $x $y 0.21 0.165; square via3 $x $y 0.16; square m4 $x $y 0.21 }
         }
     }
 }
@@ -152,10 +154,12 @@ proc begin {cell} {
     set xmax 0.0
 }
 
+# Metal4 tracks are spaced wider: their spine vias pass metal3 pads of
+# full area, which adjacent spines' pads must clear.
 proc track {net layer {sides ""}} {
     global tracks y pitch
     if {$sides eq ""} {set sides [side $net]}
-    set y [expr {$y - $pitch}]
+    set y [expr {$y - ($layer eq "m4" ? 1.0 : $pitch)}]
     lappend tracks [list $net $layer $y $sides]
     return $y
 }
@@ -224,7 +228,7 @@ proc finish {ports} {
         # via pads close together along a track leave a notch (met3.2)
         set xs [lsort -real -unique $xs]
         foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
-            if {$xb - $xa < 0.9} {rect $layer $xa [expr {$ty - 0.25}] $xb [expr {$ty + 0.25}]}
+            if {$xb - $xa < 0.9} {rect $layer $xa [expr {$ty - 0.165}] $xb [expr {$ty + 0.165}]}
         }
         set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
@@ -634,6 +638,8 @@ proc caprow {map legend} {
 # metal4 off each bottom plate's side strip, then metal2 past the other
 # bottom tracks; the turn is kept 1.34 um from the MIM (capm.11)
 proc bottomstraps {bottoms} {
+    global y
+    if {$bottoms ne ""} {set y [expr {$y - 0.3}]}
     set boty [channel [uniq [lmap b $bottoms {lindex $b 1}]] m3]
     foreach b $bottoms {
         lassign $b x net yb
