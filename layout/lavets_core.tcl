@@ -582,7 +582,7 @@ proc capunit {} {
     return $name
 }
 
-proc caprow {map legend} {
+proc caprow {map legend {extra {}}} {
     global y xmax leaf geom reach xright
     set cell [capunit]
     load $leaf
@@ -632,19 +632,23 @@ proc caprow {map legend} {
         }
         set y $yb
     }
-    bottomstraps $bottoms
+    bottomstraps $bottoms $extra
 }
 
-# metal4 off each bottom plate's side strip, then metal2 past the other
-# bottom tracks; the turn is kept 1.34 um from the MIM (capm.11)
-proc bottomstraps {bottoms} {
-    global y
+# metal4 off each bottom plate's side strip down to its track, which
+# leaves metal2 to the switches below; the channel starts 1.34 um from
+# the MIM (capm.11)
+proc bottomstraps {bottoms {extra {}}} {
+    global y rowdown reach
     if {$bottoms ne ""} {set y [expr {$y - 0.3}]}
-    set boty [channel [uniq [lmap b $bottoms {lindex $b 1}]] m3]
+    set boty [channel [uniq [concat [lmap b $bottoms {lindex $b 1}] $extra]] m3]
+    set rowdown $boty
     foreach b $bottoms {
         lassign $b x net yb
-        via m2 m4 $x $yb
-        stub $x $yb [dict get $boty $net] m3
+        set ty [dict get $boty $net]
+        rect m4 [expr {$x - 0.2}] $yb [expr {$x + 0.2}] $ty
+        via m3 m4 $x $ty
+        dict lappend reach $ty $x
     }
 }
 
@@ -1028,7 +1032,7 @@ finish $sampler_ports
 set height(lavets_sampler) $y
 # ---------------------------------------------------------------- cmfb
 # Sense and refresh capacitors in one row between dummies, then the
-# refresh and preset switches.
+# refresh and preset switches, n and p side by side.
 
 set cmfb_legend {
     P {cmfb out_p}  N {cmfb out_n}
@@ -1069,9 +1073,12 @@ set cmfb_p {
 
 set cmfb_ports {vdd vss out_p out_n cmfb vcm vbref reset reset_b p1 p1_b p2 p2_b}
 
+# The switches are flipped into the channel of the capacitors' bottom
+# plates, which then holds every node of theirs but the gates.
 begin lavets_cmfb
-caprow $cmfb_map $cmfb_legend
-row [concat $cmfb_n $cmfb_p]
+set cmfb_switches [concat $cmfb_n $cmfb_p]
+caprow $cmfb_map $cmfb_legend [rownets $cmfb_switches]
+row $cmfb_switches {flip 1 reuse 1}
 finish $cmfb_ports
 set height(lavets_cmfb) $y
 
