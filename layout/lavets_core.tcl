@@ -1090,7 +1090,8 @@ set height(lavets_cmfb) $y
 # around the well. The folded cascode's current sources stand in the row
 # above it, which keeps the pair's well a row away from the sampler's
 # clocked switches, and its sinks in the row below, each pair in two
-# ABBA blocks either side of the shared devices.
+# ABBA blocks either side of the shared devices. The lower row is flipped
+# into the pair's channel.
 
 set ota_pair [list {MDummyL pfet_01v8_lvt 20 0.8 1 vdd vdd vdd vdd}]
 foreach side {P N N P P N N P} {
@@ -1153,8 +1154,8 @@ set ota_ports {vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable reset r
 
 begin lavets_ota
 row $ota_p
-row $ota_pair {outer vss}
-row $ota_n
+row $ota_pair [list outer vss extra [rownets $ota_n]]
+row $ota_n {flip 1 reuse 1}
 resrow $ota_r
 inverter enable enable_b
 finish $ota_ports
