@@ -1181,7 +1181,7 @@ foreach leaf {lavets_sampler lavets_ota lavets_cmfb} {
         if {[lindex $key 0] ni $core_nets} continue
         foreach v $ys {dict lappend joins $key [expr {$v + $offset}]}
     }
-    set offset [expr {$offset + $height($leaf) - 2.0}]
+    set offset [expr {$offset + $height($leaf) - 0.7}]
 }
 
 set rects {}
