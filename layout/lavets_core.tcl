@@ -652,9 +652,11 @@ proc bottomstraps {bottoms {extra {}}} {
     }
 }
 
-# ---------------------------------------------------------------- resistors
-# Poly resistors lie on their side in one row, first terminal right and
-# up, second left and down.
+# ---------------------------------------------------------------- bias row
+# The OTA's two bias resistors lie on their side, first terminal right and
+# up, second left and down, and the enable inverter, one hd inverter with
+# a tap cell, stands after them: input and output up, the rails to vdd
+# above and vss below.
 
 proc res {l} {
     global geom
@@ -670,45 +672,33 @@ proc res {l} {
 }
 
 # entries {name l right left}
-proc resrow {entries} {
+proc biasrow {entries a yname} {
     global y xmax leaf geom devgap
     set cells [lmap e $entries {res [lindex $e 1]}]
     load $leaf
-    set upy [channel [uniq [lmap e $entries {lindex $e 2}]] m3]
+    set upy [channel [uniq [concat [lmap e $entries {lindex $e 2}] $a $yname vdd]] m3]
+    set oy [expr {$y - 4.0}]
+    set yc [expr {$oy + 1.36}]
+
+    # resistors
     set x 1.0
-    set yc [expr {$y - 1.4}]
     set pending {}
     foreach e $entries cell $cells {
-        lassign $e name l a b
+        lassign $e name l right left
         lassign [dict get $geom($cell) all] - by0 - by1
         lassign [dict get $geom($cell) top] - - - ty1
         lassign [dict get $geom($cell) bottom] - py0
         set ox [expr {$x - $by0}]
         place $cell $ox $yc 90
         via m1 m2 [expr {$ox + $ty1 - 0.2}] $yc
-        stub [expr {$ox + $ty1 - 0.2}] $yc [dict get $upy $a] m3
+        stub [expr {$ox + $ty1 - 0.2}] $yc [dict get $upy $right] m3
         via m1 m2 [expr {$ox + $py0 + 0.2}] $yc
-        lappend pending [list [expr {$ox + $py0 + 0.2}] $yc $b]
+        lappend pending [list [expr {$ox + $py0 + 0.2}] $yc $left]
         set x [expr {$ox + $by1 + $devgap}]
     }
-    set xmax [expr {max($xmax, $x)}]
-    set y [expr {$yc - 1.4}]
-    set downy [channel [uniq [lmap p $pending {lindex $p 2}]] m3]
-    foreach p $pending {
-        lassign $p px py net
-        stub $px $py [dict get $downy $net] m3
-    }
-}
 
-# ---------------------------------------------------------------- logic
-# One hd inverter with a tap cell beside it: input and output up, the
-# rails to vdd above and vss below.
-
-proc inverter {a yname} {
-    global y xmax
-    set upy [channel [list $a $yname vdd] m3]
-    set ox 1.0
-    set oy [expr {$y - 4.0}]
+    # inverter
+    set ox $x
     place sky130_fd_sc_hd__inv_1 $ox $oy
     place sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$ox + 1.38}] $oy
     foreach {net px py} [list $a 0.445 1.19 $yname 0.905 1.45] {
@@ -718,12 +708,16 @@ proc inverter {a yname} {
     via m1 m2 [expr {$ox + 1.6}] [expr {$oy + 2.72}]
     stub [expr {$ox + 1.6}] [expr {$oy + 2.72}] [dict get $upy vdd] m3
     via m1 m2 [expr {$ox + 1.6}] $oy
-    set y [expr {$oy - 0.6}]
-    set downy [channel vss m3]
-    stub [expr {$ox + 1.6}] $oy [dict get $downy vss] m3
+    lappend pending [list [expr {$ox + 1.6}] $oy vss]
     set xmax [expr {max($xmax, $ox + 3.0)}]
-}
 
+    set y [expr {$oy - 0.6}]
+    set downy [channel [uniq [lmap p $pending {lindex $p 2}]] m3]
+    foreach p $pending {
+        lassign $p px py net
+        stub $px $py [dict get $downy $net] m3
+    }
+}
 
 # ---------------------------------------------------------------- capacitor bank
 # The sampler's units stand in columns, mirrored column by column, so that
@@ -1156,8 +1150,7 @@ begin lavets_ota
 row $ota_p
 row $ota_pair [list outer vss extra [rownets $ota_n]]
 row $ota_n {flip 1 reuse 1}
-resrow $ota_r
-inverter enable enable_b
+biasrow $ota_r enable enable_b
 finish $ota_ports
 set height(lavets_ota) $y
 
