@@ -370,7 +370,7 @@ proc row {devs {opts {}}} {
     # height of the row; a flipped row's devices are aligned at the top,
     # which keeps the stubs of its quiet nets short
     set margin [expr {$outer eq "" ? 0.0 : 1.3}]
-    set rowtop [expr {$y - 0.8 - $ringgap - $margin}]
+    set rowtop [expr {$y - ($joins eq "" ? 0.4 : 0.8) - $ringgap - $margin}]
     set hi -1e9
     foreach cell $cells {
         lassign [dict get $geom($cell) all] - by0 - by1
@@ -515,7 +515,7 @@ proc row {devs {opts {}}} {
     }
 
     # sources, quiet drains and the ring down
-    set y [expr {$bottom - $margin - 0.4}]
+    set y [expr {$bottom - $margin}]
     set extra [expr {[dict exists $opts extra] ? [dict get $opts extra] : {}}]
     set downy [channel [pairs [uniq [concat [lmap p $pending {lindex $p 2}] $extra]]] m3]
     set rowdown $downy
