@@ -25,14 +25,14 @@ undo disable
 
 set pitch    0.7
 set spinepitch 0.6
-set spinegap 1.5
+set spinegap 1.0
 set devgap   1.6
 set ringgap  1.0
 set typegap  4.6
 set xright   101.5
 
 set leftspines {
-    vdd vss vcm reset reset_b p1 p1_b p2 p2_b
+    vdd vcm reset reset_b p1 p1_b p2 p2_b
     {vin_p iref_p vbref} {vin_n iref_n refresh_bottom_p} {vxcm enable refresh_bottom_n}
     {p1e tail} {p2e bias_p} {role1 bias_n} role1_b role2
     {role2_b enable_b} {role4 fold_p} {role4_b fold_n}
@@ -40,7 +40,7 @@ set leftspines {
     bottom_g2_p bottom_g2_n bottom_g4_p bottom_g4_n vss out_p
 }
 set rightspines {
-    out_n vss sum_p vss sum_n vss cmfb vss {cmg refresh_top_p} refresh_top_n vss
+    out_n vss sum_p vss sum_n vss cmfb vss {cmg refresh_top_p} refresh_top_n
 }
 set local {
     top_p top_n top_g1_p top_g1_n top_g2_p top_g2_n top_g4_p top_g4_n
@@ -828,7 +828,7 @@ proc bank {map legend} {
     bankunit 0 1
     load $leaf
     set boty [channel $bottoms m3]
-    set ytop [expr {$y - 1.6}]
+    set ytop [expr {$y - 1.35}]
     set x [expr {1.0 + 3.43}]
     for {set j 0} {$j < $ncols} {incr j} {
         set ox($j) $x
