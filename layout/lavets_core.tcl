@@ -782,9 +782,12 @@ proc bank {map legend} {
         }
         if {$j > $mirror} {
             set slots($j) [lmap net $slots($mirror) {
-                regsub {_n$} [regsub {_p$} $net _N] _p
+                regsub {_N$} [regsub {_n$} [regsub {_p$} $net _N] _p] _n
             }]
-            set slots($j) [lmap net $slots($j) {regsub {_N$} $net _n}]
+            for {set i 0} {$i < $nrows} {incr i} {
+                set net [lindex $unit([lindex $grid $i $j]) 1]
+                if {$net ni $slots($j)} {lappend slots($j) $net}
+            }
         }
     }
 
