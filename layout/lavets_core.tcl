@@ -1027,6 +1027,11 @@ foreach area $bankopen {
 
 finish $sampler_ports
 set height(lavets_sampler) $y
+
+# The shield goes on over the right spine field, drawn in the core.
+set fieldleft [expr {[lindex $bankbox 2] - 1.3}]
+set fieldright [expr {$xright + $spinegap + ([llength $rightspines] - 1) * $spinepitch + 0.45}]
+set shields [list [list lavets_sampler $fieldleft $y $fieldright [lindex $bankbox 3]]]
 # ---------------------------------------------------------------- cmfb
 # Sense and refresh capacitors in one row between dummies, then the
 # refresh and preset switches, n and p side by side.
@@ -1152,6 +1157,15 @@ set ota_ports {vdd vss sum_p sum_n out_p out_n cmfb iref_p iref_n enable reset r
 begin lavets_ota
 row $ota_p
 row $ota_pair [list outer vss extra [rownets $ota_n]]
+
+# shield over the pair's channel of summing-node tracks and down the
+# right spine field to it
+set sumys [dict values $rowup]
+set sumxs [concat {*}[lmap ty $sumys {dict get $reach $ty}]]
+set sumbottom [expr {[tcl::mathfunc::min {*}$sumys] - 0.6}]
+lappend shields [list lavets_ota $fieldleft $sumbottom $fieldright 0.7] \
+    [list lavets_ota [expr {[tcl::mathfunc::min {*}$sumxs] - 1.0}] $sumbottom $fieldright \
+        [expr {[tcl::mathfunc::max {*}$sumys] + 0.6}]]
 row $ota_n {flip 1 reuse 1}
 biasrow $ota_r enable enable_b
 finish $ota_ports
@@ -1165,17 +1179,22 @@ set core_ports {vdd vss vin_p vin_n out_p out_n vcm vxcm vbref iref_p iref_n ena
     reset reset_b p1 p1_b p1e p2 p2_b p2e role1 role1_b role2 role2_b role4 role4_b}
 set core_nets [concat $core_ports sum_p sum_n cmfb]
 
-# The core is written out as text: its leaves, one metal2 line a net and
-# the port labels. Built in this session, a label in a new top cell can
+# The core is written out as text: its leaves, one metal2 line a net, the
+# shield's metal5 beside the bank and the port labels. Built in this session, a label in a new top cell can
 # land in the last leaf, because the box stays behind there.
 set offset 0.0
 set joins [dict create]
 set uses {}
+set plates {}
 foreach leaf {lavets_sampler lavets_ota lavets_cmfb} {
     lappend uses "use $leaf  ${leaf}_0" "timestamp 0" "transform 1 0 0 0 1 [u $offset]" "box 0 0 1 1"
     dict for {key ys} $spans($leaf) {
         if {[lindex $key 0] ni $core_nets} continue
         foreach v $ys {dict lappend joins $key [expr {$v + $offset}]}
+    }
+    foreach shield [lsearch -all -inline -index 0 $shields $leaf] {
+        lassign $shield - x0 y0 x1 y1
+        lappend plates "rect [u $x0] [u [expr {$y0 + $offset}]] [u $x1] [u [expr {$y1 + $offset}]]"
     }
     set offset [expr {$offset + $height($leaf) - 0.7}]
 }
@@ -1197,7 +1216,8 @@ dict for {key ys} $joins {
 }
 
 set fd [open lavets_core.mag w]
-puts $fd [join [list magic "tech sky130A" "magscale 1 2" "timestamp 0" "<< metal2 >>" {*}$rects "<< labels >>"] \n]
+puts $fd [join [list magic "tech sky130A" "magscale 1 2" "timestamp 0" "<< metal2 >>" {*}$rects \
+    "<< metal5 >>" {*}$plates "<< labels >>"] \n]
 dict for {net lines} $labels {puts $fd [join $lines \n]}
 puts $fd [join $uses \n]
 puts $fd "<< end >>"
