@@ -209,18 +209,28 @@ Total (root sum of squares)      227.7       against 500 uV
 
 The integrator core is drawn by one Magic Tcl script, layout/lavets_core.tcl,
 which places the sampler, the OTA and the CMFB as subcells in one stack.
-The sampler's 40 MIM units of both halves lie in one common-centroid array
-inside a ring of dummies, and the OTA's input pair is interdigitated ABBA
-in its own n-well. The summing nodes, the Cs top plates and the sinks' gate
-node run on their own side of the core between vss lines, away from every
-phase, input and bottom plate. doc/layout.rst gives the array's map, the
-extracted load of each summing node and top plate, and the coupling into
-them from switched nets (below 1.2 fF from any phase or bottom plate).
+The sampler's 32 MIM units of both halves lie in one 4 by 8 bank inside a
+ring of dummies, each group point-symmetric about the centre in the order
+of its weight. The OTA's input pair is interdigitated ABBA between dummy
+segments in its own n-well inside a p+ ring on vss, and its current
+sources and sinks stand in ABBA blocks. No phase, input or bottom plate
+crosses a summing node or top plate. doc/layout.rst gives the bank's map,
+the extracted load of each summing node and top plate (9.8 fF on a Cs0
+top plate), and the coupling into them from switched nets (below 1.3 fF
+from all phases together).
 
-The core measures 142.7 um by 410.6 um. Its area is 58588 um2, as
-lavets_core.area_um2 printed by the run of section 4, in which DRC found
-no error and LVS matched. The plot above is made by `make plot` from the
-GDS that `make layout` writes.
+A metal5 shield on vss covers the bank, the summing-node wiring and the
+right spine field. Chip wiring must keep out, on every metal, of its two
+openings over the Cs0 units, which span x = 35.97 to 49.00 um,
+y = -110.81 to -75.61 um, and x = 53.00 to 65.33 um, y = -110.81 to
+-82.42 um, in the core's coordinates with its upper left corner at
+(-18.6, -0.51) um.
+
+The core measures 127.0 um by 274.0 um. Its area is 34784 um2, as
+lavets_core.area_um2 printed by `signoff run signoff/lavets_core.toml
+--only drc,lvs,pex` on revision 6d33561, in which DRC found no error and
+LVS matched. The plot above is made by `make plot` from the GDS that
+`make layout` writes.
 
 8 Model
 -------
@@ -290,9 +300,10 @@ locked corners, and both configurations end in SIGNOFF PASS.
 - A Ci unit left out of one half alone moves coefficient_slow by about
   3 %, inside its 5 % window, so no row catches that slip. The planted
   fault leaves a unit out of each half (doc/model.rst).
-- The layout findings of the design review (Cs0 top-plate load, matching
-  of the OTA's sources and sinks, guard rings and shielding) come with the
-  redrawn core (doc/design_review.rst).
+- The electrical figures of section 4 come from the core's layout before
+  the binary bank. The redrawn core of section 7, which answers the layout
+  findings of the design review (doc/design_review.rst), has passed DRC,
+  LVS and extraction, and its rows have not yet run.
 
 After phase 2 was held off in reset, the wake bench met both wake rows at
 the ten crossed corners, with the output common mode at ready within

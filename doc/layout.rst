@@ -13,195 +13,251 @@ resistor comes from Magic's own sky130 generators, each size drawn once as
 a cell. The enable inverter of the OTA is the kit's sky130_fd_sc_hd__inv_1
 with a tap cell beside it.
 
-The OTA's input pair is split into four segments a side of three 20 um
-fingers each, interdigitated ABBA ABBA, so that both halves share one centroid, in
-a row of its own whose n-well ring is tied to vdd. The body effect lifts
-the tail, which keeps the pair out of triode at ff_1v98_85C
-(doc/failures/ota-gain-hot.md). The CMFB's four sense units and four
-refresh units lie in one row between two dummies, refresh units outside
-and sense units inside, each pair of units placed
-symmetrically about the centre of the row.
+Devices sit in rows, each type in a guard ring of its own. Gates go up on
+metal2 stubs to metal3 tracks in the channel above the row, and drains,
+sources and the ring down to the channel below, so no gate track shares a
+channel with a quiet net. A row whose channel terminals are all quiet (the
+top-plate switches), or which shares its channel with the row above (the
+sampler's n-channel bottom-plate switches, the OTA's sinks, the CMFB's
+switches), is flipped, with its gates below and its drains and sources
+above. A row that shares its lower channel with a flipped row reaches it
+on metal4, so that the two rows' stubs never meet.
 
-Devices sit in rows, one guard ring to a row, tied to the row's body net.
-Gates and drains are carried up on metal2 stubs to metal3 tracks in the
-channel above the row, sources and the ring down to the channel below. Each
-track runs sideways to the metal2 spine of its net. The spines sit at the
-same x in all three leaves, so in the core every net is one metal2 line
-through them, and the core's ports are labelled on these lines.
+Each track runs sideways to the metal2 spine of its net. The summing nodes,
+the CMFB node, the sinks' gate node (cmg) and the CMFB's refresh top plates
+have their spines on the right, between vss spines, with out_n's spine
+nearest the devices; every other net has its spine on the left, with
+out_p's nearest the devices. The spines stand at the same x in all three
+leaves, so in the core every net is one metal2 line through them, and the
+core's ports are labelled on these lines. A left spine slot is shared by
+nets that never meet in one leaf (vin_p in the sampler, iref_p in the OTA,
+vbref in the CMFB), and a net that lies in one channel alone (a top plate,
+a series node of the role switches, the OTA's ota_top and ref nodes) has
+no spine at all.
+
+Every row is drawn one half, the shared devices, then the other half in
+mirror order, and is centred between the two spine fields, so that the p
+half's wiring to the left field mirrors the n half's to the right. In each
+channel the n net's track follows its p net's, and out_p and out_n have
+vss tracks on either side.
 
 .. image:: lavets_core.png
    :width: 60 %
 
 The image above was made by `make plot` (layout/plot_core.py through
-KLayout) from the GDS that `make layout` writes.
+KLayout) from the GDS that `make layout` writes on revision 6d33561.
 
 2 Size
 ------
 
-The table below gives the bounding boxes of the cells in the GDS written by
-`make layout` on revision ee4a2b7, whose layout script is unchanged at
-b747d0d. The core's area is the figure lavets_core.area_um2 that the
-`.ci/run` of b747d0d printed (58588.3 um2).
+The table below gives the bounding boxes of the cells in the GDS that
+`make layout` writes on revision 6d33561. The core's area is the figure
+lavets_core.area_um2 of `signoff run signoff/lavets_core.toml --only
+drc,lvs,pex -j 2` on the same revision, which includes the metal5 shield
+drawn in the core beside the sampler.
 
 ==============  ==========  ===========  ==========
 Cell            Width, um   Height, um   Area, um2
 ==============  ==========  ===========  ==========
-lavets_sampler  142.7       188.9        26955
-lavets_ota      142.7       160.7        22933
-lavets_cmfb     142.7        56.4         8043
-lavets_core     142.7       410.6        58588
+lavets_sampler  125.5       129.0        16186
+lavets_ota      126.1       103.8        13093
+lavets_cmfb     126.8        38.9         4932
+lavets_core     127.0       274.0        34784
 ==============  ==========  ===========  ==========
 
-About 57 um of the width is the two spine fields, which carry one metal2
-line for each net of the core.
+The left spine field holds 29 slots and the right one 10, both at 0.6 um
+pitch, and the metal3 tracks lie at 0.7 um pitch (1.0 um on metal4).
 
-Magic extracts one transistor for every finger, and each transistor run of
-the channel spends most of its time in the device equations. The fingers
-are therefore long, up to the 15 um that rule LU.3 allows between a
-diffusion and its tap, and the core extracts to 137 transistors
-(`signoff extract signoff/lavets_core.toml lavets_core` on b747d0d, 207
-with the shorter fingers of revision cc85c80). When the fingers were
-lengthened, a 2.5 us step deck at tt took 56.9 s of analysis time against
-70.0 s on revision 5b5515d (doc/failures/layout-pair-long-fingers.md).
+Magic extracts one transistor for every finger, and each transistor of
+the channel costs simulation time, so every switch has as few fingers as
+rule LU.3 allows: one finger up to 15 um, two for the 16 um p-channel
+switches of G4. The core extracts to 201 transistors, 70 MIM units (28 of
+them dummies of the bank and 2 of the CMFB) and 2 poly resistors
+(`signoff extract signoff/lavets_core.toml lavets_core` on 6d33561),
+against 137 before the binary bank. The sampler's 90 switches take 98 of
+them, and the OTA's split sources, sinks and tail and its two dummy
+segments take 12 more than before.
 
-3 Capacitor array
------------------
+3 Capacitor bank
+----------------
 
-The sampler holds both halves' 15 Ci units, their Cs0 unit and their four
-switchable Cs units in one array of 5 x 5 um cap_mim_m3_1 units, 8 columns
-by 5 rows, inside a ring of 30 dummies. Each unit is placed at a pitch of
-8.1 um. The map below lists the units by row (I and i are Ci, S and s are
-Cs0, G and g the switchable Cs units, of the p and n halves, D a dummy).
+The sampler holds both halves' 32 units in one bank of 5 x 5 um
+cap_mim_m3_1 units, 4 rows by 8 columns, inside a ring of 28 dummies. The
+map below lists the units by row (I and i are the fixed Ci, S and s Cs0, A
+and a G1, B and b G2, C and c G4, of the p and n halves, D a dummy).
 
 ::
 
     D D D D D D D D D D
-    D I i I i I i I i D
-    D i G I g G i g I D
-    D I i i S s I I i D
-    D I g i G g I G i D
-    D i I i I i I i I D
+    D I i I C c i I i D
+    D I C B S a b c i D
+    D i c b A s B C I D
+    D i I i c C I i I D
     D D D D D D D D D D
 
-The switchable units and the paired Ci units are point-symmetric about the
-array centre. Cs0 of the two halves takes the two centre positions, and
-the odd Ci unit of each half sits in the centre row, which leaves each
-half's Ci centroid 0.03 pitch off the centre. A dummy's top plate is
-shorted to its own bottom plate and both are tied to vss.
+The groups are point-symmetric about the centre in the order of their
+weight. Cs0 of the two halves takes two diagonal centre positions and G1
+the other two, so each of these pairs has its centroid at the centre. G2,
+G4 and the fixed Ci of each half are each point-symmetric on their own, so
+every group of either half has its centroid at the centre.
+
+Columns alternate in mirror image, so top plates face top plates across a
+wide gap and bottom-plate strips face strips across a 0.5 um one. Each top
+plate is strapped on metal4 to a vertical line in the gap beside it, one
+line a run of units of one net in a column, and every line runs down out
+of the bank to the channel under it. The runs nearest a column start
+lowest, so no strap crosses another line. Each bottom plate takes a via at
+one of nine slots along its upper edge to a metal2 line under its column,
+one slot a net, and every such line runs up out of the bank to the
+channel above it. The via and its metal3 tab sit inside the unit cell,
+because Magic counts metal3 painted over a plate from the parent as
+unrelated to its MIM (capm.11), and the rows stand at 6.8 um pitch so that
+the tab keeps 1.34 um from the next unit's MIM. No bottom-plate wire runs
+beside or under a top-plate wire, and no switched net crosses a top plate
+or summing track anywhere in the sampler. The right-hand columns take the
+slots of their mirror columns with p and n exchanged, so the p and n lines
+meet the same neighbours.
+
+A dummy's top plate is shorted to its bottom plate, both on vss, and it
+carries a via4 to the shield.
 
 4 Summing nodes and top plates
 ------------------------------
 
-Top plates are strapped up to metal4 tracks in the channel above their row
-and bottom plates down to metal3 tracks in the channel below it, so no top
-plate strap runs over another unit's bottom plate. The summing nodes, the
-Cs top plates and the CMFB node have their spines on the right of the core
-between vss spines, and every other net on the left, so no track of a
-phase, bottom plate or input ever crosses them. In each channel such a
-track lies between two vss tracks. The top-plate switches have a row of
-their own, whose drains and sources share a channel with vxcm and vss only
-and whose gates go up to a channel of phases only.
-
-The Cs0 top plates (top_p, top_n) keep an empty track between them and
-their vss shields, in every channel and in the spine field. Their load to
-vss is moved from vxcm to the summing node every period, so at the 1/16
-speed it adds to Cs in the path of the OTA's offset (doc/mismatch.rst).
-With the shields one track away it fell from 38.0 to 25.0 fF on top_p,
-while the coupling from moving nets stayed the same, and the core grew by
-3.2 um in width and 6.4 um in height.
+The top-plate switches stand in a flipped row under the bank, aligned at
+the top of the row, with the two Cs0 halves' switches under the bank's
+centre. The Cs0 top plates run straight down the centre gap, 3 um from
+their neighbouring lines, to short tracks next to their switches; the
+groups' top plates, the summing nodes and vxcm have tracks in the same
+channel, which holds no other net, and the series nodes between the role
+and phase switches are joined on metal2 above the row.
 
 The table below gives the extracted capacitance of each summing node and
-Cs top plate (the whole net, wiring and devices' diffusion included, not
-the MIM units themselves) and its coupling from switched nets, in fF. The
-netlist is the one that `signoff extract signoff/lavets_core.toml` wrote
-on revision ee4a2b7, and the same extraction on b747d0d gave the same
-figures
-(build/extracted/lavets_core.spice, capacitance only), and the figures are
-those printed by `tclsh tools/coupling.tcl build/extracted/lavets_core.spice
-sum_p sum_n xsampler_top_p xsampler_top_n xsampler_top_group_p
-xsampler_top_group_n`.
+top plate (the whole net, wiring and devices' diffusion included, not the
+MIM units themselves) and its coupling from other nets, in fF. The netlist
+is the one that `signoff extract signoff/lavets_core.toml lavets_core`
+wrote on revision 6d33561 (build/extracted/lavets_core.spice, capacitance
+only), and the figures are sums of those printed by `tclsh
+tools/coupling.tcl build/extracted/lavets_core.spice NET`.
 
-=================  ======  ======  =========  =======  ========  ======  ===========
-Net                Total   vss     Own        Phases   Bottom    Inputs  Other half
-                                   plates              plates
-=================  ======  ======  =========  =======  ========  ======  ===========
-sum_p              226.3   141.9   40.95      0.90     1.15      0.003   4.34
-sum_n              223.4   137.9   41.12      0.86     0.88      0.000   4.72
-top_p (Cs0)         31.2    25.0    2.71      0.11     0.01      0.000   0.85
-top_n (Cs0)         30.8    24.8    2.71      0.13     0.20      0.000   0.64
-top_group_p         80.8    55.8   10.86      0.54     0.22      0.000   8.03
-top_group_n         80.1    54.7   10.86      0.44     0.25      0.000   7.95
-=================  ======  ======  =========  =======  ========  ======  ===========
+==============  ======  =====  ======  ======  ========  ======  =====
+Net             Total   vss    Own     Phases  Bottom    Inputs  Other
+                               plates          plates            half
+==============  ======  =====  ======  ======  ========  ======  =====
+sum_p           177.3   74.6   22.21   1.28    0.07      0.000   31.1
+sum_n           178.4   71.9   22.29   0.97    0.09      0.000   28.7
+top_p (Cs0)       9.82   2.83   2.69   0.14    0.04      0.000    0.85
+top_n (Cs0)       9.56   2.63   2.69   0.26    0.01      0.000    1.47
+top_g1_p         15.3    6.57   2.73   0.21    0.34      0.000    1.89
+top_g1_n         19.1    8.23   2.69   0.38    0.36      0.000    1.53
+top_g2_p         37.5   12.1    5.43   0.29    0.53      0.000   10.5
+top_g2_n         39.3   10.8    5.43   0.45    0.53      0.000   13.9
+top_g4_p         66.3   23.4   10.91   0.45    0.95      0.000   23.6
+top_g4_n         66.9   23.2   10.91   0.60    0.95      0.000   22.3
+==============  ======  =====  ======  ======  ========  ======  =====
 
-The column Own plates is the coupling to the same units' bottom plates
-outside the MIM area (out_p for sum_p), about 2.7 fF a unit, which adds to
-every unit alike and leaves the ratio Cs/(Cs+Ci) unchanged. Phases sums
-p1, p2, their gated, early and inverted copies, hold and reset. Bottom
-plates sums the bottom plates of the other units (bottom_group_n into
-sum_p is 0.59, held at vcm in slow mode). Other half sums the summing node,
-top plates and output of the other half. The largest single coupling into
-a summing node from a moving net is out_n into sum_p (1.53 fF), which acts
-as a Ci of opposite sign, about 0.2 % of Ci. The largest into a Cs0 top
-plate from a switched net other than its own bottom plate is out_n into
-top_p (0.21 fF) and bottom_p into top_n (0.20 fF), each about 0.4 % of a
-unit.
+Own plates is the coupling to the same units' bottom plates outside the
+MIM area (out_p for sum_p), about 2.7 fF a unit, which adds to every unit
+alike and leaves the ratio Cs/(Cs+Ci) unchanged. Phases sums p1, p2, p1e,
+p2e, their complements, reset, reset_b and the six role lines. Bottom
+plates sums the other bottom plates and series nodes of the same half.
+Other half sums every net of the other half. The rest of each total is to
+the same half's quiet nets and the OTA's own nodes.
 
-The vss load of each summing node (about 138 fF) comes mostly from the
-shield tracks along its metal4 tracks in the array, and about 38 fF more
-lies between the input pair's gate wiring and its own tail and drain. Both
-are in parallel with the input pair's gate capacitance and are not
-signal-dependent. The largest coupling between the halves, top_group_p to
-top_group_n (6.5 fF), joins two nets that are held at vxcm in slow mode.
+The Cs0 top plates carry 9.82 and 9.56 fF (7.13 and 6.87 fF without their
+own plates), against 31.2 fF before. Their largest coupling from a switched
+net is 0.13 fF from p1e into top_n. The largest into a summing node from a
+switched net is p2e into sum_p (0.60 fF, from the switches' own wiring),
+and from the other half's output out_n into sum_p (0.24 fF). The summing
+nodes take 22.8 fF from each other, mostly where their lines and tracks run
+side by side in the bank and its channel. That coupling and the group top
+plates' coupling between halves (13.1 fF for G4) join nets that move
+together or sit at the summing nodes, and add to the input pair's gate
+capacitance like the vss load.
 
-The sinks' gate node of the OTA (cmg) is kept with these nets too. Beside
-the reset_b spine it took 7.3 fF from reset_b against 2.1 fF from reset,
-which stepped the output common mode by about 18 mV when reset was released
-(doc/failures/wake-reset-common-mode.md). Between vss lines it took 1.23 fF
-from reset_b and 1.42 fF from reset when it was moved there. With the wider
-sinks of revision bdfe880 it takes 1.95 fF from reset_b and 2.68 fF from
-reset, of 74.9 fF in all (`signoff extract signoff/lavets.toml lavets_ota`
-and tools/coupling.tcl on b747d0d), and the wake bench's common-mode error
-stays under 5 mV at the three corners.
+The sinks' gate node of the OTA (cmg) is kept with these nets, between vss
+tracks, and takes 1.45 fF from reset and 0.66 fF from reset_b of 109.8 fF
+in all (same extraction).
 
-5 Sign-off
+5 Outputs and the OTA
+---------------------
+
+The OTA's input pair is split into four segments a side of three 20 um
+fingers each, interdigitated ABBA ABBA between two dummy segments of one
+20 um finger, whose every terminal is on vdd (MDummyL and MDummyR, also in
+xschem/lavets_ota.sch). The pair stands in its own n-well ring on vdd,
+inside a p+ ring on vss. The folded cascode's current sources (MTopP and
+MTopN, four 8 um segments each) stand in the row above, in two ABBA blocks
+either side of the bias devices and the tail, and the sinks (MSinkP and
+MSinkN, four 10.5 um segments each) in the row below, in two ABBA blocks
+either side of the shared devices. The body effect lifts the tail, which
+keeps the pair out of triode at ff_1v98_85C (doc/failures/ota-gain-hot.md).
+
+The table below gives the outputs' extracted capacitance and their largest
+couplings, in fF, from the same extraction of revision 6d33561, with each
+net of one half set beside its mirror in the other.
+
+========================  ======  ======
+Coupling                  out_p   out_n
+========================  ======  ======
+Total                     237.9   233.2
+vss                       127.4   126.0
+Own summing node           22.2    22.3
+The other output           12.8    12.8
+Own G4 bottom plate        15.3    16.6
+Own G2 bottom plate        11.5    12.8
+Own G1 bottom plate         5.0     5.9
+Own branch node (OTA)       2.8     3.3
+Own input series nodes      3.6     1.0
+========================  ======  ======
+
+The outputs differ by 4.7 fF (2 %), spread over many nets, against 331.6
+and 352.9 fF before. p2 couples 0.64 fF into out_p and 0.60 fF into out_n,
+against 0.50 and 5.08 fF before.
+
+6 Guard rings and shield
+------------------------
+
+Every guard ring carries metal1 over its whole length and is tied to its
+net by a metal2 stub at each lower corner, so no ring hangs on one tie.
+The pair's n-well lies 42.2 um below the lowest diffusion of the sampler,
+with the OTA's current-source row between them.
+
+A metal5 shield on vss covers the bank, the channel of top-plate and
+summing-node tracks under it, the right spine field from the bank down to
+the OTA's pair, and the pair's channel of summing-node tracks. It is tied
+to vss through a via4 on each of the 28 dummy units. It leaves two
+openings over the Cs0 units and their lines, because over them it would
+add about 6.5 fF to each Cs0 top plate (doc/failures/layout-cs0-top-load.md).
+In core coordinates, with the core's upper left corner at (-18.6, -0.51),
+the openings span x = 35.97 to 49.00 um, y = -110.81 to -75.61 um, and
+x = 53.00 to 65.33 um, y = -110.81 to -82.42 um. Chip wiring must keep out
+of both openings on every metal, and doc/datasheet.rst section 7 states
+this keep-out.
+
+7 Sign-off
 ----------
 
-`.ci/run` runs `signoff run signoff/lavets_core.toml` whole. On a clean
-clone of revision b747d0d it printed the results below, with the layout of
-revision ee4a2b7.
+`signoff run signoff/lavets_core.toml --only drc,lvs,pex -j 2` on revision
+6d33561 printed the results below.
 
-==================  ==============================================  ==============================
-Check               Scope                                           Result
-==================  ==============================================  ==============================
-drc                 Magic's full rules and the kit's KLayout deck   zero errors
-lvs                 whole core against its schematic                match
-pex                 capacitance only                                written
-coefficient_slow    step_slow on the whole extracted core           0.062494, 0.062453, 0.062478
-                                                                    at tt, ss_1v62_m40C,
-                                                                    ff_1v98_85C
-faults              layout_via, ci_unit_missing                     caught by lvs and by
-                                                                    coefficient_slow
-==================  ==============================================  ==============================
+=====  ==============================================  ===================
+Check  Scope                                           Result
+=====  ==============================================  ===================
+drc    Magic's full rules and the kit's KLayout deck   zero errors
+lvs    whole core against its schematic                match
+pex    capacitance only                                written
+=====  ==============================================  ===================
 
-Antenna and density rules are not run. The configuration took 44.1
-minutes of wall time and 91.1 CPU minutes beside the channel's
-(doc/ci_budget.rst section 5).
+Antenna and density rules are not run. The schematic is the xschem
+netlists of the sampler (from the merged bank), the OTA and the CMFB under
+spice/lavets_core.spice. LVS merges parallel fingers, so the split sources,
+sinks and tail match the schematic's single devices.
 
 The planted fault tests/faults/layout_via.patch leaves out the via1 that
-ties the enable inverter's VPWR rail to vdd, and LVS reports the extra
-well net. tests/faults/ci_unit_missing.patch leaves one Ci unit out of
-each half in schematic and layout alike, so LVS matches and
-coefficient_slow must catch it (doc/model.rst).
-
-The three leaves are also extracted on their own by `signoff extract
-signoff/lavets.toml lavets_sampler lavets_ota lavets_cmfb`, and each
-matched its schematic. They now stand in every row of the channel's
-configuration extracted, and the sampler's estimated wire loads (CwSumP,
-CwSumN, CwOutP, CwOutN) are removed from its schematic. On the circuit
-before the OTA's reset cut and the CMFB's refresh change (the layout's
-first revision), `signoff sim signoff/lavets.toml ota_loop --corner tt`
-with the extracted leaves printed phase_margin_deg_p1 84.48 (83.4 on the
-schematic), and `signoff sim signoff/lavets.toml step_fast --corner tt`
-printed coefficient 0.25031 and dc_gain 0.99911 (0.2500 and 0.9990 on the
-schematic). Every row of the channel now runs on the present leaves, and
-the README gives their figures from the run of b747d0d.
+ties the enable inverter's VPWR rail to vdd. On a copy of revision d114c6f
+with it applied, the same run failed LVS on the extra well net.
+tests/faults/ci_unit_missing.patch leaves one fixed Ci unit out of each
+half (CIP_8 and CIN_8) in the schematic and two dummies in their places in
+the bank's map. On a patched copy LVS matched, so coefficient_slow must
+catch it (Ci of 14 units at 1/16).
