@@ -10,8 +10,8 @@ drc off
 undo disable
 
 # ---------------------------------------------------------------- plan
-# Coordinates are in um. Devices sit in rows inside one guard ring a row.
-# Every terminal is carried by a metal2 stub to a metal3 track in the
+# Coordinates are in um. Devices sit in rows, each type inside a guard
+# ring of its own. Every terminal is carried by a stub to a track in the
 # channel above or below its row, and each track runs sideways to the
 # metal2 spine of its net. The summing nodes and the OTA's and CMFB's
 # quiet nodes have their spines on the right, between vss spines, and
@@ -23,13 +23,13 @@ undo disable
 # Nets local to one channel have no spine at all: the top plates and the
 # series nodes of the sampler's switches, and a few of the OTA's own.
 
-set pitch    0.7
-set spinepitch 0.6
-set spinegap 1.0
-set devgap   1.6
-set ringgap  1.0
-set typegap  4.6
-set xright   101.5
+set pitch       0.7
+set spinepitch  0.6
+set spinegap    1.0
+set devgap      1.6
+set ringgap     1.0
+set typegap     4.6
+set xright      101.5
 
 set leftspines {
     vdd vcm reset reset_b p1 p1_b p2 p2_b
@@ -42,17 +42,18 @@ set leftspines {
 set rightspines {
     out_n vss sum_p vss sum_n vss cmfb vss {cmg refresh_top_p} refresh_top_n
 }
-set local {
+set tops {
     top_p top_n top_g1_p top_g1_n top_g2_p top_g2_n top_g4_p top_g4_n
     mid_top_g1_p mid_top_g1_n mid_top_g2_p mid_top_g2_n mid_top_g4_p mid_top_g4_n
 }
-set quiet [concat $local sum_p sum_n vxcm cmfb cmg refresh_top_p refresh_top_n]
-lappend local mid_in_g1_p mid_in_g1_n mid_in_g2_p mid_in_g2_n mid_in_g4_p mid_in_g4_n \
-    ota_top_p ota_top_n ref_p ref_n
+set local [concat $tops mid_in_g1_p mid_in_g1_n mid_in_g2_p mid_in_g2_n mid_in_g4_p \
+    mid_in_g4_n ota_top_p ota_top_n ref_p ref_n]
+set quiet [concat $tops sum_p sum_n vxcm cmfb cmg refresh_top_p refresh_top_n]
 
-# Tracks of these nets keep an empty track on either side. The Cs0 top
-# plates' load is switched from vxcm to the summing node every period, so
-# it adds to Cs in the OTA offset's path at the 1/16 speed.
+# Tracks of these nets keep an empty track on either side, and their
+# lines in the capacitor bank 3 um from the next line. The Cs0 top plates'
+# load is switched from vxcm to the summing node every period, so it adds
+# to Cs in the OTA offset's path at the 1/16 speed.
 set spaced {top_p top_n}
 
 # tracks of these nets get vss tracks on either side, unless shielding is
@@ -164,7 +165,7 @@ proc track {net layer {sides ""}} {
     return $y
 }
 
-# tracks for a list of nets; quiet nets get a vss track on either side
+# tracks for a list of nets, with vss tracks either side of shielded nets
 proc channel {nets layer} {
     global shielded spaced tracks y pitch shielding
     set ys [dict create]
@@ -310,8 +311,8 @@ proc ring {left bottom right top params net} {
 # sources and the ring down, so that no gate track shares a channel with
 # a quiet track. A flipped row takes its gates and ring down and every
 # drain and source up, for switches whose channel terminals are all
-# quiet. A change of device type in a row starts a second ring. Options: flip,
-# order (of the upper channel's tracks, * for the rest), start (x of the
+# quiet. A change of device type in a row starts a second ring. Options:
+# flip, order (of the upper channel's tracks, * for the rest), start (x of the
 # first device), joins (nets of a flipped row joined between neighbours
 # above the ring, with no track), outer (net of a p+ ring around a p
 # row's n-well), extra (more nets for the lower channel, which the row
@@ -325,7 +326,7 @@ proc uniq {items} {
 }
 
 proc row {devs {opts {}}} {
-    global y xmax devgap ringgap leaf geom quiet rowup rowdown xright typegap
+    global y xmax devgap ringgap leaf geom rowup rowdown xright typegap
     set flip [expr {[dict exists $opts flip] && [dict get $opts flip]}]
     set outer [expr {[dict exists $opts outer] ? [dict get $opts outer] : ""}]
     set cells [lmap dev $devs {fet {*}[lrange $dev 1 4]}]
@@ -344,12 +345,7 @@ proc row {devs {opts {}}} {
         lappend down $d $s
     }
     set joins [expr {[dict exists $opts joins] ? [dict get $opts joins] : {}}]
-    set gates [uniq [lmap dev $devs {lindex $dev 6}]]
     set up [lmap net [pairs [uniq $up]] {expr {$net in $joins ? [continue] : $net}}]
-    if {!$flip} {
-        set up [concat [lmap net $up {expr {$net in $gates ? $net : [continue]}}] \
-                       [lmap net $up {expr {$net in $gates ? [continue] : $net}}]]
-    }
     if {[dict exists $opts order]} {
         set order [dict get $opts order]
         set rest [lmap net $up {expr {$net in $order ? [continue] : $net}}]
@@ -381,15 +377,14 @@ proc row {devs {opts {}}} {
     set bottom 1e9
     foreach cell $cells {
         lassign [dict get $geom($cell) all] - by0 - by1
-        set up [expr {max($by1, [lindex [dict get $geom($cell) top] 3] + 0.25)}]
-        set yc [expr {$rowtop - ($flip ? $up : $hi)}]
+        set high [expr {max($by1, [lindex [dict get $geom($cell) top] 3] + 0.25)}]
+        set yc [expr {$rowtop - ($flip ? $high : $hi)}]
         set low [expr {$flip ? min($by0, [lindex [dict get $geom($cell) bottom] 1] - 0.25) : $by0}]
         lappend ycs $yc
         set bottom [expr {min($bottom, $yc + $low - $ringgap)}]
     }
 
-    # devices, gates and drains up
-    # centred between the spine fields unless told
+    # devices, centred between the spine fields unless told
     set x [expr {max($ringgap + 0.4 + $margin, ($xright - [rowwidth $devs] + $devgap) / 2)}]
     if {[dict exists $opts start]} {set x [dict get $opts start]}
     set groups {}
@@ -514,7 +509,7 @@ proc row {devs {opts {}}} {
         set xmax [expr {max($xmax, $right + $margin + 0.6)}]
     }
 
-    # sources, quiet drains and the ring down
+    # lower channel: drains, sources and rings, or a flipped row's gates
     set y [expr {$bottom - $margin}]
     set extra [expr {[dict exists $opts extra] ? [dict get $opts extra] : {}}]
     set downy [channel [pairs [uniq [concat [lmap p $pending {lindex $p 2}] $extra]]] m3]
