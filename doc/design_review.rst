@@ -173,12 +173,11 @@ Review of the signed-off channel
 --------------------------------
 
 The signed-off channel was reviewed again, together with the plan of the
-four-speed bank. The table below gives every
-finding with the change made and the run that shows it. R21 to R23 concern
-the drawn core and come with its redrawn layout, and R27 to R30 concern the
-four-speed bank. Neither is built yet, and each is listed in
-signoff/pending. The figures of the runs are in the README and in the
-documents named.
+four-speed bank. The table below gives every finding with the change made
+and the run that shows it. R21 to R23 concern the drawn core and are
+answered by its redrawn layout (doc/layout.rst), and R27 to R30 concern the
+four-speed bank, each listed in signoff/pending. The figures of the runs
+are in the README and in the documents named.
 
 ====  ========  ===========================================  ============================================  ============================================
 No.   Severity  Failing case                                 Fix                                           Covered by
@@ -220,14 +219,18 @@ R20   M         The output hold check was void, run was      Output delays with 
                 timed against 80 ns where the clock gate     carries the 50 ns low phase in its maximum
                 leaves 50 ns, and the fast hold slack is     output delay. The documents call the fast
                 the repair margin.                           hold slack the repair margin.
-R21   S         The Cs0 top plates carry 31 fF, which        Local routing of the Cs0 top plates, under    signoff/pending (offset_sigma, R21)
-                raises the OTA offset's gain to the output.  10 fF, with the redrawn core. Not built yet.
-R22   M         Matching stops at the input pair, and the    Common-centroid sources and sinks, pair       signoff/pending (R22)
-                halves are not mirror images.                dummies and a mirrored half, with the
-                                                             redrawn core. Not built yet.
-R23   M         Guard rings tied at one corner, no p+ ring   Strapped rings, a p+ ring and a shield or     signoff/pending (R23)
-                around the pair's well, no metal5 shield or  keep-out, with the redrawn core. Not built
-                keep-out.                                    yet.
+R21   S         The Cs0 top plates carry 31 fF, which        The Cs0 top plates run down the bank's        doc/layout.rst section 4; signoff/pending
+                raises the OTA offset's gain to the output.  centre gap to their switches under it, open   (offset_sigma)
+                                                             to the shield: 9.82 and 9.56 fF extracted on
+                                                             6d33561.
+R22   M         Matching stops at the input pair, and the    Sources and sinks in ABBA blocks, dummy pair  doc/layout.rst section 5
+                halves are not mirror images.                segments, rows in mirror order and out_n's
+                                                             spine mirroring out_p's: 237.9 and 233.2 fF
+                                                             on 6d33561.
+R23   M         Guard rings tied at one corner, no p+ ring   Rings strapped in metal1 with a tie at each   drc and lvs of signoff/lavets_core.toml;
+                around the pair's well, no metal5 shield or  lower corner, a p+ ring on vss around the     doc/layout.rst section 6
+                keep-out.                                    pair's well, a metal5 shield and a keep-out
+                                                             over its two openings in doc/datasheet.rst.
 R24   M         dc_gain_slow took the level before the step  step_slow settles its level at 1/4 for ten    step_slow at three corners
                 from five samples at 28 % settled.           periods from a 400 ns release and falls to    (coefficient_before printed); unit tests
                                                              1/16 with the input. Each stretch is fitted   fit-4.1 to fit-4.7

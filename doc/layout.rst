@@ -249,13 +249,14 @@ lvs    whole core against its schematic                match
 pex    capacitance only                                written
 =====  ==============================================  ===================
 
-Antenna and density rules are not run. The schematic is the xschem
+Antenna and density rules are not run. Revision f9997b7 tidied the script
+without changing the drawing, and its extraction gives the same figures. The schematic is the xschem
 netlists of the sampler (from the merged bank), the OTA and the CMFB under
 spice/lavets_core.spice. LVS merges parallel fingers, so the split sources,
 sinks and tail match the schematic's single devices.
 
 The planted fault tests/faults/layout_via.patch leaves out the via1 that
-ties the enable inverter's VPWR rail to vdd. On a copy of revision d114c6f
+ties the enable inverter's VPWR rail to vdd. On a copy of revision 186af35
 with it applied, the same run failed LVS on the extra well net.
 tests/faults/ci_unit_missing.patch leaves one fixed Ci unit out of each
 half (CIP_8 and CIN_8) in the schematic and two dummies in their places in
