@@ -262,3 +262,21 @@ tests/faults/ci_unit_missing.patch leaves one fixed Ci unit out of each
 half (CIP_8 and CIN_8) in the schematic and two dummies in their places in
 the bank's map. On a patched copy LVS matched, so coefficient_slow must
 catch it (Ci of 14 units at 1/16).
+
+`signoff sim signoff/lavets_core.toml step_slow --corner tt` on revision
+6e6ad6f (same drawing of the bank and switches, before the shield over the
+right field) printed the figures below. The extracted core and its
+schematic agree within 0.2 %, and both miss coefficient_slow with a fit
+residual of about 25 mV, so the miss lies in the merged circuit and bench
+rather than in the layout. The patched copy of ci_unit_missing moved the
+coefficient further from 1/16.
+
+The table gives the bench's figures for each netlist.
+
+=======================  ===========  ==================  ========  ==========
+Netlist                  coefficient  coefficient_before  dc_gain   fit_rms_mv
+=======================  ===========  ==================  ========  ==========
+extracted core           0.077159     0.24981             0.99302   24.8
+schematic                0.077309     0.24990             0.99326   24.8
+extracted, fault         0.084872     0.26647             0.99290   25.9
+=======================  ===========  ==================  ========  ==========
