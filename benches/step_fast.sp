@@ -18,8 +18,8 @@ lavets 128-period step at the 1/4 speed
 
 .control
 set num_threads=1
-* time step: 1 ns at most (doc/ci_budget.rst)
-tran 0.1n 14.2u 0 1n
+* time step: 5 ns at most (doc/ci_budget.rst section 6)
+tran 0.1n 14.2u 0 5n
 let vod = v(vout_p) - v(vout_n)
 let vid = v(src_p) - v(src_n)
 write step.raw vod vid v(clk)

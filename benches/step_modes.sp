@@ -29,8 +29,8 @@ lavets steps at 1/2 and 1/8 with a speed change in mid-settling
 
 .control
 set num_threads=1
-* time step: 1 ns at most (doc/ci_budget.rst)
-tran 0.1n 10.75u 0 1n
+* time step: 5 ns at most (doc/ci_budget.rst section 6)
+tran 0.1n 10.75u 0 5n
 let vod = v(vout_p) - v(vout_n)
 let vid = v(src_p) - v(src_n)
 write modes.raw vod vid v(clk) v(role4)
