@@ -110,8 +110,10 @@ foreach deck $decks {
 # ---------------------------------------------------------------- parameters
 if {[catch {
     set unit_farads [model_params::unit_farads model_units.txt $sizes]
-    set fast [model_params::coefficient $capacitors $unit_farads fast]
-    set slow [model_params::coefficient $capacitors $unit_farads slow]
+    set slow   [model_params::coefficient $capacitors $unit_farads slow]
+    set eighth [model_params::coefficient $capacitors $unit_farads eighth]
+    set fast   [model_params::coefficient $capacitors $unit_farads fast]
+    set half   [model_params::coefficient $capacitors $unit_farads half]
     set points [model_params::staircase_points model_ota.raw \
         [model_params::staircase_instants $levels $staircase_start $level_time]]
     set table [model_params::transfer_table $points]
@@ -141,8 +143,10 @@ foreach name {MODEL_TABLE_CHARGE MODEL_TABLE_OUTPUT} column {0 1} {
 }
 foreach {name value} [list \
         MODEL_TRANSFER_GAIN  $transfer_gain \
-        MODEL_A_FAST         [dict get $fast a] \
         MODEL_A_SLOW         [dict get $slow a] \
+        MODEL_A_EIGHTH       [dict get $eighth a] \
+        MODEL_A_FAST         [dict get $fast a] \
+        MODEL_A_HALF         [dict get $half a] \
         MODEL_OFFSET         $offset \
         MODEL_SETTLE_ERROR   $settle] {
     puts $parameters [format "localparam real %-20s = %.9g;" $name $value]
@@ -208,12 +212,16 @@ foreach {name format value} [list \
         thd_db              %.2f  $thd \
         thd_model_db        %.2f  $thd_model \
         thd_floor_db        %.2f  $thd_floor \
-        a_fast              %.6f  [dict get $fast a] \
         a_slow              %.6f  [dict get $slow a] \
+        a_eighth            %.6f  [dict get $eighth a] \
+        a_fast              %.6f  [dict get $fast a] \
+        a_half              %.6f  [dict get $half a] \
         a_slow_p            %.6f  [dict get $slow a_p] \
         a_slow_n            %.6f  [dict get $slow a_n] \
-        cs_fast_ff          %.2f  [expr {1e15 * [dict get $fast cs]}] \
         cs_slow_ff          %.2f  [expr {1e15 * [dict get $slow cs]}] \
+        cs_eighth_ff        %.2f  [expr {1e15 * [dict get $eighth cs]}] \
+        cs_fast_ff          %.2f  [expr {1e15 * [dict get $fast cs]}] \
+        cs_half_ff          %.2f  [expr {1e15 * [dict get $half cs]}] \
         ci_ff               %.2f  [expr {1e15 * [dict get $slow ci]}] \
         gain                %.1f  [dict get $curve gain] \
         gain_db             %.2f  [expr {20 * log10([dict get $curve gain])}] \

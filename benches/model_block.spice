@@ -6,12 +6,14 @@
 * in the p2 phase that first carries the new input. The bias has settled
 * well within the 400 ns of reset.
 
-.param speed_level = {vdd}
-.param speed_final = {speed_level}
-.param step        = 0.5
-.param input_cm    = {vdd/2}
-.param release     = 400n
-.param step_time   = 775n
+.param speed_level  = {vdd}
+.param speed_final  = {speed_level}
+.param double_level = 0
+.param double_final = {double_level}
+.param step         = 0.5
+.param input_cm     = {vdd/2}
+.param release      = 400n
+.param step_time    = 775n
 
 .include $ROOT/benches/core_fixture.spice
 

@@ -5,12 +5,14 @@
 * output starts from part way to -0.5 V. The model starts from the same
 * reset, so it need not have settled.
 
-.param speed_level = {vdd}
-.param speed_final = {speed_level}
-.param step        = 1.0
-.param input_cm    = {vdd/2}
-.param release     = 700n
-.param step_time   = 975n
+.param speed_level  = {vdd}
+.param speed_final  = {speed_level}
+.param double_level = 0
+.param double_final = {double_level}
+.param step         = 1.0
+.param input_cm     = {vdd/2}
+.param release      = 700n
+.param step_time    = 975n
 
 .include $ROOT/benches/core_fixture.spice
 

@@ -4,12 +4,14 @@
 * The timing of model_step.spice at the other speed. The three updates
 * before the step take the output only 0.09 V toward -0.5 V.
 
-.param speed_level = 0
-.param speed_final = {speed_level}
-.param step        = 1.0
-.param input_cm    = {vdd/2}
-.param release     = 700n
-.param step_time   = 975n
+.param speed_level  = 0
+.param speed_final  = {speed_level}
+.param double_level = 0
+.param double_final = {double_level}
+.param step         = 1.0
+.param input_cm     = {vdd/2}
+.param release      = 700n
+.param step_time    = 975n
 
 .include $ROOT/benches/core_fixture.spice
 

@@ -33,30 +33,36 @@ module model_tb;
     lavets_channel_model #(
         .TABLE_POINTS(MODEL_TABLE_POINTS), .TABLE_CHARGE(MODEL_TABLE_CHARGE),
         .TABLE_OUTPUT(MODEL_TABLE_OUTPUT), .TRANSFER_GAIN(MODEL_TRANSFER_GAIN),
-        .A_FAST(MODEL_A_FAST), .A_SLOW(MODEL_A_SLOW), .OFFSET(MODEL_OFFSET),
+        .A_SLOW(MODEL_A_SLOW), .A_EIGHTH(MODEL_A_EIGHTH), .A_FAST(MODEL_A_FAST),
+        .A_HALF(MODEL_A_HALF), .OFFSET(MODEL_OFFSET),
         .SETTLE_ERROR(MODEL_SETTLE_ERROR), .BIAS_READY_NS(245.0)
     ) step_model (
-        .vdd, .vss(0.0), .clk, .enable, .speed(1'b1), .vin_p(step_p), .vin_n(step_n),
+        .vdd, .vss(0.0), .clk, .enable, .speed(1'b1), .double_speed(1'b0),
+        .vin_p(step_p), .vin_n(step_n),
         .vout_p(step_out_p), .vout_n(step_out_n), .ready(step_ready)
     );
 
     lavets_channel_model #(
         .TABLE_POINTS(MODEL_TABLE_POINTS), .TABLE_CHARGE(MODEL_TABLE_CHARGE),
         .TABLE_OUTPUT(MODEL_TABLE_OUTPUT), .TRANSFER_GAIN(MODEL_TRANSFER_GAIN),
-        .A_FAST(MODEL_A_FAST), .A_SLOW(MODEL_A_SLOW), .OFFSET(MODEL_OFFSET),
+        .A_SLOW(MODEL_A_SLOW), .A_EIGHTH(MODEL_A_EIGHTH), .A_FAST(MODEL_A_FAST),
+        .A_HALF(MODEL_A_HALF), .OFFSET(MODEL_OFFSET),
         .SETTLE_ERROR(MODEL_SETTLE_ERROR), .BIAS_READY_NS(245.0)
     ) slow_model (
-        .vdd, .vss(0.0), .clk, .enable, .speed(1'b0), .vin_p(step_p), .vin_n(step_n),
+        .vdd, .vss(0.0), .clk, .enable, .speed(1'b0), .double_speed(1'b0),
+        .vin_p(step_p), .vin_n(step_n),
         .vout_p(slow_out_p), .vout_n(slow_out_n), .ready(slow_ready)
     );
 
     lavets_channel_model #(
         .TABLE_POINTS(MODEL_TABLE_POINTS), .TABLE_CHARGE(MODEL_TABLE_CHARGE),
         .TABLE_OUTPUT(MODEL_TABLE_OUTPUT), .TRANSFER_GAIN(MODEL_TRANSFER_GAIN),
-        .A_FAST(MODEL_A_FAST), .A_SLOW(MODEL_A_SLOW), .OFFSET(MODEL_OFFSET),
+        .A_SLOW(MODEL_A_SLOW), .A_EIGHTH(MODEL_A_EIGHTH), .A_FAST(MODEL_A_FAST),
+        .A_HALF(MODEL_A_HALF), .OFFSET(MODEL_OFFSET),
         .SETTLE_ERROR(MODEL_SETTLE_ERROR), .BIAS_READY_NS(245.0)
     ) sine_model (
-        .vdd, .vss(0.0), .clk, .enable, .speed(1'b1), .vin_p(sine_p), .vin_n(sine_n),
+        .vdd, .vss(0.0), .clk, .enable, .speed(1'b1), .double_speed(1'b0),
+        .vin_p(sine_p), .vin_n(sine_n),
         .vout_p(sine_out_p), .vout_n(sine_out_n), .ready(sine_ready)
     );
 

@@ -20,28 +20,30 @@ module sequencer_bench;
 
     // ---------------------------------------------------------------- channel
 
-    logic clk    = 1'b0;
+    logic clk          = 1'b0;
     logic enable;
-    logic speed  = 1'b0;
-    real  vdd    = 1.8;
-    real  vss    = 0.0;
-    real  vin_p  = 0.9;
-    real  vin_n  = 0.9;
+    logic speed        = 1'b0;
+    logic double_speed = 1'b0;
+    real  vdd          = 1.8;
+    real  vss          = 0.0;
+    real  vin_p        = 0.9;
+    real  vin_n        = 0.9;
     real  vout_p;
     real  vout_n;
     wire  ready;
 
     lavets_channel_model #(.RESET_PERIODS(RESET_PERIODS)) dut (
-        .vdd    (vdd),
-        .vss    (vss),
-        .clk    (clk),
-        .enable (enable),
-        .speed  (speed),
-        .vin_p  (vin_p),
-        .vin_n  (vin_n),
-        .vout_p (vout_p),
-        .vout_n (vout_n),
-        .ready  (ready)
+        .vdd          (vdd),
+        .vss          (vss),
+        .clk          (clk),
+        .enable       (enable),
+        .speed        (speed),
+        .double_speed (double_speed),
+        .vin_p        (vin_p),
+        .vin_n        (vin_n),
+        .vout_p       (vout_p),
+        .vout_n       (vout_n),
+        .ready        (ready)
     );
 
     always #(PERIOD / 2) clk = ~clk;

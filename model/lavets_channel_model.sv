@@ -8,8 +8,10 @@ module lavets_channel_model #(
     parameter logic [32*TABLE_POINTS-1:0] TABLE_CHARGE = {-32'sd1000000000, 32'sd1000000000},
     parameter logic [32*TABLE_POINTS-1:0] TABLE_OUTPUT = {-32'sd1000000000, 32'sd1000000000},
     parameter real TRANSFER_GAIN  = 1.0,
-    parameter real A_FAST         = 0.25,
     parameter real A_SLOW         = 0.0625,
+    parameter real A_EIGHTH       = 0.125,
+    parameter real A_FAST         = 0.25,
+    parameter real A_HALF         = 0.5,
     parameter real OFFSET         = 0.0,
     parameter real SETTLE_ERROR   = 0.0,
     parameter real BIAS_READY_NS  = 200.0
@@ -19,6 +21,7 @@ module lavets_channel_model #(
     input  logic clk,
     input  logic enable,
     input  logic speed,
+    input  logic double_speed,
     input  real  vin_p,
     input  real  vin_n,
     output real  vout_p,
@@ -33,7 +36,11 @@ module lavets_channel_model #(
     realtime     enable_edge;
     logic        run;
     logic        reset;
-    logic        period_fast;
+    logic        speed_first;
+    logic        speed_second;
+    logic        double_first;
+    logic        double_second;
+    logic [1:0]  period_code;
     real         charge;
     real         next_output;
     real         output_held;
@@ -104,9 +111,29 @@ module lavets_channel_model #(
         return TRANSFER_GAIN * (y0 + (y1 - y0) * (state - u0) / (u1 - u0));
     endfunction
 
-    // speed of the period, taken at its rising clk edge
+    // speed pins through the clock generator's two stages on the falling
+    // clk edge, cleared while run is low. The circuit clears them at once,
+    // which no transfer can tell apart from a clear on the next edge.
+    always @(negedge clk) begin
+        if (run !== 1'b1) begin
+            speed_first   <= 1'b0;
+            speed_second  <= 1'b0;
+            double_first  <= 1'b0;
+            double_second <= 1'b0;
+        end else begin
+            speed_first   <= speed;
+            speed_second  <= speed_first;
+            double_first  <= double_speed;
+            double_second <= double_first;
+        end
+    end
+
+    // code of the period, taken at its rising clk edge, where the circuit's
+    // role flip-flops take it on the fall of p2e. In reset the circuit
+    // loads them on each fall of p1 instead, from the same second stage,
+    // so the first period after reset follows the same rule.
     always @(posedge clk) begin
-        period_fast <= speed;
+        period_code <= {speed_second, double_second};
         output_held <= next_output;
     end
 
@@ -121,7 +148,9 @@ module lavets_channel_model #(
             charge      <= 0.0;
             next_output <= 0.0;
         end else begin
-            a            = (period_fast === 1'b1) ? A_FAST : A_SLOW;
+            a            = (period_code === 2'b11) ? A_HALF
+                         : (period_code === 2'b10) ? A_FAST
+                         : (period_code === 2'b01) ? A_EIGHTH : A_SLOW;
             target       = (1.0 - a) * charge + a * (vin_p - vin_n + OFFSET);
             settled      = target - SETTLE_ERROR * (target - charge);
             charge      <= settled;

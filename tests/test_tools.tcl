@@ -817,6 +817,18 @@ test model-1.11 {an unknown speed fails} -body {
     model_params::coefficient [model_params::sampler_capacitors $sampler] $units_40f quarter
 } -returnCodes error -match glob -result {*slow, eighth, fast or half*}
 
+test model-1.12 {a group whose plates hold no unit in one half fails} -body {
+    set capacitors [model_params::sampler_capacitors $sampler]
+    set units {}
+    foreach unit [dict get $capacitors units] {
+        if {[lsort [lrange $unit 0 1]] ne {bottom_g4_n top_g4_n}} {
+            lappend units $unit
+        }
+    }
+    dict set capacitors units $units
+    model_params::coefficient $capacitors $units_40f slow
+} -returnCodes error -match glob -result {*no MIM unit between top_g4_n and bottom_g4_n*}
+
 test model-1.5 {a unit size with no measured capacitance fails} -body {
     model_params::coefficient [model_params::sampler_capacitors $sampler] [dict create {5.0 5.0} 50e-15] fast
 } -returnCodes error -match glob -result {*no measured capacitance*}

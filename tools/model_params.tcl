@@ -152,6 +152,24 @@ proc model_params::coefficient {capacitors unit_farads speed} {
         }
         lappend pairs [list $a $b [expr {$count * [dict get $unit_farads $key]}]]
     }
+
+    # Each plate pair must hold MIM units in both halves, or a renamed net
+    # would drop its group out of the ratio without a word.
+    foreach half {p n} {
+        foreach {top bottom} {top bottom top_g1 bottom_g1 top_g2 bottom_g2 top_g4 bottom_g4} {
+            set plates [lsort [list ${top}_$half ${bottom}_$half]]
+            set found 0
+            foreach pair $pairs {
+                if {[lsort [lrange $pair 0 1]] eq $plates} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                error "no MIM unit between ${top}_$half and ${bottom}_$half"
+            }
+        }
+    }
+
     foreach wire [dict get $capacitors wires] {
         lappend pairs $wire
     }

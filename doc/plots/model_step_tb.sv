@@ -32,7 +32,8 @@ module model_step_tb;
         .A_FAST(MODEL_A_FAST), .A_SLOW(MODEL_A_SLOW), .OFFSET(MODEL_OFFSET),
         .SETTLE_ERROR(MODEL_SETTLE_ERROR), .BIAS_READY_NS(245.0)
     ) fast_model (
-        .vdd(MODEL_VDD), .vss(0.0), .clk, .enable, .speed(1'b1), .vin_p(step_p), .vin_n(step_n),
+        .vdd(MODEL_VDD), .vss(0.0), .clk, .enable, .speed(1'b1), .double_speed(1'b0),
+        .vin_p(step_p), .vin_n(step_n),
         .vout_p(fast_p), .vout_n(fast_n), .ready(fast_ready)
     );
 
@@ -42,7 +43,8 @@ module model_step_tb;
         .A_FAST(MODEL_A_FAST), .A_SLOW(MODEL_A_SLOW), .OFFSET(MODEL_OFFSET),
         .SETTLE_ERROR(MODEL_SETTLE_ERROR), .BIAS_READY_NS(245.0)
     ) slow_model (
-        .vdd(MODEL_VDD), .vss(0.0), .clk, .enable, .speed(1'b0), .vin_p(step_p), .vin_n(step_n),
+        .vdd(MODEL_VDD), .vss(0.0), .clk, .enable, .speed(1'b0), .double_speed(1'b0),
+        .vin_p(step_p), .vin_n(step_n),
         .vout_p(slow_p), .vout_n(slow_n), .ready(slow_ready)
     );
 
