@@ -24,7 +24,9 @@ module model_tb;
     logic enable;
     real  step_p, step_n, sine_p, sine_n;
     real  step_out_p, step_out_n, slow_out_p, slow_out_n, sine_out_p, sine_out_n;
-    logic step_ready, slow_ready, sine_ready;
+    logic step_ready, slow_ready, sine_ready, code_ready;
+    logic code_speed, code_double;
+    real  code_out_p, code_out_n;
     int   step_file, slow_file, sine_file;
     int   failures;
 
@@ -65,6 +67,48 @@ module model_tb;
         .vin_p(sine_p), .vin_n(sine_n),
         .vout_p(sine_out_p), .vout_n(sine_out_n), .ready(sine_ready)
     );
+
+    // The code moves from 11 to 00 at 610 ns, between the last two falling
+    // edges before the release, so the first period after reset runs at 1/2
+    // and the second at 1/16, as the clkgen bench shows the role lines do.
+    lavets_channel_model #(
+        .TABLE_POINTS(MODEL_TABLE_POINTS), .TABLE_CHARGE(MODEL_TABLE_CHARGE),
+        .TABLE_OUTPUT(MODEL_TABLE_OUTPUT), .TRANSFER_GAIN(MODEL_TRANSFER_GAIN),
+        .A_SLOW(MODEL_A_SLOW), .A_EIGHTH(MODEL_A_EIGHTH), .A_FAST(MODEL_A_FAST),
+        .A_HALF(MODEL_A_HALF), .OFFSET(MODEL_OFFSET),
+        .SETTLE_ERROR(MODEL_SETTLE_ERROR), .BIAS_READY_NS(245.0)
+    ) code_model (
+        .vdd, .vss(0.0), .clk, .enable, .speed(code_speed), .double_speed(code_double),
+        .vin_p(step_p), .vin_n(step_n),
+        .vout_p(code_out_p), .vout_n(code_out_n), .ready(code_ready)
+    );
+
+    initial begin
+        real x;
+        real first;
+        real second;
+        code_speed  = 1'b1;
+        code_double = 1'b1;
+        #610;
+        code_speed  = 1'b0;
+        code_double = 1'b0;
+
+        // charge after the first two transfers, at 750 and 850 ns
+        #(RELEASE_NS + 51.0 - $realtime);
+        x      = step_p - step_n + MODEL_OFFSET;
+        first  = MODEL_A_HALF * x * (1.0 - MODEL_SETTLE_ERROR);
+        if (code_model.charge - first > 1e-9 || first - code_model.charge > 1e-9) begin
+            $display("model_tb: first period after reset holds %.6f V, not %.6f V", code_model.charge, first);
+            failures++;
+        end
+        #(PERIOD_NS);
+        second = (1.0 - MODEL_A_SLOW) * first + MODEL_A_SLOW * x;
+        second = second - MODEL_SETTLE_ERROR * (second - first);
+        if (code_model.charge - second > 1e-9 || second - code_model.charge > 1e-9) begin
+            $display("model_tb: second period after reset holds %.6f V, not %.6f V", code_model.charge, second);
+            failures++;
+        end
+    end
 
     // clock, high first as in the transistor fixture
     initial begin
