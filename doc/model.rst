@@ -31,7 +31,10 @@ TABLE_POINTS        2           points of the transfer table
 TABLE_CHARGE        -1 V, 1 V   charge state u of each point, rising
 TABLE_OUTPUT        -1 V, 1 V   differential output T(u) of each point
 TRANSFER_GAIN       1           g, gain applied after the table
-A_FAST, A_SLOW      1/4, 1/16   coefficient a at speed 1 and 0
+A_SLOW              1/16        coefficient a at speed 0, double_speed 0
+A_EIGHTH            1/8         coefficient a at speed 0, double_speed 1
+A_FAST              1/4         coefficient a at speed 1, double_speed 0
+A_HALF              1/2         coefficient a at speed 1, double_speed 1
 OFFSET              0 V         output offset, differential
 SETTLE_ERROR        0           share of each p2 transfer left unsettled
 BIAS_READY_NS       200 ns      bias start-up time from enable
@@ -56,10 +59,20 @@ Timing follows the circuit. The input is sampled at the falling clk edge
 (the end of p1), the transfer is computed there, and the new output is
 driven from the next rising edge, so it holds for a whole period and is
 valid through the sample phase. It should be read at the falling edge,
-as the ADC does. The speed is taken at each rising edge and holds for that
-period. While reset is asserted the charge is cleared and both outputs sit
-at (vdd + vss)/2. Reset is released on a rising edge and the first transfer
-follows at the falling edge of the same period.
+as the ADC does. While reset is asserted the charge is cleared and both
+outputs sit at (vdd + vss)/2. Reset is released on a rising edge and the
+first transfer follows at the falling edge of the same period.
+
+speed and double_speed pass two stages on the falling clk edge while run
+is high, as they do in the clock generator, and the code in the second
+stage is taken at each rising edge and holds for that period. The
+circuit's role flip-flops take it on the fall of p2e, about 1 ns after
+that edge. A period therefore runs at the code that the pins held at the
+falling edge 150 ns before it starts, and the first period after reset
+follows the same rule, because in reset the circuit loads its role
+flip-flops on each fall of p1 from the same second stage (doc/sequencer.rst
+section 7). The clkgen bench checks that rule on transistors for every
+period, the first after reset included.
 
 The model runs in Icarus (iverilog -g2012) with the kit's functional cell
 models, which the sequencer's clock gate needs. `make lint-model` compiles
@@ -121,15 +134,30 @@ zero output and is not used by the model.
 2.2 Coefficients
 ~~~~~~~~~~~~~~~~
 
-The coefficient comes from the extracted sampler in $SIGNOFF_NETLIST. Each
-MIM unit is given the capacitance that the kit's model has at the corner,
-measured in the OTA deck, and each wire capacitor its extracted value. For
-each half, Cs sums what joins the summing side (summing node and the Cs top
-plates connected in p2) to the Cs bottom plates, and Ci what joins it to
-the output. A capacitor to the other half's far side counts against the
-ratio. The switched units count at the fast speed only. Each half averages
-with its own a, and the differential output with their mean, so a is the
-mean of the halves' Cs / (Cs + Ci).
+The four coefficients come from the extracted sampler in
+$SIGNOFF_NETLIST. Each MIM unit is given the capacitance that the kit's
+model has at the corner, measured in the OTA deck, and each wire capacitor
+its extracted value. For each half, Cs sums what joins the summing side to
+the bottom plates of Cs0 and of the groups in the sampling role, and Ci
+what joins it to the output and to the bottom plates of the groups in the
+integrating role. The summing side is the summing node and every top
+plate, since each group's top plate joins the summing node in p2 in either
+role. A capacitor to the other half's far side counts against the ratio.
+Each half averages with its own a, and the differential output with their
+mean, so a is the mean of the halves' Cs / (Cs + Ci). The groups are found
+by their plate nets (top_g1_p and bottom_g1_p for G1, and so on), and the
+bench fails if any plate pair holds no MIM unit in either half.
+
+The codes and the groups that sample are listed below.
+
+=====  ============  ===============  ==============
+speed  double_speed  Sampling groups  Parameter
+=====  ============  ===============  ==============
+0      0             none             A_SLOW
+0      1             G1               A_EIGHTH
+1      0             G1, G2           A_FAST
+1      1             G1, G2, G4       A_HALF
+=====  ============  ===============  ==============
 
 2.3 Short step
 ~~~~~~~~~~~~~~
@@ -160,6 +188,14 @@ before each falling clk edge, over 64 periods. step_error_fast_pct and
 step_error_slow_pct are the largest differences over those 64 samples at
 1/4 and at 1/16, in percent of the 1 V step, and step_error_pct is the
 larger of the two.
+
+A fourth instance in the same testbench takes the code 11 until 610 ns and
+00 after it, between the last two falling edges before the release of
+reset. The testbench fails unless its first transfer after the release
+uses A_HALF and its second A_SLOW, which is what the clkgen bench shows
+the role lines doing on transistors (doc/sequencer.rst section 7). A model
+that took the code from the pins at the rising edge, or through one stage,
+failed this check in Icarus on the parameters of the run in section 3.1.
 
 The row now sees A_SLOW. A model with A_SLOW raised by 10 % (0.068580)
 gave a step_error_slow_pct of 1.8538 against the transistors at tt, where
@@ -276,6 +312,50 @@ time. At ss_1v62_m40C the OTA staircase took 13 s, the short step 2.6
 minutes, the step at 1/16 after it 8.4 minutes and the step at 1/4 beside
 them 8.5 minutes, so the bench now takes about 20 CPU minutes a corner.
 None of this was measured on an idle machine.
+
+3.1 Binary bank
+~~~~~~~~~~~~~~~
+
+The sampler's binary bank (Cs0, G1, G2, G4 and eight fixed Ci units a
+half) has no layout yet, so the bench was run on schematics, once at tt,
+with
+
+    signoff sim signoff/lavets.toml model --corner tt --schematic -j 2 --out build/sim_model
+
+on the tree of revision d68e07c. With no wire capacitors the four
+coefficients are the unit ratios exactly. The figures that the bench
+printed are listed below, all from schematics except the model's own.
+
+=======================  ==========  ================================
+Figure                   tt          Source
+=======================  ==========  ================================
+step_error_pct           0.0266      model against schematic, 1 % max
+step_error_fast_pct      0.0266      model against schematic, 1/4
+step_error_slow_pct      0.0256      model against schematic, 1/16
+thd_db                   -103.58     model, -46 dB max (stretch)
+a_slow                   0.062500    schematic capacitances
+a_eighth                 0.125000    schematic capacitances
+a_fast                   0.250000    schematic capacitances
+a_half                   0.500000    schematic capacitances
+cs_slow_ff               53.05       schematic capacitances
+cs_eighth_ff             106.09      schematic capacitances
+cs_fast_ff               212.18      schematic capacitances
+cs_half_ff               424.36      schematic capacitances
+ci_ff                    795.68      schematic capacitances, at 1/16
+gain_db                  68.42       schematic OTA staircase
+transfer_gain            1.000045    short step and table
+offset_mv                0.0026      schematic short step
+settle_error_ppm         15.93       schematic short step
+short_dc_gain            0.99966     schematic short step
+short_a_fast             0.24973     schematic short step, a check
+final_transistor_v       0.49989     schematic, 64th period at 1/4
+final_model_v            0.49982     model, 64th period at 1/4
+final_transistor_slow_v  0.49022     schematic, 64th period at 1/16
+final_model_slow_v       0.49037     model, 64th period at 1/16
+=======================  ==========  ================================
+
+The compared steps still run at 1/4 and at 1/16 with double_speed low, so
+the coefficients at 1/8 and 1/2 are not yet compared with transistors.
 
 4 Distortion on transistors
 ---------------------------

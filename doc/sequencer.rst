@@ -253,3 +253,205 @@ because every flip-flop is held clear while enable is low and no output
 moves. Both slips are now [[fault]] entries aimed at sequencer_bench
 (tests/faults/sequencer_bias_clear.patch and
 tests/faults/sequencer_open_gate.patch), beside the early ready.
+
+7 Clock generator
+-----------------
+
+The clock generator (xschem/lavets_clkgen.sch) makes the two
+non-overlapping phase families of the switched-capacitor core from clk,
+drives the core's reset, and sets the coefficient through three static
+role lines. It is built from sky130_fd_sc_hd cells and is simulated on
+transistors in every channel deck. Its ports are listed below.
+
+=============================  =========  ==============================================
+Port                           Direction  Description
+=============================  =========  ==============================================
+clk                            input      10 MHz clock, high in the sample phase
+run                            input      from the sequencer, starts the phases
+speed, double_speed            input      coefficient code, asynchronous
+reset_in                       input      from the sequencer
+reset, reset_b                 output     core reset and its complement
+p1, p1_b, p1e                  output     sample phase, complement and early copy
+p2, p2_b, p2e                  output     transfer phase, complement and early copy
+role1, role2, role4            output     group G1, G2 or G4 in the sampling role when high
+role1_b, role2_b, role4_b      output     complements of the role lines
+=============================  =========  ==============================================
+
+7.1 Phases
+~~~~~~~~~~
+
+Each family starts only after the other family's main phase (p1 or p2) has
+fallen at its load, so the output drivers lie inside the non-overlap loop.
+The early copies p1e and p2e open at least 0.5 ns before their main phase,
+and the gap between the families is at least 1 ns at the fast corner. The
+p2 family is held low while reset is high. While run is low no phase
+toggles, although clk keeps running.
+
+7.2 Role lines
+~~~~~~~~~~~~~~
+
+A group in the sampling role switches like Cs0, and a group in the
+integrating role sits in parallel with the fixed Ci. The role lines follow
+the code as listed below.
+
+=====  ============  =====  =====  =====  ====
+speed  double_speed  role1  role2  role4  a
+=====  ============  =====  =====  =====  ====
+0      0             0      0      0      1/16
+0      1             1      0      0      1/8
+1      0             1      1      0      1/4
+1      1             1      1      1      1/2
+=====  ============  =====  =====  =====  ====
+
+speed and double_speed each pass two sky130_fd_sc_hd__dfrtp_1 stages on
+the fall of clk, taken after the run gate so that nothing toggles in
+power-down. The role flip-flops read only the second stage, through an
+or2 for role1 and an and2 for role4, and are clocked by the fall of p2e.
+A group therefore changes role while its top plate is off the summing node
+and its bottom plate still follows the output, which carries the right
+charge in either direction. A period runs at the code that the pins held
+at the fall of clk 150 ns before it starts, which is the code in the second
+stage at the fall of p2e before it.
+
+p2e does not run while reset is high, and there the role flip-flops are
+clocked by the fall of p1 instead (an a21oi gate forms the role clock from
+p2e, p1 and the buffered reset). That edge comes a few gate delays after
+the synchronizer has moved on the fall of clk, so through the following
+clk-high half the role lines already equal the second stage. The
+sequencer releases reset on a rising clk edge, inside that half, and the
+extra role clock edge that the release gives while p1 is high reloads the
+value that the role flip-flops already hold. No role line can therefore
+move while p1e or p1 is high, and the first period after reset follows the
+same rule as every other period. While run is low every flip-flop is
+cleared, and each group sits in the integrating role (a = 1/16).
+
+The role flip-flops drive the lines from their own Q and Q_N outputs
+(sky130_fd_sc_hd__dfrbp_1 for role1 and role2, dfrbp_2 for role4). The
+estimated gate loads with wiring are 40 fF on role1 and role1_b, 75 fF on
+role2 and role2_b and 150 fF on role4 and role4_b, and the schematic adds
+its 10 fF wire estimate to each output.
+
+7.3 Cells
+~~~~~~~~~
+
+The role lines replace the gated phase copies (p1g, p1g_b, p1eg, p2g,
+p2g_b, p2eg) and the hold lines, with the speed flip-flop, its retiming
+gate and every driver that served only them. The kit cells and their
+transistors are compared below, counted from the netlists of `make
+netlists` with each cell expanded from the kit's SPICE models.
+
+=========================  =====  ===========  ============================================
+Netlist                    Cells  Transistors  Cells clocked or switched every period
+=========================  =====  ===========  ============================================
+revision 97e4339           37     290          phase chains and drivers, the speed flip-flop
+                                               and its a21o, and at speed 1 the six gated
+                                               drivers (and2_2, nand2_4, and3_2)
+revision 50ddc31           36     406          phase chains and drivers, four dfrtp_1, three
+                                               dfrbp and the a21oi role clock
+=========================  =====  ===========  ============================================
+
+Seven flip-flops are now clocked every period in place of one, while the
+gated drivers, whose outputs swung 100 fF each period at speed 1, are
+gone. The role lines themselves move only when the code changes.
+
+The simulation time follows the transistor count. Scratch decks of the
+clock generator alone with its loads, at tt and speed 1, ran 2.5 us with a
+largest time step of 1 ns, as the step decks do. The netlist of 97e4339
+took 34.7 s of analysis time in 25415 iterations and that of 50ddc31 45.6
+s in 24174, run side by side on the shared machine. Run one after the
+other they took 28.1 and 48.4 s. The clock generator therefore costs
+about 30 to 70 % more time a run than before, which none of the CI
+figures in doc/ci_budget.rst include yet. None of this was measured on an
+idle machine.
+
+7.4 Testbench
+~~~~~~~~~~~~~
+
+benches/clkgen.sp drives clk through a kit buffer and loads every output
+with its estimated gate load with wiring: 150 fF on p1, p1_b, p2, p2_b,
+reset and reset_b, 100 fF on p1e and p2e, and the role loads of section
+7.2. Run rises in the first p1 and falls in the last p2. Reset is released
+10 ns into a p1, later than the sequencer does it, so that the role
+clock's extra edge at the release falls while p1 is high. The pins hold 11
+and then 00 in reset, the second change landing between the two falls of
+clk before the release, so that the first period after reset must still
+run at 11. They then go through every change between the four codes, each
+once. The changes land inside p1, 0.2 ns before and after both clk edges,
+and split across a fall of clk, with speed moving 0.2 ns before it and
+double_speed 0.2 ns after it (or the other way round), which gives one
+period of the code between. The figures are listed below. Times are taken
+where a line crosses half the supply unless the table says otherwise.
+
+==============  ===========================================================
+Figure          Meaning
+==============  ===========================================================
+nonoverlap_ns   smallest gap between the families, at two falls and two
+                rises of clk
+early_ns        smallest lead of p1e or p2e over both halves of its
+                bottom-plate gate
+role_margin_ns  smallest time from a role line or complement coming within
+                10 % of its final level to the next rise of p1e, over every
+                change while running
+role_glitches   role-line crossings while p1e or p1 is above 10 % of the
+                supply
+role_changes    role-line crossings while running (52 expected)
+role_errors     p1 phases whose role lines differ from the code sampled on
+                the fall of clk 150 ns before the period starts (a pin within
+                1 ns of that fall may be taken either way)
+reset_hold_ok   1 if p2 and p2e stay low and p2_b high while reset is high
+stopped_ok      1 if no phase moves and every role line is cleared once run
+                is low
+power_uw        supply power over two periods at a steady code, loads
+                included
+==============  ===========================================================
+
+The bench fails if any measure finds no event or the count of role-line
+changes is not 52.
+
+7.5 Results
+~~~~~~~~~~~
+
+The figures below are from the schematic of revision 13a2a33 (the clock
+generator of 50ddc31 and the bench of 13a2a33), one corner a run, with
+
+    signoff sim signoff/lavets.toml clkgen --corner C --out DIR
+
+at the three locked corners (DIR build/sim_clkgen_tt, build/sim_clkgen and
+build/sim_clkgen_ff), and with `signoff sim sweeps/crossings.toml clkgen
+--corner C` at two crossed corners, ss_1v98_m40C (the least gap of
+doc/crossings.rst section 3.5) and sf_1v62_m40C. The other eight
+crossings were not run on this clock generator.
+
+==================  =============  ========  ==============  =============  ===========  ========
+Corner              nonoverlap_ns  early_ns  role_margin_ns  role_glitches  role_errors  power_uw
+==================  =============  ========  ==============  =============  ===========  ========
+tt                  2.221          1.070     2.114           0              0            37.0
+ss_1v62_m40C        1.804          0.970     0.964           0              0            29.7
+ff_1v98_85C         1.610          0.767     1.501           0              0            46.1
+ss_1v98_m40C        1.224          0.597     0.635           0              0            53.9
+sf_1v62_m40C        3.273          1.880     3.489           0              0            29.4
+==================  =============  ========  ==============  =============  ===========  ========
+
+Every run counted 52 role-line changes and gave reset_hold_ok and
+stopped_ok of 1. The smallest role margin belongs to role2_b at every
+corner, the Q_N output of a dfrbp_1 into 85 fF, which comes within 10 % of
+its level 1.28 ns after crossing half the supply at ss_1v62_m40C. role4
+and role4_b on the dfrbp_2 take 1.21 ns there, and role1 and role1_b
+0.76 ns.
+
+Revision aae5a16 gave a gap of 2.273, 1.916 and 1.667 ns and a lead of
+1.104, 1.011 and 0.796 ns at the three locked corners and 3.392 and
+1.912 ns at sf_1v62_m40C, and revision bfe1135 gave 1.292 and 0.632 ns at
+ss_1v98_m40C (doc/crossings.rst section 3.5). Both now fall by 0.03 to 0.12 ns. The least margin of all, 0.635 ns
+at ss_1v98_m40C, is where the lead and gap that the role lines settle in
+are shortest. The early and late taps no longer carry the inputs of the
+gated copies and switch sooner. That is the likely cause, but it was not
+run apart. The power is not comparable with that of the earlier bench, whose
+gated drivers switched every period at speed 1.
+
+The sequencer's transistor deck (benches/sequencer_tr.sp, which now also
+requires the role lines to stay low in power-down) gave bias_to_ready_ns
+470.67, reset_periods 3 and powerdown_ok 1 at tt with the clock generator
+of 50ddc31 (`signoff sim signoff/lavets.toml sequencer_tr --corner tt
+--out build/sim_sequencer_tr`, synthesized sequencer and schematic clock
+generator), as before the change.
