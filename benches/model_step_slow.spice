@@ -19,8 +19,8 @@
 
 .control
 set num_threads=1
-* time step: 1 ns at most (doc/ci_budget.rst)
-tran 0.1n 7.46u 0 1n
+* time step: 5 ns at most (doc/ci_budget.rst section 6)
+tran 0.1n 7.46u 0 5n
 let vod = v(vout_p) - v(vout_n)
 let vid = v(src_p) - v(src_n)
 write model_step_slow.raw vod vid v(clk)
