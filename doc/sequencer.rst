@@ -418,9 +418,9 @@ generator of 50ddc31 and the bench of 13a2a33), one corner a run, with
 
 at the three locked corners (DIR build/sim_clkgen_tt, build/sim_clkgen and
 build/sim_clkgen_ff), and with `signoff sim sweeps/crossings.toml clkgen
---corner C` at two crossed corners, ss_1v98_m40C (the least gap of
-doc/crossings.rst section 3.5) and sf_1v62_m40C. The other eight
-crossings were not run on this clock generator.
+--corner C` at four crossed corners, among them ss_1v98_m40C, the least
+gap of doc/crossings.rst section 3.5. The other six crossings were not run
+on this clock generator.
 
 ==================  =============  ========  ==============  =============  ===========  ========
 Corner              nonoverlap_ns  early_ns  role_margin_ns  role_glitches  role_errors  power_uw
@@ -430,6 +430,8 @@ ss_1v62_m40C        1.804          0.970     0.964           0              0   
 ff_1v98_85C         1.610          0.767     1.501           0              0            46.1
 ss_1v98_m40C        1.224          0.597     0.635           0              0            53.9
 sf_1v62_m40C        3.273          1.880     3.489           0              0            29.4
+ff_1v98_m40C        1.431          0.710     1.265           0              0            44.9
+fs_1v98_85C         1.882          0.796     1.705           0              0            45.6
 ==================  =============  ========  ==============  =============  ===========  ========
 
 Every run counted 52 role-line changes and gave reset_hold_ok and
@@ -440,14 +442,16 @@ and role4_b on the dfrbp_2 take 1.21 ns there, and role1 and role1_b
 0.76 ns.
 
 Revision aae5a16 gave a gap of 2.273, 1.916 and 1.667 ns and a lead of
-1.104, 1.011 and 0.796 ns at the three locked corners and 3.392 and
-1.912 ns at sf_1v62_m40C, and revision bfe1135 gave 1.292 and 0.632 ns at
-ss_1v98_m40C (doc/crossings.rst section 3.5). Both now fall by 0.03 to 0.12 ns. The least margin of all, 0.635 ns
-at ss_1v98_m40C, is where the lead and gap that the role lines settle in
-are shortest. The early and late taps no longer carry the inputs of the
-gated copies and switch sooner. That is the likely cause, but it was not
-run apart. The power is not comparable with that of the earlier bench, whose
-gated drivers switched every period at speed 1.
+1.104, 1.011 and 0.796 ns at the three locked corners, 3.392 and 1.912 ns
+at sf_1v62_m40C and 1.866 and 0.832 ns at fs_1v98_85C. Revision bfe1135
+gave 1.292 and 0.632 ns at ss_1v98_m40C and 1.486 and 0.733 ns at
+ff_1v98_m40C (doc/crossings.rst section 3.5). The gap now moves by -0.12
+to +0.02 ns and the lead falls by 0.02 to 0.04 ns. The early and late taps
+no longer carry the inputs of the gated copies and switch sooner. That is
+the likely cause, but it was not run apart. The least role margin of all,
+0.635 ns at ss_1v98_m40C, comes where the lead and gap that the role lines
+settle in are shortest. The power is not comparable with that of the
+earlier bench, whose gated drivers switched every period at speed 1.
 
 The sequencer's transistor deck (benches/sequencer_tr.sp, which now also
 requires the role lines to stay low in power-down) gave bias_to_ready_ns
