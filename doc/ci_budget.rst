@@ -286,3 +286,56 @@ The routed sequencer is now built once by `make route` within `make
 build`, 141 s of wall time on two threads ahead of the sign-off, where
 the flow used to run inside sequencer_flow. Its CPU time is the same as
 before.
+
+6 Time step of the step decks
+-----------------------------
+
+The step decks ran with a 1 ns largest step, which sets about 100 of the
+176 time points of a period (section 1). The step_fast deck of revision
+6822be1 was run alone at tt through `signoff sim`, and then as scratch
+copies of the same run folder with larger steps. The table below gives
+their figures, leaves extracted. The runs marked hsa had the start-up file
+that signoff writes (HSPICE compatibility among its settings), and the
+others did not, so only rows of one kind compare. Time points and
+iterations are ngspice's own counts, and the CPU times were taken while
+other simulations shared the machine.
+
+============  =====  ========  ===========  ===========  ==========  ======
+Largest step  hsa    dc_gain   coefficient  Time points  Iterations  CPU, s
+============  =====  ========  ===========  ===========  ==========  ======
+1 ns          yes    0.99967   0.25043      not counted  not counted 646
+5 ns          yes    1.00051   0.25009      not counted  not counted 551
+2 ns          no     0.99921   0.25012      19515        127598      455
+5 ns          no     0.99934   0.25008      16403        118913      393
+20 ns         no     0.99977   0.25005      15309        115962      393
+============  =====  ========  ===========  ===========  ==========  ======
+
+With 5 ns the gain moved by 0.08 % and the coefficient by 0.14 % against
+1 ns, where the windows are 2 % and 5 %. Beyond about 5 ns the truncation
+error and the clock edges set the step, and a larger limit saves nothing.
+The step_fast, step_slow, step_modes and model step decks therefore run
+with 5 ns. The 1 ns run took 646 s alone on the idle machine, and the
+earlier section 1 counts give about 137,000 iterations for its length, so
+5 ns saves about a seventh of the iterations and, from the CPU times of
+the runs without hsa, about a third of the time. On the four-speed bank,
+step_slow at tt with 5 ns gave dc_gain 0.99998 and coefficient 0.062358
+(764 s of CPU time), and step_modes met its four rows (597 s), both with
+the leaves extracted and the machine shared.
+
+The offset deck keeps 0.25 ns. Four mismatch samples at tt (seed 11, the
+four-speed bank, leaves extracted) gave -0.0445, -1.8838, 0.5051 and
+0.5690 mV with 0.25 ns and 0.0108, -2.1881, 0.4461 and 0.0196 mV with
+1 ns, a shift of up to 0.55 mV, a fifth of the offset's sigma, for a saving
+of 40 % of the CPU time. The wake deck also keeps 0.25 ns. Its three cases
+at tt on revision b747d0d gave cm_error_mv of 4.44, 3.69 and 4.90 with
+0.25 ns and 3.88, 3.98 and 4.00 with 0.5 ns (scratch copy of CI's run
+folder), a move of up to 0.9 mV in the row that the input common mode
+strains most.
+
+The four-speed bank adds transistors to every transient run. The clock
+generator grew from 290 to 406 transistors (two synchronizer flip-flops a
+pin and three role flip-flops in place of the gated phase copies), and the
+extracted core from 137 to 201. A scratch run of the clock generator alone
+(2.5 us at tt) took 48.4 s of CPU time against 28.1 s before, and four
+offset samples took 483 s of CPU time in all, about 121 s each, where one
+sample of revision b747d0d took 68 s alone (both on a shared machine).

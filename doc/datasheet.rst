@@ -13,15 +13,29 @@ integrating capacitor Ci around a folded-cascode OTA, so that
     y[n] = (1 - a) y[n-1] + a x[n] / (1 + 1/A),     a = Cs / (Cs + Ci)
 
 The DC gain is unity apart from the OTA's finite gain A, and the
-coefficient is a ratio of cap_mim_m3_1 units. The speed pin adds four
-switched units to Cs, as listed below.
+coefficient is a ratio of cap_mim_m3_1 units. Each half of the sampler
+holds 16 units: Cs0 (1 unit, always sampling), three groups of 1, 2 and 4
+units that take either the sampling or the integrating role, and a fixed
+Ci of 8 units. The speed and double_speed pins set the groups' roles, so
+Cs + Ci is always 16 units, as listed below. The specification names a =
+1/4 and 1/16; a = 1/2 and 1/8 are judged by the channel's own rows
+(section 4).
 
-===========  ==========  ==========  =======  =============
-Speed        Cs, units   Ci, units   a        Time constant
-===========  ==========  ==========  =======  =============
-1 (fast)     5           15          1/4      3.5 periods
-0 (slow)     1           15          1/16     15.5 periods
-===========  ==========  ==========  =======  =============
+=====  ============  ==========  ==========  =======  =============
+speed  double_speed  Cs, units   Ci, units   a        Time constant
+=====  ============  ==========  ==========  =======  =============
+1      1             8           8           1/2      1.4 periods
+1      0             4           12          1/4      3.5 periods
+0      1             2           14          1/8      7.5 periods
+0      0             1           15          1/16     15.5 periods
+=====  ============  ==========  ==========  =======  =============
+
+A code change on the pins reaches the role lines three periods later:
+two flip-flops on clk take the pins, and the role flip-flops are clocked
+by the fall of p2e, while no top plate is on the summing node. At the end
+of p2 every sampling unit holds the output voltage as the integrating
+units do, so a group that changes role carries the right charge and the
+output takes no step.
 
 The channel holds five leaf cells and a synthesized sequencer, as the
 diagram below shows. The integrator core (sampler, OTA and CMFB) is drawn
@@ -34,7 +48,7 @@ in Magic.
                   switches, reset)              lavets_cmfb <-----+
                +------------- lavets_core (drawn) -----------+
     clk --> lavets_clkgen --> phases     lavets_bias --> currents, vcm, vxcm, vbref, bias_ready
-    enable, bias_ready --> lavets_sequencer --> run, reset, ready     speed --> lavets_clkgen
+    enable, bias_ready --> lavets_sequencer --> run, reset, ready     speed, double_speed --> lavets_clkgen
 
 2 Pins
 ------
@@ -48,7 +62,8 @@ Pin           Direction  Description
 vdd, vss      supply     1.62 to 1.98 V
 clk           input      10 MHz clock, high is the sample phase
 enable        input      high runs the channel, low powers it down (asynchronous)
-speed         input      1 selects a = 1/4, 0 selects a = 1/16, from the next period
+speed         input      with double_speed, selects a (section 1), three periods later
+double_speed  input      doubles the coefficient that speed selects, three periods later
 vin_p, vin_n  input      1 V peak-to-peak differential full scale, from 1 kohm
 vout_p        output     averaged output, valid at the end of the sample phase
 vout_n        output     as vout_p, the other side

@@ -175,9 +175,10 @@ Review of the signed-off channel
 The signed-off channel was reviewed again, together with the plan of the
 four-speed bank. The table below gives every finding with the change made
 and the run that shows it. R21 to R23 concern the drawn core and are
-answered by its redrawn layout (doc/layout.rst), and R27 to R30 concern the
-four-speed bank, each listed in signoff/pending. The figures of the runs
-are in the README and in the documents named.
+answered by its redrawn layout (doc/layout.rst), and R27 to R29 by the
+four-speed bank. R30 concerns blocks that are not drawn yet and stays in
+signoff/pending. The figures of the runs are in the README and in the
+documents named.
 
 ====  ========  ===========================================  ============================================  ============================================
 No.   Severity  Failing case                                 Fix                                           Covered by
@@ -241,15 +242,22 @@ R26   M         A truncated raw file or a THD record of the  Each raw file's las
                 wrong length passed the model bench, and     its deck's stop time and the THD record's
                 several documents were stale.                length is checked. The documents are
                                                              refreshed from runs.
-R27   S         Role lines of the four-speed bank would      Role flip-flops on the fall of p2e. The       signoff/pending (R27)
-                settle after p1 and p1e have closed.         four-speed bank is not built yet.
-R28   M         The new rows of the four-speed bank would    128-period steps kept, 1/2 and 1/8 rows at    signoff/pending (R28)
-                add 25 to 38 CPU minutes.                    tt in CI if the budget needs it. Not built
-                                                             yet.
-R29   M         At 1/16 charge circulating through closed    A role-switch noise term and .noise to 10     signoff/pending (R29)
-                role switches adds about 100 uV beyond the   GHz. Not built yet.
+R27   S         Role lines of the four-speed bank would      speed and double_speed pass two flip-flops    clkgen at three corners and the ten
+                settle after p1 and p1e have closed.         on the fall of clk, and three role            crossings (role_margin_ns, role_glitches,
+                                                             flip-flops take them on the fall of p2e (on   doc/sequencer.rst section 7); step_modes
+                                                             the fall of p1 while reset is high). The      (mode_step_mv)
+                                                             smallest margin from a settled role line to
+                                                             the rise of p1e was 0.635 ns
+                                                             (ss_1v98_m40C), schematic.
+R28   M         The new rows of the four-speed bank would    Every locked row keeps its 128-period step    step_modes at tt in CI; make modes at three
+                add 25 to 38 CPU minutes.                    and the wake cases moved rather than grew.    corners (doc/datasheet.rst section 4);
+                                                             The rows of 1/2 and 1/8 run at tt in CI and   doc/ci_budget.rst section 6
+                                                             at three corners in make modes, because the
+                                                             budget is not met.
+R29   M         At 1/16 charge circulating through closed    The noise bench integrates to 10 GHz and      noise at tt
+                role switches adds about 100 uV beyond the   prints the 36 role switches' own term.
                 noise bench's upper limit.
-R30   M         A drawn block's extracted netlist would be   Such decks include the extracted netlist.     signoff/pending (R30)
-                missing where another configuration runs it  Not built yet.
-                as a schematic.
+R30   M         A drawn block's extracted netlist would be   Not built. Only the core is drawn, so no      signoff/pending (R30)
+                missing where another configuration runs it  configuration runs a drawn block as a
+                as a schematic.                              schematic yet.
 ====  ========  ===========================================  ============================================  ============================================

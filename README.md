@@ -8,8 +8,8 @@ integrating capacitor Ci around a folded-cascode OTA, so that
 
     y[n] = (1 - a) * y[n-1] + a * x[n],     a = Cs / (Cs + Ci)
 
-with a = 1/4 or 1/16 chosen by the speed pin. The averaged level drives a
-6-bit flash ADC. The DC gain is unity by construction and the coefficient is
+with a = 1/2, 1/4, 1/8 or 1/16 chosen by the speed and double_speed pins.
+The averaged level drives a 6-bit flash ADC. The DC gain is unity by construction and the coefficient is
 a capacitor ratio of cap_mim_m3_1 units.
 
 ## Block diagram
@@ -19,7 +19,7 @@ a capacitor ratio of cap_mim_m3_1 units.
                   switches, reset)                lavets_cmfb ◄─────┘
                └──────────────── lavets_core ──────────────────┘
     clk ──► lavets_clkgen ──► phases      lavets_bias ──► currents, vcm, vxcm, vbref, bias_ready
-    enable, bias_ready ──► lavets_sequencer ──► run, reset, ready          speed ──► lavets_clkgen
+    enable, bias_ready ──► lavets_sequencer ──► run, reset, ready          speed, double_speed ──► lavets_clkgen
 
 The leaf cells are xschem schematics in xschem/. The core and the channel
 above them are SPICE in spice/. The wake-up sequencer is SystemVerilog in
@@ -36,10 +36,24 @@ The channel's ports are listed below.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 10 MHz clock; high is the sample phase |
 | enable | input | high runs the channel, low powers it down |
-| speed | input | 1 selects a = 1/4, 0 selects a = 1/16, from the next period |
+| speed | input | with double_speed, selects a (table below), three periods later |
+| double_speed | input | doubles the coefficient that speed selects, three periods later |
 | vin_p, vin_n | input | 1 V peak-to-peak differential full scale, common mode vdd/2 within 0.1 V |
 | vout_p, vout_n | output | averaged output, valid at the end of the sample phase |
 | ready | output | high once the output is valid after wake-up |
+
+Each half of the sampler holds 16 cap_mim_m3_1 units: Cs0 (always
+sampling), groups of 1, 2 and 4 units that take the sampling or the
+integrating role, and a fixed Ci of 8 units. The pins set the roles as
+listed below. The specification names a = 1/4 and 1/16, and a = 1/2 and
+1/8 are judged by the channel's own rows.
+
+| speed | double_speed | Cs, units | Ci, units | a | Time constant |
+|---|---|---|---|---|---|
+| 1 | 1 | 8 | 8 | 1/2 | 1.4 periods |
+| 1 | 0 | 4 | 12 | 1/4 | 3.5 periods |
+| 0 | 1 | 2 | 14 | 1/8 | 7.5 periods |
+| 0 | 0 | 1 | 15 | 1/16 | 15.5 periods |
 
 ## Results
 
@@ -108,7 +122,9 @@ still settling from a step, and 53 periods follow ready. The tracking error
 is the largest difference, over every period after ready, between the
 sampled output and the ideal averager run on the sampled input at the
 coefficient that the speed pin selects, in % of the 1 V differential full
-scale. A period runs at the speed that the pin has at its rising clk edge.
+scale. The pins pass two flip-flops on clk and then role flip-flops on
+the fall of p2e, so a period runs at the code that the pins held three
+periods before it, and the tracking tool reads the pin that far back.
 
 The wake common-mode error is the largest difference, over the ADC's
 sample instants (the end of p1) after ready, between the output common mode
@@ -125,9 +141,15 @@ DC gain is the difference of the fitted final values of the stretches
 before and after the step over the input step. step_fast steps 5.75 periods
 after reset is released, before the first stretch has settled, so the
 fitter fits both stretches with one shared coefficient. step_slow settles
-its first stretch at 1/4 for ten periods from a 400 ns release and changes
-to 1/16 with the input step, so each stretch is fitted with its own
-coefficient and the coefficient is that of the 128 periods after the step.
+its first stretch at 1/4 for ten periods from a 400 ns release, and its
+speed pin falls two periods ahead of the input step, so that the first
+period that samples the step runs at 1/16. Each stretch is fitted with its
+own coefficient, and the coefficient is that of the 128 periods after the
+step. step_modes runs the code 1/2 from reset, steps the input up at 1/2
+and fits 24 periods, then steps it back and changes the code to 1/8 two
+periods into that settling, and fits the 64 periods at 1/8 that follow.
+Its mode_step_mv is the largest difference from the ideal averager over
+the periods around the change.
 
 bias_start loads the bias with the core as it sits during start-up (clock
 generator stopped, reset asserted, OTA running) and times the supply-ramp
@@ -179,6 +201,7 @@ The make targets below serve design work and the records in doc/.
 | make plot | doc/lavets_core.png from the layout |
 | make plots | doc/step_response.png and doc/wake_up.png from transistor runs at tt and the model (doc/plots.rst) |
 | make model-tt | doc/plots/model_tt.svh, the model's parameters from the model bench at tt |
+| make modes | step_modes, the rows of a = 1/2 and 1/8, at the three corners |
 | make thd | the model's 1 V peak-to-peak sine at 1/4 on transistors at tt, one coherent cycle of 128 periods (doc/model.rst) |
 | make symbols | the leaf symbols in xschem/ from their schematics |
 | make review | the block benches that no row names (input common-mode range, switch resistance, phase gaps, sequencer on transistors) |
