@@ -149,6 +149,23 @@ and not a margin of the design. The testbench and the reset test, on the
 RTL, the gate netlist and the routed netlist, reported no failure and no
 unknown output (doc/sequencer.rst).
 
+The rows of a = 1/2 and 1/8 are the channel's own and run at tt in CI.
+`make modes` ran them at the three corners on revision f2a74fb (leaves
+extracted), with the figures below. The limits are 0.98 to 1.02 for the
+DC gain and 5 % about the nominal coefficient. The mode step is the largest
+difference from the ideal averager over the periods around a change from
+1/2 to 1/8 two periods into a full-scale settling.
+
+=================================  ========  ========  ========  ======
+Parameter                          tt        ss        ff        Unit
+=================================  ========  ========  ========  ======
+DC gain, a = 1/2                   1.0018    0.99878   1.0012
+Coefficient, a = 1/2               0.49919   0.49926   0.49898
+DC gain, a = 1/8                   1.0013    0.99829   1.0008
+Coefficient, a = 1/8               0.12505   0.12509   0.12504
+Mode step, 1/2 to 1/8              0.2105    0.1791    0.5185    mV
+=================================  ========  ========  ========  ======
+
 5 Wake-up
 ---------
 
