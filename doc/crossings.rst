@@ -250,6 +250,19 @@ ff_1v98_m40C        1.486           0.733
 ss_1v62_m40C_rclow  1.919           1.012
 ==================  ==============  ========
 
+3.6 Clock generator with role lines
+...................................
+
+The four-speed bank's clock generator gives role lines in place of the
+gated phase copies. Its bench ran at all ten crossings, four on revision
+13a2a33 and six on f2a74fb (same clock generator and bench), schematic,
+and doc/sequencer.rst section 7.5 lists every figure. Every crossing gave
+zero role glitches and zero role errors, 52 role-line changes, and
+reset_hold_ok and stopped_ok of 1. The least figures were all at
+ss_1v98_m40C: a gap of 1.224 ns, a lead of 0.597 ns and a role margin of
+0.635 ns. The wake bench and the other block benches were not rerun at
+the crossings on the four-speed bank.
+
 4 Earlier runs
 --------------
 

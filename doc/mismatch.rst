@@ -243,3 +243,17 @@ shares are the input pair and the sources at that gain, and the next
 steps would be a longer MTop (with MTail and MRefP on the same bias_p) or
 an offset-compensated integrator, neither of which was tried.
 
+
+2.5 Redrawn core
+................
+
+The core was redrawn around the four-speed bank, and its Cs0 top plates
+carry 9.8 and 9.6 fF in place of 31 fF (doc/layout.rst section 4), which
+takes the gain of section 2.3 from about 1 + 28/50 to about 1 + 10/56. The
+OTA's sources and sinks are now in ABBA blocks with dummy pair segments.
+The seed-7 draw of `make mismatch` (`signoff sim signoff/lavets.toml
+offset --corner tt --samples 30 --seed 7 -j 2`, revision f2a74fb, leaves
+extracted) gave a mean of -0.11 mV and a sigma of 2.05 mV, a 3-sigma range
+of -6.27 to 6.04 mV, against 2.97 mV on the earlier core. The device list
+changed, so the draw is not paired with the earlier one. The ten wake
+samples at each corner of `make mismatch` were not rerun on this core.

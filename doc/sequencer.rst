@@ -419,8 +419,9 @@ generator of 50ddc31 and the bench of 13a2a33), one corner a run, with
 at the three locked corners (DIR build/sim_clkgen_tt, build/sim_clkgen and
 build/sim_clkgen_ff), and with `signoff sim sweeps/crossings.toml clkgen
 --corner C` at four crossed corners, among them ss_1v98_m40C, the least
-gap of doc/crossings.rst section 3.5. The other six crossings were not run
-on this clock generator.
+gap of doc/crossings.rst section 3.5. The other six crossings ran on
+revision f2a74fb, whose clock generator and bench are those of 13a2a33
+(`signoff sim sweeps/crossings.toml clkgen --corner <the six> -j 3`).
 
 ==================  =============  ========  ==============  =============  ===========  ========
 Corner              nonoverlap_ns  early_ns  role_margin_ns  role_glitches  role_errors  power_uw
@@ -432,6 +433,12 @@ ss_1v98_m40C        1.224          0.597     0.635           0              0   
 sf_1v62_m40C        3.273          1.880     3.489           0              0            29.4
 ff_1v98_m40C        1.431          0.710     1.265           0              0            44.9
 fs_1v98_85C         1.882          0.796     1.705           0              0            45.6
+ss_1v62_85C         2.119          0.984     1.371           0              0            36.1
+ff_1v62_85C         2.333          1.146     2.339           0              0            30.3
+ss_1v62_m40C_rclow  1.804          0.970     0.964           0              0            29.7
+ff_1v98_85C_rchigh  1.610          0.767     1.501           0              0            46.1
+fs_1v62_m40C        2.670          1.241     2.534           0              0            29.7
+sf_1v98_85C         1.943          0.970     1.829           0              0            45.4
 ==================  =============  ========  ==============  =============  ===========  ========
 
 Every run counted 52 role-line changes and gave reset_hold_ok and

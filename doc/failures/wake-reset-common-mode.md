@@ -109,3 +109,12 @@ higher at the end of p1, where the output is sampled, than at the end of p2, whe
 takes it. In the tt run the two parts make 4.2 and 1.5 mV of the 6.0 mV sense error, and the
 sense error's rise after reset is most of cm_error_mv. Less shield capacitance on the refresh top
 plates, or a vbref that tracks the sinks' balance point, would remove it.
+
+On the four-speed bank and the redrawn core, `.ci/run` on a clean clone of revision 755067e
+(leaves extracted) gave cm_error_mv of 6.10 at tt, 8.03 at ss_1v62_m40C and 6.09 at
+ff_1v98_85C, the largest of the three cases at each corner, and cm_final_mv of -6.06, -10.39 and
+-3.86. The row's 10 mV still holds, and the settled common mode moved toward vcm by 6 to 8 mV,
+but the error at ready rose by 1.2 to 4.7 mV and is over the 5 mV aim at every corner. The
+redrawn CMFB's refresh top plates and the bank's feedback factor of about 0.71 in p2 at 1/4
+both changed in that revision, and which of them moved the error was not run apart. It is listed
+in signoff/pending (wake_cm_error_aim).

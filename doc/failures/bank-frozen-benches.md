@@ -1,0 +1,25 @@
+# Frozen-core benches on the four-speed bank
+
+`.ci/run` on a clean clone of revision 755067e (leaves extracted) ended in SIGNOFF PASS for
+signoff/lavets_core.toml and SIGNOFF FAIL for signoff/lavets.toml, with 24 of 27 spec items
+passed. Every transient row met its limit. Three frozen-core runs gave no value:
+
+| Bench     | Corner       | What the log shows                                                        |
+|-----------|--------------|---------------------------------------------------------------------------|
+| noise     | tt           | ngspice: the role-switch term names `onoise_total.m.xsampler.xmtopsroleg1p...` and 71 more vectors that do not exist |
+| ota_loop  | ss_1v62_m40C | the p2 operating point fails (gmin and source stepping both fail), op_error_mv_p2 = 1380.63, so ugf is not found |
+| cmfb_loop | ss_1v62_m40C | the same failed p2 operating point                                        |
+
+The noise bench's role-switch term sums ngspice's per-device noise totals of the 36 role
+switches by their schematic names. It ran only with `--schematic` while it was written. With
+the leaves extracted, signoff renumbers the devices, so those names are gone and the term must
+come from something that survives extraction.
+
+In the frozen p2 state every group in the integrating role has both gates of its input series
+pair off (the p1 gate and the role gate), so the node between them has no DC path. At tt the
+operating point still converged (ota_loop p2 at tt: op_error_mv_p2 0.0012), and at ss_1v62_m40C
+it did not. That the floating series nodes cause it is the likely reading, and it was not run
+apart.
+
+Not fixed yet. The channel stays at the revision before the four-speed bank until the three
+runs give values.
