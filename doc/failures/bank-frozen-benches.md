@@ -21,5 +21,13 @@ operating point still converged (ota_loop p2 at tt: op_error_mv_p2 0.0012), and 
 it did not. That the floating series nodes cause it is the likely reading, and it was not run
 apart.
 
-Not fixed yet. The channel stays at the revision before the four-speed bank until the three
-runs give values.
+Fix for the loop benches: ota_loop.sp and cmfb_loop.sp set `.option rshunt=1e12`, a 1 Tohm
+shunt from every node to ground, a thousand times weaker than the summing-node bleeds. `signoff
+sim signoff/lavets.toml ota_loop cmfb_loop --corner ss_1v62_m40C` on the branch after 755067e
+(leaves extracted) then gave op_error_mv_p2 0.055 and phase margins of 83.4 and 67.0 degrees, and the same
+benches at tt and ff_1v98_85C gave 84.7 and 84.7 degrees (OTA) and 82.5 and 85.7 degrees (CMFB).
+
+Not fixed yet: the noise bench's role-switch term. The extracted sampler keeps its net names, so
+a post script can pick the role switches by their gate nets (role1 to role4_b) from the run's
+cells.spice and sum the per-device totals that the deck writes to a file. The channel stays at
+the revision before the four-speed bank until every run gives a value.
