@@ -7,6 +7,12 @@ lavets output noise at the 1/16 speed
 
 .include $ROOT/benches/frozen_core_fixture.spice
 
+* The frozen switches leave series nodes of the bank with no DC path. A
+* 1 Tohm shunt on every node gives them one, a thousand times weaker than
+* the summing-node bleeds. Its thermal current noise, 0.13 fA/rtHz at
+* 27 C, is far under any switch's.
+.option rshunt=1e12
+
 * Two more samplers, frozen in p1 and in p2 at the deck's speed, give Cs
 * and Ci from the netlist as it is simulated: seen from out_p, the summing
 * node carries Ci in p1 and Ci plus Cs in p2.
@@ -45,49 +51,18 @@ foreach state 0 1 2
     end
     set totalplot = $curplot
 
-    * role switches' own share, from the per-device totals of the same run
-    let role_sq = 0
-    let role_count = 0
-    foreach group 1 2 4
-      foreach half p n
-        foreach device topsrole topxrole
-          let part = -1
-          let part = "onoise_total.m.xsampler.xm{$device}g{$group}{$half}.msky130_fd_pr__nfet_01v8"
-          if part >= 0
-            let role_sq = role_sq + part^2
-            let role_count = role_count + 1
-          end
-        end
-        foreach device inrole outrole
-          let part = -1
-          let part = "onoise_total.m.xsampler.xm{$device}g{$group}{$half}n.msky130_fd_pr__nfet_01v8_lvt"
-          if part >= 0
-            let role_sq = role_sq + part^2
-            let role_count = role_count + 1
-          end
-          let part = -1
-          let part = "onoise_total.m.xsampler.xm{$device}g{$group}{$half}p.msky130_fd_pr__pfet_01v8_lvt"
-          if part >= 0
-            let role_sq = role_sq + part^2
-            let role_count = role_count + 1
-          end
-        end
-      end
+    * per-device totals for the role-switch share (tools/noise_roles.tcl)
+    if $state = 1
+      write noise_hold.raw
+    else
+      write noise_sum.raw
     end
     setplot const
-    let role_count = {$totalplot}.role_count
-    if role_count <> 36
-      echo "noise: per-device totals of the 36 role switches not found"
-      echo "output_uv = 99999"
-      quit 1
-    end
     if $state = 1
       let hold_v = {$totalplot}.onoise_total
-      let role_hold_v = sqrt({$totalplot}.role_sq)
       let temp_k = {$frozen_op}.v(temp_c) + 273.15
     else
       let sum_v = {$totalplot}.onoise_total
-      let role_sum_v = sqrt({$totalplot}.role_sq)
     end
   end
 end
@@ -133,28 +108,22 @@ if poly_noise_ratio < 0.9
 end
 
 * terms
-* The role switches' share is taken out of the hold and summing-node totals
-* and given as its own term, so the sum of squares is unchanged.
-let ota_hold_uv = 1e6*sqrt(hold_v^2 - role_hold_v^2)
+* The post script splits the role switches' share out of the hold and
+* frozen terms, so the sum of squares below is unchanged by it.
+let hold_total_uv = 1e6*hold_v
 let sampled_uv = 1e6*sqrt(4*1.380649e-23*temp_k/cs_f*a/(2 - a))
 * Cs carries away a share a of the summing-node noise left when p2e opens, and the averager sums that over periods as 1/sqrt(2a - a^2).
-let frozen_uv = 1e6*sqrt(sum_v^2 - role_sum_v^2)*a/sqrt(2*a - a^2)
-let role_switch_uv = 1e6*sqrt(role_hold_v^2 + (role_sum_v*a)^2/(2*a - a^2))
+let frozen_total_uv = 1e6*sum_v*a/sqrt(2*a - a^2)
 let sum_uv = sum_v*1e6
-let role_hold_uv = role_hold_v*1e6
-let role_sum_uv = role_sum_v*1e6
 
 * total, an estimate: the terms are added as if uncorrelated
-let output_uv = sqrt(ota_hold_uv^2 + sampled_uv^2 + frozen_uv^2 + role_switch_uv^2)
+let output_uv = sqrt(hold_total_uv^2 + sampled_uv^2 + frozen_total_uv^2)
 let temp_c = temp_k - 273.15
 echo "temp_c = $&temp_c"
 echo "sum_noise_uv = $&sum_uv"
-echo "ota_hold_uv = $&ota_hold_uv"
+echo "hold_total_uv = $&hold_total_uv"
 echo "sampled_uv = $&sampled_uv"
-echo "frozen_uv = $&frozen_uv"
-echo "role_hold_uv = $&role_hold_uv"
-echo "role_sum_uv = $&role_sum_uv"
-echo "role_switch_uv = $&role_switch_uv"
+echo "frozen_total_uv = $&frozen_total_uv"
 echo "estimate = 1"
 
 * frozen operating point within 5 mV of the transient's end of p1

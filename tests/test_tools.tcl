@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::test ::tcltest::cleanupTests
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach tool {rawfile waveform step_fit wake_time tracking coupling model_params thd results_table} {
+foreach tool {rawfile waveform step_fit wake_time tracking coupling model_params thd results_table noise_roles} {
     source [file join $root tools $tool.tcl]
 }
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] lavets-unit-[pid]]
@@ -1203,6 +1203,14 @@ test table-2.2 {a garbled value fails} -body {
 test table-2.3 {a file with no spec table fails} -body {
     results_table::specs [write_scratch empty.toml "kind = \"models\"\n"]
 } -returnCodes error -match glob -result {no *spec* table*}
+
+# ------------------------------------------------------------------------
+# role-switch noise share
+# ------------------------------------------------------------------------
+
+test noise-1.1 {role switches are found by gate net inside the sampler alone} -body {
+    noise_roles::role_devices [file join $root tests cases sampler_roles.spice]
+} -result {m.xsampler.x1.msky130_fd_pr__pfet_01v8_lvt 16 m.xsampler.xmtopsroleg1p.msky130_fd_pr__nfet_01v8 2}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -27,7 +27,11 @@ sim signoff/lavets.toml ota_loop cmfb_loop --corner ss_1v62_m40C` on the branch 
 (leaves extracted) then gave op_error_mv_p2 0.055 and phase margins of 83.4 and 67.0 degrees, and the same
 benches at tt and ff_1v98_85C gave 84.7 and 84.7 degrees (OTA) and 82.5 and 85.7 degrees (CMFB).
 
-Not fixed yet: the noise bench's role-switch term. The extracted sampler keeps its net names, so
-a post script can pick the role switches by their gate nets (role1 to role4_b) from the run's
-cells.spice and sum the per-device totals that the deck writes to a file. The channel stays at
-the revision before the four-speed bank until every run gives a value.
+Fix for the noise bench: the deck writes the per-device totals of both noise runs to
+noise_hold.raw and noise_sum.raw, and tools/noise_roles.tcl picks the role switches from the
+run's cells.spice by their gate nets (role1 to role4_b), which survive extraction, and checks
+that their widths add up to the 210 um of the schematic (G4's 16 um p-channel switches extract
+as two fingers each, 40 devices against 36). With the leaves extracted the frozen p1 operating
+point was also 508 mV off until the deck took the same 1 Tohm shunt. `signoff sim
+signoff/lavets.toml noise --corner tt` then gave output_uv 225.8 (limit 500), op_error_mv
+0.002 and a role-switch term of 36.4 uV.
