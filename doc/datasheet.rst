@@ -325,17 +325,22 @@ locked corners, and both configurations end in SIGNOFF PASS.
 
 - CI budget: the run of section 4 took 71.0 minutes of wall time and
   460.7 CPU minutes against 30 and 200, on a machine that ran an unchanged
-  deck at about half its earlier speed (doc/ci_budget.rst).
-- Offset sigma: 2.54 mV against the 2.2 mV budget. The offset row holds at
-  -7.71 to 7.54 mV (doc/mismatch.rst).
+  deck at about half its earlier speed, and the run of the four-speed bank
+  on revision 755067e took 86.5 and 546.7 (doc/ci_budget.rst).
+- Offset sigma: 2.54 mV against the 2.2 mV budget before the core was
+  redrawn. The redrawn core gave 1.96 mV on CI's draw (755067e) and
+  2.05 mV on the seed-7 draw (doc/mismatch.rst section 2.5).
 - Settled output common mode: 12 to 17 mV under vcm (section 5).
 - A Ci unit left out of one half alone moves coefficient_slow by about
   3 %, inside its 5 % window, so no row catches that slip. The planted
   fault leaves a unit out of each half (doc/model.rst).
 - The electrical figures of section 4 come from the core's layout before
-  the binary bank. The redrawn core of section 7, which answers the layout
-  findings of the design review (doc/design_review.rst), has passed DRC,
-  LVS and extraction, and its rows have not yet run.
+  the binary bank. The README's results table gives the rows of the
+  four-speed bank and the redrawn core from `.ci/run` on revision 755067e,
+  in which the noise and loop benches gave no value, and their reruns after
+  the fix (doc/failures/bank-frozen-benches.md).
+- Wake common mode: 6.10, 8.03 and 6.09 mV at the three corners on the
+  four-speed bank, within the 10 mV limit and over the 5 mV aim.
 
 After phase 2 was held off in reset, the wake bench met both wake rows at
 the ten crossed corners, with the output common mode at ready within

@@ -254,6 +254,9 @@ OTA's sources and sinks are now in ABBA blocks with dummy pair segments.
 The seed-7 draw of `make mismatch` (`signoff sim signoff/lavets.toml
 offset --corner tt --samples 30 --seed 7 -j 2`, revision f2a74fb, leaves
 extracted) gave a mean of -0.11 mV and a sigma of 2.05 mV, a 3-sigma range
-of -6.27 to 6.04 mV, against 2.97 mV on the earlier core. The device list
+of -6.27 to 6.04 mV, against 2.97 mV on the earlier core. CI's draw of the
+row (`.ci/run` on a clean clone of revision 755067e) gave a mean of -0.20
+mV and a sigma of 1.96 mV, -6.07 to 5.67 mV, against 2.54 mV on revision
+b747d0d. Both draws are under the 2.2 mV budget. The device list
 changed, so the draw is not paired with the earlier one. The ten wake
 samples at each corner of `make mismatch` were not rerun on this core.
