@@ -7,10 +7,6 @@ lavets common-mode loop gain
 
 .include $ROOT/benches/frozen_core_fixture.spice
 
-* Frozen in p2, each group in the integrating role has its input series
-* node between two open gates, with no DC path. A 1 Tohm shunt on every
-* node gives it one, a thousand times weaker than the summing-node bleeds.
-.option rshunt=1e12
 
 .control
 set num_threads=1

@@ -1,17 +1,12 @@
 * ------------------------------------------------------------------------
 * core_fixture.spice   core, clocks and bias with bench drives and load
 * ------------------------------------------------------------------------
-* The deck that includes this sets speed_level, speed_final (the speed
-* from step_time on), double_level, double_final, step, input_cm, release
-* and step_time.
+* The deck that includes this sets speed_level, speed_final and
+* double_level, double_final (the pins before and from speed_time on),
+* step, input_cm, release, step_time and return_time (the input steps at
+* step_time and back at return_time).
 
 .include $ROOT/spice/lavets_core.spice
-
-* Both pins change at speed_time and the input steps back to its first
-* level at return_time. A deck that moves either sets it after its .include
-* of this file, because ngspice takes the last definition of a parameter.
-.param speed_time  = {step_time}
-.param return_time = 1
 
 * supplies
 Vdd     vdd     0  {vdd}

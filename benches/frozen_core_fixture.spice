@@ -12,6 +12,12 @@
 * Junction gmin must stay well under the bleed conductance, or it sets the floating nodes.
 .option gmin=1e-18
 
+* Frozen, each group in the integrating role has the node between its two
+* series input gates with no DC path. A 1 Tohm shunt on every node gives
+* it one, a thousand times weaker than the summing-node bleeds, and its
+* thermal current noise (0.13 fA/rtHz at 27 C) is far under any switch's.
+.option rshunt=1e12
+
 * supplies and bias, iref currents probed
 Vdd     vdd          0            {vdd}
 Ven     enable       0            {vdd}

@@ -14,6 +14,8 @@
 .param input_cm     = {vdd/2}
 .param release      = 400n
 .param step_time    = 775n
+.param speed_time   = {step_time}
+.param return_time  = 1
 
 .include $ROOT/benches/core_fixture.spice
 

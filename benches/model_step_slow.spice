@@ -12,6 +12,8 @@
 .param input_cm     = {vdd/2}
 .param release      = 700n
 .param step_time    = 975n
+.param speed_time   = {step_time}
+.param return_time  = 1
 
 .include $ROOT/benches/core_fixture.spice
 

@@ -7,11 +7,6 @@ lavets output noise at the 1/16 speed
 
 .include $ROOT/benches/frozen_core_fixture.spice
 
-* The frozen switches leave series nodes of the bank with no DC path. A
-* 1 Tohm shunt on every node gives them one, a thousand times weaker than
-* the summing-node bleeds. Its thermal current noise, 0.13 fA/rtHz at
-* 27 C, is far under any switch's.
-.option rshunt=1e12
 
 * Two more samplers, frozen in p1 and in p2 at the deck's speed, give Cs
 * and Ci from the netlist as it is simulated: seen from out_p, the summing

@@ -11,6 +11,8 @@ lavets step response for the datasheet plot, 1/16 speed
 .param input_cm    = {vdd/2}
 .param release     = 700n
 .param step_time   = 1275n
+.param speed_time  = {step_time}
+.param return_time = 1
 
 .include $ROOT/benches/core_fixture.spice
 

@@ -16,14 +16,14 @@ lavets steps at 1/2 and 1/8 with a speed change in mid-settling
 .param release      = 700n
 .param step_time    = 1575n
 
-.include $ROOT/benches/core_fixture.spice
-
 * The input steps back at 3975 ns, so period 40 is the first to sample it.
 * The speed pin falls with it and reaches the role lines three periods
 * later (two flip-flops on the fall of clk, one on the fall of p2e), so
 * period 42 is the first at 1/8.
 .param return_time  = 3975n
 .param speed_time   = 3975n
+
+.include $ROOT/benches/core_fixture.spice
 
 .save v(vout_p) v(vout_n) v(src_p) v(src_n) v(clk) v(role4)
 

@@ -14,12 +14,14 @@ lavets 128-period step at the 1/16 speed
 .param release     = 400n
 .param step_time   = 1475n
 
-.include $ROOT/benches/core_fixture.spice
-
 * The speed pin reaches the role lines through two flip-flops on the fall
 * of clk and one on the fall of p2e, three periods in all, so it falls two
 * periods ahead of the input and period 15 is the first at 1/16.
 .param speed_time  = 1275n
+.param return_time = 1
+
+.include $ROOT/benches/core_fixture.spice
+
 
 .save v(vout_p) v(vout_n) v(src_p) v(src_n) v(clk)
 

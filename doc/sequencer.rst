@@ -453,10 +453,10 @@ Revision aae5a16 gave a gap of 2.273, 1.916 and 1.667 ns and a lead of
 at sf_1v62_m40C and 1.866 and 0.832 ns at fs_1v98_85C. Revision bfe1135
 gave 1.292 and 0.632 ns at ss_1v98_m40C and 1.486 and 0.733 ns at
 ff_1v98_m40C (doc/crossings.rst section 3.5). The gap now moves by -0.12
-to +0.02 ns and the lead falls by 0.02 to 0.04 ns. The early and late taps
+to +0.02 ns and the early lead falls by 0.02 to 0.04 ns. The early and late taps
 no longer carry the inputs of the gated copies and switch sooner. That is
 the likely cause, but it was not run apart. The least role margin of all,
-0.635 ns at ss_1v98_m40C, comes where the lead and gap that the role lines
+0.635 ns at ss_1v98_m40C, comes where the early lead and gap that the role lines
 settle in are shortest. The power is not comparable with that of the
 earlier bench, whose gated drivers switched every period at speed 1.
 
