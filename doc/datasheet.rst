@@ -34,8 +34,10 @@ A code change on the pins reaches the role lines three periods later:
 two flip-flops on clk take the pins, and the role flip-flops are clocked
 by the fall of p2e, while no top plate is on the summing node. At the end
 of p2 every sampling unit holds the output voltage as the integrating
-units do, so a group that changes role carries the right charge and the
-output takes no step.
+units do, so a group that changes role carries nearly the right charge.
+Section 4 gives the output step for a change from 1/2 to 1/8. A change in
+which groups leave the integrating role, such as 1/16 to 1/2, steps the
+output by more; no run of the project gives a figure for it.
 
 The channel holds five leaf cells and a synthesized sequencer, as the
 diagram below shows. The integrator core (sampler, OTA and CMFB) is drawn

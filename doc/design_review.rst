@@ -260,4 +260,7 @@ R29   M         At 1/16 charge circulating through closed    The noise bench int
 R30   M         A drawn block's extracted netlist would be   Not built. Only the core is drawn, so no      signoff/pending (R30)
                 missing where another configuration runs it  configuration runs a drawn block as a
                 as a schematic.                              schematic yet.
+R31   M         Section 1 said a role change gives no        Section 1 now says nearly the right charge    doc/datasheet.rst section 1
+                output step; 1/16 to 1/2 gives more than     and names that case.
+                section 4's 1/2 to 1/8.
 ====  ========  ===========================================  ============================================  ============================================
