@@ -6,7 +6,8 @@
 
 module sequencer_bench;
 
-    localparam int      RESET_PERIODS = 3;
+    localparam int      RESET_PERIODS  = 3;
+    localparam int      SETTLE_PERIODS = 2;
     localparam int      SEED          = 20251;
     localparam realtime PERIOD        = 100.0;
     localparam int      WAKES         = 16;
@@ -32,7 +33,10 @@ module sequencer_bench;
     real  vout_n;
     wire  ready;
 
-    lavets_channel_model #(.RESET_PERIODS(RESET_PERIODS)) dut (
+    lavets_channel_model #(
+        .RESET_PERIODS  (RESET_PERIODS),
+        .SETTLE_PERIODS (SETTLE_PERIODS)
+    ) dut (
         .vdd          (vdd),
         .vss          (vss),
         .clk          (clk),
@@ -50,7 +54,8 @@ module sequencer_bench;
 
     // ---------------------------------------------------------------- expected state
     // Rising clk edges are counted from the release of the clear. Run is
-    // expected from the second, ready from RESET_PERIODS edges after run.
+    // expected from the second, the fall of reset RESET_PERIODS edges after
+    // run and ready SETTLE_PERIODS edges after that.
 
     wire clear = !(enable === 1'b1 && dut.bias_ready === 1'b1);
 
@@ -99,16 +104,18 @@ module sequencer_bench;
 
     task automatic check_outputs(input string where);
         logic run_expected;
+        logic reset_expected;
         logic ready_expected;
         compare("channel ready", ready, dut.sequencer.ready, where);
         if (!clear && near_edge) begin
             skipped++;
-            compare("reset", dut.sequencer.reset, !dut.sequencer.ready, where);
+            compare("reset with ready high", dut.sequencer.reset & dut.sequencer.ready, 1'b0, where);
         end else begin
             run_expected   = !clear && edges >= 2;
-            ready_expected = !clear && edges >= 2 + RESET_PERIODS;
+            reset_expected = !(!clear && edges >= 2 + RESET_PERIODS);
+            ready_expected = !clear && edges >= 2 + RESET_PERIODS + SETTLE_PERIODS;
             compare("run", dut.sequencer.run, run_expected, where);
-            compare("reset", dut.sequencer.reset, !ready_expected, where);
+            compare("reset", dut.sequencer.reset, reset_expected, where);
             compare("ready", dut.sequencer.ready, ready_expected, where);
         end
     endtask
@@ -218,7 +225,7 @@ module sequencer_bench;
                     #(random_time(1.5 * PERIOD, 3 * PERIOD));
                     enable = 1'b1;
                     @(posedge dut.sequencer.run);
-                    #(random_time(0.0, RESET_PERIODS * PERIOD));
+                    #(random_time(0.0, (RESET_PERIODS + SETTLE_PERIODS) * PERIOD));
                 end
                 2: begin
                     enable = 1'b0;
@@ -241,7 +248,7 @@ module sequencer_bench;
                 #(random_time(1.5 * PERIOD, 3 * PERIOD));
                 enable = 1'b1;
                 @(posedge dut.sequencer.run);
-                #(random_time(0.0, RESET_PERIODS * PERIOD));
+                #(random_time(0.0, (RESET_PERIODS + SETTLE_PERIODS) * PERIOD));
             end else begin
                 #(random_time(0.0, 2 * PERIOD));
             end

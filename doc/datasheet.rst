@@ -177,7 +177,11 @@ current exceeds half of nominal and is held low while enable is low. The
 sequencer synchronizes the release of its clear to clk, starts the clock
 generator (run) and holds reset for three periods, during which the summing
 nodes sit at vxcm, the outputs at vcm and the CMFB capacitors take their
-operating charge. Reset falls on a rising clk edge and ready rises with it.
+operating charge. Reset falls on a rising clk edge, and ready rises two
+periods later on a rising clk edge. The release of reset and the first
+transfer step the output common mode, and the CMFB's refresh removes a
+share of that step each period, so the two periods let it decay before
+the first sample that ready marks valid.
 doc/sequencer.rst gives the sequencer's timing, and doc/wake_up.png shows a
 wake at tt.
 
@@ -209,9 +213,9 @@ to 17 mV under vcm. It is set by the CMFB's refresh top plates, whose
 shield capacitance turns the sinks' balance error into a common-mode
 offset, and it is open in signoff/pending until the core is redrawn.
 
-Ready follows enable by the bias start-up, two periods of the synchronizer
-and three periods of reset, so the wake time moves by one period with the
-enable phase. doc/wake_sweep.rst records ten enable phases over one period
+Ready follows enable by the bias start-up, two periods of the synchronizer,
+three periods of reset and two of settling, so the wake time moves by one
+period with the enable phase. doc/wake_sweep.rst records ten enable phases over one period
 at ss_1v62_m40C and ff_1v98_85C, and doc/crossings.rst the ten crossed
 corners.
 

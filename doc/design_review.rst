@@ -263,4 +263,7 @@ R30   M         A drawn block's extracted netlist would be   Not built. Only the
 R31   M         Section 1 said a role change gives no        Section 1 now says nearly the right charge    doc/datasheet.rst section 1
                 output step; 1/16 to 1/2 gives more than     and names that case.
                 section 4's 1/2 to 1/8.
+R32   S         Ready rose with the release of reset, so     Ready rises two periods after reset falls     wake_after_common_mode_mismatch, eight
+                samples after ready carried the release's    (SETTLE_PERIODS).                             samples at ss_1v62_m40C
+                and first transfer's common-mode steps.
 ====  ========  ===========================================  ============================================  ============================================

@@ -27,6 +27,7 @@ pins. The parameters are listed below, and section 2 gives their sources.
 Parameter           Default     Meaning
 ==================  ==========  =====================================================
 RESET_PERIODS       3           passed to the sequencer
+SETTLE_PERIODS      2           passed to the sequencer
 TABLE_POINTS        2           points of the transfer table
 TABLE_CHARGE        -1 V, 1 V   charge state u of each point, rising
 TABLE_OUTPUT        -1 V, 1 V   differential output T(u) of each point

@@ -5,7 +5,9 @@ The sequencer (rtl/lavets_sequencer.sv) starts the channel after enable and
 the bias have come up. It is held clear while enable or bias_ready is low.
 The clear is asserted at once and released through a two-stage
 synchronizer, whose output is run. Reset is then held for RESET_PERIODS
-clk periods and is released on a rising clk edge, when ready rises. The
+clk periods and is released on a rising clk edge, and ready rises
+SETTLE_PERIODS periods later, on a rising clk edge, once the output common
+mode left by the release and the first transfer has decayed. The
 flip-flops are clocked through the kit's integrated clock gate
 (sky130_fd_sc_hd__dlclkp_1, instanced by name), which enable opens, so no
 hd cell toggles in power-down while clk keeps running.
@@ -30,15 +32,15 @@ enable      input      high runs the channel; asynchronous
 bias_ready  input      high once the bias core current exceeds half of nominal
 run         output     starts the clock generator
 reset       output     holds the summing nodes and outputs in reset
-ready       output     high when the output is valid, the inverse of reset
+ready       output     high when the output is valid, SETTLE_PERIODS after reset falls
 ==========  =========  =====================================================
 
 2 Timing
 --------
 
 The response to each event is given below, with edges counted as rising
-edges of clk. RESET_PERIODS is a parameter of the RTL (default 3), and the
-synthesized netlist uses the default.
+edges of clk. RESET_PERIODS (default 3) and SETTLE_PERIODS (default 2) are
+parameters of the RTL, and the synthesized netlist uses the defaults.
 
 =============================  ===============================================
 Event                          Response
@@ -46,12 +48,14 @@ Event                          Response
 enable or bias_ready falls     run low, reset high, ready low, with no clock
                                (enable alone suffices, before the bias falls)
 clear released                 run rises at the second edge after the release
-run rises                      reset falls and ready rises RESET_PERIODS edges later
+run rises                      reset falls RESET_PERIODS edges later
+reset falls                    ready rises SETTLE_PERIODS edges later
 enable low                     gated clock stops after the current clk high
 =============================  ===============================================
 
-With the default, ready follows the release of the clear by five edges, so
-400 to 500 ns at 10 MHz depending on the phase of the release.
+With the defaults, reset falls five edges and ready seven edges after the
+release of the clear, so ready follows it by 600 to 700 ns at 10 MHz
+depending on the phase of the release.
 
 `make rtl` (tools/synth_sequencer.tcl, Yosys on the tt view) maps the RTL to
 15 hd cells of 200.2 um2, five of them sky130_fd_sc_hd__dfrtp_1 and one the
@@ -68,7 +72,8 @@ and falls 0 to 50 ns after enable falls, by a draw of a fixed-seed xorshift
 (seed 20251, in steps of 0.05 ns), so enable and bias_ready never fall
 together unless the draw is zero. The bench counts the rising clk edges
 since the clear was released and, from those, expects run at the second
-edge and ready and the fall of reset RESET_PERIODS edges after run. The
+edge, the fall of reset RESET_PERIODS edges after run and ready
+SETTLE_PERIODS edges after that. The
 outputs are compared 1 ns after every clk edge and 0.1 ns after every
 change of the clear, the channel's ready is compared with the sequencer's,
 and run and ready must rise on a rising clk edge. A release within 0.05 ns
@@ -90,9 +95,11 @@ Case                                       Count  Timing
 enable held high from the start            1      enable rises at 1 ns
 wake-ups at random enable phases           16     enable low for 150 to 500 ns
 enable-low pulses shorter than a period    12     1 to 90 ns, while running, in the reset
-                                                  hold and while the bias starts
+                                                  and settling holds and while the bias
+                                                  starts
 bias_ready falling while running           8      forced low for 1 to 300 ns, while
-                                                  running and in the reset hold
+                                                  running and in the reset and settling
+                                                  holds
 =========================================  =====  ==========================================
 
 The sequencer_bench row holds failures to zero. A run with fewer than 1000
@@ -114,8 +121,8 @@ failures     0
 ===========  =====
 
 Three planted faults of the logic are aimed at this row, and each must make
-it fail. tests/faults/sequencer_early_ready.patch ends the reset hold one
-count early, so ready rises one period early.
+it fail. tests/faults/sequencer_early_ready.patch ends the settling hold
+one count early, so ready rises one period early.
 tests/faults/sequencer_bias_clear.patch drives the clear from bias_ready
 alone, and tests/faults/sequencer_open_gate.patch ties the clock gate's
 enable high. Section 6 gives what each did to the benches.

@@ -4,6 +4,7 @@
 
 module lavets_channel_model #(
     parameter int  RESET_PERIODS  = 3,
+    parameter int  SETTLE_PERIODS = 2,
     parameter int  TABLE_POINTS   = 2,
     parameter logic [32*TABLE_POINTS-1:0] TABLE_CHARGE = {-32'sd1000000000, 32'sd1000000000},
     parameter logic [32*TABLE_POINTS-1:0] TABLE_OUTPUT = {-32'sd1000000000, 32'sd1000000000},
@@ -83,7 +84,7 @@ module lavets_channel_model #(
         end
     end
 
-    lavets_sequencer #(.RESET_PERIODS(RESET_PERIODS)) sequencer (
+    lavets_sequencer #(.RESET_PERIODS(RESET_PERIODS), .SETTLE_PERIODS(SETTLE_PERIODS)) sequencer (
         .clk, .enable, .bias_ready, .run, .reset, .ready
     );
 

@@ -118,3 +118,31 @@ but the error at ready rose by 1.2 to 4.7 mV and is over the 5 mV aim at every c
 redrawn CMFB's refresh top plates and the bank's feedback factor of about 0.71 in p2 at 1/4
 both changed in that revision, and which of them moved the error was not run apart. It is listed
 in signoff/pending (wake_cm_error_aim).
+
+With mismatch the row was reported missed at ss_1v62_m40C: 7.14 to 11.83 mV over eight samples
+of the enable-after case, 12.16 mV for the worst sample with enable at 170.5 ns. In those
+reports the output common mode sat near vcm at the end of the first p1 after the release of
+reset, the first p2 pulled it down by 10 to 16 mV, and the CMFB's refresh, which removes 35 to
+40 % of a sense-capacitor error a period, carried the dip over several samples. Ready rose with
+the release of reset, so the first of those samples counted.
+
+On revision 858e454 (leaves extracted) the row was run again before the circuit was changed. The
+wake deck over sweeps/mismatch.toml at ss_1v62_m40C with samples 1 to 8 (`signoff sim
+sweeps/mismatch.toml wake --corner ss_1v62_m40C --samples 8 -j 8`) gave cm_error_mv of 5.54 to
+8.08 (before), 2.42 to 4.95 (after) and 5.79 to 8.63 (pulse), and the new row
+wake_after_common_mode_mismatch of signoff/lavets.toml, the enable-after case alone on the same
+eight samples, 2.42 to 4.95. The reported figures were not reproduced: the seed-7 samples 70001
+to 70008 of the enable-after case and samples 1 to 8 with enable at 170.5 ns gave at most 5.8
+and 4.7 mV, counted from the release of reset, so the row did not fail on that circuit. In every
+run the largest error lay in the first or second sample after the release, and the samples
+from the third on lay within 2.7 mV of the settled value.
+
+Attempt 7, kept: the sequencer holds ready low for SETTLE_PERIODS (2) periods after reset falls
+(rtl/lavets_sequencer.sv). The reset hold stays at three periods, so the analog wake is the
+same up to ready, and ready rises on the third sample instant after the release, by when the
+common-mode steps of the release and the first transfer have decayed through the refresh. The
+wake time grows by 200 ns. With the bias start-up of the samples above (200.9 to 219.7 ns) the
+worst enable phase would give about 920 ns at ss_1v62_m40C (an estimate from the bias start-up
+and the edge count, not a run), and a third period would take it past 1000 ns. `signoff sim signoff/lavets.toml wake --corner tt,ss_1v62_m40C,ff_1v98_85C
+-j 3` on the new sequencer and the row's samples are in doc/mismatch.rst section 1.2 and
+datasheet section 5.
