@@ -24,8 +24,8 @@ lavets wake-up at one enable phase
 set num_threads=1
 
 * The clock rises at every 100 ns mark, so make wake-sweep sets
-* enable_rise from 300 to 390 ns to cover one period. The mismatch row
-* of signoff/lavets.toml sets enable_rise = 301n and input_cm = 0.71 at
+* enable_rise from 300 to 390 ns to cover one period. The bench wake_after
+* of signoff/lavets.toml runs it with enable_rise = 301n and input_cm = 0.71 at
 * ss_1v62_m40C (vdd/2 - 0.1 V), the wake deck's enable-after case.
 * time step: 0.25 ns at most. With 1 ns one wake at ff_1v98_m40C raised
 * ready with bias_ready (doc/failures/wake-step-upset.md).

@@ -197,21 +197,28 @@ common mode is taken at the ADC's sample instants after ready against its
 settled value at the same instant, and cm_final is the settled output
 common mode less vcm, for the case farthest from vcm.
 
+The figures below are from `signoff sim signoff/lavets.toml wake --corner
+tt,ss_1v62_m40C,ff_1v98_85C -j 3` on revision d968875 (leaves extracted).
+
 ================  ==============  ==============  ==============  ===========
 Corner            ready, ns       bias_ready, ns  cm error, mV    cm_final,
                   (worst case)                    (worst case)    mV
 ================  ==============  ==============  ==============  ===========
-tt                650.1           173.9           4.90            -14.34
-ss_1v62_m40C      701.3           208.9           3.31            -16.87
-ff_1v98_85C       601.0           142.2           4.82            -12.69
+tt                850.1           173.9           0.93            -6.06
+ss_1v62_m40C      901.3           208.8           1.63            -10.39
+ff_1v98_85C       801.1           142.3           0.92            -3.79
 ================  ==============  ==============  ==============  ===========
 
 The clock generator holds p2 and every copy of it off while reset is
 asserted, so Cs samples the input in each p1 of the reset hold but never
-carries its common mode into vcm. The settled output common mode lies 12
-to 17 mV under vcm. It is set by the CMFB's refresh top plates, whose
+carries its common mode into vcm. The settled output common mode lies 3.7
+to 10.4 mV under vcm. It is set by the CMFB's refresh top plates, whose
 shield capacitance turns the sinks' balance error into a common-mode
-offset, and it is open in signoff/pending until the core is redrawn.
+offset, and it is open in signoff/pending (wake_cm_final).
+
+With mismatch, the row wake_after_common_mode_mismatch of
+signoff/lavets.toml holds the enable-after case at ss_1v62_m40C to 10 mV
+on eight fixed-seed samples (doc/mismatch.rst section 1.2).
 
 Ready follows enable by the bias start-up, two periods of the synchronizer,
 three periods of reset and two of settling, so the wake time moves by one
@@ -336,7 +343,7 @@ locked corners, and both configurations end in SIGNOFF PASS.
 - Offset sigma: 2.54 mV against the 2.2 mV budget before the core was
   redrawn. The redrawn core gave 1.96 mV on CI's draw (755067e) and
   2.05 mV on the seed-7 draw (doc/mismatch.rst section 2.5).
-- Settled output common mode: 12 to 17 mV under vcm (section 5).
+- Settled output common mode: 3.7 to 10.4 mV under vcm (section 5).
 - A Ci unit left out of one half alone moves coefficient_slow by about
   3 %, inside its 5 % window, so no row catches that slip. The planted
   fault leaves a unit out of each half (doc/model.rst).
@@ -345,8 +352,10 @@ locked corners, and both configurations end in SIGNOFF PASS.
   four-speed bank and the redrawn core from `.ci/run` on revision 755067e,
   in which the noise and loop benches gave no value, and their reruns after
   the fix (doc/failures/bank-frozen-benches.md).
-- Wake common mode: 6.10, 8.03 and 6.09 mV at the three corners on the
-  four-speed bank, within the 10 mV limit and over the 5 mV aim.
+- Wake time: the settling hold adds 200 ns, and the largest wake
+  (901.3 ns at ss_1v62_m40C in section 5) leaves 99 ns to the limit.
+  doc/wake_sweep.rst and doc/crossings.rst were run before the settling
+  hold, and their wake times are 200 ns short of the present circuit's.
 
 After phase 2 was held off in reset, the wake bench met both wake rows at
 the ten crossed corners, with the output common mode at ready within

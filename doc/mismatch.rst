@@ -84,6 +84,44 @@ on 8 cores. Every run was stopped by signoff's 30-minute limit in its third
 case and gave no figure (doc/failures/long-runs-time-out.md). The wake
 bench now has 60 minutes a run, and the draw has not been repeated.
 
+1.2 Settling hold
+.................
+
+On the four-speed bank and the redrawn core, before the sequencer's
+settling hold, the wake deck was drawn at ss_1v62_m40C on samples 1 to 8
+(no seed given) on revision 858e454, leaves extracted:
+
+    signoff sim sweeps/mismatch.toml wake --corner ss_1v62_m40C --samples 8 -j 8
+
+The table gives each sample's cm_error_mv, the worst of the three cases,
+and the row wake_after_common_mode_mismatch of signoff/lavets.toml
+(enable-after case alone, bench wake_after on the deck of wake_phase) on the same eight samples
+and revision. The run without mismatch gave 8.03 and 4.44 mV.
+
+======  ==========  =========================
+Sample  wake, mV    enable-after case, mV
+======  ==========  =========================
+1       7.87        4.53
+2       8.26        4.87
+3       5.79        2.42
+4       6.43        2.77
+5       8.38        4.76
+6       8.63        4.95
+7       6.35        2.86
+8       5.90        2.60
+======  ==========  =========================
+
+Every sample met the 10 mV limit, and the largest error of each lay in the
+first or second sample after the release of reset. After ready was moved
+two periods past the release (revision d968875, leaves extracted), the
+enable-after case gave 0.89 to 2.73 mV on the seed-7 samples 70001 to
+70008 (`signoff sim signoff/lavets.toml wake_phase --corner ss_1v62_m40C
+--samples 8 --seed 7 -j 8`) and 1.20 to 2.12 mV on samples 1 to 8 with
+enable at 170.5 ns (the same with `--at enable_rise=170.5n --at
+input_cm=0.71`). The row's own samples 1 to 8 on the settling hold come
+from CI (README). The ten samples at each corner of `make mismatch` were
+not drawn on this circuit.
+
 2 Output offset
 ---------------
 

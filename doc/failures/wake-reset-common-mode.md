@@ -116,8 +116,8 @@ ff_1v98_85C, the largest of the three cases at each corner, and cm_final_mv of -
 -3.86. The row's 10 mV still holds, and the settled common mode moved toward vcm by 6 to 8 mV,
 but the error at ready rose by 1.2 to 4.7 mV and is over the 5 mV aim at every corner. The
 redrawn CMFB's refresh top plates and the bank's feedback factor of about 0.71 in p2 at 1/4
-both changed in that revision, and which of them moved the error was not run apart. It is listed
-in signoff/pending (wake_cm_error_aim).
+both changed in that revision, and which of them moved the error was not run apart. It was listed
+in signoff/pending (wake_cm_error_aim) until attempt 7 below.
 
 With mismatch the row was reported missed at ss_1v62_m40C: 7.14 to 11.83 mV over eight samples
 of the enable-after case, 12.16 mV for the worst sample with enable at 170.5 ns. In those
@@ -143,6 +143,9 @@ same up to ready, and ready rises on the third sample instant after the release,
 common-mode steps of the release and the first transfer have decayed through the refresh. The
 wake time grows by 200 ns. With the bias start-up of the samples above (200.9 to 219.7 ns) the
 worst enable phase would give about 920 ns at ss_1v62_m40C (an estimate from the bias start-up
-and the edge count, not a run), and a third period would take it past 1000 ns. `signoff sim signoff/lavets.toml wake --corner tt,ss_1v62_m40C,ff_1v98_85C
--j 3` on the new sequencer and the row's samples are in doc/mismatch.rst section 1.2 and
-datasheet section 5.
+and the edge count, not a run), and a third period would take it past 1000 ns. On revision d968875
+(leaves extracted) `signoff sim signoff/lavets.toml wake --corner tt,ss_1v62_m40C,ff_1v98_85C
+-j 3` gave cm_error_mv of 0.93 / 1.63 / 0.92 and ready_ns of 850.1 / 901.3 / 801.1 (tt /
+ss_1v62_m40C / ff_1v98_85C, worst of the three cases), with cm_final_mv of -6.06 / -10.39 /
+-3.79, so the 5 mV aim is met again. The mismatch samples are in doc/mismatch.rst
+section 1.2.
