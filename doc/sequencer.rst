@@ -58,9 +58,8 @@ release of the clear, so ready follows it by 600 to 700 ns at 10 MHz
 depending on the phase of the release.
 
 `make rtl` (tools/synth_sequencer.tcl, Yosys on the tt view) maps the RTL to
-15 hd cells of 200.2 um2, five of them sky130_fd_sc_hd__dfrtp_1 and one the
-clock gate (build/rtl/lavets_sequencer.stat, revisions 9ff0bd9 and
-d84a324).
+21 hd cells of 281.5 um2, seven of them sky130_fd_sc_hd__dfrtp_1 and one the
+clock gate (build/rtl/lavets_sequencer.stat, revision d968875).
 
 3 Testbench
 -----------
@@ -104,9 +103,9 @@ bias_ready falling while running           8      forced low for 1 to 300 ns, wh
 
 The sequencer_bench row holds failures to zero. A run with fewer than 1000
 checks, 20 gap checks or 50 idle edges fails. The figures below are from
-`signoff sim signoff/lavets.toml sequencer_bench sequencer_reset
-sequencer_flow --corner tt -j 2` on revision d84a324, RTL in the model in
-Icarus.
+`tclsh benches/sequencer_bench.tcl`, `tclsh benches/sequencer_reset.tcl` and
+`tclsh flow/sequencer_flow.tcl`, the commands of the three command benches,
+run on the sources of revision d968875, RTL in the model in Icarus.
 
 ===========  =====
 Figure       Value
@@ -114,9 +113,9 @@ Figure       Value
 wakes        37
 skipped      0
 gap_checks   37
-idle_edges   99
+idle_edges   102
 gated_edges  0
-checks       4618
+checks       5274
 failures     0
 ===========  =====
 
@@ -202,18 +201,20 @@ routed hd cells.
 ==========  =================  ================
 Corner      Setup slack, ns    Hold slack, ns
 ==========  =================  ================
-slow        27.206             0.907
-fast        28.958             0.113
+slow        27.111             0.874
+fast        28.929             0.0997
 ==========  =================  ================
 
-The worst setup path at both corners runs from the synchronizer's second
-stage to the run port, and the worst hold path from the same flip-flop to
-the first bit of the period counter. The fast hold slack is the repair
-margin and not a margin of the design. The flow pads every hold path until
-its slack reaches HOLD_SLACK_MARGIN (0.1 ns), so a figure a little above
-0.1 ns at the fast corner is what repair leaves, and it says only that
-the repair converged. The slack of each output port, from the same
-database and SDC in a separate OpenROAD session, is given below.
+On revision d84a324 the worst setup path at both corners ran from the
+synchronizer's second stage to the run port, and the worst hold path from
+the same flip-flop to the first bit of the period counter; the paths were
+not listed again for d968875. The fast hold slack is the repair margin and
+not a margin of the design. The flow pads every hold path until its slack
+reaches about HOLD_SLACK_MARGIN (0.1 ns), so a figure near 0.1 ns at the
+fast corner is what repair leaves, and it says only that the repair
+converged. The slack of each output port, from the database and SDC of
+revision d84a324 in a separate OpenROAD session, is given below; it was
+not run on d968875.
 
 ======  ==============  ==============  ==============  ==============
 Port    Setup slow, ns  Hold slow, ns   Setup fast, ns  Hold fast, ns
@@ -223,10 +224,10 @@ reset   75.925          2.918           78.525          0.814
 ready   77.324          1.883           78.993          0.433
 ======  ==============  ==============  ==============  ==============
 
-The routed netlist holds 31 cells: the 5 flip-flops, the clock gate and 10
-logic cells, 5 hold buffers (sky130_fd_sc_hd__dlygate4sd3_1), 5 I/O buffers
-(sky130_fd_sc_hd__clkdlybuf4s15_1 on enable, bias_ready and the three
-outputs), 4 clock tree cells and a tie cell.
+The routed netlist of revision d968875 holds 38 cells: the 7 flip-flops,
+the clock gate, 6 hold buffers (sky130_fd_sc_hd__dlygate4sd3_1), 5 I/O
+buffers (sky130_fd_sc_hd__clkdlybuf4s15_1 on enable, bias_ready and the
+three outputs), a tie cell and 18 logic and clock tree cells.
 Routing, antenna and KLayout DRC violations are all zero. The flow's
 `make lvs` fails as installed and is not run.
 
