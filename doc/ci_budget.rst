@@ -300,15 +300,15 @@ others did not, so only rows of one kind compare. Time points and
 iterations are ngspice's own counts, and the CPU times were taken while
 other simulations shared the machine.
 
-============  =====  ========  ===========  ===========  ==========  ======
-Largest step  hsa    dc_gain   coefficient  Time points  Iterations  CPU, s
-============  =====  ========  ===========  ===========  ==========  ======
-1 ns          yes    0.99967   0.25043      not counted  not counted 646
-5 ns          yes    1.00051   0.25009      not counted  not counted 551
-2 ns          no     0.99921   0.25012      19515        127598      455
-5 ns          no     0.99934   0.25008      16403        118913      393
-20 ns         no     0.99977   0.25005      15309        115962      393
-============  =====  ========  ===========  ===========  ==========  ======
+============  =====  ========  ===========  ===========  ===========  ======
+Largest step  hsa    dc_gain   coefficient  Time points  Iterations   CPU, s
+============  =====  ========  ===========  ===========  ===========  ======
+1 ns          yes    0.99967   0.25043      not counted  not counted  646
+5 ns          yes    1.00051   0.25009      not counted  not counted  551
+2 ns          no     0.99921   0.25012      19515        127598       455
+5 ns          no     0.99934   0.25008      16403        118913       393
+20 ns         no     0.99977   0.25005      15309        115962       393
+============  =====  ========  ===========  ===========  ===========  ======
 
 With 5 ns the gain moved by 0.08 % and the coefficient by 0.14 % against
 1 ns, where the windows are 2 % and 5 %. Beyond about 5 ns the truncation
@@ -339,3 +339,28 @@ extracted core from 137 to 201. A scratch run of the clock generator alone
 (2.5 us at tt) took 48.4 s of CPU time against 28.1 s before, and four
 offset samples took 483 s of CPU time in all, about 121 s each, where one
 sample of revision b747d0d took 68 s alone (both on a shared machine).
+
+7 Run of revision 04d66db
+-------------------------
+
+`.ci/run` was run on a clean clone of revision 04d66db, with ../shared
+beside it (read-only), an empty HOME and no other work on the 8-core
+machine. It ended with exit 0, SIGNOFF PASS for both configurations and
+`make unit` at 145 and 20 passed. The table below gives the times that CI
+printed, with CPU as user plus system time.
+
+==========================  ===========  ==========
+Part                        Wall, min    CPU, min
+==========================  ===========  ==========
+signoff/lavets.toml         88.6         508.5
+signoff/lavets_core.toml    47.2         89.2
+make test, in all           91.0         600.5
+==========================  ===========  ==========
+
+Against the run of 755067e (86.5 and 546.7 minutes) the new row
+wake_after_common_mode_mismatch adds eight runs of one wake case at
+ss_1v62_m40C, which took 8.8 to 11.0 minutes each and 76.6 minutes in
+all by the times of their run folders, while each run of the three-case
+wake deck took 31.0 to 32.0 minutes. The eight runs started late in the
+sign-off, so they lengthened its wall time by about four minutes. Both
+targets are still missed, and the budget is listed in signoff/pending.

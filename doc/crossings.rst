@@ -169,7 +169,10 @@ inside the non-overlap loop (doc/failures/digital-clkgen-cold-gap.md).
 sequencer_tr runs the synthesized sequencer and the clock generator on
 transistors, and gives the time from bias_ready to ready. The sequencer
 raised ready after three reset periods and held still in power-down at
-every crossing. wake runs the whole channel, and its figures are the worst
+every crossing. These runs and the wake runs of section 3.5 were made before ready
+was held two periods past the release of reset (revision d968875), so
+their wake and bias_ready-to-ready times are 200 ns short of the present
+circuit's; they have not been run again. wake runs the whole channel, and its figures are the worst
 of its three enable timings: ready_ns is the wake_time figure (1000 ns max)
 and cm_error_mv the wake_common_mode figure (10 mV max).
 

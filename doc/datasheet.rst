@@ -211,7 +211,7 @@ ff_1v98_85C       801.1           142.3           0.92            -3.79
 
 The clock generator holds p2 and every copy of it off while reset is
 asserted, so Cs samples the input in each p1 of the reset hold but never
-carries its common mode into vcm. The settled output common mode lies 3.7
+carries its common mode into vcm. The settled output common mode lies 3.8
 to 10.4 mV under vcm. It is set by the CMFB's refresh top plates, whose
 shield capacitance turns the sinks' balance error into a common-mode
 offset, and it is open in signoff/pending (wake_cm_final).
@@ -338,12 +338,14 @@ locked corners, and both configurations end in SIGNOFF PASS.
 
 - CI budget: the run of section 4 took 71.0 minutes of wall time and
   460.7 CPU minutes against 30 and 200, on a machine that ran an unchanged
-  deck at about half its earlier speed, and the run of the four-speed bank
-  on revision 755067e took 86.5 and 546.7 (doc/ci_budget.rst).
+  deck at about half its earlier speed, the run of the four-speed bank
+  on revision 755067e took 86.5 and 546.7, and the run of revision
+  04d66db, with the wake row over mismatch, 91.0 and 600.5
+  (doc/ci_budget.rst).
 - Offset sigma: 2.54 mV against the 2.2 mV budget before the core was
   redrawn. The redrawn core gave 1.96 mV on CI's draw (755067e) and
   2.05 mV on the seed-7 draw (doc/mismatch.rst section 2.5).
-- Settled output common mode: 3.7 to 10.4 mV under vcm (section 5).
+- Settled output common mode: 3.8 to 10.4 mV under vcm (section 5).
 - A Ci unit left out of one half alone moves coefficient_slow by about
   3 %, inside its 5 % window, so no row catches that slip. The planted
   fault leaves a unit out of each half (doc/model.rst).

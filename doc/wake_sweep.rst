@@ -6,12 +6,17 @@ Lavets wake time against enable phase
 
 Enable is asynchronous to clk, so the wake time depends on where in the
 clock period enable rises. The sequencer synchronizes the release of its
-clear over two rising clk edges and then holds reset for three periods,
-so ready always rises on a rising clk edge, and a later enable within one
-period gives a shorter wake, until the bias start-up crosses an edge and
-the wake gains a period. The wake bench runs enable 1 ns before and 1 ns
+clear over two rising clk edges, holds reset for three periods and ready
+low for two more, so ready always rises on a rising clk edge, and a later
+enable within one period gives a shorter wake, until the bias start-up
+crosses an edge and the wake gains a period. The wake bench runs enable 1 ns before and 1 ns
 after a rising edge, and `make wake-sweep` moves the enable edge over the
 whole period in ten steps of 10 ns.
+
+The runs below were made before the two settling periods were added
+(revision d968875), so every ready_ns below is 200 ns short of the present
+circuit's, and their cm_error_mv counts the two samples that ready now
+skips. The sweep has not been run on the settling hold.
 
 `make wake-sweep` runs
 

@@ -58,72 +58,68 @@ listed below. The specification names a = 1/4 and 1/16, and a = 1/2 and
 ## Results
 
 The table below gives every locked row at each corner, as printed by
-`.ci/run` on a clean clone of revision 755067e, the four-speed bank with
-the redrawn core. It is printed from the run's values.csv files by
-tools/results_table.tcl. Rows of signoff/lavets.toml simulate the sampler,
-OTA and CMFB from their extracted layouts (capacitance only) and the bias,
-clock generator and sequencer as schematics. The row of
-signoff/lavets_core.toml simulates the whole core extracted. The offset row
-is the mean plus and minus three sigma of 30 mismatch samples at tt. The
-model rows compare the real-number model with the transistors at both
-speeds, and the sequencer rows judge the RTL in Icarus, the gate and routed
-netlists in Icarus and the routed hd cells in OpenROAD.
+`.ci/run` on a clean clone of revision 04d66db, the four-speed bank with
+the redrawn core and the sequencer's settling hold. It is printed from the
+run's values.csv files by tools/results_table.tcl. Rows of
+signoff/lavets.toml simulate the sampler, OTA and CMFB from their extracted
+layouts (capacitance only) and the bias, clock generator and sequencer as
+schematics. The row of signoff/lavets_core.toml simulates the whole core
+extracted. The offset row is the mean plus and minus three sigma of 30
+mismatch samples at tt. The model rows compare the real-number model with
+the transistors at both speeds, and the sequencer rows judge the RTL in
+Icarus, the gate and routed netlists in Icarus and the routed hd cells in
+OpenROAD.
 
 | Row | Figure | tt | ss_1v62_m40C | ff_1v98_85C | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt | channel.tracking_error_pct | 0.1239 |  |  | 3.5 % max | leaves extracted | met |
-| function | channel.tracking_error_pct | 0.1239 | 0.2211 | 0.1558 | 3.5 % max | leaves extracted | met |
+| function_tt | channel.tracking_error_pct | 0.1251 |  |  | 3.5 % max | leaves extracted | met |
+| function | channel.tracking_error_pct | 0.1251 | 0.2228 | 0.157 | 3.5 % max | leaves extracted | met |
 | dc_gain_fast | step_fast.dc_gain | 1.0006 | 0.9979 | 1.0003 | 0.98 to 1.02 | leaves extracted | met |
 | dc_gain_slow | step_slow.dc_gain | 1 | 0.9975 | 0.9994 | 0.98 to 1.02 | leaves extracted | met |
 | coefficient_fast | step_fast.coefficient | 0.2496 | 0.2496 | 0.2495 | 0.2375 to 0.2625 | leaves extracted | met |
 | coefficient_slow | step_slow.coefficient | 0.06236 | 0.06237 | 0.06234 | 0.059375 to 0.065625 | leaves extracted | met |
-| wake_time | wake.ready_ns | 650.1 | 701.3 | 601.0 | 1000 ns max | leaves extracted | met |
-| wake_common_mode | wake.cm_error_mv | 6.0959 | 8.0317 | 6.0916 | 10 mV max | leaves extracted | met |
-| noise | noise.output_uv |  |  |  | 500 uV max | leaves extracted | not measured |
+| wake_time | wake.ready_ns | 850.1 | 901.3 | 801.1 | 1000 ns max | leaves extracted | met |
+| wake_common_mode | wake.cm_error_mv | 0.9341 | 1.6343 | 0.9182 | 10 mV max | leaves extracted | met |
+| noise | noise.output_uv | 225.8 |  |  | 500 uV max | leaves extracted | met |
 | offset | offset.output_mv | -6.0671 to 5.6707 |  |  | -15 to 15 mV | leaves extracted | met |
-| active_power | power.active_uw | 442.0 |  |  | 900 uW max | leaves extracted | met |
-| powerdown_current | power.powerdown_ua |  |  | 0.1625 | 5 uA max | leaves extracted | met |
-| ota_stability | ota_loop.phase_margin_deg |  |  |  | 60 deg min | leaves extracted | not measured |
-| cmfb_stability | cmfb_loop.phase_margin_deg |  |  |  | 45 deg min | leaves extracted | not measured |
+| active_power | power.active_uw | 442.4 |  |  | 900 uW max | leaves extracted | met |
+| powerdown_current | power.powerdown_ua |  |  | 0.1635 | 5 uA max | leaves extracted | met |
+| ota_stability | ota_loop.phase_margin_deg | 84.71 | 83.45 | 84.65 | 60 deg min | leaves extracted | met |
+| cmfb_stability | cmfb_loop.phase_margin_deg | 82.49 | 67.02 | 85.72 | 45 deg min | leaves extracted | met |
 | bias_startup | bias_start.settle_ns | 173.2 | 205.3 | 176.6 | 500 ns max | leaves extracted | met |
 | model_agreement | model.step_error_pct | 0.1013 | 0.0466 | 0.1057 | 1 % max | model against leaves extracted | met |
 | thd | model.thd_db | -103.3 | -104.9 | -96.58 | -46 dB max | model | met (stretch) |
 | sequencer_bench | sequencer_bench.failures | 0 |  |  | 0 max | RTL in the model, Icarus | met |
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 |  |  | 0 max | RTL and gates, Icarus | met |
-| sequencer_setup_slow | sequencer_flow.setup_slack_slow_ns | 27.21 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
-| sequencer_setup_fast | sequencer_flow.setup_slack_fast_ns | 28.96 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
-| sequencer_hold_slow | sequencer_flow.hold_slack_slow_ns | 0.9065 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
-| sequencer_hold_fast | sequencer_flow.hold_slack_fast_ns | 0.113 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_setup_slow | sequencer_flow.setup_slack_slow_ns | 27.11 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_setup_fast | sequencer_flow.setup_slack_fast_ns | 28.93 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_hold_slow | sequencer_flow.hold_slack_slow_ns | 0.8742 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
+| sequencer_hold_fast | sequencer_flow.hold_slack_fast_ns | 0.0997 |  |  | 0 ns min | routed hd cells, OpenROAD | met |
 | sequencer_violations | sequencer_flow.violations | 0 |  |  | 0 max | routed hd cells, OpenROAD | met |
 | coefficient_slow | step_slow.coefficient | 0.06238 | 0.06238 | 0.06234 | 0.059375 to 0.065625 | core extracted | met |
 
-In that run signoff/lavets_core.toml ended in SIGNOFF PASS and
-signoff/lavets.toml in SIGNOFF FAIL, because three frozen-core runs gave
-no value (doc/failures/bank-frozen-benches.md). After the fix, `signoff
-sim` (leaves extracted) gave output_uv 225.8 at tt for noise on revision
-39e24c2, and on revision 22865f2 phase margins of 84.7, 83.4 and 84.7 degrees for ota_stability and
-82.5, 67.0 and 85.7 degrees for cmfb_stability (tt, ss_1v62_m40C,
-ff_1v98_85C). The whole of `.ci/run` has not been run on that revision.
-
-The same run caught all six planted faults: the missing via by LVS and the
-fixed Ci unit left out of each half by coefficient_slow in
-signoff/lavets_core.toml, the stuck start-up branch by bias_startup, and
-the early ready, the clear from bias_ready alone and the clock gate tied
-open by sequencer_bench in signoff/lavets.toml. The drawn core passed DRC
-and LVS, and its area was 34784 um2. The rows of a = 1/2 and 1/8 gave
-1.0018, 0.49919, 1.0013 and 0.12505 at tt, and `make modes` met them at
-the three corners (doc/datasheet.rst section 4). The wake bench's worst
-common-mode error was 8.03 mV (ss_1v62_m40C), over the 5 mV aim that the
-core before the bank met, and the settled output common mode lay 3.9 to
-10.4 mV under vcm. `make test` took 86.5 minutes of wall time on 8 cores
-and 546.7 CPU minutes, over the 30 and 200 that CI is held to
-(doc/ci_budget.rst).
+In that run both configurations ended in SIGNOFF PASS, and `make unit`
+passed 145 and 20 tests. The same run caught all six planted faults: the
+missing via by LVS and the fixed Ci unit left out of each half by
+coefficient_slow in signoff/lavets_core.toml, the stuck start-up branch by
+bias_startup, and the early ready, the clear from bias_ready alone and the
+clock gate tied open by sequencer_bench in signoff/lavets.toml. The drawn
+core passed DRC and LVS, and its area was 34784 um2. The rows of a = 1/2
+and 1/8 gave 1.0018, 0.49919, 1.0013 and 0.12505 at tt, and `make modes`
+met them at the three corners (doc/datasheet.rst section 4). The row
+wake_after_common_mode_mismatch (the wake bench's enable-after case on
+eight mismatch samples at ss_1v62_m40C) gave 1.04 to 1.92 mV against its
+10 mV. Ready rises two periods after the release of reset, so the wake
+time is 801 to 901 ns and the worst common-mode error at ready 1.63 mV;
+the settled output common mode lay 3.8 to 10.4 mV under vcm. `make test`
+took 91.0 minutes of wall time on 8 cores and 600.5 CPU minutes, over the
+30 and 200 that CI is held to (doc/ci_budget.rst).
 
 The channel bench wakes the channel from power-down with the input at
 -0.5 V differential and its common mode at vdd/2 - 0.1 V. It then steps the
 input over the whole 1 V full scale, up and down, at 1/4 and then at 1/16.
 The speed pin falls in a p1 and rises in a p2, each while the output is
-still settling from a step, and 53 periods follow ready. The tracking error
+still settling from a step, and 51 or 52 periods follow ready. The tracking error
 is the largest difference, over every period after ready, between the
 sampled output and the ideal averager run on the sampled input at the
 coefficient that the speed pin selects, in % of the 1 V differential full
