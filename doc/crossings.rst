@@ -172,7 +172,8 @@ raised ready after three reset periods and held still in power-down at
 every crossing. These runs and the wake runs of section 3.5 were made before ready
 was held two periods past the release of reset (revision d968875), so
 their wake and bias_ready-to-ready times are 200 ns short of the present
-circuit's; they have not been run again. wake runs the whole channel, and its figures are the worst
+circuit's. Section 3.7 gives the wake on the settling hold; sequencer_tr
+was not run again. wake runs the whole channel, and its figures are the worst
 of its three enable timings: ready_ns is the wake_time figure (1000 ns max)
 and cm_error_mv the wake_common_mode figure (10 mV max).
 
@@ -263,8 +264,43 @@ and doc/sequencer.rst section 7.5 lists every figure. Every crossing gave
 zero role glitches and zero role errors, 52 role-line changes, and
 reset_hold_ok and stopped_ok of 1. The least figures were all at
 ss_1v98_m40C: a gap of 1.224 ns, a lead of 0.597 ns and a role margin of
-0.635 ns. The wake bench and the other block benches were not rerun at
-the crossings on the four-speed bank.
+0.635 ns. The block benches other than the clock generator's were not
+rerun at the crossings on the four-speed bank, and the wake bench only as
+section 3.7 gives.
+
+3.7 Wake on the settling hold
+.............................
+
+The wake bench was run at the ten crossings on revision aa08f87 (the
+four-speed bank, the redrawn core and ready two periods past the release of
+reset), sampler, OTA and CMFB extracted:
+
+    signoff sim sweeps/crossings.toml wake --corner <the ten crossings> -j 10
+
+The table gives the worst of the three cases at each crossing, and
+cm_final_mv the settled output common mode less vcm for the case farthest
+from vcm.
+
+==================  ========  ==============  ===========  ===========
+Corner              ready_ns  bias_ready, ns  cm_error_mv  cm_final_mv
+==================  ========  ==============  ===========  ===========
+ss_1v98_m40C        850.1     192.8           1.11         -5.90
+ss_1v62_85C         901.3     235.5           1.41         -14.90
+ff_1v62_85C         850.1     155.3           1.24         -24.71
+ff_1v98_m40C        801.0     124.2           0.87         -4.24
+ss_1v62_m40C_rclow  801.3     132.5           1.43         -23.97
+ff_1v98_85C_rchigh  901.0     235.6           1.20         -1.82
+sf_1v62_m40C        801.2     146.9           0.89         -9.92
+fs_1v62_m40C        850.3     192.5           0.76         -10.15
+sf_1v98_85C         850.1     162.3           1.76         -3.75
+fs_1v98_85C         901.1     204.0           0.81         -5.04
+==================  ========  ==============  ===========  ===========
+
+Both wake rows hold at every crossing, with the longest wake 901.3 ns
+(ss_1v62_85C) and the largest common-mode error 1.76 mV (sf_1v98_85C). The
+settled output common mode lies up to 24.7 mV under vcm at ff_1v62_85C and
+ss_1v62_m40C_rclow, farther than at the three corners of signoff/pending's
+wake_cm_final. sequencer_tr and the other block benches were not rerun.
 
 4 Earlier runs
 --------------

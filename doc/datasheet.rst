@@ -355,14 +355,16 @@ locked corners, and both configurations end in SIGNOFF PASS.
   in which the noise and loop benches gave no value, and their reruns after
   the fix (doc/failures/bank-frozen-benches.md).
 - Wake time: the settling hold adds 200 ns, and the largest wake
-  (901.3 ns at ss_1v62_m40C in section 5) leaves 99 ns to the limit.
-  doc/wake_sweep.rst and doc/crossings.rst were run before the settling
-  hold, and their wake times are 200 ns short of the present circuit's.
+  (901.3 ns at ss_1v62_m40C in section 5, and at ss_1v62_85C among the
+  crossings) leaves 99 ns to the limit. doc/wake_sweep.rst was run before
+  the settling hold, and its wake times are 200 ns short of the present
+  circuit's.
 
-After phase 2 was held off in reset, the wake bench met both wake rows at
-the ten crossed corners, with the output common mode at ready within
-6.34 mV, and the clock generator kept a non-overlap gap of 1.29 ns or more
-at the five crossings run (doc/crossings.rst section 3.5). The other block
+On the settling hold the wake bench met both wake rows at the ten crossed
+corners, with ready at 901.3 ns at most and the output common mode at
+ready within 1.76 mV of its settled value (doc/crossings.rst section 3.7,
+revision aa08f87). The clock generator kept a non-overlap gap of 1.29 ns
+or more at the five crossings of section 3.5. The other block
 benches were last run at the crossings on revision ee4a2b7, with the OTA's
 fitted gain at 64.6 dB or more and the model within 0.1 % of the
 transistors at the five crossings at 85 C.
