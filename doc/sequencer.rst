@@ -473,4 +473,8 @@ requires the role lines to stay low in power-down) gave bias_to_ready_ns
 470.67, reset_periods 3 and powerdown_ok 1 at tt with the clock generator
 of 50ddc31 (`signoff sim signoff/lavets.toml sequencer_tr --corner tt
 --out build/sim_sequencer_tr`, synthesized sequencer and schematic clock
-generator), as before the change.
+generator), as before the change. With the settling hold, `signoff sim
+signoff/lavets.toml sequencer_tr --corner ss_1v62_m40C` on revision c470dc8
+gave bias_to_ready_ns 671.11, reset_periods 3, reset falling 0.65 ns after
+the rising clk edge at 950 ns, ready 200 ns after the fall of reset, and
+powerdown_ok 1.
