@@ -8,12 +8,12 @@ module sequencer_bench;
 
     localparam int      RESET_PERIODS  = 3;
     localparam int      SETTLE_PERIODS = 2;
-    localparam int      SEED          = 20251;
-    localparam realtime PERIOD        = 100.0;
-    localparam int      WAKES         = 16;
-    localparam int      PULSES        = 12;
-    localparam int      BIAS_DROPS    = 8;
-    localparam int      WAKE_LIMIT    = 40;
+    localparam int      SEED           = 20251;
+    localparam realtime PERIOD         = 100.0;
+    localparam int      WAKES          = 16;
+    localparam int      PULSES         = 12;
+    localparam int      BIAS_DROPS     = 8;
+    localparam int      WAKE_LIMIT     = 40;
 
     // A release this close to a rising clk edge may be taken by that edge
     // or the next one, as a synchronizer may, so its edge count is skipped.
