@@ -114,8 +114,8 @@ Coefficient, a = 1/4               0.24988   0.25043   0.25043           extract
 Coefficient, a = 1/16              0.062451  0.062494  0.062494          extracted
 Coefficient, a = 1/16              0.062453  0.062494  0.062494          core extracted
 Tracking error, full scale         0.0885    0.0901    0.1087    %       extracted
-Enable to ready                    601.0     650.1     701.3     ns      extracted
-Output common mode at ready        3.31      4.90      4.90      mV      extracted
+Enable to ready                    801.1     850.1     901.3     ns      extracted
+Output common mode at ready        0.92      0.93      1.63      mV      extracted
 Enable to bias_ready               142.2     173.9     208.9     ns      extracted
 Bias start-up, to 5 % of final     173.1     173.1     205.3     ns      extracted
 Output noise at a = 1/16 (est.)              227.7               uV rms  extracted
@@ -131,6 +131,9 @@ OTA loop gain, p1, 10 kHz          60.2      61.6      61.6      dB      extract
 Model against transistors, step    0.0650    0.0705    0.1626    %       model
 THD, 1 Vpp, a = 1/4                -106.84   -103.64   -96.83    dB      model
 =================================  ========  ========  ========  ======  ===============
+
+Enable to ready and output common mode at ready are the wake bench's
+figures on revision d968875, at the same three corners (section 5).
 
 The output noise is an estimate from .noise of the frozen channel plus
 the sampled kT/C, as section 6 explains. The offset comes from 30 mismatch

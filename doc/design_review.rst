@@ -266,4 +266,6 @@ R31   M         Section 1 said a role change gives no        Section 1 now says 
 R32   S         Ready rose with the release of reset, so     Ready rises two periods after reset falls     wake_after_common_mode_mismatch, eight
                 samples after ready carried the release's    (SETTLE_PERIODS).                             samples at ss_1v62_m40C
                 and first transfer's common-mode steps.
+R33   M         Section 4 gave enable to ready from before   The two wake rows give the wake bench's       doc/datasheet.rst section 4
+                the settling hold, two periods short.        figures on d968875.
 ====  ========  ===========================================  ============================================  ============================================
