@@ -364,3 +364,26 @@ all by the times of their run folders, while each run of the three-case
 wake deck took 31.0 to 32.0 minutes. The eight runs started late in the
 sign-off, so they lengthened its wall time by about four minutes. Both
 targets are still missed, and the budget is listed in signoff/pending.
+
+8 Run of revision 21c7730
+-------------------------
+
+`.ci/run` was run on a clean clone of revision 21c7730, with ../shared
+beside it (read-only), an empty HOME and no other work, on another 8-core
+machine (AMD EPYC). It ended with exit 0, SIGNOFF PASS for both
+configurations and `make unit` at 145 and 20 passed. The table below gives
+the times that CI printed, with CPU as user plus system time.
+
+==========================  ===========  ==========
+Part                        Wall, min    CPU, min
+==========================  ===========  ==========
+signoff/lavets.toml         35.5         205.0
+signoff/lavets_core.toml    18.3         35.1
+make test, in all           36.7         241.5
+==========================  ===========  ==========
+
+From 04d66db to 21c7730 the circuits, decks, rows and sign-off configurations
+did not change; the sequencer bench changed only the spacing of its
+parameter block. The fall from 91.0 and 600.5 minutes is therefore the
+machine's. Both targets are still missed, and the budget stays listed in
+signoff/pending.

@@ -112,8 +112,10 @@ eight mismatch samples at ss_1v62_m40C) gave 1.04 to 1.92 mV against its
 10 mV. Ready rises two periods after the release of reset, so the wake
 time is 801 to 901 ns and the worst common-mode error at ready 1.63 mV;
 the settled output common mode lay 3.8 to 10.4 mV under vcm. `make test`
-took 91.0 minutes of wall time on 8 cores and 600.5 CPU minutes, over the
-30 and 200 that CI is held to (doc/ci_budget.rst).
+took 91.0 minutes of wall time on 8 cores and 600.5 CPU minutes, and 36.7
+and 241.5 minutes for the same circuits on a faster 8-core machine
+(revision 21c7730), over the 30 and 200 that CI is held to
+(doc/ci_budget.rst sections 7 and 8).
 
 The channel bench wakes the channel from power-down with the input at
 -0.5 V differential and its common mode at vdd/2 - 0.1 V. It then steps the
